@@ -1,0 +1,36 @@
+# =============================================================================
+# Makefile : builds and checks the quadsrc macro
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+BUILD    := build
+CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists schematics clean
+.PRECIOUS: xschem/%.sch xschem/%.sym
+
+all: netlists
+
+# ---------------------------------------------------------------- schematics
+schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
+
+xschem/%.sch xschem/%.sym: xschem/src/%.cir xschem/spice2sch.tcl
+	tclsh xschem/spice2sch.tcl $< xschem
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(BUILD)/netlist -N $*.spice $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
