@@ -15,6 +15,8 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 all: netlists
 
+-include mk/*.mk
+
 # ---------------------------------------------------------------- schematics
 schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
 

@@ -1,0 +1,54 @@
+* ============================================================================
+* fixture.spice : quadsrc test fixture, sources and electrode load
+* ============================================================================
+* Decks set code, t_en and t_dis (EN edges), t_hold (end of the load precharge)
+* and clk_pulses (number of clock cycles before CLK stops).
+.include spice/quadsrc.spice
+
+* supplies
+Vdda  vdda 0 {vdd}
+Vddd  vddd 0 {vddd}
+
+* mid-supply return and bias reference
+Vmid  vmid_s 0 {vdd/2}
+Rmid  vmid_s vmid 100
+Iref  0 iref 1u
+Rref  iref 0 10meg
+Cref  iref 0 1p
+
+* controller outputs, unit shapes scaled by VDDD so that they vanish with it
+Vclk  clk_u 0 pulse(0 1 0.5u 5n 5n 495n 1u {clk_pulses})
+Vrst  rst_u 0 pwl(0 0 1u 0 1.005u 1)
+Ven   en_u 0 pwl(0 0 {t_en} 0 {t_en+5n} 1 {t_dis} 1 {t_dis+5n} 0)
+Bclk  clk_s 0 v = v(vddd)*v(clk_u)
+Brst  rst_s 0 v = v(vddd)*v(rst_u)
+Ben   en_s 0 v = v(vddd)*v(en_u)
+Rclk  clk_s clk 50
+Rrst  rst_s rst_n 50
+Ren   en_s en 50
+
+* trim code, static
+Bt0   trim0 0 v = v(vddd)*{code - 2*floor(code/2)}
+Bt1   trim1 0 v = v(vddd)*{floor(code/2) - 2*floor(code/4)}
+Bt2   trim2 0 v = v(vddd)*{floor(code/4) - 2*floor(code/8)}
+Bt3   trim3 0 v = v(vddd)*{floor(code/8) - 2*floor(code/16)}
+Bt4   trim4 0 v = v(vddd)*{floor(code/16) - 2*floor(code/32)}
+Bt5   trim5 0 v = v(vddd)*{floor(code/32) - 2*floor(code/64)}
+
+* electrode load, with a bench switch that holds the 47 nF at vpc until t_hold
+Viout iout_p iout_l 0
+Rel   iout_l el 1k
+Cel   el vmid 47n
+Rsh   el vmid 100k
+Vpc   pc vmid 0
+Spc   el pc hold 0 precharge
+Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+10n} 0)
+.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
+* demodulator inputs
+Cvi   vout_i 0 1p
+Cvq   vout_q 0 1p
+
+* device under test
+xdut vdda vddd 0 vmid iref clk rst_n en trim0 trim1 trim2 trim3 trim4 trim5
++ iout_p vout_i vout_q ready fault quadsrc

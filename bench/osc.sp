@@ -1,0 +1,27 @@
+osc : untrimmed frequency of the whole quadsrc at the default code
+* ============================================================================
+* osc.sp : start from power-down, oscillate, frequency from VOUT_I
+* ============================================================================
+.include spice/trimcode.spice
+.param code = trim_default
+.param t_en = 2u
+.param t_dis = 1
+.param t_hold = 10u
+.param clk_pulses = 1e6
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+save v(vout_i) v(vmid) v(ready) v(fault)
+tran 20n 700u 0 50n
+let vi = v(vout_i) - v(vmid)
+meas tran t_first when vi=0 rise=1 td=450u
+meas tran t_last when vi=0 rise=21 td=450u
+if t_last > t_first
+  let freq_khz = 20 / (t_last - t_first) / 1e3
+  echo "freq_khz = $&freq_khz"
+else
+  echo "no oscillation between 450 us and 700 us"
+end
+.endc
+.end

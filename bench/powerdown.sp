@@ -1,0 +1,41 @@
+powerdown : analog supply current of quadsrc in power-down
+* ============================================================================
+* powerdown.sp : EN low from oscillation with CLK stopped, and VDDD absent
+* ============================================================================
+.include spice/trimcode.spice
+.param code = trim_default
+.param t_en = 2u
+.param t_dis = 150u
+.param t_hold = 10u
+.param clk_pulses = 150
+
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+save v(vout_i) v(vmid) i(vdda)
+
+* EN falls while oscillating, and CLK stops at the same edge
+tran 20n 260u 0 50n
+let vi = v(vout_i) - v(vmid)
+meas tran swing pp vi from=130u to=150u
+meas tran ien avg i(vdda) from=220u to=260u
+let ipd_en_na = -ien * 1e9
+let swing_before_mv = swing * 1e3
+echo "swing_before_mv = $&swing_before_mv"
+
+* VDDD absent from the start
+alter vddd dc=0
+tran 20n 100u 0 50n
+meas tran iabs avg i(vdda) from=60u to=100u
+let ipd_vddd_na = -iabs * 1e9
+
+echo "ipd_en_na = $&ipd_en_na"
+echo "ipd_vddd_na = $&ipd_vddd_na"
+let ipd_na = ipd_en_na
+if ipd_vddd_na > ipd_en_na
+  let ipd_na = ipd_vddd_na
+end
+echo "ipd_na = $&ipd_na"
+.endc
+.end

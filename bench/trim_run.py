@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim_run.py : trim and drift benches on the whole circuit
+# =============================================================================
+"""Command bench for the trim and drift rows.
+
+trim:  transistor run at the default code as the tester reading, the trim
+       script picks the code, a second run at that code confirms it.
+drift: the same trim at 27 C and 1.8 V, then a run at the bench's own
+       temperature and supplies with that code.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "trim"))
+
+from quadsrc_trim import DEFAULT_CODE, TrimError, read_records, pick  # noqa: E402
+
+TARGET_HZ = 100e3
+FIGURE = re.compile(r"^freq_hz = (\S+)$", re.MULTILINE)
+
+CONTROL = """
+.control
+set num_threads=1
+save v(vout_i) v(vmid)
+tran 20n 700u 0 50n
+let vi = v(vout_i) - v(vmid)
+meas tran t_first when vi=0 rise=1 td=450u
+meas tran t_last when vi=0 rise=21 td=450u
+let freq_hz = 20 / (t_last - t_first)
+echo "freq_hz = $&freq_hz"
+.endc
+.end
+"""
+
+
+def fixture_text():
+    # Resolve the fixture's project includes, since the deck runs elsewhere
+    text = (ROOT / "bench" / "fixture.spice").read_text()
+    return re.sub(r"^\.include (\S+)", lambda m: f".include {ROOT / m.group(1)}",
+                  text, flags=re.MULTILINE)
+
+
+def header_at_27c(header):
+    text = Path(header).read_text()
+    text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.param vdd\s*=.*$", ".param vdd=1.8", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.param vddd\s*=.*$", ".param vddd=1.8", text, flags=re.MULTILINE)
+    return text
+
+
+def simulate(name, header_text, code, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(
+        f"{name} : quadsrc frequency at code {code}\n"
+        f"{header_text}\n"
+        f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        f".param code = {code}\n"
+        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 10u\n"
+        ".param clk_pulses = 1e6\n"
+        f"{fixture_text()}\n{CONTROL}")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                         capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
+    found = FIGURE.findall(run.stdout)
+    if run.returncode != 0 or len(found) != 1:
+        sys.exit(f"{name}: simulation at code {code} gave no frequency "
+                 f"(exit {run.returncode}), see {name}.log")
+    return float(found[0])
+
+
+def trim_code(header_text, workdir):
+    reading = simulate("reading", header_text, DEFAULT_CODE, workdir)
+    records = workdir / "records.csv"
+    records.write_text(f"code,freq_hz\n{DEFAULT_CODE},{reading:.6g}\n")
+    try:
+        chosen = pick(read_records(records), TARGET_HZ)
+    except TrimError as error:
+        sys.exit(f"trim script rejected the reading: {error}")
+    print(f"reading_khz = {reading / 1e3:.4f}")
+    print(f"code = {chosen.code}")
+    return chosen.code
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("trim", "drift"):
+        sys.exit("usage: trim_run.py trim|drift")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+
+    if mode == "trim":
+        code = trim_code(Path(header).read_text(), workdir)
+        freq = simulate("confirm", Path(header).read_text(), code, workdir)
+    else:
+        code = trim_code(header_at_27c(header), workdir)
+        freq = simulate("drift", Path(header).read_text(), code, workdir)
+
+    print(f"freq_khz = {freq / 1e3:.4f}")
+    print(f"freq_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
+
+
+if __name__ == "__main__":
+    main()

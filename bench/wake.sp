@@ -1,0 +1,23 @@
+wake : amplitude settling of quadsrc after power-down release
+* ============================================================================
+* wake.sp : EN rises, sequencer releases pd and kick, amplitude settles
+* ============================================================================
+.include spice/trimcode.spice
+.param code = trim_default
+.param t_en = 2u
+.param t_dis = 1
+.param t_hold = 10u
+.param clk_pulses = 1e6
+
+.include bench/fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(vdda)
+tran 20n 800u 0 50n
+linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
+wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
+.endc
+.end

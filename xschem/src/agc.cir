@@ -1,0 +1,94 @@
+* ============================================================================
+* agc.cir : amplitude loop, rectifier, PI control and window
+* ============================================================================
+.subckt agc isense vref vmid ibn ibn_a1 amp_ok kick kick_b vdda vss
+
+* bias, 1 uA in
+XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 uA units
+XM2  ta ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1           ; rectifier amplifier tail, 0.25 uA
+XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4           ; 1 uA into the PMOS bias diode
+XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 uA PMOS units
+XM5  vpre pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=2        ; preset current 0.5 uA
+
+* rectifier amplifier, holds isense at VMID
+XM6  da vmid ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
+XM7  g isense ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1      ; inverting input
+XM8  da da vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
+XM9  g da vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
+
+* class-B rectifier, LVT to narrow the dead band
+XM10 dp g isense vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1    ; negative half, from the PMOS diode
+XM11 dn g isense vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1   ; positive half, into the NMOS diode
+XM12 dp dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10        ; ten PMOS units
+XM13 dn2 dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; folds the negative half down
+XM14 dn dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10          ; ten NMOS units, ripple pole below
+XM15 dn2 dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+
+* ripple poles, about 25 kHz at the regulated level
+XM16 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1      ; MOS capacitor, inverted at 0.5 V
+XM17 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+XM18 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+XM19 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+XM20 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+XM21 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+
+* reference, 0.2 IREF in ten PMOS units of 20 nA
+XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1          ; one fifth of the IREF diode
+XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10
+
+* integral path, error scaled 1:10
+XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1           ; 20 nA reference
+XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1             ; |i|/10
+XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, MOS capacitor, inverted above 0.6 V
+XM28 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM29 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM30 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM31 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM52 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM53 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM54 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM55 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM56 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1           ; V-to-I, long for about 3 uS
+XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1       ; integral share of the A1 tail
+XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3          ; both legs clamped at 0.75 uA
+XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3          ; equal drops keep the copy 1:1
+
+* proportional path into the A1 diode
+XM32 ibn_a1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5     ; 0.1 uA reference
+XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=5        ; |i|/2
+XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=5
+
+* preset while kick is asserted
+XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; replica of the V-to-I device
+XM36 c kick vpre vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+
+* window, 0.9 and 1.1 of the reference
+XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=18 L=2 nf=9
+XM39 kl dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM40 kl dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=22 L=2 nf=11
+XM42 kh dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM43 kh dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM44 kl kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     ; both low while kicked, so no gate sits mid-rail
+XM45 kh kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XC2  kl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1              ; averages the ripple, 0.8 pF
+XC3  kh vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* amp_ok = kl low and kh high
+XM46 khb kh vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
+XM47 khb kh vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XM48 nor1 kl vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1
+XM49 amp_ok khb nor1 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1
+XM50 amp_ok kl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XM51 amp_ok khb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+
+* wiring
+Cw1 isense vss 20f
+Cw2 g vss 5f
+Cw3 ibn_a1 vss 10f
+Cw4 amp_ok vss 10f
+.ends

@@ -1,0 +1,22 @@
+* ============================================================================
+* core.cir : oscillator passives and kick-start switches
+* ============================================================================
+.subckt core z x vmid kick kick_b vss
+
+* integrating capacitors, 2 fF/um2
+XC1  z vmid sky130_fd_pr__cap_mim_m3_1 W=98 L=98 MF=1               ; C1 = 20 pF at 2.06 fF/um2
+XC2  x vmid sky130_fd_pr__cap_mim_m3_1 W=98 L=98 MF=1               ; C2 = 20 pF
+
+* loss resistor
+XR1  x r1 vss sky130_fd_pr__res_high_po_0p35 L=36 ; R = 80 kohm in two legs, 1.09 kohm/um
+XR2  r1 vmid vss sky130_fd_pr__res_high_po_0p35 L=36
+
+* kick: both integrators held at VMID, then a fixed charge step into z on release
+XM1  z kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1  ; LVT so that it conducts at VMID and 1.62 V
+XM2  x kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+XC3  kick_b z sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1               ; about 35 fF, 3 mV start on C1
+
+* wiring
+Cw1 z vss 10f
+Cw2 x vss 10f
+.ends

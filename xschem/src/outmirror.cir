@@ -1,0 +1,168 @@
+* ============================================================================
+* outmirror.cir : push-pull x32 output current mirror
+* ============================================================================
+.subckt outmirror om_n om_p iout isense ibn vdda vss
+
+* cascode gate bias
+XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ; NMOS cascode gate
+XM2  vcp ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ; copies ibn
+XM3  vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ; PMOS cascode gate
+
+* NMOS half, input and sense
+XM4  n1 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; unit
+XM5  om_p ibn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; unit cascode
+XM6  n3 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM7  isense ibn n3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+
+* PMOS half, input and sense
+XM8  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; unit
+XM9  om_n vcp p1 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ; unit cascode
+XM10 p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM11 isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+
+* NMOS half, output
+XM100 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; 32 units
+XM101 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM102 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM103 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM104 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM105 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM106 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM107 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM108 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM109 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM110 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM111 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM112 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM113 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM114 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM115 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM116 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM117 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM118 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM119 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM120 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM121 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM122 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM123 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM124 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM125 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM126 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM127 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM128 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM129 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM130 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM131 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM200 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; 32 units
+XM201 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM202 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM203 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM204 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM205 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM206 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM207 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM208 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM209 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM210 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM211 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM212 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM213 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM214 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM215 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM216 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM217 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM218 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM219 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM220 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM221 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM222 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM223 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM224 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM225 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM226 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM227 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM228 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM229 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM230 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM231 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+
+* PMOS half, output
+XM300 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 32 units
+XM301 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM302 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM303 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM304 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM305 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM306 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM307 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM308 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM309 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM310 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM311 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM312 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM313 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM314 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM315 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM316 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM317 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM318 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM319 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM320 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM321 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM322 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM323 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM324 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM325 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM326 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM327 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM328 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM329 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM330 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM331 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM400 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ; 32 units
+XM401 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM402 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM403 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM404 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM405 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM406 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM407 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM408 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM409 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM410 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM411 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM412 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM413 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM414 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM415 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM416 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM417 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM418 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM419 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM420 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM421 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM422 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM423 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM424 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM425 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM426 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM427 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM428 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM429 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM430 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM431 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+
+* wiring
+Cw1 om_p vss 20f
+Cw2 om_n vss 20f
+Cw3 iout vss 20f
+Cw4 isense vss 5f
+Cw5 ibn vss 10f
+Cw6 vcp vss 10f
+Cw7 n1 vss 2f
+Cw8 n2 vss 10f
+Cw9 n3 vss 2f
+Cw10 p1 vss 2f
+Cw11 p2 vss 10f
+Cw12 p3 vss 2f
+.ends
