@@ -10,12 +10,14 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists schematics clean
+.PHONY: all netlists schematics test main clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
-all: netlists
+all: netlists cosim
 
 -include mk/*.mk
+
+test: test-trim test-measure
 
 # ---------------------------------------------------------------- schematics
 schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))

@@ -14,7 +14,9 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout_i) v(vout_q) v(vmid) v(el) i(viout) i(vdda) v(xdut.ibn_a1)
+save v(vout_i) v(vout_q) v(vmid) v(el) i(viout) i(vdda)
++ @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
 
 * first pass with the load at VMID, then precharge to the settled DC
 tran 20n 700u 0 50n
@@ -44,8 +46,9 @@ meas tran ivdda avg i(vdda) from=450u to=700u
 let iactive_ua = -ivdda * 1e6
 echo "iactive_ua = $&iactive_ua"
 
-* waveforms for the post script
-linearize v(vout_i) v(vout_q) i(viout) v(xdut.ibn_a1)
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) v(xdut.ibn_a1)
+* waveforms for the post script; gmA follows the sum of the A0 and A1 tails
+let ia = @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
+linearize v(vout_i) v(vout_q) i(viout) ia
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia
 .endc
 .end

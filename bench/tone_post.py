@@ -16,14 +16,14 @@ WINDOW_START = 0.45e-3   # s, after start-up and the amplitude loop
 VOUT_I = "v(vout_i)"
 VOUT_Q = "v(vout_q)"
 IOUT   = "i(viout)"
-IA1    = "i(via1)"
+IA     = "ia"      # stage A tail current, A0 plus A1
 
 
 def figures(path) -> dict[str, float]:
     table = read_table(path)
     time = table.time
     vout_i, vout_q = table.column(VOUT_I), table.column(VOUT_Q)
-    iout, ia1 = table.column(IOUT), table.column(IA1)
+    iout, tail = table.column(IOUT), table.column(IA)
 
     if time[-1] <= WINDOW_START:
         raise WaveError(f"{table.source}: ends at {time[-1]:g} s, before "
@@ -37,7 +37,7 @@ def figures(path) -> dict[str, float]:
         "iout_peak_ua":   fundamental(time, iout, periods).amplitude * 1e6,
         "iout_phase_deg": phase_lag_deg(time, vout_i, iout, periods),
         "iout_offset_ua": mean(time, iout, periods) * 1e6,
-        "gma_ripple_pct": ripple_pct(time, ia1, periods),
+        "gma_ripple_pct": ripple_pct(time, tail, periods),
     }
     for name, value in values.items():
         if not math.isfinite(value):

@@ -18,10 +18,10 @@ vmid   mid    0      {vdd/2}
 rmid   mid    vm     100
 
 * trim loop supplies, one each so that their currents can be read
-vdd0   vdd0   0      {vdd}
-vddd   vddd   0      {vdd}
-vdd63  vdd63  0      {vdd}
-vddpd  vddpd  0      {vdd}
+vsup0  sup0   0      {vdd}
+vsupd  supd   0      {vdd}
+vsup63 sup63  0      {vdd}
+vsuppd suppd  0      {vdd}
 
 * ---------------------------------------------------------------- power-down
 vpd    pds    0      dc 0 pwl(0 {vdd} 10n 0)
@@ -55,10 +55,10 @@ rb4    b4s    b4     1k
 rb5    b5s    b5     1k
 
 * ---------------------------------------------------------------- trim loops
-x0     ibn0   0  0  0  0  0  0              pd  pd_b  vdd0  0  trimdac
-xd     ibnd   b0 b1 b2 b3 b4 b5             pd  pd_b  vddd  0  trimdac
-x63    ibn63  vdda vdda vdda vdda vdda vdda pd  pd_b  vdd63 0  trimdac
-xpd    ibnpd  b0 b1 b2 b3 b4 b5             pdh pdh_b vddpd 0  trimdac
+x0     ibn0   0  0  0  0  0  0              pd  pd_b  sup0  0  trimdac
+xd     ibnd   b0 b1 b2 b3 b4 b5             pd  pd_b  supd  0  trimdac
+x63    ibn63  vdda vdda vdda vdda vdda vdda pd  pd_b  sup63 0  trimdac
+xpd    ibnpd  b0 b1 b2 b3 b4 b5             pdh pdh_b suppd 0  trimdac
 
 * current probes, 0 V
 vi0    ibn0   ib0    0
@@ -117,8 +117,8 @@ let err63 = abs(i(vi63)/fin63 - 1)
 meas tran start0  when err0=0.05  cross=last
 meas tran startd  when errd=0.05  cross=last
 meas tran start63 when err63=0.05 cross=last
-meas tran ipd     avg i(vddpd) from=10u to=60u
-meas tran iqd     avg i(vddd)  from=50u to=60u
+meas tran ipd     avg i(vsuppd) from=10u to=60u
+meas tran iqd     avg i(vsupd)  from=50u to=60u
 
 * figures only from measures of this run
 let missing = 0

@@ -285,3 +285,39 @@ def ripple_pct(time, values, periods: Periods) -> float:
     if average == 0:
         raise WaveError("mean is zero, ripple undefined")
     return 100 * (max(points) - min(points)) / (2 * abs(average))
+
+
+# =============================================================================
+# Envelope
+# =============================================================================
+def envelope(time, values, t_start, t_end, period):
+    """Half the peak-to-peak value in consecutive slices of one period.
+
+    Returns (slice end, amplitude) pairs. A slice of one period holds one
+    whole cycle wherever it starts, and the load's slow DC drift across
+    one period is negligible.
+    """
+    if period <= 0:
+        raise WaveError(f"period {period:g} s is not positive")
+    slices = []
+    start = t_start
+    while start + period <= t_end:
+        _, points = _samples(time, values, start, start + period)
+        slices.append((start + period, (max(points) - min(points)) / 2))
+        start += period
+    if not slices:
+        raise WaveError(f"no whole slice of {period:g} s in {t_start:g} "
+                        f"to {t_end:g} s")
+    return slices
+
+
+def falling_edge(time, values, level, t_start=None):
+    """First time the signal falls through level, linearly interpolated."""
+    for index in range(1, len(time)):
+        if t_start is not None and time[index] < t_start:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if v0 >= level > v1:
+            t0, t1 = time[index - 1], time[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise WaveError(f"signal never falls through {level:g}")

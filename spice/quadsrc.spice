@@ -2,6 +2,7 @@
 * quadsrc.spice : 100 kHz quadrature sine source, top level
 * ============================================================================
 .include spice/sequencer.spice
+.include spice/vdga.spice
 
 .subckt quadsrc vdda vddd vss vmid iref clk rst_n en trim0 trim1 trim2 trim3 trim4 trim5
 + iout vout_i vout_q ready fault

@@ -11,7 +11,7 @@ import pytest
 
 from wavemeasure import phase_lag_deg, read_table, whole_periods
 
-HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "i(via1)")
+HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia")
 RC_LAG = math.degrees(math.atan(2 * math.pi * 100e3 * 1e3 * 1.591549e-9))
 
 

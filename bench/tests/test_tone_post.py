@@ -15,7 +15,7 @@ from synthetic import ragged_grid, tone, write_table
 FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+\.[0-9]{4})$")
 NAMES = ["freq_khz", "phase_deg", "thd_pct", "iout_peak_ua",
          "iout_phase_deg", "iout_offset_ua", "gma_ripple_pct"]
-HEADER = ["time", "v(vout_i)", "v(vout_q)", "i(viout)", "i(via1)"]
+HEADER = ["time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia"]
 
 FREQUENCY = 112.5e3
 STOP      = 0.7e-3
@@ -100,7 +100,7 @@ def garble(source, target, line):
 
 @pytest.mark.parametrize("case, message", [
     ("none",           "no such file"),
-    ("missing_column", "no column 'i(via1)'"),
+    ("missing_column", "no column 'ia'"),
     ("garbled",        "line 12000: field '8.9O000000e-01'"),
     ("short_run",      "before the window start"),
     ("flat",           "flat signal"),

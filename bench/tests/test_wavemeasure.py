@@ -39,11 +39,11 @@ def periods_of(times, frequency=FREQUENCY):
 def test_reads_wrdata_table(cases):
     table = read_table(cases / "good_short.dat")
     assert table.names == ("time", "v(vout_i)", "v(vout_q)", "i(viout)",
-                           "i(via1)")
+                           "ia")
     assert table.time == [0.0, 1e-9, 2e-9, 4e-9]
     assert table.column("v(vout_q)")[1] == pytest.approx(8.74125879e-01,
                                                          rel=1e-12)
-    assert table.column("I(VIA1)")[3] == pytest.approx(1.75000016e-05,
+    assert table.column("IA")[3] == pytest.approx(1.75000016e-05,
                                                        rel=1e-12)
 
 

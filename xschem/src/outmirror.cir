@@ -4,24 +4,30 @@
 .subckt outmirror om_n om_p iout isense ibn vdda vss
 
 * cascode gate bias
-XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ; NMOS cascode gate
-XM2  vcp ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ; copies ibn
-XM3  vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ; PMOS cascode gate
+XM1   ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1       ; NMOS cascode gate, NMOS units at Vds 0.2 V
+XM2   vcp ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1       ; copies ibn into the PMOS stack
+XM3   x vcp vdda vdda sky130_fd_pr__pfet_01v8 W=0.6 L=1 nf=1     ; triode, PMOS units at Vsd about 0.13 V
+XM4   vcp vcp x vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1        ; two cascode units at their own density
+XM5   vcp vcp x vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 
 * NMOS half, input and sense
-XM4  n1 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; unit
-XM5  om_p ibn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; unit cascode
-XM6  n3 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM7  isense ibn n3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XM6   n1 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1       ; unit, gate line pole near 5 MHz
+XM7   om_p ibn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1       ; unit cascode
+XM8   n3 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM9   isense ibn n3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
 * PMOS half, input and sense
-XM8  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; unit
-XM9  om_n vcp p1 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ; unit cascode
-XM10 p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM11 isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM10  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; unit, LVT keeps om_n high at 1.62 V, pole 3 MHz
+XM11  om_n vcp p1 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1      ; unit cascode, standard Vt for power-down
+XM12  p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM13  isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+
+* The x32 copies are single-finger units. The kit scales its corner Vth shift
+* with the total W of an instance, so one nf=32 device would not copy at 32
+* in ss and ff.
 
 * NMOS half, output
-XM100 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ; 32 units
+XM100 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1       ; 32 units as XM6
 XM101 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XM102 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XM103 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
@@ -53,7 +59,7 @@ XM128 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XM129 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XM130 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 XM131 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM200 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; 32 units
+XM200 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1       ; 32 units as XM7
 XM201 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM202 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM203 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
@@ -87,7 +93,7 @@ XM230 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM231 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
 * PMOS half, output
-XM300 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 32 units
+XM300 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 32 units as XM10
 XM301 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM302 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM303 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
@@ -119,50 +125,51 @@ XM328 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM329 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM330 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM331 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM400 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ; 32 units
-XM401 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM402 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM403 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM404 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM405 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM406 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM407 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM408 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM409 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM410 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM411 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM412 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM413 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM414 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM415 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM416 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM417 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM418 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM419 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM420 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM421 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM422 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM423 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM424 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM425 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM426 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM427 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM428 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM429 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM430 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
-XM431 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1
+XM400 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1      ; 32 units as XM11
+XM401 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM402 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM403 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM404 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM405 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM406 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM407 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM408 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM409 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM410 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM411 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM412 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM413 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM414 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM415 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM416 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM417 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM418 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM419 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM420 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM421 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM422 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM423 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM424 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM425 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM426 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM427 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM428 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM429 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM430 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+XM431 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 
 * wiring
-Cw1 om_p vss 20f
-Cw2 om_n vss 20f
-Cw3 iout vss 20f
-Cw4 isense vss 5f
-Cw5 ibn vss 10f
-Cw6 vcp vss 10f
-Cw7 n1 vss 2f
-Cw8 n2 vss 10f
-Cw9 n3 vss 2f
-Cw10 p1 vss 2f
-Cw11 p2 vss 10f
-Cw12 p3 vss 2f
+Cw1   om_p vss 20f
+Cw2   om_n vss 20f
+Cw3   iout vss 20f
+Cw4   n2 vss 10f
+Cw5   p2 vss 10f
+Cw6   isense vss 5f
+Cw7   ibn vss 10f
+Cw8   vcp vss 10f
+Cw9   x vss 2f
+Cw10  n1 vss 2f
+Cw11  n3 vss 2f
+Cw12  p1 vss 2f
+Cw13  p3 vss 2f
 .ends

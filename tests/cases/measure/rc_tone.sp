@@ -25,6 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n 0.6m 0 20n
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) i(via1)
+let ia = i(via1)
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia
 .endc
 .end

@@ -1,0 +1,112 @@
+# =============================================================================
+# test_settling.py : envelope, wake and agcstep figures on known waveforms
+# =============================================================================
+
+import math
+
+import pytest
+
+import agcstep_post
+import wake_post
+from synthetic import uniform_grid, write_table
+from wavemeasure import WaveError, envelope, falling_edge
+
+FREQ = 97.3e3
+STEP = 20e-9
+
+
+def sine_with(amplitude_of, times, offset=0.0):
+    return [offset + amplitude_of(t) * math.sin(2 * math.pi * FREQ * t)
+            for t in times]
+
+
+# ---------------------------------------------------------------- envelope
+def test_envelope_follows_a_step():
+    times = uniform_grid(200e-6, STEP)
+    values = sine_with(lambda t: 1.0 if t < 100e-6 else 2.0, times, 0.5)
+    slices = envelope(times, values, 0.0, 200e-6, 1 / FREQ)
+    assert slices[0][1] == pytest.approx(1.0, rel=1e-3)
+    assert slices[-1][1] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_envelope_needs_a_whole_slice():
+    times = uniform_grid(5e-6, STEP)
+    with pytest.raises(WaveError):
+        envelope(times, [0.0] * len(times), 0.0, 5e-6, 1 / FREQ)
+
+
+def test_falling_edge_is_not_a_rising_one():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert falling_edge(times, [0.0, 2.0, 2.0, 0.0], 1.0) == pytest.approx(2.5)
+    with pytest.raises(WaveError):
+        falling_edge(times, [0.0, 0.0, 2.0, 2.0], 1.0)
+
+
+# ---------------------------------------------------------------- wake
+def wake_table(path, ready_at=300e-6, with_ready=True):
+    times = uniform_grid(800e-6, STEP)
+    released = 10e-6
+
+    # amplitude ramps from 0 at release to 10 uA at 210 us, so it enters the
+    # 10% band at 190 us, 180 us after release
+    def amplitude(t):
+        return 0.0 if t < released else min(10e-6, 10e-6 * (t - released) / 200e-6)
+
+    columns = [sine_with(amplitude, times, 2e-6),
+               [1.8 if t < released else 0.0 for t in times],
+               [1.8 if t < 40e-6 else 0.0 for t in times],
+               [1.8 if with_ready and t >= ready_at else 0.0 for t in times],
+               [1.8] * len(times)]
+    write_table(path, ["time", "i(viout)", "v(xdut.pd)", "v(xdut.kick)",
+                       "v(ready)", "v(vdda)"], [times, *columns])
+
+
+def test_wake_settling_time(tmp_path):
+    wake_table(tmp_path / "wake.dat")
+    values = wake_post.figures(tmp_path / "wake.dat")
+    assert values["settle_us"] == pytest.approx(180, abs=11)
+    assert values["ready_us"] == pytest.approx(290, abs=0.1)
+    assert values["final_peak_ua"] == pytest.approx(10, rel=1e-3)
+
+
+def test_wake_without_ready_fails(tmp_path):
+    wake_table(tmp_path / "wake.dat", with_ready=False)
+    with pytest.raises(WaveError):
+        wake_post.figures(tmp_path / "wake.dat")
+
+
+def test_wake_missing_file_fails(tmp_path):
+    assert wake_post.main([str(tmp_path / "none.dat")]) == 1
+
+
+# ---------------------------------------------------------------- agcstep
+def agcstep_table(path, overshoot=0.3):
+    times = uniform_grid(1100e-6, STEP)
+
+    def amplitude(t):
+        if t < 550e-6:
+            return 10e-6
+        if t < 700e-6:
+            return (11 + overshoot) * 1e-6
+        return 11e-6
+
+    write_table(path, ["time", "i(viout)"],
+                [times, sine_with(amplitude, times, -1e-6)])
+
+
+def test_agcstep_overshoot(tmp_path):
+    agcstep_table(tmp_path / "agcstep.dat")
+    values = agcstep_post.figures(tmp_path / "agcstep.dat")
+    assert values["overshoot_pct"] == pytest.approx(30, abs=1)
+    assert values["step_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_agcstep_without_overshoot(tmp_path):
+    agcstep_table(tmp_path / "agcstep.dat", overshoot=0.0)
+    values = agcstep_post.figures(tmp_path / "agcstep.dat")
+    assert values["overshoot_pct"] == pytest.approx(0, abs=1)
+
+
+def test_agcstep_garbled_fails(tmp_path):
+    (tmp_path / "agcstep.dat").write_text("time i(viout)\n0 x\n1 2\n")
+    assert agcstep_post.main([str(tmp_path / "agcstep.dat")]) == 1

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# =============================================================================
+# wake_post.py : amplitude settling figures from wake.dat
+# =============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from wavemeasure import (WaveError, envelope, falling_edge, read_table,
+                         whole_periods)
+
+IOUT  = "i(viout)"
+PD    = "v(xdut.pd)"
+READY = "v(ready)"
+VDDA  = "v(vdda)"
+
+FINAL_START = 0.65e-3    # s, amplitude taken as final from here
+TOLERANCE   = 0.10
+
+
+def figures(path) -> dict[str, float]:
+    table = read_table(path)
+    time = table.time
+    iout = table.column(IOUT)
+    supply = table.column(VDDA)[0]
+
+    released = falling_edge(time, table.column(PD), supply / 2)
+    periods = whole_periods(time, iout, FINAL_START, time[-1])
+    period = 1 / periods.frequency
+
+    slices = envelope(time, iout, released, time[-1], period)
+    final_slices = [a for end, a in slices if end - period >= FINAL_START]
+    if not final_slices:
+        raise WaveError("no slice inside the final window")
+    final = sum(final_slices) / len(final_slices)
+
+    # Settled from the end of the last slice outside the band
+    settled = released
+    for end, amplitude in slices:
+        if abs(amplitude - final) > TOLERANCE * final:
+            settled = end
+    ready = [t for t, v0, v1 in zip(time[1:], table.column(READY),
+                                    table.column(READY)[1:])
+             if v0 < supply / 2 <= v1]
+    if not ready:
+        raise WaveError("READY never rose")
+
+    values = {
+        "settle_us":        (settled - released) * 1e6,
+        "ready_us":         (ready[0] - released) * 1e6,
+        "ready_margin_us":  (ready[0] - settled) * 1e6,
+        "final_peak_ua":    final * 1e6,
+    }
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise WaveError(f"{table.source}: {name} is {value}")
+    return values
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "wake.dat"
+    else:
+        print("wake_post: SIGNOFF_DIR is not set and no table was given",
+              file=sys.stderr)
+        return 1
+    try:
+        values = figures(path)
+    except WaveError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
