@@ -6,7 +6,7 @@ agcstep : amplitude-loop response to a 10% step of its reference
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 10u
+.param t_hold = 34u
 .param clk_pulses = 1e6
 .param t_step = 550u
 

@@ -35,12 +35,15 @@ Bt3   trim3 0 v = v(vddd)*{floor(code/8) - 2*floor(code/16)}
 Bt4   trim4 0 v = v(vddd)*{floor(code/16) - 2*floor(code/32)}
 Bt5   trim5 0 v = v(vddd)*{floor(code/32) - 2*floor(code/64)}
 
-* electrode load, with a bench switch that holds the 47 nF at vpc until t_hold
+* Electrode load. Until t_hold a bench switch holds the 47 nF at the output's
+* own DC current times 100 kohm, so that it starts at its settled voltage
+* instead of charging for 4.7 ms. t_hold falls after the bias has settled and
+* before the kick is released, when IOUT carries its DC offset alone.
 Viout iout_p iout_l 0
 Rel   iout_l el 1k
 Cel   el vmid 47n
 Rsh   el vmid 100k
-Vpc   pc vmid 0
+Bpc   pc vmid v = 1e5*i(viout)
 Spc   el pc hold 0 precharge
 Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+10n} 0)
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13

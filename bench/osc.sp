@@ -6,7 +6,7 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 10u
+.param t_hold = 34u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 

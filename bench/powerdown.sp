@@ -6,7 +6,7 @@ powerdown : analog supply current of quadsrc in power-down
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 150u
-.param t_hold = 10u
+.param t_hold = 34u
 .param clk_pulses = 150
 
 .include bench/fixture.spice

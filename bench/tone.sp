@@ -6,7 +6,7 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 10u
+.param t_hold = 34u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 
@@ -18,25 +18,18 @@ save v(vout_i) v(vout_q) v(vmid) v(el) i(viout) i(vdda)
 + @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
 
-* first pass with the load at VMID, then precharge to the settled DC
 tran 20n 700u 0 50n
 meas tran iout_mean avg i(viout) from=450u to=700u
 let vload = iout_mean * 1e5
-alter vpc dc = $&vload
-tran 20n 700u 0 50n
-meas tran iout_mean2 avg i(viout) from=450u to=700u
-let vload2 = iout_mean2 * 1e5
-if abs(vload2 - vload) > 5e-3
-  alter vpc dc = $&vload2
-  tran 20n 700u 0 50n
-  let vload = vload2
-end
 
 * load drift over the measurement
 let vel = v(el) - v(vmid)
 meas tran vel_start avg vel from=450u to=475u
 meas tran vel_end avg vel from=675u to=700u
+meas tran vel_hold find vel at=34u
 let load_dc_mv = vload * 1e3
+let load_error_mv = (vel_hold - vload) * 1e3
+echo "load_error_mv = $&load_error_mv"
 let load_drift_mv = abs(vel_end - vel_start) * 1e3
 echo "load_dc_mv = $&load_dc_mv"
 echo "load_drift_mv = $&load_drift_mv"

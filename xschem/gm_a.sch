@@ -19,13 +19,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l_XM1_G lab=ibn0}
 C {lab_pin.sym} 20 30 0 0 {name=l_XM1_S lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_XM1_B lab=vss}
 T {tail reference, L=4 for matching} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 model=nfet_01v8 spiceprefix=X W=1.2 L=4 nf=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l_XM2_D lab=tn0}
 C {lab_pin.sym} 480 0 0 0 {name=l_XM2_G lab=ibn0}
 C {lab_pin.sym} 520 30 0 0 {name=l_XM2_S lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l_XM2_B lab=vss}
-T {NMOS tail, 1:1} 560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+T {NMOS tail, 1.2 uA for gmA0 = 0.8/R} 560 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3 model=nfet_01v8 spiceprefix=X W=1.2 L=4 nf=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l_XM3_D lab=rp0}
 C {lab_pin.sym} 980 0 0 0 {name=l_XM3_G lab=ibn0}
 C {lab_pin.sym} 1020 30 0 0 {name=l_XM3_S lab=vss}

@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -10 -80 240 {}
+L 4 80 -10 80 240 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=ibn_b dir=inout}
+L 4 -100 10 -80 10 {}
+T {ibn_b} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=t0 dir=inout}
+L 4 -100 30 -80 30 {}
+T {t0} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=t1 dir=inout}
+L 4 -100 50 -80 50 {}
+T {t1} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=t2 dir=inout}
+L 4 -100 70 -80 70 {}
+T {t2} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=t3 dir=inout}
+L 4 -100 90 -80 90 {}
+T {t3} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=t4 dir=inout}
+L 4 -100 110 -80 110 {}
+T {t4} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=t5 dir=inout}
+L 4 -100 130 -80 130 {}
+T {t5} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=pd dir=inout}
+L 4 -100 150 -80 150 {}
+T {pd} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=pd_b dir=inout}
+L 4 -100 170 -80 170 {}
+T {pd_b} -75 164 0 0 0.2 0.2 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=vdda dir=inout}
+L 4 -100 190 -80 190 {}
+T {vdda} -75 184 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=vss dir=inout}
+L 4 -100 210 -80 210 {}
+T {vss} -75 204 0 0 0.2 0.2 {}
+T {@symname} -60 -30 0 0 0.3 0.3 {}
+T {@name} -60 245 0 0 0.3 0.3 {}
