@@ -38,3 +38,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- main job
+# whole circuit at typical, schematic, with the plot of its outputs
+main: all
+	signoff sim signoff/quadsrc.toml tone --corner tt --samples 0 --out $(BUILD)/main
+	python3 doc/plot_tone.py $(BUILD)/main/spec/tone/tt/tone.dat doc/tone_tt.png \
+	  "quadsrc at tt, schematic (make main)"

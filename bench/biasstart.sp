@@ -37,6 +37,9 @@ XMg  agc agc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4
 XMb1 buf1 buf1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 XMb2 buf2 buf2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 
+* Trapezoidal integration rings on the probed diode currents; gear does not
+.option method=gear
+
 .control
 set num_threads=1
 save i(va0) i(vb)

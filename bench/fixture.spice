@@ -28,12 +28,24 @@ Rrst  rst_s rst_n 50
 Ren   en_s en 50
 
 * trim code, static
-Bt0   trim0 0 v = v(vddd)*{code - 2*floor(code/2)}
-Bt1   trim1 0 v = v(vddd)*{floor(code/2) - 2*floor(code/4)}
-Bt2   trim2 0 v = v(vddd)*{floor(code/4) - 2*floor(code/8)}
-Bt3   trim3 0 v = v(vddd)*{floor(code/8) - 2*floor(code/16)}
-Bt4   trim4 0 v = v(vddd)*{floor(code/16) - 2*floor(code/32)}
-Bt5   trim5 0 v = v(vddd)*{floor(code/32) - 2*floor(code/64)}
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+Bt0   trim0_s 0 v = v(vddd)*bit0
+Bt1   trim1_s 0 v = v(vddd)*bit1
+Bt2   trim2_s 0 v = v(vddd)*bit2
+Bt3   trim3_s 0 v = v(vddd)*bit3
+Bt4   trim4_s 0 v = v(vddd)*bit4
+Bt5   trim5_s 0 v = v(vddd)*bit5
+Rt0   trim0_s trim0 50
+Rt1   trim1_s trim1 50
+Rt2   trim2_s trim2 50
+Rt3   trim3_s trim3 50
+Rt4   trim4_s trim4 50
+Rt5   trim5_s trim5 50
 
 * Electrode load. Until t_hold a bench switch holds the 47 nF at the output's
 * own DC current times 100 kohm, so that it starts at its settled voltage

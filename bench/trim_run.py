@@ -39,11 +39,26 @@ echo "freq_hz = $&freq_hz"
 """
 
 
+def inline(path):
+    """The text of a project file with its project includes inlined.
+
+    The deck runs in the run folder, so project paths are made absolute,
+    and $ROOT and $PDK_ROOT are written out, as signoff does for a deck."""
+    text = path.read_text()
+    text = text.replace("$ROOT", str(ROOT))
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    def include(match):
+        target = Path(match.group(1))
+        if target.is_absolute():
+            return match.group(0)
+        return inline(ROOT / target)
+
+    return re.sub(r"^\.include (\S+)$", include, text, flags=re.MULTILINE)
+
+
 def fixture_text():
-    # Resolve the fixture's project includes, since the deck runs elsewhere
-    text = (ROOT / "bench" / "fixture.spice").read_text()
-    return re.sub(r"^\.include (\S+)", lambda m: f".include {ROOT / m.group(1)}",
-                  text, flags=re.MULTILINE)
+    return inline(ROOT / "bench" / "fixture.spice")
 
 
 def header_at_27c(header):
@@ -61,7 +76,7 @@ def simulate(name, header_text, code, workdir):
         f"{header_text}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
         f".param code = {code}\n"
-        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 10u\n"
+        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 34u\n"
         ".param clk_pulses = 1e6\n"
         f"{fixture_text()}\n{CONTROL}")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,

@@ -74,292 +74,304 @@ C {lab_pin.sym} 520 500 0 0 {name=l_XM10_B lab=vss}
 T {negative half, from the PMOS diode} 560 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 500 0 0 {name=M11 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1}
 C {lab_pin.sym} 1020 530 0 0 {name=l_XM11_D lab=dn}
-C {lab_pin.sym} 980 500 0 0 {name=l_XM11_G lab=g}
+C {lab_pin.sym} 980 500 0 0 {name=l_XM11_G lab=gp}
 C {lab_pin.sym} 1020 470 0 0 {name=l_XM11_S lab=isense}
 C {lab_pin.sym} 1020 500 0 0 {name=l_XM11_B lab=vdda}
 T {positive half, into the NMOS diode} 1060 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 1520 530 0 0 {name=l_XM12_D lab=dp}
-C {lab_pin.sym} 1480 500 0 0 {name=l_XM12_G lab=dp}
-C {lab_pin.sym} 1520 470 0 0 {name=l_XM12_S lab=vdda}
-C {lab_pin.sym} 1520 500 0 0 {name=l_XM12_B lab=vdda}
-T {ten PMOS units} 1560 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 20 780 0 0 {name=l_XM13_D lab=dn2}
-C {lab_pin.sym} -20 750 0 0 {name=l_XM13_G lab=dp}
-C {lab_pin.sym} 20 720 0 0 {name=l_XM13_S lab=vdda}
-C {lab_pin.sym} 20 750 0 0 {name=l_XM13_B lab=vdda}
-T {folds the negative half down} 60 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 520 720 0 0 {name=l_XM14_D lab=dn}
-C {lab_pin.sym} 480 750 0 0 {name=l_XM14_G lab=dn}
-C {lab_pin.sym} 520 780 0 0 {name=l_XM14_S lab=vss}
-C {lab_pin.sym} 520 750 0 0 {name=l_XM14_B lab=vss}
-T {ten NMOS units, ripple pole below} 560 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1020 720 0 0 {name=l_XM15_D lab=dn2}
-C {lab_pin.sym} 980 750 0 0 {name=l_XM15_G lab=dn2}
-C {lab_pin.sym} 1020 780 0 0 {name=l_XM15_S lab=vss}
-C {lab_pin.sym} 1020 750 0 0 {name=l_XM15_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 780 0 0 {name=l_XM16_D lab=vdda}
-C {lab_pin.sym} 1480 750 0 0 {name=l_XM16_G lab=dn}
-C {lab_pin.sym} 1520 720 0 0 {name=l_XM16_S lab=vdda}
-C {lab_pin.sym} 1520 750 0 0 {name=l_XM16_B lab=vdda}
-T {MOS capacitor, inverted at 0.5 V} 1560 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1030 0 0 {name=l_XM17_D lab=vdda}
-C {lab_pin.sym} -20 1000 0 0 {name=l_XM17_G lab=dn}
-C {lab_pin.sym} 20 970 0 0 {name=l_XM17_S lab=vdda}
-C {lab_pin.sym} 20 1000 0 0 {name=l_XM17_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1030 0 0 {name=l_XM18_D lab=vdda}
-C {lab_pin.sym} 480 1000 0 0 {name=l_XM18_G lab=dn}
-C {lab_pin.sym} 520 970 0 0 {name=l_XM18_S lab=vdda}
-C {lab_pin.sym} 520 1000 0 0 {name=l_XM18_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M19 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1030 0 0 {name=l_XM19_D lab=vdda}
-C {lab_pin.sym} 980 1000 0 0 {name=l_XM19_G lab=dn2}
-C {lab_pin.sym} 1020 970 0 0 {name=l_XM19_S lab=vdda}
-C {lab_pin.sym} 1020 1000 0 0 {name=l_XM19_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M20 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1030 0 0 {name=l_XM20_D lab=vdda}
-C {lab_pin.sym} 1480 1000 0 0 {name=l_XM20_G lab=dn2}
-C {lab_pin.sym} 1520 970 0 0 {name=l_XM20_S lab=vdda}
-C {lab_pin.sym} 1520 1000 0 0 {name=l_XM20_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1280 0 0 {name=l_XM21_D lab=vdda}
-C {lab_pin.sym} -20 1250 0 0 {name=l_XM21_G lab=dn2}
-C {lab_pin.sym} 20 1220 0 0 {name=l_XM21_S lab=vdda}
-C {lab_pin.sym} 20 1250 0 0 {name=l_XM21_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 520 1220 0 0 {name=l_XM22_D lab=pr}
-C {lab_pin.sym} 480 1250 0 0 {name=l_XM22_G lab=vref}
-C {lab_pin.sym} 520 1280 0 0 {name=l_XM22_S lab=vss}
-C {lab_pin.sym} 520 1250 0 0 {name=l_XM22_B lab=vss}
-T {one fifth of the IREF diode} 560 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 1020 1280 0 0 {name=l_XM23_D lab=pr}
-C {lab_pin.sym} 980 1250 0 0 {name=l_XM23_G lab=pr}
-C {lab_pin.sym} 1020 1220 0 0 {name=l_XM23_S lab=vdda}
-C {lab_pin.sym} 1020 1250 0 0 {name=l_XM23_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 1520 1280 0 0 {name=l_XM24_D lab=c}
-C {lab_pin.sym} 1480 1250 0 0 {name=l_XM24_G lab=pr}
-C {lab_pin.sym} 1520 1220 0 0 {name=l_XM24_S lab=vdda}
-C {lab_pin.sym} 1520 1250 0 0 {name=l_XM24_B lab=vdda}
-T {20 nA reference} 1560 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 20 1470 0 0 {name=l_XM25_D lab=c}
-C {lab_pin.sym} -20 1500 0 0 {name=l_XM25_G lab=dn}
-C {lab_pin.sym} 20 1530 0 0 {name=l_XM25_S lab=vss}
-C {lab_pin.sym} 20 1500 0 0 {name=l_XM25_B lab=vss}
-T {|i|/10} 60 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 520 1470 0 0 {name=l_XM26_D lab=c}
-C {lab_pin.sym} 480 1500 0 0 {name=l_XM26_G lab=dn2}
-C {lab_pin.sym} 520 1530 0 0 {name=l_XM26_S lab=vss}
-C {lab_pin.sym} 520 1500 0 0 {name=l_XM26_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1470 0 0 {name=l_XM27_D lab=vss}
-C {lab_pin.sym} 980 1500 0 0 {name=l_XM27_G lab=c}
-C {lab_pin.sym} 1020 1530 0 0 {name=l_XM27_S lab=vss}
-C {lab_pin.sym} 1020 1500 0 0 {name=l_XM27_B lab=vss}
-T {Cint, MOS capacitor, inverted above 0.6 V} 1060 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1470 0 0 {name=l_XM28_D lab=vss}
-C {lab_pin.sym} 1480 1500 0 0 {name=l_XM28_G lab=c}
-C {lab_pin.sym} 1520 1530 0 0 {name=l_XM28_S lab=vss}
-C {lab_pin.sym} 1520 1500 0 0 {name=l_XM28_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M29 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1720 0 0 {name=l_XM29_D lab=vss}
-C {lab_pin.sym} -20 1750 0 0 {name=l_XM29_G lab=c}
-C {lab_pin.sym} 20 1780 0 0 {name=l_XM29_S lab=vss}
-C {lab_pin.sym} 20 1750 0 0 {name=l_XM29_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1720 0 0 {name=l_XM30_D lab=vss}
-C {lab_pin.sym} 480 1750 0 0 {name=l_XM30_G lab=c}
-C {lab_pin.sym} 520 1780 0 0 {name=l_XM30_S lab=vss}
-C {lab_pin.sym} 520 1750 0 0 {name=l_XM30_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1720 0 0 {name=l_XM31_D lab=vss}
-C {lab_pin.sym} 980 1750 0 0 {name=l_XM31_G lab=c}
-C {lab_pin.sym} 1020 1780 0 0 {name=l_XM31_S lab=vss}
-C {lab_pin.sym} 1020 1750 0 0 {name=l_XM31_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M52 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1720 0 0 {name=l_XM52_D lab=vss}
-C {lab_pin.sym} 1480 1750 0 0 {name=l_XM52_G lab=c}
-C {lab_pin.sym} 1520 1780 0 0 {name=l_XM52_S lab=vss}
-C {lab_pin.sym} 1520 1750 0 0 {name=l_XM52_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M53 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1970 0 0 {name=l_XM53_D lab=vss}
-C {lab_pin.sym} -20 2000 0 0 {name=l_XM53_G lab=c}
-C {lab_pin.sym} 20 2030 0 0 {name=l_XM53_S lab=vss}
-C {lab_pin.sym} 20 2000 0 0 {name=l_XM53_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M54 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1970 0 0 {name=l_XM54_D lab=vss}
-C {lab_pin.sym} 480 2000 0 0 {name=l_XM54_G lab=c}
-C {lab_pin.sym} 520 2030 0 0 {name=l_XM54_S lab=vss}
-C {lab_pin.sym} 520 2000 0 0 {name=l_XM54_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M55 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1970 0 0 {name=l_XM55_D lab=vss}
-C {lab_pin.sym} 980 2000 0 0 {name=l_XM55_G lab=c}
-C {lab_pin.sym} 1020 2030 0 0 {name=l_XM55_S lab=vss}
-C {lab_pin.sym} 1020 2000 0 0 {name=l_XM55_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M56 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1970 0 0 {name=l_XM56_D lab=vss}
-C {lab_pin.sym} 1480 2000 0 0 {name=l_XM56_G lab=c}
-C {lab_pin.sym} 1520 2030 0 0 {name=l_XM56_S lab=vss}
-C {lab_pin.sym} 1520 2000 0 0 {name=l_XM56_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M57 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 20 2220 0 0 {name=l_XM57_D lab=pa}
-C {lab_pin.sym} -20 2250 0 0 {name=l_XM57_G lab=c}
-C {lab_pin.sym} 20 2280 0 0 {name=l_XM57_S lab=vss}
-C {lab_pin.sym} 20 2250 0 0 {name=l_XM57_B lab=vss}
-T {V-to-I, long for about 3 uS} 60 2230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2250 0 0 {name=M58 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 520 2280 0 0 {name=l_XM58_D lab=pa}
-C {lab_pin.sym} 480 2250 0 0 {name=l_XM58_G lab=pa}
-C {lab_pin.sym} 520 2220 0 0 {name=l_XM58_S lab=lima}
-C {lab_pin.sym} 520 2250 0 0 {name=l_XM58_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2250 0 0 {name=M59 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 1020 2280 0 0 {name=l_XM59_D lab=ibn_a1}
-C {lab_pin.sym} 980 2250 0 0 {name=l_XM59_G lab=pa}
-C {lab_pin.sym} 1020 2220 0 0 {name=l_XM59_S lab=limb}
-C {lab_pin.sym} 1020 2250 0 0 {name=l_XM59_B lab=vdda}
-T {integral share of the A1 tail} 1060 2230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2250 0 0 {name=M60 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
-C {lab_pin.sym} 1520 2280 0 0 {name=l_XM60_D lab=lima}
-C {lab_pin.sym} 1480 2250 0 0 {name=l_XM60_G lab=pb}
-C {lab_pin.sym} 1520 2220 0 0 {name=l_XM60_S lab=vdda}
-C {lab_pin.sym} 1520 2250 0 0 {name=l_XM60_B lab=vdda}
-T {both legs clamped at 0.75 uA} 1560 2230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=M61 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
-C {lab_pin.sym} 20 2530 0 0 {name=l_XM61_D lab=limb}
-C {lab_pin.sym} -20 2500 0 0 {name=l_XM61_G lab=pb}
-C {lab_pin.sym} 20 2470 0 0 {name=l_XM61_S lab=vdda}
-C {lab_pin.sym} 20 2500 0 0 {name=l_XM61_B lab=vdda}
-T {equal drops keep the copy 1:1} 60 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=5}
-C {lab_pin.sym} 520 2530 0 0 {name=l_XM32_D lab=ibn_a1}
-C {lab_pin.sym} 480 2500 0 0 {name=l_XM32_G lab=pr}
-C {lab_pin.sym} 520 2470 0 0 {name=l_XM32_S lab=vdda}
-C {lab_pin.sym} 520 2500 0 0 {name=l_XM32_B lab=vdda}
-T {0.1 uA reference} 560 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
-C {lab_pin.sym} 1020 2470 0 0 {name=l_XM33_D lab=ibn_a1}
-C {lab_pin.sym} 980 2500 0 0 {name=l_XM33_G lab=dn}
-C {lab_pin.sym} 1020 2530 0 0 {name=l_XM33_S lab=vss}
-C {lab_pin.sym} 1020 2500 0 0 {name=l_XM33_B lab=vss}
-T {|i|/2} 1060 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
-C {lab_pin.sym} 1520 2470 0 0 {name=l_XM34_D lab=ibn_a1}
-C {lab_pin.sym} 1480 2500 0 0 {name=l_XM34_G lab=dn2}
-C {lab_pin.sym} 1520 2530 0 0 {name=l_XM34_S lab=vss}
-C {lab_pin.sym} 1520 2500 0 0 {name=l_XM34_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 20 2720 0 0 {name=l_XM35_D lab=vpre}
-C {lab_pin.sym} -20 2750 0 0 {name=l_XM35_G lab=vpre}
-C {lab_pin.sym} 20 2780 0 0 {name=l_XM35_S lab=vss}
-C {lab_pin.sym} 20 2750 0 0 {name=l_XM35_B lab=vss}
-T {replica of the V-to-I device} 60 2730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M36 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 520 2720 0 0 {name=l_XM36_D lab=c}
-C {lab_pin.sym} 480 2750 0 0 {name=l_XM36_G lab=kick}
-C {lab_pin.sym} 520 2780 0 0 {name=l_XM36_S lab=vpre}
-C {lab_pin.sym} 520 2750 0 0 {name=l_XM36_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2750 0 0 {name=M37 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 2780 0 0 {name=l_XM37_D lab=c}
-C {lab_pin.sym} 980 2750 0 0 {name=l_XM37_G lab=kick_b}
-C {lab_pin.sym} 1020 2720 0 0 {name=l_XM37_S lab=vpre}
-C {lab_pin.sym} 1020 2750 0 0 {name=l_XM37_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2750 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=18 L=2 nf=9}
-C {lab_pin.sym} 1520 2780 0 0 {name=l_XM38_D lab=kl}
-C {lab_pin.sym} 1480 2750 0 0 {name=l_XM38_G lab=pr}
-C {lab_pin.sym} 1520 2720 0 0 {name=l_XM38_S lab=vdda}
-C {lab_pin.sym} 1520 2750 0 0 {name=l_XM38_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 20 2970 0 0 {name=l_XM39_D lab=kl}
-C {lab_pin.sym} -20 3000 0 0 {name=l_XM39_G lab=dn}
-C {lab_pin.sym} 20 3030 0 0 {name=l_XM39_S lab=vss}
-C {lab_pin.sym} 20 3000 0 0 {name=l_XM39_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3000 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 520 2970 0 0 {name=l_XM40_D lab=kl}
-C {lab_pin.sym} 480 3000 0 0 {name=l_XM40_G lab=dn2}
-C {lab_pin.sym} 520 3030 0 0 {name=l_XM40_S lab=vss}
-C {lab_pin.sym} 520 3000 0 0 {name=l_XM40_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=22 L=2 nf=11}
-C {lab_pin.sym} 1020 3030 0 0 {name=l_XM41_D lab=kh}
-C {lab_pin.sym} 980 3000 0 0 {name=l_XM41_G lab=pr}
-C {lab_pin.sym} 1020 2970 0 0 {name=l_XM41_S lab=vdda}
-C {lab_pin.sym} 1020 3000 0 0 {name=l_XM41_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1520 2970 0 0 {name=l_XM42_D lab=kh}
-C {lab_pin.sym} 1480 3000 0 0 {name=l_XM42_G lab=dn}
-C {lab_pin.sym} 1520 3030 0 0 {name=l_XM42_S lab=vss}
-C {lab_pin.sym} 1520 3000 0 0 {name=l_XM42_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3250 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 20 3220 0 0 {name=l_XM43_D lab=kh}
-C {lab_pin.sym} -20 3250 0 0 {name=l_XM43_G lab=dn2}
-C {lab_pin.sym} 20 3280 0 0 {name=l_XM43_S lab=vss}
-C {lab_pin.sym} 20 3250 0 0 {name=l_XM43_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 520 3220 0 0 {name=l_XM44_D lab=kl}
-C {lab_pin.sym} 480 3250 0 0 {name=l_XM44_G lab=kick}
-C {lab_pin.sym} 520 3280 0 0 {name=l_XM44_S lab=vss}
-C {lab_pin.sym} 520 3250 0 0 {name=l_XM44_B lab=vss}
-T {both low while kicked, so no gate sits mid-rail} 560 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 3220 0 0 {name=l_XM45_D lab=kh}
-C {lab_pin.sym} 980 3250 0 0 {name=l_XM45_G lab=kick}
-C {lab_pin.sym} 1020 3280 0 0 {name=l_XM45_S lab=vss}
-C {lab_pin.sym} 1020 3250 0 0 {name=l_XM45_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3250 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 1500 3220 0 0 {name=l_XC2_c0 lab=kl}
-C {lab_pin.sym} 1500 3280 0 0 {name=l_XC2_c1 lab=vss}
-T {averages the ripple, 0.8 pF} 1560 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3500 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 0 3470 0 0 {name=l_XC3_c0 lab=kh}
-C {lab_pin.sym} 0 3530 0 0 {name=l_XC3_c1 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3500 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 520 3530 0 0 {name=l_XM46_D lab=khb}
-C {lab_pin.sym} 480 3500 0 0 {name=l_XM46_G lab=kh}
-C {lab_pin.sym} 520 3470 0 0 {name=l_XM46_S lab=vdda}
-C {lab_pin.sym} 520 3500 0 0 {name=l_XM46_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 3470 0 0 {name=l_XM47_D lab=khb}
-C {lab_pin.sym} 980 3500 0 0 {name=l_XM47_G lab=kh}
-C {lab_pin.sym} 1020 3530 0 0 {name=l_XM47_S lab=vss}
-C {lab_pin.sym} 1020 3500 0 0 {name=l_XM47_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 1520 3530 0 0 {name=l_XM48_D lab=nor1}
-C {lab_pin.sym} 1480 3500 0 0 {name=l_XM48_G lab=kl}
-C {lab_pin.sym} 1520 3470 0 0 {name=l_XM48_S lab=vdda}
-C {lab_pin.sym} 1520 3500 0 0 {name=l_XM48_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3750 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 20 3780 0 0 {name=l_XM49_D lab=amp_ok}
-C {lab_pin.sym} -20 3750 0 0 {name=l_XM49_G lab=khb}
-C {lab_pin.sym} 20 3720 0 0 {name=l_XM49_S lab=nor1}
-C {lab_pin.sym} 20 3750 0 0 {name=l_XM49_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3750 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 520 3720 0 0 {name=l_XM50_D lab=amp_ok}
-C {lab_pin.sym} 480 3750 0 0 {name=l_XM50_G lab=kl}
-C {lab_pin.sym} 520 3780 0 0 {name=l_XM50_S lab=vss}
-C {lab_pin.sym} 520 3750 0 0 {name=l_XM50_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3750 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 3720 0 0 {name=l_XM51_D lab=amp_ok}
-C {lab_pin.sym} 980 3750 0 0 {name=l_XM51_G lab=khb}
-C {lab_pin.sym} 1020 3780 0 0 {name=l_XM51_S lab=vss}
-C {lab_pin.sym} 1020 3750 0 0 {name=l_XM51_B lab=vss}
-C {capa.sym} 1500 3750 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1500 3720 0 0 {name=l_Cw1_p lab=isense}
-C {lab_pin.sym} 1500 3780 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 0 4000 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 0 3970 0 0 {name=l_Cw2_p lab=g}
-C {lab_pin.sym} 0 4030 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 500 4000 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 500 3970 0 0 {name=l_Cw3_p lab=ibn_a1}
-C {lab_pin.sym} 500 4030 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 1000 4000 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 1000 3970 0 0 {name=l_Cw4_p lab=amp_ok}
-C {lab_pin.sym} 1000 4030 0 0 {name=l_Cw4_m lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=M62 model=nfet_01v8_lvt spiceprefix=X W=1 L=1 nf=1}
+C {lab_pin.sym} 1520 470 0 0 {name=l_XM62_D lab=vdda}
+C {lab_pin.sym} 1480 500 0 0 {name=l_XM62_G lab=g}
+C {lab_pin.sym} 1520 530 0 0 {name=l_XM62_S lab=gp}
+C {lab_pin.sym} 1520 500 0 0 {name=l_XM62_B lab=vss}
+T {follower, so the amplifier's low limit still turns XM11 on} 1560 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M63 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 20 720 0 0 {name=l_XM63_D lab=gp}
+C {lab_pin.sym} -20 750 0 0 {name=l_XM63_G lab=ibn}
+C {lab_pin.sym} 20 780 0 0 {name=l_XM63_S lab=vss}
+C {lab_pin.sym} 20 750 0 0 {name=l_XM63_B lab=vss}
+T {0.25 uA} 60 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 520 780 0 0 {name=l_XM12_D lab=dp}
+C {lab_pin.sym} 480 750 0 0 {name=l_XM12_G lab=dp}
+C {lab_pin.sym} 520 720 0 0 {name=l_XM12_S lab=vdda}
+C {lab_pin.sym} 520 750 0 0 {name=l_XM12_B lab=vdda}
+T {ten PMOS units} 560 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 1020 780 0 0 {name=l_XM13_D lab=dn2}
+C {lab_pin.sym} 980 750 0 0 {name=l_XM13_G lab=dp}
+C {lab_pin.sym} 1020 720 0 0 {name=l_XM13_S lab=vdda}
+C {lab_pin.sym} 1020 750 0 0 {name=l_XM13_B lab=vdda}
+T {folds the negative half down} 1060 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1520 720 0 0 {name=l_XM14_D lab=dn}
+C {lab_pin.sym} 1480 750 0 0 {name=l_XM14_G lab=dn}
+C {lab_pin.sym} 1520 780 0 0 {name=l_XM14_S lab=vss}
+C {lab_pin.sym} 1520 750 0 0 {name=l_XM14_B lab=vss}
+T {ten NMOS units, ripple pole below} 1560 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 20 970 0 0 {name=l_XM15_D lab=dn2}
+C {lab_pin.sym} -20 1000 0 0 {name=l_XM15_G lab=dn2}
+C {lab_pin.sym} 20 1030 0 0 {name=l_XM15_S lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l_XM15_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1030 0 0 {name=l_XM16_D lab=vdda}
+C {lab_pin.sym} 480 1000 0 0 {name=l_XM16_G lab=dn}
+C {lab_pin.sym} 520 970 0 0 {name=l_XM16_S lab=vdda}
+C {lab_pin.sym} 520 1000 0 0 {name=l_XM16_B lab=vdda}
+T {MOS capacitor, inverted at 0.5 V} 560 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1030 0 0 {name=l_XM17_D lab=vdda}
+C {lab_pin.sym} 980 1000 0 0 {name=l_XM17_G lab=dn}
+C {lab_pin.sym} 1020 970 0 0 {name=l_XM17_S lab=vdda}
+C {lab_pin.sym} 1020 1000 0 0 {name=l_XM17_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1030 0 0 {name=l_XM18_D lab=vdda}
+C {lab_pin.sym} 1480 1000 0 0 {name=l_XM18_G lab=dn}
+C {lab_pin.sym} 1520 970 0 0 {name=l_XM18_S lab=vdda}
+C {lab_pin.sym} 1520 1000 0 0 {name=l_XM18_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M19 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1280 0 0 {name=l_XM19_D lab=vdda}
+C {lab_pin.sym} -20 1250 0 0 {name=l_XM19_G lab=dn2}
+C {lab_pin.sym} 20 1220 0 0 {name=l_XM19_S lab=vdda}
+C {lab_pin.sym} 20 1250 0 0 {name=l_XM19_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1250 0 0 {name=M20 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1280 0 0 {name=l_XM20_D lab=vdda}
+C {lab_pin.sym} 480 1250 0 0 {name=l_XM20_G lab=dn2}
+C {lab_pin.sym} 520 1220 0 0 {name=l_XM20_S lab=vdda}
+C {lab_pin.sym} 520 1250 0 0 {name=l_XM20_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1280 0 0 {name=l_XM21_D lab=vdda}
+C {lab_pin.sym} 980 1250 0 0 {name=l_XM21_G lab=dn2}
+C {lab_pin.sym} 1020 1220 0 0 {name=l_XM21_S lab=vdda}
+C {lab_pin.sym} 1020 1250 0 0 {name=l_XM21_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 1520 1220 0 0 {name=l_XM22_D lab=pr}
+C {lab_pin.sym} 1480 1250 0 0 {name=l_XM22_G lab=vref}
+C {lab_pin.sym} 1520 1280 0 0 {name=l_XM22_S lab=vss}
+C {lab_pin.sym} 1520 1250 0 0 {name=l_XM22_B lab=vss}
+T {one fifth of the IREF diode} 1560 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 20 1530 0 0 {name=l_XM23_D lab=pr}
+C {lab_pin.sym} -20 1500 0 0 {name=l_XM23_G lab=pr}
+C {lab_pin.sym} 20 1470 0 0 {name=l_XM23_S lab=vdda}
+C {lab_pin.sym} 20 1500 0 0 {name=l_XM23_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 520 1530 0 0 {name=l_XM24_D lab=c}
+C {lab_pin.sym} 480 1500 0 0 {name=l_XM24_G lab=pr}
+C {lab_pin.sym} 520 1470 0 0 {name=l_XM24_S lab=vdda}
+C {lab_pin.sym} 520 1500 0 0 {name=l_XM24_B lab=vdda}
+T {20 nA reference} 560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 1020 1470 0 0 {name=l_XM25_D lab=c}
+C {lab_pin.sym} 980 1500 0 0 {name=l_XM25_G lab=dn}
+C {lab_pin.sym} 1020 1530 0 0 {name=l_XM25_S lab=vss}
+C {lab_pin.sym} 1020 1500 0 0 {name=l_XM25_B lab=vss}
+T {|i|/10} 1060 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 1520 1470 0 0 {name=l_XM26_D lab=c}
+C {lab_pin.sym} 1480 1500 0 0 {name=l_XM26_G lab=dn2}
+C {lab_pin.sym} 1520 1530 0 0 {name=l_XM26_S lab=vss}
+C {lab_pin.sym} 1520 1500 0 0 {name=l_XM26_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1720 0 0 {name=l_XM27_D lab=vss}
+C {lab_pin.sym} -20 1750 0 0 {name=l_XM27_G lab=c}
+C {lab_pin.sym} 20 1780 0 0 {name=l_XM27_S lab=vss}
+C {lab_pin.sym} 20 1750 0 0 {name=l_XM27_B lab=vss}
+T {Cint, MOS capacitor, inverted above 0.6 V} 60 1730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1720 0 0 {name=l_XM28_D lab=vss}
+C {lab_pin.sym} 480 1750 0 0 {name=l_XM28_G lab=c}
+C {lab_pin.sym} 520 1780 0 0 {name=l_XM28_S lab=vss}
+C {lab_pin.sym} 520 1750 0 0 {name=l_XM28_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M29 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1720 0 0 {name=l_XM29_D lab=vss}
+C {lab_pin.sym} 980 1750 0 0 {name=l_XM29_G lab=c}
+C {lab_pin.sym} 1020 1780 0 0 {name=l_XM29_S lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l_XM29_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1720 0 0 {name=l_XM30_D lab=vss}
+C {lab_pin.sym} 1480 1750 0 0 {name=l_XM30_G lab=c}
+C {lab_pin.sym} 1520 1780 0 0 {name=l_XM30_S lab=vss}
+C {lab_pin.sym} 1520 1750 0 0 {name=l_XM30_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1970 0 0 {name=l_XM31_D lab=vss}
+C {lab_pin.sym} -20 2000 0 0 {name=l_XM31_G lab=c}
+C {lab_pin.sym} 20 2030 0 0 {name=l_XM31_S lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l_XM31_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M52 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1970 0 0 {name=l_XM52_D lab=vss}
+C {lab_pin.sym} 480 2000 0 0 {name=l_XM52_G lab=c}
+C {lab_pin.sym} 520 2030 0 0 {name=l_XM52_S lab=vss}
+C {lab_pin.sym} 520 2000 0 0 {name=l_XM52_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M53 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1970 0 0 {name=l_XM53_D lab=vss}
+C {lab_pin.sym} 980 2000 0 0 {name=l_XM53_G lab=c}
+C {lab_pin.sym} 1020 2030 0 0 {name=l_XM53_S lab=vss}
+C {lab_pin.sym} 1020 2000 0 0 {name=l_XM53_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M54 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1970 0 0 {name=l_XM54_D lab=vss}
+C {lab_pin.sym} 1480 2000 0 0 {name=l_XM54_G lab=c}
+C {lab_pin.sym} 1520 2030 0 0 {name=l_XM54_S lab=vss}
+C {lab_pin.sym} 1520 2000 0 0 {name=l_XM54_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M55 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 2220 0 0 {name=l_XM55_D lab=vss}
+C {lab_pin.sym} -20 2250 0 0 {name=l_XM55_G lab=c}
+C {lab_pin.sym} 20 2280 0 0 {name=l_XM55_S lab=vss}
+C {lab_pin.sym} 20 2250 0 0 {name=l_XM55_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M56 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 2220 0 0 {name=l_XM56_D lab=vss}
+C {lab_pin.sym} 480 2250 0 0 {name=l_XM56_G lab=c}
+C {lab_pin.sym} 520 2280 0 0 {name=l_XM56_S lab=vss}
+C {lab_pin.sym} 520 2250 0 0 {name=l_XM56_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M57 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1020 2220 0 0 {name=l_XM57_D lab=pa}
+C {lab_pin.sym} 980 2250 0 0 {name=l_XM57_G lab=c}
+C {lab_pin.sym} 1020 2280 0 0 {name=l_XM57_S lab=vss}
+C {lab_pin.sym} 1020 2250 0 0 {name=l_XM57_B lab=vss}
+T {V-to-I, long for about 3 uS} 1060 2230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2250 0 0 {name=M58 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1520 2280 0 0 {name=l_XM58_D lab=pa}
+C {lab_pin.sym} 1480 2250 0 0 {name=l_XM58_G lab=pa}
+C {lab_pin.sym} 1520 2220 0 0 {name=l_XM58_S lab=lima}
+C {lab_pin.sym} 1520 2250 0 0 {name=l_XM58_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=M59 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 20 2530 0 0 {name=l_XM59_D lab=ibn_a1}
+C {lab_pin.sym} -20 2500 0 0 {name=l_XM59_G lab=pa}
+C {lab_pin.sym} 20 2470 0 0 {name=l_XM59_S lab=limb}
+C {lab_pin.sym} 20 2500 0 0 {name=l_XM59_B lab=vdda}
+T {integral share of the A1 tail} 60 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2500 0 0 {name=M60 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
+C {lab_pin.sym} 520 2530 0 0 {name=l_XM60_D lab=lima}
+C {lab_pin.sym} 480 2500 0 0 {name=l_XM60_G lab=pb}
+C {lab_pin.sym} 520 2470 0 0 {name=l_XM60_S lab=vdda}
+C {lab_pin.sym} 520 2500 0 0 {name=l_XM60_B lab=vdda}
+T {both legs clamped at 0.75 uA} 560 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2500 0 0 {name=M61 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
+C {lab_pin.sym} 1020 2530 0 0 {name=l_XM61_D lab=limb}
+C {lab_pin.sym} 980 2500 0 0 {name=l_XM61_G lab=pb}
+C {lab_pin.sym} 1020 2470 0 0 {name=l_XM61_S lab=vdda}
+C {lab_pin.sym} 1020 2500 0 0 {name=l_XM61_B lab=vdda}
+T {equal drops keep the copy 1:1} 1060 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=5}
+C {lab_pin.sym} 1520 2530 0 0 {name=l_XM32_D lab=ibn_a1}
+C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=pr}
+C {lab_pin.sym} 1520 2470 0 0 {name=l_XM32_S lab=vdda}
+C {lab_pin.sym} 1520 2500 0 0 {name=l_XM32_B lab=vdda}
+T {0.1 uA reference} 1560 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
+C {lab_pin.sym} 20 2720 0 0 {name=l_XM33_D lab=ibn_a1}
+C {lab_pin.sym} -20 2750 0 0 {name=l_XM33_G lab=dn}
+C {lab_pin.sym} 20 2780 0 0 {name=l_XM33_S lab=vss}
+C {lab_pin.sym} 20 2750 0 0 {name=l_XM33_B lab=vss}
+T {|i|/2} 60 2730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
+C {lab_pin.sym} 520 2720 0 0 {name=l_XM34_D lab=ibn_a1}
+C {lab_pin.sym} 480 2750 0 0 {name=l_XM34_G lab=dn2}
+C {lab_pin.sym} 520 2780 0 0 {name=l_XM34_S lab=vss}
+C {lab_pin.sym} 520 2750 0 0 {name=l_XM34_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2750 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1020 2720 0 0 {name=l_XM35_D lab=vpre}
+C {lab_pin.sym} 980 2750 0 0 {name=l_XM35_G lab=vpre}
+C {lab_pin.sym} 1020 2780 0 0 {name=l_XM35_S lab=vss}
+C {lab_pin.sym} 1020 2750 0 0 {name=l_XM35_B lab=vss}
+T {replica of the V-to-I device} 1060 2730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2750 0 0 {name=M36 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 2720 0 0 {name=l_XM36_D lab=c}
+C {lab_pin.sym} 1480 2750 0 0 {name=l_XM36_G lab=kick}
+C {lab_pin.sym} 1520 2780 0 0 {name=l_XM36_S lab=vpre}
+C {lab_pin.sym} 1520 2750 0 0 {name=l_XM36_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=M37 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 3030 0 0 {name=l_XM37_D lab=c}
+C {lab_pin.sym} -20 3000 0 0 {name=l_XM37_G lab=kick_b}
+C {lab_pin.sym} 20 2970 0 0 {name=l_XM37_S lab=vpre}
+C {lab_pin.sym} 20 3000 0 0 {name=l_XM37_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=18 L=2 nf=9}
+C {lab_pin.sym} 520 3030 0 0 {name=l_XM38_D lab=kl}
+C {lab_pin.sym} 480 3000 0 0 {name=l_XM38_G lab=pr}
+C {lab_pin.sym} 520 2970 0 0 {name=l_XM38_S lab=vdda}
+C {lab_pin.sym} 520 3000 0 0 {name=l_XM38_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1020 2970 0 0 {name=l_XM39_D lab=kl}
+C {lab_pin.sym} 980 3000 0 0 {name=l_XM39_G lab=dn}
+C {lab_pin.sym} 1020 3030 0 0 {name=l_XM39_S lab=vss}
+C {lab_pin.sym} 1020 3000 0 0 {name=l_XM39_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1520 2970 0 0 {name=l_XM40_D lab=kl}
+C {lab_pin.sym} 1480 3000 0 0 {name=l_XM40_G lab=dn2}
+C {lab_pin.sym} 1520 3030 0 0 {name=l_XM40_S lab=vss}
+C {lab_pin.sym} 1520 3000 0 0 {name=l_XM40_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=22 L=2 nf=11}
+C {lab_pin.sym} 20 3280 0 0 {name=l_XM41_D lab=kh}
+C {lab_pin.sym} -20 3250 0 0 {name=l_XM41_G lab=pr}
+C {lab_pin.sym} 20 3220 0 0 {name=l_XM41_S lab=vdda}
+C {lab_pin.sym} 20 3250 0 0 {name=l_XM41_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 520 3220 0 0 {name=l_XM42_D lab=kh}
+C {lab_pin.sym} 480 3250 0 0 {name=l_XM42_G lab=dn}
+C {lab_pin.sym} 520 3280 0 0 {name=l_XM42_S lab=vss}
+C {lab_pin.sym} 520 3250 0 0 {name=l_XM42_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1020 3220 0 0 {name=l_XM43_D lab=kh}
+C {lab_pin.sym} 980 3250 0 0 {name=l_XM43_G lab=dn2}
+C {lab_pin.sym} 1020 3280 0 0 {name=l_XM43_S lab=vss}
+C {lab_pin.sym} 1020 3250 0 0 {name=l_XM43_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 3220 0 0 {name=l_XM44_D lab=kl}
+C {lab_pin.sym} 1480 3250 0 0 {name=l_XM44_G lab=kick}
+C {lab_pin.sym} 1520 3280 0 0 {name=l_XM44_S lab=vss}
+C {lab_pin.sym} 1520 3250 0 0 {name=l_XM44_B lab=vss}
+T {both low while kicked, so no gate sits mid-rail} 1560 3230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 3470 0 0 {name=l_XM45_D lab=kh}
+C {lab_pin.sym} -20 3500 0 0 {name=l_XM45_G lab=kick}
+C {lab_pin.sym} 20 3530 0 0 {name=l_XM45_S lab=vss}
+C {lab_pin.sym} 20 3500 0 0 {name=l_XM45_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3500 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 500 3470 0 0 {name=l_XC2_c0 lab=kl}
+C {lab_pin.sym} 500 3530 0 0 {name=l_XC2_c1 lab=vss}
+T {averages the ripple, 0.8 pF} 560 3480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3500 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 1000 3470 0 0 {name=l_XC3_c0 lab=kh}
+C {lab_pin.sym} 1000 3530 0 0 {name=l_XC3_c1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1520 3530 0 0 {name=l_XM46_D lab=khb}
+C {lab_pin.sym} 1480 3500 0 0 {name=l_XM46_G lab=kh}
+C {lab_pin.sym} 1520 3470 0 0 {name=l_XM46_S lab=vdda}
+C {lab_pin.sym} 1520 3500 0 0 {name=l_XM46_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 3720 0 0 {name=l_XM47_D lab=khb}
+C {lab_pin.sym} -20 3750 0 0 {name=l_XM47_G lab=kh}
+C {lab_pin.sym} 20 3780 0 0 {name=l_XM47_S lab=vss}
+C {lab_pin.sym} 20 3750 0 0 {name=l_XM47_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3750 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 520 3780 0 0 {name=l_XM48_D lab=nor1}
+C {lab_pin.sym} 480 3750 0 0 {name=l_XM48_G lab=kl}
+C {lab_pin.sym} 520 3720 0 0 {name=l_XM48_S lab=vdda}
+C {lab_pin.sym} 520 3750 0 0 {name=l_XM48_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3750 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 1020 3780 0 0 {name=l_XM49_D lab=amp_ok}
+C {lab_pin.sym} 980 3750 0 0 {name=l_XM49_G lab=khb}
+C {lab_pin.sym} 1020 3720 0 0 {name=l_XM49_S lab=nor1}
+C {lab_pin.sym} 1020 3750 0 0 {name=l_XM49_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1520 3720 0 0 {name=l_XM50_D lab=amp_ok}
+C {lab_pin.sym} 1480 3750 0 0 {name=l_XM50_G lab=kl}
+C {lab_pin.sym} 1520 3780 0 0 {name=l_XM50_S lab=vss}
+C {lab_pin.sym} 1520 3750 0 0 {name=l_XM50_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4000 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l_XM51_D lab=amp_ok}
+C {lab_pin.sym} -20 4000 0 0 {name=l_XM51_G lab=khb}
+C {lab_pin.sym} 20 4030 0 0 {name=l_XM51_S lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l_XM51_B lab=vss}
+C {capa.sym} 500 4000 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 500 3970 0 0 {name=l_Cw1_p lab=isense}
+C {lab_pin.sym} 500 4030 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 1000 4000 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 1000 3970 0 0 {name=l_Cw2_p lab=g}
+C {lab_pin.sym} 1000 4030 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 1500 4000 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 1500 3970 0 0 {name=l_Cw3_p lab=ibn_a1}
+C {lab_pin.sym} 1500 4030 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 0 4250 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 0 4220 0 0 {name=l_Cw4_p lab=amp_ok}
+C {lab_pin.sym} 0 4280 0 0 {name=l_Cw4_m lab=vss}

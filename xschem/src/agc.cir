@@ -18,7 +18,9 @@ XM9  g da vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 
 * class-B rectifier, LVT to narrow the dead band
 XM10 dp g isense vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1    ; negative half, from the PMOS diode
-XM11 dn g isense vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1   ; positive half, into the NMOS diode
+XM11 dn gp isense vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1  ; positive half, into the NMOS diode
+XM62 vdda g gp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1         ; follower, so the amplifier's low limit still turns XM11 on
+XM63 gp ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA
 XM12 dp dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10        ; ten PMOS units
 XM13 dn2 dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; folds the negative half down
 XM14 dn dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10          ; ten NMOS units, ripple pole below

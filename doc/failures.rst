@@ -1,0 +1,86 @@
+========================================
+quadsrc design failures
+========================================
+
+1 Failures met during design
+============================
+
+Each failure below was met in simulation on the way to the first cut, with
+its cause and the fix that was made. All runs are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - block
+     - failure and cause
+     - fix
+   * - bias
+     - The start-up pull-up (pfet_01v8 W=0.42 L=20) stopped the slow-corner
+       run with a model error (negative Pclm in that bin).
+     - L=8, the longest length the ss bin accepts there.
+   * - agc
+     - The clamp of the integral share sat in series with the PMOS copy only,
+       and its 28 mV drop cut the copy from 0.53 to 0.33 uA in weak inversion.
+     - The clamp is repeated in the diode leg, so both legs see equal drops.
+   * - agc
+     - An NMOS cascode used as the upper clamp pushed the V-to-I device into
+       triode and halved its current.
+     - Replaced by the matched PMOS clamps above.
+   * - agc
+     - With a stand-in output mirror, the DC offset of the sense leg flowed
+       through the rectifier and the proportional path starved slice A1, so
+       the oscillator stayed damped.
+     - The real cascoded mirror keeps the sense offset small against the
+       0.2 uA reference; the rectifier's DC response is a known limit of
+       this loop (datasheet, section 4).
+   * - buffer
+     - With a standard-threshold PMOS mirror load (Vth about 1.0 V) the
+       diode-side input device fell into triode at the slow corner.
+     - pfet_01v8_lvt load.
+   * - levelshift
+     - After VDDD fell, the internal complementary input sat part-way on and
+       drew 0.38 nA from VDDA.
+     - The VDDA-side default also clears that node.
+   * - outmirror
+     - Copies made as one device of many fingers did not hold a ratio of 32
+       at ss and ff, because the kit scales its corner threshold shift with
+       the total width of an instance (33.9 at ss, 30.9 at ff).
+     - The x32 outputs are 32 repeated unit instances.
+   * - trimdac
+     - A plain beta multiplier at stage B's current density compressed the
+       gm span to 0.576 and 1.68 of the default (the law wants 0.549 and
+       1.786), and DIBL moved its current by 4% over the supply range.
+     - Degeneration under the unit device and an NMOS cascode on the K
+       branch.
+   * - trimdac
+     - Standard PMOS mirrors left the cascode 9 mV at the slow corner.
+     - LVT PMOS mirrors behind a standard-threshold header, so power-down
+       still has an off standard device in series.
+   * - quadsrc
+     - The first whole-circuit run oscillated at 143 kHz at tt. The trim
+       bits of the test fixture came out as 1.8 V times the wrong number,
+       because braces inside a B-source expression are not evaluated as a
+       parameter expression, so every segment was shorted (code 63).
+     - The bits are computed as parameters first.
+   * - quadsrc
+     - The slow-corner run stopped at 4 ps with a time step too small on a
+       trim input driven by a B-source with no source impedance.
+     - Every fixture input has 50 ohm of source impedance.
+   * - biasstart
+     - The bench read 90 us (never settled) because trapezoidal integration
+       rang by 9% on the probed diode currents.
+     - The bench integrates with gear; the bias itself settles in about
+       1 us.
+   * - tone
+     - Iterating the electrode precharge took three whole-circuit runs of
+       up to 8 CPU minutes with mismatch.
+     - The fixture holds the 47 nF at 100 kohm times the output's own DC
+       current until the bias settles, so one run does.
+
+2 Missed limits
+===============
+
+No limit is counted as missed after three attempts yet. Rows that are still
+unmet stand in signoff/pending with their best figure, and their attempts are
+counted here as they are made.
