@@ -57,7 +57,7 @@ Cel   el vmid 47n
 Rsh   el vmid 100k
 Bpc   pc vmid v = 1e5*i(viout)
 Spc   el pc hold 0 precharge
-Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+10n} 0)
+Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+1u} 0)
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 * demodulator inputs

@@ -6,7 +6,7 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 34u
+.param t_hold = 30u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 
@@ -15,13 +15,16 @@ set num_threads=1
 save v(vout_i) v(vmid) v(ready) v(fault)
 tran 20n 700u 0 50n
 let vi = v(vout_i) - v(vmid)
-meas tran t_first when vi=0 rise=1 td=450u
-meas tran t_last when vi=0 rise=21 td=450u
+* crossings of the mean, so an offset larger than the swing still counts
+meas tran vi_mean avg vi from=350u to=700u
+let vi = vi - vi_mean
+meas tran t_first when vi=0 rise=1 td=350u
+meas tran t_last when vi=0 rise=21 td=350u
 if t_last > t_first
   let freq_khz = 20 / (t_last - t_first) / 1e3
   echo "freq_khz = $&freq_khz"
 else
-  echo "no oscillation between 450 us and 700 us"
+  echo "no oscillation between 350 us and 700 us"
 end
 .endc
 .end

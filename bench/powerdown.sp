@@ -6,7 +6,7 @@ powerdown : analog supply current of quadsrc in power-down
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 150u
-.param t_hold = 34u
+.param t_hold = 30u
 .param clk_pulses = 150
 
 .include bench/fixture.spice
@@ -23,12 +23,15 @@ meas tran ien avg i(vdda) from=220u to=260u
 let ipd_en_na = -ien * 1e9
 let swing_before_mv = swing * 1e3
 echo "swing_before_mv = $&swing_before_mv"
+* the vector stays in the first plot: carry its value over in a variable
+set ipd_en_value = "$&ipd_en_na"
 
 * VDDD absent from the start
 alter vddd dc=0
 tran 20n 100u 0 50n
 meas tran iabs avg i(vdda) from=60u to=100u
 let ipd_vddd_na = -iabs * 1e9
+let ipd_en_na = $ipd_en_value
 
 echo "ipd_en_na = $&ipd_en_na"
 echo "ipd_vddd_na = $&ipd_vddd_na"

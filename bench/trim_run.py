@@ -30,8 +30,11 @@ set num_threads=1
 save v(vout_i) v(vmid)
 tran 20n 700u 0 50n
 let vi = v(vout_i) - v(vmid)
-meas tran t_first when vi=0 rise=1 td=450u
-meas tran t_last when vi=0 rise=21 td=450u
+* crossings of the mean, so an offset larger than the swing still counts
+meas tran vi_mean avg vi from=350u to=700u
+let vi = vi - vi_mean
+meas tran t_first when vi=0 rise=1 td=350u
+meas tran t_last when vi=0 rise=21 td=350u
 let freq_hz = 20 / (t_last - t_first)
 echo "freq_hz = $&freq_hz"
 .endc
@@ -76,7 +79,7 @@ def simulate(name, header_text, code, workdir):
         f"{header_text}\n"
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
         f".param code = {code}\n"
-        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 34u\n"
+        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 30u\n"
         ".param clk_pulses = 1e6\n"
         f"{fixture_text()}\n{CONTROL}")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,

@@ -77,6 +77,41 @@ its cause and the fix that was made. All runs are on the schematic.
        up to 8 CPU minutes with mismatch.
      - The fixture holds the 47 nF at 100 kohm times the output's own DC
        current until the bias settles, so one run does.
+   * - quadsrc
+     - The slow corner did not oscillate. The kit's models are binned, and
+       without the simulator option wnflag a device of several fingers took
+       the bin of its total width; the preset source of the amplitude loop
+       (pfet_01v8 W=4 L=2 nf=2) then fell in pshort_model.20, whose Vsat is
+       negative at -20 C, and carried no current.
+     - Every simulation sets wnflag=1, so bins are chosen by finger width,
+       as the kit's own xschem test benches do.
+   * - gm_a
+     - Still no oscillation at the slow corner: the PMOS tail of slice A0
+       (W=2 L=4) had 0.17 V left at ss, 1.62 V, -20 C, carried 669 nA
+       against 881 nA in the NMOS tail, and the difference set a 9 mV
+       offset at z+ and 0.2 uA of DC in the sense leg, which the amplitude
+       loop read as amplitude.
+     - Both PMOS tails are W=8 L=4, deeper in weak inversion; the tails
+       then differ by 8% and the offset is 4 mV.
+   * - agc
+     - The slow corner still sat still: the integral share was clamped at
+       0.55 uA there, which gave gmA R = 1.11 against losses of about 1.05,
+       and the 0.5 uA preset charged Cint for 54 us, longer than the 32 us
+       kick, so the loop started low and climbed for hundreds of us.
+     - Clamps at 1.25 uA, and a 2 uA preset into four replicas of the
+       V-to-I device, so the preset value is unchanged and reached within
+       the kick. The slow corner then oscillates at 85.7 kHz (osc, slow).
+   * - trimdac
+     - The default code gave 106.4 kHz at tt and 140.9 kHz at the fast
+       corner, so code 0 (0.74 of the default) could not reach 100 kHz
+       there: the second review's case on trim room held, and worse.
+     - 25 fixed units with default code 43 (0.715 to 1.34 of the default),
+       and a unit of 7.3 um in place of 5.8 um, so the default code gives
+       100 kHz at tt.
+   * - powerdown
+     - The bench printed no figure: the EN-low current was a vector of the
+       first transient's plot, which the second transient no longer sees.
+     - Its value is carried over in a variable.
 
 2 Missed limits
 ===============

@@ -39,12 +39,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l_XM4_G lab=pb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_XM4_S lab=vdda}
 C {lab_pin.sym} 1520 0 0 0 {name=l_XM4_B lab=vdda}
 T {four 0.25 uA PMOS units} 1560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=4 L=2 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=24 L=2 nf=12}
 C {lab_pin.sym} 20 280 0 0 {name=l_XM5_D lab=vpre}
 C {lab_pin.sym} -20 250 0 0 {name=l_XM5_G lab=pb}
 C {lab_pin.sym} 20 220 0 0 {name=l_XM5_S lab=vdda}
 C {lab_pin.sym} 20 250 0 0 {name=l_XM5_B lab=vdda}
-T {preset current 0.5 uA} 60 230 0 0 0.25 0.25 {}
+T {preset 3 uA, 0.375 uA a replica, reached within 10 us of the kick} 60 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 250 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
 C {lab_pin.sym} 520 220 0 0 {name=l_XM6_D lab=da}
 C {lab_pin.sym} 480 250 0 0 {name=l_XM6_G lab=vmid}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 1720 0 0 {name=l_XM27_D lab=vss}
 C {lab_pin.sym} -20 1750 0 0 {name=l_XM27_G lab=c}
 C {lab_pin.sym} 20 1780 0 0 {name=l_XM27_S lab=vss}
 C {lab_pin.sym} 20 1750 0 0 {name=l_XM27_B lab=vss}
-T {Cint, MOS capacitor, inverted above 0.6 V} 60 1730 0 0 0.25 0.25 {}
+T {Cint, ten MOS capacitors, inverted above 0.6 V} 60 1730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
 C {lab_pin.sym} 520 1720 0 0 {name=l_XM28_D lab=vss}
 C {lab_pin.sym} 480 1750 0 0 {name=l_XM28_G lab=c}
@@ -240,31 +240,31 @@ C {lab_pin.sym} -20 2500 0 0 {name=l_XM59_G lab=pa}
 C {lab_pin.sym} 20 2470 0 0 {name=l_XM59_S lab=limb}
 C {lab_pin.sym} 20 2500 0 0 {name=l_XM59_B lab=vdda}
 T {integral share of the A1 tail} 60 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2500 0 0 {name=M60 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2500 0 0 {name=M60 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=5}
 C {lab_pin.sym} 520 2530 0 0 {name=l_XM60_D lab=lima}
 C {lab_pin.sym} 480 2500 0 0 {name=l_XM60_G lab=pb}
 C {lab_pin.sym} 520 2470 0 0 {name=l_XM60_S lab=vdda}
 C {lab_pin.sym} 520 2500 0 0 {name=l_XM60_B lab=vdda}
-T {both legs clamped at 0.75 uA} 560 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2500 0 0 {name=M61 model=pfet_01v8 spiceprefix=X W=6 L=2 nf=3}
+T {both legs clamped at 1.25 uA, so gmA reaches 1.1/R at ss, -20 C} 560 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2500 0 0 {name=M61 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=5}
 C {lab_pin.sym} 1020 2530 0 0 {name=l_XM61_D lab=limb}
 C {lab_pin.sym} 980 2500 0 0 {name=l_XM61_G lab=pb}
 C {lab_pin.sym} 1020 2470 0 0 {name=l_XM61_S lab=vdda}
 C {lab_pin.sym} 1020 2500 0 0 {name=l_XM61_B lab=vdda}
 T {equal drops keep the copy 1:1} 1060 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=5}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
 C {lab_pin.sym} 1520 2530 0 0 {name=l_XM32_D lab=ibn_a1}
 C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=pr}
 C {lab_pin.sym} 1520 2470 0 0 {name=l_XM32_S lab=vdda}
 C {lab_pin.sym} 1520 2500 0 0 {name=l_XM32_B lab=vdda}
-T {0.1 uA reference} 1560 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
+T {0.2 uA reference, the startup boost} 1560 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
 C {lab_pin.sym} 20 2720 0 0 {name=l_XM33_D lab=ibn_a1}
 C {lab_pin.sym} -20 2750 0 0 {name=l_XM33_G lab=dn}
 C {lab_pin.sym} 20 2780 0 0 {name=l_XM33_S lab=vss}
 C {lab_pin.sym} 20 2750 0 0 {name=l_XM33_B lab=vss}
-T {|i|/2} 60 2730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
+T {|i|, so a startup overshoot is pulled back at once} 60 2730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
 C {lab_pin.sym} 520 2720 0 0 {name=l_XM34_D lab=ibn_a1}
 C {lab_pin.sym} 480 2750 0 0 {name=l_XM34_G lab=dn2}
 C {lab_pin.sym} 520 2780 0 0 {name=l_XM34_S lab=vss}
@@ -274,104 +274,139 @@ C {lab_pin.sym} 1020 2720 0 0 {name=l_XM35_D lab=vpre}
 C {lab_pin.sym} 980 2750 0 0 {name=l_XM35_G lab=vpre}
 C {lab_pin.sym} 1020 2780 0 0 {name=l_XM35_S lab=vss}
 C {lab_pin.sym} 1020 2750 0 0 {name=l_XM35_B lab=vss}
-T {replica of the V-to-I device} 1060 2730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2750 0 0 {name=M36 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 2720 0 0 {name=l_XM36_D lab=c}
-C {lab_pin.sym} 1480 2750 0 0 {name=l_XM36_G lab=kick}
-C {lab_pin.sym} 1520 2780 0 0 {name=l_XM36_S lab=vpre}
-C {lab_pin.sym} 1520 2750 0 0 {name=l_XM36_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=M37 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 20 3030 0 0 {name=l_XM37_D lab=c}
-C {lab_pin.sym} -20 3000 0 0 {name=l_XM37_G lab=kick_b}
-C {lab_pin.sym} 20 2970 0 0 {name=l_XM37_S lab=vpre}
-C {lab_pin.sym} 20 3000 0 0 {name=l_XM37_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=18 L=2 nf=9}
-C {lab_pin.sym} 520 3030 0 0 {name=l_XM38_D lab=kl}
-C {lab_pin.sym} 480 3000 0 0 {name=l_XM38_G lab=pr}
-C {lab_pin.sym} 520 2970 0 0 {name=l_XM38_S lab=vdda}
-C {lab_pin.sym} 520 3000 0 0 {name=l_XM38_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1020 2970 0 0 {name=l_XM39_D lab=kl}
-C {lab_pin.sym} 980 3000 0 0 {name=l_XM39_G lab=dn}
-C {lab_pin.sym} 1020 3030 0 0 {name=l_XM39_S lab=vss}
-C {lab_pin.sym} 1020 3000 0 0 {name=l_XM39_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1520 2970 0 0 {name=l_XM40_D lab=kl}
-C {lab_pin.sym} 1480 3000 0 0 {name=l_XM40_G lab=dn2}
-C {lab_pin.sym} 1520 3030 0 0 {name=l_XM40_S lab=vss}
-C {lab_pin.sym} 1520 3000 0 0 {name=l_XM40_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=22 L=2 nf=11}
-C {lab_pin.sym} 20 3280 0 0 {name=l_XM41_D lab=kh}
-C {lab_pin.sym} -20 3250 0 0 {name=l_XM41_G lab=pr}
-C {lab_pin.sym} 20 3220 0 0 {name=l_XM41_S lab=vdda}
-C {lab_pin.sym} 20 3250 0 0 {name=l_XM41_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 520 3220 0 0 {name=l_XM42_D lab=kh}
-C {lab_pin.sym} 480 3250 0 0 {name=l_XM42_G lab=dn}
-C {lab_pin.sym} 520 3280 0 0 {name=l_XM42_S lab=vss}
-C {lab_pin.sym} 520 3250 0 0 {name=l_XM42_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1020 3220 0 0 {name=l_XM43_D lab=kh}
-C {lab_pin.sym} 980 3250 0 0 {name=l_XM43_G lab=dn2}
-C {lab_pin.sym} 1020 3280 0 0 {name=l_XM43_S lab=vss}
-C {lab_pin.sym} 1020 3250 0 0 {name=l_XM43_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 3220 0 0 {name=l_XM44_D lab=kl}
-C {lab_pin.sym} 1480 3250 0 0 {name=l_XM44_G lab=kick}
-C {lab_pin.sym} 1520 3280 0 0 {name=l_XM44_S lab=vss}
-C {lab_pin.sym} 1520 3250 0 0 {name=l_XM44_B lab=vss}
-T {both low while kicked, so no gate sits mid-rail} 1560 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 20 3470 0 0 {name=l_XM45_D lab=kh}
-C {lab_pin.sym} -20 3500 0 0 {name=l_XM45_G lab=kick}
-C {lab_pin.sym} 20 3530 0 0 {name=l_XM45_S lab=vss}
-C {lab_pin.sym} 20 3500 0 0 {name=l_XM45_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3500 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 500 3470 0 0 {name=l_XC2_c0 lab=kl}
-C {lab_pin.sym} 500 3530 0 0 {name=l_XC2_c1 lab=vss}
-T {averages the ripple, 0.8 pF} 560 3480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3500 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 1000 3470 0 0 {name=l_XC3_c0 lab=kh}
-C {lab_pin.sym} 1000 3530 0 0 {name=l_XC3_c1 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 3530 0 0 {name=l_XM46_D lab=khb}
-C {lab_pin.sym} 1480 3500 0 0 {name=l_XM46_G lab=kh}
-C {lab_pin.sym} 1520 3470 0 0 {name=l_XM46_S lab=vdda}
-C {lab_pin.sym} 1520 3500 0 0 {name=l_XM46_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 20 3720 0 0 {name=l_XM47_D lab=khb}
-C {lab_pin.sym} -20 3750 0 0 {name=l_XM47_G lab=kh}
-C {lab_pin.sym} 20 3780 0 0 {name=l_XM47_S lab=vss}
-C {lab_pin.sym} 20 3750 0 0 {name=l_XM47_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3750 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 520 3780 0 0 {name=l_XM48_D lab=nor1}
-C {lab_pin.sym} 480 3750 0 0 {name=l_XM48_G lab=kl}
-C {lab_pin.sym} 520 3720 0 0 {name=l_XM48_S lab=vdda}
-C {lab_pin.sym} 520 3750 0 0 {name=l_XM48_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3750 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 1020 3780 0 0 {name=l_XM49_D lab=amp_ok}
-C {lab_pin.sym} 980 3750 0 0 {name=l_XM49_G lab=khb}
-C {lab_pin.sym} 1020 3720 0 0 {name=l_XM49_S lab=nor1}
-C {lab_pin.sym} 1020 3750 0 0 {name=l_XM49_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 3720 0 0 {name=l_XM50_D lab=amp_ok}
-C {lab_pin.sym} 1480 3750 0 0 {name=l_XM50_G lab=kl}
-C {lab_pin.sym} 1520 3780 0 0 {name=l_XM50_S lab=vss}
-C {lab_pin.sym} 1520 3750 0 0 {name=l_XM50_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4000 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 20 3970 0 0 {name=l_XM51_D lab=amp_ok}
-C {lab_pin.sym} -20 4000 0 0 {name=l_XM51_G lab=khb}
-C {lab_pin.sym} 20 4030 0 0 {name=l_XM51_S lab=vss}
-C {lab_pin.sym} 20 4000 0 0 {name=l_XM51_B lab=vss}
-C {capa.sym} 500 4000 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 500 3970 0 0 {name=l_Cw1_p lab=isense}
-C {lab_pin.sym} 500 4030 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 1000 4000 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 1000 3970 0 0 {name=l_Cw2_p lab=g}
-C {lab_pin.sym} 1000 4030 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 1500 4000 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 1500 3970 0 0 {name=l_Cw3_p lab=ibn_a1}
-C {lab_pin.sym} 1500 4030 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 0 4250 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 0 4220 0 0 {name=l_Cw4_p lab=amp_ok}
-C {lab_pin.sym} 0 4280 0 0 {name=l_Cw4_m lab=vss}
+T {eight replicas of the V-to-I device} 1060 2730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2750 0 0 {name=M64 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1520 2720 0 0 {name=l_XM64_D lab=vpre}
+C {lab_pin.sym} 1480 2750 0 0 {name=l_XM64_G lab=vpre}
+C {lab_pin.sym} 1520 2780 0 0 {name=l_XM64_S lab=vss}
+C {lab_pin.sym} 1520 2750 0 0 {name=l_XM64_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=M65 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 20 2970 0 0 {name=l_XM65_D lab=vpre}
+C {lab_pin.sym} -20 3000 0 0 {name=l_XM65_G lab=vpre}
+C {lab_pin.sym} 20 3030 0 0 {name=l_XM65_S lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l_XM65_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3000 0 0 {name=M66 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 520 2970 0 0 {name=l_XM66_D lab=vpre}
+C {lab_pin.sym} 480 3000 0 0 {name=l_XM66_G lab=vpre}
+C {lab_pin.sym} 520 3030 0 0 {name=l_XM66_S lab=vss}
+C {lab_pin.sym} 520 3000 0 0 {name=l_XM66_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M77 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1020 2970 0 0 {name=l_XM77_D lab=vpre}
+C {lab_pin.sym} 980 3000 0 0 {name=l_XM77_G lab=vpre}
+C {lab_pin.sym} 1020 3030 0 0 {name=l_XM77_S lab=vss}
+C {lab_pin.sym} 1020 3000 0 0 {name=l_XM77_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M78 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1520 2970 0 0 {name=l_XM78_D lab=vpre}
+C {lab_pin.sym} 1480 3000 0 0 {name=l_XM78_G lab=vpre}
+C {lab_pin.sym} 1520 3030 0 0 {name=l_XM78_S lab=vss}
+C {lab_pin.sym} 1520 3000 0 0 {name=l_XM78_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3250 0 0 {name=M79 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 20 3220 0 0 {name=l_XM79_D lab=vpre}
+C {lab_pin.sym} -20 3250 0 0 {name=l_XM79_G lab=vpre}
+C {lab_pin.sym} 20 3280 0 0 {name=l_XM79_S lab=vss}
+C {lab_pin.sym} 20 3250 0 0 {name=l_XM79_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M80 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 520 3220 0 0 {name=l_XM80_D lab=vpre}
+C {lab_pin.sym} 480 3250 0 0 {name=l_XM80_G lab=vpre}
+C {lab_pin.sym} 520 3280 0 0 {name=l_XM80_S lab=vss}
+C {lab_pin.sym} 520 3250 0 0 {name=l_XM80_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M36 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1020 3220 0 0 {name=l_XM36_D lab=c}
+C {lab_pin.sym} 980 3250 0 0 {name=l_XM36_G lab=kick}
+C {lab_pin.sym} 1020 3280 0 0 {name=l_XM36_S lab=vpre}
+C {lab_pin.sym} 1020 3250 0 0 {name=l_XM36_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3250 0 0 {name=M37 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 3280 0 0 {name=l_XM37_D lab=c}
+C {lab_pin.sym} 1480 3250 0 0 {name=l_XM37_G lab=kick_b}
+C {lab_pin.sym} 1520 3220 0 0 {name=l_XM37_S lab=vpre}
+C {lab_pin.sym} 1520 3250 0 0 {name=l_XM37_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3500 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=18 L=2 nf=9}
+C {lab_pin.sym} 20 3530 0 0 {name=l_XM38_D lab=kl}
+C {lab_pin.sym} -20 3500 0 0 {name=l_XM38_G lab=pr}
+C {lab_pin.sym} 20 3470 0 0 {name=l_XM38_S lab=vdda}
+C {lab_pin.sym} 20 3500 0 0 {name=l_XM38_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 520 3470 0 0 {name=l_XM39_D lab=kl}
+C {lab_pin.sym} 480 3500 0 0 {name=l_XM39_G lab=dn}
+C {lab_pin.sym} 520 3530 0 0 {name=l_XM39_S lab=vss}
+C {lab_pin.sym} 520 3500 0 0 {name=l_XM39_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1020 3470 0 0 {name=l_XM40_D lab=kl}
+C {lab_pin.sym} 980 3500 0 0 {name=l_XM40_G lab=dn2}
+C {lab_pin.sym} 1020 3530 0 0 {name=l_XM40_S lab=vss}
+C {lab_pin.sym} 1020 3500 0 0 {name=l_XM40_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=22 L=2 nf=11}
+C {lab_pin.sym} 1520 3530 0 0 {name=l_XM41_D lab=kh}
+C {lab_pin.sym} 1480 3500 0 0 {name=l_XM41_G lab=pr}
+C {lab_pin.sym} 1520 3470 0 0 {name=l_XM41_S lab=vdda}
+C {lab_pin.sym} 1520 3500 0 0 {name=l_XM41_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 20 3720 0 0 {name=l_XM42_D lab=kh}
+C {lab_pin.sym} -20 3750 0 0 {name=l_XM42_G lab=dn}
+C {lab_pin.sym} 20 3780 0 0 {name=l_XM42_S lab=vss}
+C {lab_pin.sym} 20 3750 0 0 {name=l_XM42_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3750 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 520 3720 0 0 {name=l_XM43_D lab=kh}
+C {lab_pin.sym} 480 3750 0 0 {name=l_XM43_G lab=dn2}
+C {lab_pin.sym} 520 3780 0 0 {name=l_XM43_S lab=vss}
+C {lab_pin.sym} 520 3750 0 0 {name=l_XM43_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3750 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1020 3720 0 0 {name=l_XM44_D lab=kl}
+C {lab_pin.sym} 980 3750 0 0 {name=l_XM44_G lab=kick}
+C {lab_pin.sym} 1020 3780 0 0 {name=l_XM44_S lab=vss}
+C {lab_pin.sym} 1020 3750 0 0 {name=l_XM44_B lab=vss}
+T {both low while kicked, so no gate sits mid-rail} 1060 3730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 3720 0 0 {name=l_XM45_D lab=kh}
+C {lab_pin.sym} 1480 3750 0 0 {name=l_XM45_G lab=kick}
+C {lab_pin.sym} 1520 3780 0 0 {name=l_XM45_S lab=vss}
+C {lab_pin.sym} 1520 3750 0 0 {name=l_XM45_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4000 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 0 3970 0 0 {name=l_XC2_c0 lab=kl}
+C {lab_pin.sym} 0 4030 0 0 {name=l_XC2_c1 lab=vss}
+T {averages the ripple, 0.8 pF} 60 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 4000 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 500 3970 0 0 {name=l_XC3_c0 lab=kh}
+C {lab_pin.sym} 500 4030 0 0 {name=l_XC3_c1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4000 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1020 4030 0 0 {name=l_XM46_D lab=khb}
+C {lab_pin.sym} 980 4000 0 0 {name=l_XM46_G lab=kh}
+C {lab_pin.sym} 1020 3970 0 0 {name=l_XM46_S lab=vdda}
+C {lab_pin.sym} 1020 4000 0 0 {name=l_XM46_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1520 3970 0 0 {name=l_XM47_D lab=khb}
+C {lab_pin.sym} 1480 4000 0 0 {name=l_XM47_G lab=kh}
+C {lab_pin.sym} 1520 4030 0 0 {name=l_XM47_S lab=vss}
+C {lab_pin.sym} 1520 4000 0 0 {name=l_XM47_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4250 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 20 4280 0 0 {name=l_XM48_D lab=nor1}
+C {lab_pin.sym} -20 4250 0 0 {name=l_XM48_G lab=kl}
+C {lab_pin.sym} 20 4220 0 0 {name=l_XM48_S lab=vdda}
+C {lab_pin.sym} 20 4250 0 0 {name=l_XM48_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4250 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 520 4280 0 0 {name=l_XM49_D lab=amp_ok}
+C {lab_pin.sym} 480 4250 0 0 {name=l_XM49_G lab=khb}
+C {lab_pin.sym} 520 4220 0 0 {name=l_XM49_S lab=nor1}
+C {lab_pin.sym} 520 4250 0 0 {name=l_XM49_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4250 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1020 4220 0 0 {name=l_XM50_D lab=amp_ok}
+C {lab_pin.sym} 980 4250 0 0 {name=l_XM50_G lab=kl}
+C {lab_pin.sym} 1020 4280 0 0 {name=l_XM50_S lab=vss}
+C {lab_pin.sym} 1020 4250 0 0 {name=l_XM50_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4250 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1520 4220 0 0 {name=l_XM51_D lab=amp_ok}
+C {lab_pin.sym} 1480 4250 0 0 {name=l_XM51_G lab=khb}
+C {lab_pin.sym} 1520 4280 0 0 {name=l_XM51_S lab=vss}
+C {lab_pin.sym} 1520 4250 0 0 {name=l_XM51_B lab=vss}
+C {capa.sym} 0 4500 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 0 4470 0 0 {name=l_Cw1_p lab=isense}
+C {lab_pin.sym} 0 4530 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 500 4500 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 500 4470 0 0 {name=l_Cw2_p lab=g}
+C {lab_pin.sym} 500 4530 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 1000 4500 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 1000 4470 0 0 {name=l_Cw3_p lab=ibn_a1}
+C {lab_pin.sym} 1000 4530 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 1500 4500 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 1500 4470 0 0 {name=l_Cw4_p lab=amp_ok}
+C {lab_pin.sym} 1500 4530 0 0 {name=l_Cw4_m lab=vss}

@@ -39,13 +39,18 @@ C {lab_pin.sym} 520 220 0 0 {name=l_XM2_D lab=x}
 C {lab_pin.sym} 480 250 0 0 {name=l_XM2_G lab=kick}
 C {lab_pin.sym} 520 280 0 0 {name=l_XM2_S lab=vmid}
 C {lab_pin.sym} 520 250 0 0 {name=l_XM2_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 250 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=4 L=4 MF=1}
-C {lab_pin.sym} 1000 220 0 0 {name=l_XC3_c0 lab=kick_b}
-C {lab_pin.sym} 1000 280 0 0 {name=l_XC3_c1 lab=z}
-T {about 35 fF, 3 mV start on C1} 1060 230 0 0 0.25 0.25 {}
-C {capa.sym} 1500 250 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 1500 220 0 0 {name=l_Cw1_p lab=z}
-C {lab_pin.sym} 1500 280 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 0 500 0 0 {name=Cw2 value=10f}
-C {lab_pin.sym} 0 470 0 0 {name=l_Cw2_p lab=x}
-C {lab_pin.sym} 0 530 0 0 {name=l_Cw2_m lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 250 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=46}
+C {lab_pin.sym} 1000 280 0 0 {name=l_XR3_M lab=kick_b}
+C {lab_pin.sym} 1000 220 0 0 {name=l_XR3_P lab=kr}
+C {lab_pin.sym} 980 250 0 0 {name=l_XR3_B lab=vss}
+T {50 kohm, spreads the kick over 15 ns} 1060 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=12 L=12 MF=1}
+C {lab_pin.sym} 1500 220 0 0 {name=l_XC3_c0 lab=kr}
+C {lab_pin.sym} 1500 280 0 0 {name=l_XC3_c1 lab=z}
+T {about 0.3 pF, so the kick starts z+ near its final 25 mV} 1560 230 0 0 0.25 0.25 {}
+C {capa.sym} 0 500 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 0 470 0 0 {name=l_Cw1_p lab=z}
+C {lab_pin.sym} 0 530 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 500 500 0 0 {name=Cw2 value=10f}
+C {lab_pin.sym} 500 470 0 0 {name=l_Cw2_p lab=x}
+C {lab_pin.sym} 500 530 0 0 {name=l_Cw2_m lab=vss}

@@ -81,12 +81,12 @@ def test_wake_missing_file_fails(tmp_path):
 
 # ---------------------------------------------------------------- agcstep
 def agcstep_table(path, overshoot=0.3):
-    times = uniform_grid(1100e-6, STEP)
+    times = uniform_grid(agcstep_post.FINAL_START + 100e-6, STEP)
 
     def amplitude(t):
-        if t < 550e-6:
+        if t < agcstep_post.STEP_AT:
             return 10e-6
-        if t < 700e-6:
+        if t < agcstep_post.STEP_AT + 150e-6:
             return (11 + overshoot) * 1e-6
         return 11e-6
 

@@ -6,8 +6,8 @@ import math
 
 # The DAC resistor is FIXED_UNITS in series with (CODE_MAX - code) switched
 # units. These two values are the only place the DAC size is set.
-FIXED_UNITS  = 28
-DEFAULT_CODE = 41
+FIXED_UNITS  = 25
+DEFAULT_CODE = 43
 
 CODE_MAX = 63
 CODES    = range(CODE_MAX + 1)

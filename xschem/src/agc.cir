@@ -8,7 +8,7 @@ XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 u
 XM2  ta ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1           ; rectifier amplifier tail, 0.25 uA
 XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4           ; 1 uA into the PMOS bias diode
 XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 uA PMOS units
-XM5  vpre pb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=2        ; preset current 0.5 uA
+XM5  vpre pb vdda vdda sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12      ; preset 3 uA, 0.375 uA a replica, reached within 10 us of the kick
 
 * rectifier amplifier, holds isense at VMID
 XM6  da vmid ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
@@ -42,7 +42,7 @@ XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10
 XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1           ; 20 nA reference
 XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1             ; |i|/10
 XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
-XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, MOS capacitor, inverted above 0.6 V
+XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, ten MOS capacitors, inverted above 0.6 V
 XM28 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM29 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM30 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
@@ -55,16 +55,23 @@ XM56 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1           ; V-to-I, long for about 3 uS
 XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1       ; integral share of the A1 tail
-XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3          ; both legs clamped at 0.75 uA
-XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=2 nf=3          ; equal drops keep the copy 1:1
+XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5         ; both legs clamped at 1.25 uA, so gmA reaches 1.1/R at ss, -20 C
+XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal drops keep the copy 1:1
 
 * proportional path into the A1 diode
-XM32 ibn_a1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5     ; 0.1 uA reference
-XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=5        ; |i|/2
-XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=5
+XM32 ibn_a1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10    ; 0.2 uA reference, the startup boost
+XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10      ; |i|, so a startup overshoot is pulled back at once
+XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
 
 * preset while kick is asserted
-XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; replica of the V-to-I device
+XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; eight replicas of the V-to-I device
+XM64 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM65 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM66 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM77 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM78 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM79 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM80 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
 XM36 c kick vpre vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 

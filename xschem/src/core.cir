@@ -14,7 +14,8 @@ XR2  r1 vmid vss sky130_fd_pr__res_high_po_0p35 L=36
 * kick: both integrators held at VMID, then a fixed charge step into z on release
 XM1  z kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1  ; LVT so that it conducts at VMID and 1.62 V
 XM2  x kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
-XC3  kick_b z sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1               ; about 35 fF, 3 mV start on C1
+XR3  kick_b kr vss sky130_fd_pr__res_high_po_0p35 L=46                 ; 50 kohm, spreads the kick over 15 ns
+XC3  kr z sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1                 ; about 0.3 pF, so the kick starts z+ near its final 25 mV
 
 * wiring
 Cw1 z vss 10f
