@@ -48,14 +48,18 @@ Rt4   trim4_s trim4 50
 Rt5   trim5_s trim5 50
 
 * Electrode load. Until t_hold a bench switch holds the 47 nF at the output's
-* own DC current times 100 kohm, so that it starts at its settled voltage
-* instead of charging for 4.7 ms. t_hold falls after the bias has settled and
-* before the kick is released, when IOUT carries its DC offset alone.
+* own mean current times 100 kohm, so that it starts near its settled voltage
+* instead of charging for 4.7 ms. The mean is taken over a third of t_hold,
+* so a bench that holds until the amplitude has settled also includes the
+* DC that the oscillation adds.
 Viout iout_p iout_l 0
 Rel   iout_l el 1k
 Cel   el vmid 47n
 Rsh   el vmid 100k
-Bpc   pc vmid v = 1e5*i(viout)
+Bpi   pi 0 v = 1e5*i(viout)
+Rpf   pi pf 1meg
+Cpf   pf 0 {t_hold/3e6}
+Bpc   pc vmid v = v(pf)
 Spc   el pc hold 0 precharge
 Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+1u} 0)
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13

@@ -6,7 +6,7 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 30u
+.param t_hold = 350u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 
@@ -26,7 +26,7 @@ let vload = iout_mean * 1e5
 let vel = v(el) - v(vmid)
 meas tran vel_start avg vel from=450u to=475u
 meas tran vel_end avg vel from=675u to=700u
-meas tran vel_hold find vel at=34u
+meas tran vel_hold find vel at=352u
 let load_dc_mv = vload * 1e3
 let load_error_mv = (vel_hold - vload) * 1e3
 echo "load_error_mv = $&load_error_mv"

@@ -112,6 +112,47 @@ its cause and the fix that was made. All runs are on the schematic.
      - The bench printed no figure: the EN-low current was a vector of the
        first transient's plot, which the second transient no longer sees.
      - Its value is carried over in a variable.
+   * - agc
+     - After these fixes the wake bench settled in 606 us at the slow corner
+       and the agcstep bench overshot by 28% at tt. The loop was preset
+       above the need at tt and fast and below it at slow, and a
+       proportional gain of 1/2 could not hold back the startup overshoot,
+       which the integrator then unwound with the 110 us time constant of
+       its zero.
+     - Proportional gain 1 (error current straight into the A1 diode), a
+       0.3 pF kick through 50 kohm that starts z+ near its final swing,
+       and a 3 uA preset into eight replicas (0.375 uA each) that settles
+       within 10 us. Settling became 199, 313 and 314 us at tt, slow and
+       fast.
+   * - agc
+     - A 10% step of IREF then overshot by 38% at the slow corner, because
+       the reference entered the proportional path as well as the
+       integrator, and the PI zero shows in the step response.
+     - The proportional path's startup boost comes from the bias (0.25 uA)
+       and not from IREF, so a reference step reaches the integrator alone
+       (I-P structure). The overshoot fell to 0.1% at tt and 5.6% at slow.
+   * - quadsrc
+     - With the larger kick, tt runs stopped at 33 us with a time step too
+       small, where the bench's precharge switch opened within a clock of
+       the kick release.
+     - The precharge opens at 30 us over 1 us.
+   * - quadsrc
+     - The fast corner then stopped at the power-down release (3 us) with a
+       time step too small on the VDDD source.
+     - Every simulation integrates with gear, which at 200 steps a period
+       adds no damping that the amplitude loop does not absorb. A 10 ns
+       step limit also passed, at five times the CPU time.
+   * - osc
+     - The osc bench found no frequency at the slow corner once the trim
+       was recentred (81 kHz): 20 periods from 450 us did not fit before
+       700 us.
+     - The count starts at 350 us, which fits 60 kHz, and uses crossings of
+       the mean of VOUT_I, so that an offset cannot hide them.
+   * - agcstep
+     - At the slow corner the amplitude was still settling from start-up in
+       the bench's window before the step (450 to 550 us), which spoiled
+       the overshoot figure.
+     - The step is at 650 us and the bench runs to 1.2 ms.
 
 2 Missed limits
 ===============

@@ -39,190 +39,191 @@ C {lab_pin.sym} 1480 0 0 0 {name=l_XM4_G lab=pb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_XM4_S lab=vdda}
 C {lab_pin.sym} 1520 0 0 0 {name=l_XM4_B lab=vdda}
 T {four 0.25 uA PMOS units} 1560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=24 L=2 nf=12}
-C {lab_pin.sym} 20 280 0 0 {name=l_XM5_D lab=vpre}
-C {lab_pin.sym} -20 250 0 0 {name=l_XM5_G lab=pb}
-C {lab_pin.sym} 20 220 0 0 {name=l_XM5_S lab=vdda}
-C {lab_pin.sym} 20 250 0 0 {name=l_XM5_B lab=vdda}
-T {preset 3 uA, 0.375 uA a replica, reached within 10 us of the kick} 60 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 250 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
-C {lab_pin.sym} 520 220 0 0 {name=l_XM6_D lab=da}
-C {lab_pin.sym} 480 250 0 0 {name=l_XM6_G lab=vmid}
-C {lab_pin.sym} 520 280 0 0 {name=l_XM6_S lab=ta}
-C {lab_pin.sym} 520 250 0 0 {name=l_XM6_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
-C {lab_pin.sym} 1020 220 0 0 {name=l_XM7_D lab=g}
-C {lab_pin.sym} 980 250 0 0 {name=l_XM7_G lab=isense}
-C {lab_pin.sym} 1020 280 0 0 {name=l_XM7_S lab=ta}
-C {lab_pin.sym} 1020 250 0 0 {name=l_XM7_B lab=vss}
-T {inverting input} 1060 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M8 model=pfet_01v8 spiceprefix=X W=1 L=1 nf=1}
-C {lab_pin.sym} 1520 280 0 0 {name=l_XM8_D lab=da}
-C {lab_pin.sym} 1480 250 0 0 {name=l_XM8_G lab=da}
-C {lab_pin.sym} 1520 220 0 0 {name=l_XM8_S lab=vdda}
-C {lab_pin.sym} 1520 250 0 0 {name=l_XM8_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M9 model=pfet_01v8 spiceprefix=X W=1 L=1 nf=1}
-C {lab_pin.sym} 20 530 0 0 {name=l_XM9_D lab=g}
-C {lab_pin.sym} -20 500 0 0 {name=l_XM9_G lab=da}
-C {lab_pin.sym} 20 470 0 0 {name=l_XM9_S lab=vdda}
-C {lab_pin.sym} 20 500 0 0 {name=l_XM9_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 500 0 0 {name=M10 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
-C {lab_pin.sym} 520 470 0 0 {name=l_XM10_D lab=dp}
-C {lab_pin.sym} 480 500 0 0 {name=l_XM10_G lab=g}
-C {lab_pin.sym} 520 530 0 0 {name=l_XM10_S lab=isense}
-C {lab_pin.sym} 520 500 0 0 {name=l_XM10_B lab=vss}
-T {negative half, from the PMOS diode} 560 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 500 0 0 {name=M11 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1}
-C {lab_pin.sym} 1020 530 0 0 {name=l_XM11_D lab=dn}
-C {lab_pin.sym} 980 500 0 0 {name=l_XM11_G lab=gp}
-C {lab_pin.sym} 1020 470 0 0 {name=l_XM11_S lab=isense}
-C {lab_pin.sym} 1020 500 0 0 {name=l_XM11_B lab=vdda}
-T {positive half, into the NMOS diode} 1060 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=M62 model=nfet_01v8_lvt spiceprefix=X W=1 L=1 nf=1}
-C {lab_pin.sym} 1520 470 0 0 {name=l_XM62_D lab=vdda}
-C {lab_pin.sym} 1480 500 0 0 {name=l_XM62_G lab=g}
-C {lab_pin.sym} 1520 530 0 0 {name=l_XM62_S lab=gp}
-C {lab_pin.sym} 1520 500 0 0 {name=l_XM62_B lab=vss}
-T {follower, so the amplifier's low limit still turns XM11 on} 1560 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M63 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 20 720 0 0 {name=l_XM63_D lab=gp}
-C {lab_pin.sym} -20 750 0 0 {name=l_XM63_G lab=ibn}
-C {lab_pin.sym} 20 780 0 0 {name=l_XM63_S lab=vss}
-C {lab_pin.sym} 20 750 0 0 {name=l_XM63_B lab=vss}
-T {0.25 uA} 60 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 520 780 0 0 {name=l_XM12_D lab=dp}
-C {lab_pin.sym} 480 750 0 0 {name=l_XM12_G lab=dp}
-C {lab_pin.sym} 520 720 0 0 {name=l_XM12_S lab=vdda}
-C {lab_pin.sym} 520 750 0 0 {name=l_XM12_B lab=vdda}
-T {ten PMOS units} 560 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 1020 780 0 0 {name=l_XM13_D lab=dn2}
-C {lab_pin.sym} 980 750 0 0 {name=l_XM13_G lab=dp}
-C {lab_pin.sym} 1020 720 0 0 {name=l_XM13_S lab=vdda}
-C {lab_pin.sym} 1020 750 0 0 {name=l_XM13_B lab=vdda}
-T {folds the negative half down} 1060 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1520 720 0 0 {name=l_XM14_D lab=dn}
-C {lab_pin.sym} 1480 750 0 0 {name=l_XM14_G lab=dn}
-C {lab_pin.sym} 1520 780 0 0 {name=l_XM14_S lab=vss}
-C {lab_pin.sym} 1520 750 0 0 {name=l_XM14_B lab=vss}
-T {ten NMOS units, ripple pole below} 1560 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 20 970 0 0 {name=l_XM15_D lab=dn2}
-C {lab_pin.sym} -20 1000 0 0 {name=l_XM15_G lab=dn2}
-C {lab_pin.sym} 20 1030 0 0 {name=l_XM15_S lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=l_XM15_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1030 0 0 {name=l_XM16_D lab=vdda}
-C {lab_pin.sym} 480 1000 0 0 {name=l_XM16_G lab=dn}
-C {lab_pin.sym} 520 970 0 0 {name=l_XM16_S lab=vdda}
-C {lab_pin.sym} 520 1000 0 0 {name=l_XM16_B lab=vdda}
-T {MOS capacitor, inverted at 0.5 V} 560 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1030 0 0 {name=l_XM17_D lab=vdda}
-C {lab_pin.sym} 980 1000 0 0 {name=l_XM17_G lab=dn}
-C {lab_pin.sym} 1020 970 0 0 {name=l_XM17_S lab=vdda}
-C {lab_pin.sym} 1020 1000 0 0 {name=l_XM17_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1030 0 0 {name=l_XM18_D lab=vdda}
-C {lab_pin.sym} 1480 1000 0 0 {name=l_XM18_G lab=dn}
-C {lab_pin.sym} 1520 970 0 0 {name=l_XM18_S lab=vdda}
-C {lab_pin.sym} 1520 1000 0 0 {name=l_XM18_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M19 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1280 0 0 {name=l_XM19_D lab=vdda}
-C {lab_pin.sym} -20 1250 0 0 {name=l_XM19_G lab=dn2}
-C {lab_pin.sym} 20 1220 0 0 {name=l_XM19_S lab=vdda}
-C {lab_pin.sym} 20 1250 0 0 {name=l_XM19_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1250 0 0 {name=M20 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1280 0 0 {name=l_XM20_D lab=vdda}
-C {lab_pin.sym} 480 1250 0 0 {name=l_XM20_G lab=dn2}
-C {lab_pin.sym} 520 1220 0 0 {name=l_XM20_S lab=vdda}
-C {lab_pin.sym} 520 1250 0 0 {name=l_XM20_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1280 0 0 {name=l_XM21_D lab=vdda}
-C {lab_pin.sym} 980 1250 0 0 {name=l_XM21_G lab=dn2}
-C {lab_pin.sym} 1020 1220 0 0 {name=l_XM21_S lab=vdda}
-C {lab_pin.sym} 1020 1250 0 0 {name=l_XM21_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 1520 1220 0 0 {name=l_XM22_D lab=pr}
-C {lab_pin.sym} 1480 1250 0 0 {name=l_XM22_G lab=vref}
-C {lab_pin.sym} 1520 1280 0 0 {name=l_XM22_S lab=vss}
-C {lab_pin.sym} 1520 1250 0 0 {name=l_XM22_B lab=vss}
-T {one fifth of the IREF diode} 1560 1230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
-C {lab_pin.sym} 20 1530 0 0 {name=l_XM23_D lab=pr}
-C {lab_pin.sym} -20 1500 0 0 {name=l_XM23_G lab=pr}
-C {lab_pin.sym} 20 1470 0 0 {name=l_XM23_S lab=vdda}
-C {lab_pin.sym} 20 1500 0 0 {name=l_XM23_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 520 1530 0 0 {name=l_XM24_D lab=c}
-C {lab_pin.sym} 480 1500 0 0 {name=l_XM24_G lab=pr}
-C {lab_pin.sym} 520 1470 0 0 {name=l_XM24_S lab=vdda}
-C {lab_pin.sym} 520 1500 0 0 {name=l_XM24_B lab=vdda}
-T {20 nA reference} 560 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 1020 1470 0 0 {name=l_XM25_D lab=c}
-C {lab_pin.sym} 980 1500 0 0 {name=l_XM25_G lab=dn}
-C {lab_pin.sym} 1020 1530 0 0 {name=l_XM25_S lab=vss}
-C {lab_pin.sym} 1020 1500 0 0 {name=l_XM25_B lab=vss}
-T {|i|/10} 1060 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 1520 1470 0 0 {name=l_XM26_D lab=c}
-C {lab_pin.sym} 1480 1500 0 0 {name=l_XM26_G lab=dn2}
-C {lab_pin.sym} 1520 1530 0 0 {name=l_XM26_S lab=vss}
-C {lab_pin.sym} 1520 1500 0 0 {name=l_XM26_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1720 0 0 {name=l_XM27_D lab=vss}
-C {lab_pin.sym} -20 1750 0 0 {name=l_XM27_G lab=c}
-C {lab_pin.sym} 20 1780 0 0 {name=l_XM27_S lab=vss}
-C {lab_pin.sym} 20 1750 0 0 {name=l_XM27_B lab=vss}
-T {Cint, ten MOS capacitors, inverted above 0.6 V} 60 1730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1720 0 0 {name=l_XM28_D lab=vss}
-C {lab_pin.sym} 480 1750 0 0 {name=l_XM28_G lab=c}
-C {lab_pin.sym} 520 1780 0 0 {name=l_XM28_S lab=vss}
-C {lab_pin.sym} 520 1750 0 0 {name=l_XM28_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M29 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1720 0 0 {name=l_XM29_D lab=vss}
-C {lab_pin.sym} 980 1750 0 0 {name=l_XM29_G lab=c}
-C {lab_pin.sym} 1020 1780 0 0 {name=l_XM29_S lab=vss}
-C {lab_pin.sym} 1020 1750 0 0 {name=l_XM29_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1720 0 0 {name=l_XM30_D lab=vss}
-C {lab_pin.sym} 1480 1750 0 0 {name=l_XM30_G lab=c}
-C {lab_pin.sym} 1520 1780 0 0 {name=l_XM30_S lab=vss}
-C {lab_pin.sym} 1520 1750 0 0 {name=l_XM30_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1970 0 0 {name=l_XM31_D lab=vss}
-C {lab_pin.sym} -20 2000 0 0 {name=l_XM31_G lab=c}
-C {lab_pin.sym} 20 2030 0 0 {name=l_XM31_S lab=vss}
-C {lab_pin.sym} 20 2000 0 0 {name=l_XM31_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M52 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1970 0 0 {name=l_XM52_D lab=vss}
-C {lab_pin.sym} 480 2000 0 0 {name=l_XM52_G lab=c}
-C {lab_pin.sym} 520 2030 0 0 {name=l_XM52_S lab=vss}
-C {lab_pin.sym} 520 2000 0 0 {name=l_XM52_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M53 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1970 0 0 {name=l_XM53_D lab=vss}
-C {lab_pin.sym} 980 2000 0 0 {name=l_XM53_G lab=c}
-C {lab_pin.sym} 1020 2030 0 0 {name=l_XM53_S lab=vss}
-C {lab_pin.sym} 1020 2000 0 0 {name=l_XM53_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M54 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1970 0 0 {name=l_XM54_D lab=vss}
-C {lab_pin.sym} 1480 2000 0 0 {name=l_XM54_G lab=c}
-C {lab_pin.sym} 1520 2030 0 0 {name=l_XM54_S lab=vss}
-C {lab_pin.sym} 1520 2000 0 0 {name=l_XM54_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M55 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 2220 0 0 {name=l_XM55_D lab=vss}
-C {lab_pin.sym} -20 2250 0 0 {name=l_XM55_G lab=c}
-C {lab_pin.sym} 20 2280 0 0 {name=l_XM55_S lab=vss}
-C {lab_pin.sym} 20 2250 0 0 {name=l_XM55_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M56 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 2220 0 0 {name=l_XM56_D lab=vss}
-C {lab_pin.sym} 480 2250 0 0 {name=l_XM56_G lab=c}
-C {lab_pin.sym} 520 2280 0 0 {name=l_XM56_S lab=vss}
-C {lab_pin.sym} 520 2250 0 0 {name=l_XM56_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M81 model=nfet_01v8 spiceprefix=X W=18 L=2 nf=18}
+C {lab_pin.sym} 20 220 0 0 {name=l_XM81_D lab=pp}
+C {lab_pin.sym} -20 250 0 0 {name=l_XM81_G lab=vref}
+C {lab_pin.sym} 20 280 0 0 {name=l_XM81_S lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l_XM81_B lab=vss}
+T {eighteen 0.2 uA units of the IREF diode} 60 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 250 0 0 {name=M82 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=4}
+C {lab_pin.sym} 520 280 0 0 {name=l_XM82_D lab=pp}
+C {lab_pin.sym} 480 250 0 0 {name=l_XM82_G lab=pp}
+C {lab_pin.sym} 520 220 0 0 {name=l_XM82_S lab=vdda}
+C {lab_pin.sym} 520 250 0 0 {name=l_XM82_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=4}
+C {lab_pin.sym} 1020 280 0 0 {name=l_XM5_D lab=vpre}
+C {lab_pin.sym} 980 250 0 0 {name=l_XM5_G lab=pp}
+C {lab_pin.sym} 1020 220 0 0 {name=l_XM5_S lab=vdda}
+C {lab_pin.sym} 1020 250 0 0 {name=l_XM5_B lab=vdda}
+T {preset 3.6 uA, 0.45 uA a replica, reached before the kick is released} 1060 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 250 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
+C {lab_pin.sym} 1520 220 0 0 {name=l_XM6_D lab=da}
+C {lab_pin.sym} 1480 250 0 0 {name=l_XM6_G lab=vmid}
+C {lab_pin.sym} 1520 280 0 0 {name=l_XM6_S lab=ta}
+C {lab_pin.sym} 1520 250 0 0 {name=l_XM6_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
+C {lab_pin.sym} 20 470 0 0 {name=l_XM7_D lab=g}
+C {lab_pin.sym} -20 500 0 0 {name=l_XM7_G lab=isense}
+C {lab_pin.sym} 20 530 0 0 {name=l_XM7_S lab=ta}
+C {lab_pin.sym} 20 500 0 0 {name=l_XM7_B lab=vss}
+T {inverting input} 60 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=M8 model=pfet_01v8 spiceprefix=X W=1 L=1 nf=1}
+C {lab_pin.sym} 520 530 0 0 {name=l_XM8_D lab=da}
+C {lab_pin.sym} 480 500 0 0 {name=l_XM8_G lab=da}
+C {lab_pin.sym} 520 470 0 0 {name=l_XM8_S lab=vdda}
+C {lab_pin.sym} 520 500 0 0 {name=l_XM8_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M9 model=pfet_01v8 spiceprefix=X W=1 L=1 nf=1}
+C {lab_pin.sym} 1020 530 0 0 {name=l_XM9_D lab=g}
+C {lab_pin.sym} 980 500 0 0 {name=l_XM9_G lab=da}
+C {lab_pin.sym} 1020 470 0 0 {name=l_XM9_S lab=vdda}
+C {lab_pin.sym} 1020 500 0 0 {name=l_XM9_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=M10 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
+C {lab_pin.sym} 1520 470 0 0 {name=l_XM10_D lab=dp}
+C {lab_pin.sym} 1480 500 0 0 {name=l_XM10_G lab=g}
+C {lab_pin.sym} 1520 530 0 0 {name=l_XM10_S lab=isense}
+C {lab_pin.sym} 1520 500 0 0 {name=l_XM10_B lab=vss}
+T {negative half, from the PMOS diode} 1560 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M11 model=pfet_01v8_lvt spiceprefix=X W=4 L=0.5 nf=1}
+C {lab_pin.sym} 20 780 0 0 {name=l_XM11_D lab=dn}
+C {lab_pin.sym} -20 750 0 0 {name=l_XM11_G lab=gp}
+C {lab_pin.sym} 20 720 0 0 {name=l_XM11_S lab=isense}
+C {lab_pin.sym} 20 750 0 0 {name=l_XM11_B lab=vdda}
+T {positive half, into the NMOS diode} 60 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 750 0 0 {name=M62 model=nfet_01v8_lvt spiceprefix=X W=1 L=1 nf=1}
+C {lab_pin.sym} 520 720 0 0 {name=l_XM62_D lab=vdda}
+C {lab_pin.sym} 480 750 0 0 {name=l_XM62_G lab=g}
+C {lab_pin.sym} 520 780 0 0 {name=l_XM62_S lab=gp}
+C {lab_pin.sym} 520 750 0 0 {name=l_XM62_B lab=vss}
+T {follower, so the amplifier's low limit still turns XM11 on} 560 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M63 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 1020 720 0 0 {name=l_XM63_D lab=gp}
+C {lab_pin.sym} 980 750 0 0 {name=l_XM63_G lab=ibn}
+C {lab_pin.sym} 1020 780 0 0 {name=l_XM63_S lab=vss}
+C {lab_pin.sym} 1020 750 0 0 {name=l_XM63_B lab=vss}
+T {0.25 uA} 1060 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M12 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 1520 780 0 0 {name=l_XM12_D lab=dp}
+C {lab_pin.sym} 1480 750 0 0 {name=l_XM12_G lab=dp}
+C {lab_pin.sym} 1520 720 0 0 {name=l_XM12_S lab=vdda}
+C {lab_pin.sym} 1520 750 0 0 {name=l_XM12_B lab=vdda}
+T {ten PMOS units} 1560 730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 20 1030 0 0 {name=l_XM13_D lab=dn2}
+C {lab_pin.sym} -20 1000 0 0 {name=l_XM13_G lab=dp}
+C {lab_pin.sym} 20 970 0 0 {name=l_XM13_S lab=vdda}
+C {lab_pin.sym} 20 1000 0 0 {name=l_XM13_B lab=vdda}
+T {folds the negative half down} 60 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 520 970 0 0 {name=l_XM14_D lab=dn}
+C {lab_pin.sym} 480 1000 0 0 {name=l_XM14_G lab=dn}
+C {lab_pin.sym} 520 1030 0 0 {name=l_XM14_S lab=vss}
+C {lab_pin.sym} 520 1000 0 0 {name=l_XM14_B lab=vss}
+T {ten NMOS units, ripple pole below} 560 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {lab_pin.sym} 1020 970 0 0 {name=l_XM15_D lab=dn2}
+C {lab_pin.sym} 980 1000 0 0 {name=l_XM15_G lab=dn2}
+C {lab_pin.sym} 1020 1030 0 0 {name=l_XM15_S lab=vss}
+C {lab_pin.sym} 1020 1000 0 0 {name=l_XM15_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1030 0 0 {name=l_XM16_D lab=vdda}
+C {lab_pin.sym} 1480 1000 0 0 {name=l_XM16_G lab=dn}
+C {lab_pin.sym} 1520 970 0 0 {name=l_XM16_S lab=vdda}
+C {lab_pin.sym} 1520 1000 0 0 {name=l_XM16_B lab=vdda}
+T {MOS capacitor, inverted at 0.5 V} 1560 980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1280 0 0 {name=l_XM17_D lab=vdda}
+C {lab_pin.sym} -20 1250 0 0 {name=l_XM17_G lab=dn}
+C {lab_pin.sym} 20 1220 0 0 {name=l_XM17_S lab=vdda}
+C {lab_pin.sym} 20 1250 0 0 {name=l_XM17_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1250 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1280 0 0 {name=l_XM18_D lab=vdda}
+C {lab_pin.sym} 480 1250 0 0 {name=l_XM18_G lab=dn}
+C {lab_pin.sym} 520 1220 0 0 {name=l_XM18_S lab=vdda}
+C {lab_pin.sym} 520 1250 0 0 {name=l_XM18_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=M19 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1280 0 0 {name=l_XM19_D lab=vdda}
+C {lab_pin.sym} 980 1250 0 0 {name=l_XM19_G lab=dn2}
+C {lab_pin.sym} 1020 1220 0 0 {name=l_XM19_S lab=vdda}
+C {lab_pin.sym} 1020 1250 0 0 {name=l_XM19_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=M20 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1280 0 0 {name=l_XM20_D lab=vdda}
+C {lab_pin.sym} 1480 1250 0 0 {name=l_XM20_G lab=dn2}
+C {lab_pin.sym} 1520 1220 0 0 {name=l_XM20_S lab=vdda}
+C {lab_pin.sym} 1520 1250 0 0 {name=l_XM20_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1530 0 0 {name=l_XM21_D lab=vdda}
+C {lab_pin.sym} -20 1500 0 0 {name=l_XM21_G lab=dn2}
+C {lab_pin.sym} 20 1470 0 0 {name=l_XM21_S lab=vdda}
+C {lab_pin.sym} 20 1500 0 0 {name=l_XM21_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 520 1470 0 0 {name=l_XM22_D lab=pr}
+C {lab_pin.sym} 480 1500 0 0 {name=l_XM22_G lab=vref}
+C {lab_pin.sym} 520 1530 0 0 {name=l_XM22_S lab=vss}
+C {lab_pin.sym} 520 1500 0 0 {name=l_XM22_B lab=vss}
+T {one fifth of the IREF diode} 560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {lab_pin.sym} 1020 1530 0 0 {name=l_XM23_D lab=pr}
+C {lab_pin.sym} 980 1500 0 0 {name=l_XM23_G lab=pr}
+C {lab_pin.sym} 1020 1470 0 0 {name=l_XM23_S lab=vdda}
+C {lab_pin.sym} 1020 1500 0 0 {name=l_XM23_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1520 1530 0 0 {name=l_XM24_D lab=c}
+C {lab_pin.sym} 1480 1500 0 0 {name=l_XM24_G lab=pr}
+C {lab_pin.sym} 1520 1470 0 0 {name=l_XM24_S lab=vdda}
+C {lab_pin.sym} 1520 1500 0 0 {name=l_XM24_B lab=vdda}
+T {20 nA reference} 1560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 20 1720 0 0 {name=l_XM25_D lab=c}
+C {lab_pin.sym} -20 1750 0 0 {name=l_XM25_G lab=dn}
+C {lab_pin.sym} 20 1780 0 0 {name=l_XM25_S lab=vss}
+C {lab_pin.sym} 20 1750 0 0 {name=l_XM25_B lab=vss}
+T {|i|/10} 60 1730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 520 1720 0 0 {name=l_XM26_D lab=c}
+C {lab_pin.sym} 480 1750 0 0 {name=l_XM26_G lab=dn2}
+C {lab_pin.sym} 520 1780 0 0 {name=l_XM26_S lab=vss}
+C {lab_pin.sym} 520 1750 0 0 {name=l_XM26_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1720 0 0 {name=l_XM27_D lab=vss}
+C {lab_pin.sym} 980 1750 0 0 {name=l_XM27_G lab=c}
+C {lab_pin.sym} 1020 1780 0 0 {name=l_XM27_S lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l_XM27_B lab=vss}
+T {Cint, eight MOS capacitors, inverted above 0.6 V} 1060 1730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1720 0 0 {name=l_XM28_D lab=vss}
+C {lab_pin.sym} 1480 1750 0 0 {name=l_XM28_G lab=c}
+C {lab_pin.sym} 1520 1780 0 0 {name=l_XM28_S lab=vss}
+C {lab_pin.sym} 1520 1750 0 0 {name=l_XM28_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M29 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1970 0 0 {name=l_XM29_D lab=vss}
+C {lab_pin.sym} -20 2000 0 0 {name=l_XM29_G lab=c}
+C {lab_pin.sym} 20 2030 0 0 {name=l_XM29_S lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l_XM29_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1970 0 0 {name=l_XM30_D lab=vss}
+C {lab_pin.sym} 480 2000 0 0 {name=l_XM30_G lab=c}
+C {lab_pin.sym} 520 2030 0 0 {name=l_XM30_S lab=vss}
+C {lab_pin.sym} 520 2000 0 0 {name=l_XM30_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1970 0 0 {name=l_XM31_D lab=vss}
+C {lab_pin.sym} 980 2000 0 0 {name=l_XM31_G lab=c}
+C {lab_pin.sym} 1020 2030 0 0 {name=l_XM31_S lab=vss}
+C {lab_pin.sym} 1020 2000 0 0 {name=l_XM31_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M52 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1970 0 0 {name=l_XM52_D lab=vss}
+C {lab_pin.sym} 1480 2000 0 0 {name=l_XM52_G lab=c}
+C {lab_pin.sym} 1520 2030 0 0 {name=l_XM52_S lab=vss}
+C {lab_pin.sym} 1520 2000 0 0 {name=l_XM52_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M53 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 2220 0 0 {name=l_XM53_D lab=vss}
+C {lab_pin.sym} -20 2250 0 0 {name=l_XM53_G lab=c}
+C {lab_pin.sym} 20 2280 0 0 {name=l_XM53_S lab=vss}
+C {lab_pin.sym} 20 2250 0 0 {name=l_XM53_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M54 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 2220 0 0 {name=l_XM54_D lab=vss}
+C {lab_pin.sym} 480 2250 0 0 {name=l_XM54_G lab=c}
+C {lab_pin.sym} 520 2280 0 0 {name=l_XM54_S lab=vss}
+C {lab_pin.sym} 520 2250 0 0 {name=l_XM54_B lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M57 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
 C {lab_pin.sym} 1020 2220 0 0 {name=l_XM57_D lab=pa}
 C {lab_pin.sym} 980 2250 0 0 {name=l_XM57_G lab=c}
@@ -252,12 +253,12 @@ C {lab_pin.sym} 980 2500 0 0 {name=l_XM61_G lab=pb}
 C {lab_pin.sym} 1020 2470 0 0 {name=l_XM61_S lab=vdda}
 C {lab_pin.sym} 1020 2500 0 0 {name=l_XM61_B lab=vdda}
 T {equal drops keep the copy 1:1} 1060 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=2 L=3 nf=1}
 C {lab_pin.sym} 1520 2530 0 0 {name=l_XM32_D lab=ibn_a1}
-C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=pr}
+C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=pb}
 C {lab_pin.sym} 1520 2470 0 0 {name=l_XM32_S lab=vdda}
 C {lab_pin.sym} 1520 2500 0 0 {name=l_XM32_B lab=vdda}
-T {0.2 uA reference, the startup boost} 1560 2480 0 0 0.25 0.25 {}
+T {startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path} 1560 2480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
 C {lab_pin.sym} 20 2720 0 0 {name=l_XM33_D lab=ibn_a1}
 C {lab_pin.sym} -20 2750 0 0 {name=l_XM33_G lab=dn}
@@ -410,3 +411,6 @@ C {lab_pin.sym} 1000 4530 0 0 {name=l_Cw3_m lab=vss}
 C {capa.sym} 1500 4500 0 0 {name=Cw4 value=10f}
 C {lab_pin.sym} 1500 4470 0 0 {name=l_Cw4_p lab=amp_ok}
 C {lab_pin.sym} 1500 4530 0 0 {name=l_Cw4_m lab=vss}
+C {capa.sym} 0 4750 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 0 4720 0 0 {name=l_Cw5_p lab=pp}
+C {lab_pin.sym} 0 4780 0 0 {name=l_Cw5_m lab=vss}

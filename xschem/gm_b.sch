@@ -29,13 +29,13 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l_XM3_D lab=rp}
 C {lab_pin.sym} 980 0 0 0 {name=l_XM3_G lab=ibn}
 C {lab_pin.sym} 1020 30 0 0 {name=l_XM3_S lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l_XM3_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=2}
 C {lab_pin.sym} 1520 30 0 0 {name=l_XM4_D lab=rp}
 C {lab_pin.sym} 1480 0 0 0 {name=l_XM4_G lab=rp}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_XM4_S lab=vdda}
 C {lab_pin.sym} 1520 0 0 0 {name=l_XM4_B lab=vdda}
-T {PMOS tail reference} 1560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=10 L=2 nf=1}
+T {PMOS tail reference, wide for low Vdsat at code 63} 1560 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=2}
 C {lab_pin.sym} 20 280 0 0 {name=l_XM5_D lab=tp}
 C {lab_pin.sym} -20 250 0 0 {name=l_XM5_G lab=rp}
 C {lab_pin.sym} 20 220 0 0 {name=l_XM5_S lab=vdda}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 1020 220 0 0 {name=l_XM7_D lab=zp}
 C {lab_pin.sym} 980 250 0 0 {name=l_XM7_G lab=n}
 C {lab_pin.sym} 1020 280 0 0 {name=l_XM7_S lab=tn}
 C {lab_pin.sym} 1020 250 0 0 {name=l_XM7_B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=M8 model=pfet_01v8_lvt spiceprefix=X W=10 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=M8 model=pfet_01v8_lvt spiceprefix=X W=20 L=2 nf=2}
 C {lab_pin.sym} 1520 280 0 0 {name=l_XM8_D lab=zm}
 C {lab_pin.sym} 1480 250 0 0 {name=l_XM8_G lab=p}
 C {lab_pin.sym} 1520 220 0 0 {name=l_XM8_S lab=tp}
 C {lab_pin.sym} 1520 250 0 0 {name=l_XM8_B lab=vdda}
-T {wide to keep the PMOS tail out of triode at 1.62 V} 1560 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X W=10 L=2 nf=1}
+T {wide to keep the PMOS tail out of triode at code 63, ss, 1.62 V, -20 C} 1560 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X W=20 L=2 nf=2}
 C {lab_pin.sym} 20 530 0 0 {name=l_XM9_D lab=zp}
 C {lab_pin.sym} -20 500 0 0 {name=l_XM9_G lab=n}
 C {lab_pin.sym} 20 470 0 0 {name=l_XM9_S lab=tp}

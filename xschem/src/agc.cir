@@ -8,7 +8,11 @@ XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 u
 XM2  ta ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1           ; rectifier amplifier tail, 0.25 uA
 XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4           ; 1 uA into the PMOS bias diode
 XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 uA PMOS units
-XM5  vpre pb vdda vdda sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12      ; preset 3 uA, 0.375 uA a replica, reached within 10 us of the kick
+
+* preset current from IREF, not the bias, so it does not fall at the slow corner
+XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=18 L=2 nf=18        ; eighteen 0.2 uA units of the IREF diode
+XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
+XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4         ; preset 3.6 uA, 0.45 uA a replica, reached before the kick is released
 
 * rectifier amplifier, holds isense at VMID
 XM6  da vmid ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
@@ -42,7 +46,7 @@ XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10
 XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1           ; 20 nA reference
 XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1             ; |i|/10
 XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
-XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, ten MOS capacitors, inverted above 0.6 V
+XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, eight MOS capacitors, inverted above 0.6 V
 XM28 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM29 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM30 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
@@ -50,8 +54,6 @@ XM31 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM52 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM53 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM54 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM55 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM56 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1           ; V-to-I, long for about 3 uS
 XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1       ; integral share of the A1 tail
@@ -59,7 +61,7 @@ XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5         ; both legs
 XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal drops keep the copy 1:1
 
 * proportional path into the A1 diode
-XM32 ibn_a1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10    ; 0.2 uA reference, the startup boost
+XM32 ibn_a1 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=3 nf=1      ; startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path
 XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10      ; |i|, so a startup overshoot is pulled back at once
 XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
 
@@ -100,4 +102,5 @@ Cw1 isense vss 20f
 Cw2 g vss 5f
 Cw3 ibn_a1 vss 10f
 Cw4 amp_ok vss 10f
+Cw5 pp vss 5f
 .ends
