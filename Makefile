@@ -10,7 +10,7 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists schematics test main clean
+.PHONY: all netlists schematics test main venv clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlists cosim
@@ -18,6 +18,18 @@ all: netlists cosim
 -include mk/*.mk
 
 test: test-trim test-measure
+
+# ---------------------------------------------------------------- python
+# pytest, the trim package and matplotlib for the tests and the main plot
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+$(VENV)/ready: trim/pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q pytest matplotlib -e ./trim
+	touch $@
+
+venv: $(VENV)/ready
 
 # ---------------------------------------------------------------- schematics
 schematics: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
@@ -41,7 +53,7 @@ clean:
 
 # ---------------------------------------------------------------- main job
 # whole circuit at typical, schematic, with the plot of its outputs
-main: all
+main: all venv
 	signoff sim signoff/quadsrc.toml tone --corner tt --samples 0 --out $(BUILD)/main
-	python3 doc/plot_tone.py $(BUILD)/main/spec/tone/tt/tone.dat doc/tone_tt.png \
+	$(PYTHON) doc/plot_tone.py $(BUILD)/main/spec/tone/tt/tone.dat doc/tone_tt.png \
 	  "quadsrc at tt, schematic (make main)"

@@ -10,6 +10,8 @@ drift: the same trim at 27 C and 1.8 V, then a run at the bench's own
        temperature and supplies with that code.
 """
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -23,6 +25,7 @@ from quadsrc_trim import DEFAULT_CODE, TrimError, read_records, pick  # noqa: E4
 
 TARGET_HZ = 100e3
 FIGURE = re.compile(r"^freq_hz = (\S+)$", re.MULTILINE)
+CACHE  = ROOT / "build" / "trim_readings"
 
 CONTROL = """
 .control
@@ -73,22 +76,37 @@ def header_at_27c(header):
 
 
 def simulate(name, header_text, code, workdir):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = (f"{header_text}\n"
+            f".include {netlist}\n"
+            f".param code = {code}\n"
+            ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 30u\n"
+            ".param clk_pulses = 1e6\n"
+            f"{fixture_text()}\n{CONTROL}")
     deck = workdir / f"{name}.sp"
-    deck.write_text(
-        f"{name} : quadsrc frequency at code {code}\n"
-        f"{header_text}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".param code = {code}\n"
-        ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 30u\n"
-        ".param clk_pulses = 1e6\n"
-        f"{fixture_text()}\n{CONTROL}")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                         capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
-    found = FIGURE.findall(run.stdout)
-    if run.returncode != 0 or len(found) != 1:
+    deck.write_text(f"{name} : quadsrc frequency at code {code}\n{body}")
+
+    # Every drift run of a corner repeats the same 27 C reading, so equal
+    # decks on equal netlists share one simulation.
+    key = hashlib.sha256((body.replace(netlist, "") +
+                          Path(netlist).read_text()).encode()).hexdigest()
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = CACHE / f"{key}.log"
+        if done.exists():
+            stdout, returncode = done.read_text(), 0
+        else:
+            run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                 capture_output=True, text=True)
+            stdout, returncode = run.stdout + run.stderr, run.returncode
+            if returncode == 0 and len(FIGURE.findall(stdout)) == 1:
+                done.write_text(stdout)
+    (workdir / f"{name}.log").write_text(stdout)
+    found = FIGURE.findall(stdout)
+    if returncode != 0 or len(found) != 1:
         sys.exit(f"{name}: simulation at code {code} gave no frequency "
-                 f"(exit {run.returncode}), see {name}.log")
+                 f"(exit {returncode}), see {name}.log")
     return float(found[0])
 
 

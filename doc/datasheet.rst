@@ -93,7 +93,35 @@ RESULTS
 4 Amplitude loop
 ================
 
-LOOP
+The amplitude loop holds the electrode current by moving the tail current
+of slice A1, and with it gmA, around the value that cancels R. A gain-1 copy
+of the output current (the sense leg) is rectified in full wave by a class-B
+stage held at VMID, filtered by MOS capacitors on the rectifier's diodes and
+compared with 0.2 IREF. The loop is of I-P form.
+
+* The integrator compares one tenth of the rectified current with 20 nA on
+  eight MOS capacitors, and a long NMOS turns its voltage into the integral
+  share of the A1 tail, clamped at 1.25 uA.
+* The proportional path subtracts the rectified current from a startup boost
+  of about 0.17 uA that comes from the bias, not from IREF. A step of IREF
+  therefore reaches only the integrator, and the reference step response
+  does not overshoot through the PI zero.
+* While kick is asserted the integrator is preset through a replica of its
+  V-to-I device, fed with 3.6 uA from IREF, so the preset does not fall with
+  the bias current at the slow corner.
+* The kick releases both integrating nodes from VMID and puts a charge step
+  of about 0.3 pF times VDDA on z+ through 50 kohm, so the oscillation starts
+  near its final swing.
+* amp_ok is high while the filtered rectified current lies between 0.9 and
+  1.1 of the reference. It has no hysteresis yet.
+
+The rectifier sees the DC offset of the sense leg as well as the sine, so an
+offset comparable with the 0.2 uA reference would stop the loop from
+starting. The PMOS tails of stage A are therefore copied through a replica of
+the PMOS pair, so that the reference device works at the tail's own drain
+voltage.
+
+LOOPTABLE
 
 5 Output current
 ================

@@ -153,6 +153,33 @@ its cause and the fix that was made. All runs are on the schematic.
        the bench's window before the step (450 to 550 us), which spoiled
        the overshoot figure.
      - The step is at 650 us and the bench runs to 1.2 ms.
+   * - agc
+     - The preset and the startup boost both came from the bias, whose
+       current is lowest at the slow corner, where the loop needs the most
+       A1 current, so the slow corner settled in 481 us and the fast one
+       overshot.
+     - The preset is fed from IREF (18 units of its 0.2 uA diode) and the
+       boost, still from the bias, is cut to about 0.17 uA, with eight
+       integrator capacitors. Settling became 90, 265 and 228 us.
+   * - gm_b
+     - The crossing run put the PMOS tail of stage B 4.5 mV into triode at
+       code 63, ss, 1.62 V, -20 C.
+     - PMOS tail and pair twice as wide; the margin is 46 mV there.
+   * - agc
+     - The first whole sign-off run left four of eight mismatch samples at
+       tt without oscillation, and a nominal output offset of -2.6 uA. The
+       sense leg's DC reached the 0.2 uA reference, so the rectifier read
+       it as amplitude and the loop never released A1.
+     - A DC servo integrates the difference of the rectifier's two halves
+       on 14 pF and feeds it back as a current into x, which moves the
+       output DC one for one. The nominal offset fell to 0.06 uA and every
+       sample oscillates.
+   * - agc
+     - With the servo, the mismatch samples ranged from 6.3 to 12.5 uA
+       peak. The integrator's copies and references were single units of
+       W=1 L=2, each with about 10% current mismatch in weak inversion.
+     - Units of four times the area (W=2 L=4 on the rectifier's diodes,
+       W=4 L=4 on the reference, W=4 L=8 on the IREF diode).
 
 2 Missed limits
 ===============

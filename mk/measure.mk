@@ -4,6 +4,6 @@
 
 .PHONY: test-measure
 
-# Needs pytest, and ngspice on PATH for the end-to-end case.
-test-measure:
-	python3 -m pytest bench/tests
+# ngspice must be on PATH for the end-to-end case.
+test-measure: venv
+	$(PYTHON) -m pytest bench/tests

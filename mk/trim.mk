@@ -4,6 +4,5 @@
 
 .PHONY: test-trim
 
-# Installs nothing, so pytest must already be present.
-test-trim:
-	python3 -m pytest trim/tests
+test-trim: venv
+	$(PYTHON) -m pytest trim/tests

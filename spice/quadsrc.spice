@@ -30,7 +30,7 @@ xcore z x vmid kick kick_b vss core
 
 * ---------------------------------------------------------------- output and amplitude loop
 xmir om_n om_p iout isense ibn_om vdda vss outmirror
-xagc isense iref vmid ibn_agc ibn_a1 amp_ok kick kick_b vdda vss agc
+xagc isense iref vmid ibn_agc ibn_a1 amp_ok kick kick_b x vdda vss agc
 
 * ---------------------------------------------------------------- voltage outputs
 xbuf_i z vout_i vout_i ibn_buf1 vdda vss buffer

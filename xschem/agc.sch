@@ -13,8 +13,9 @@ C {iopin.sym} -300 60 0 0 {name=p_ibn_a1 lab=ibn_a1}
 C {iopin.sym} -300 100 0 0 {name=p_amp_ok lab=amp_ok}
 C {iopin.sym} -300 140 0 0 {name=p_kick lab=kick}
 C {iopin.sym} -300 180 0 0 {name=p_kick_b lab=kick_b}
-C {iopin.sym} -300 220 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -300 260 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -300 220 0 0 {name=p_x lab=x}
+C {iopin.sym} -300 260 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} -300 300 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l_XM1_D lab=ibn}
 C {lab_pin.sym} -20 0 0 0 {name=l_XM1_G lab=ibn}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l_XM4_G lab=pb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l_XM4_S lab=vdda}
 C {lab_pin.sym} 1520 0 0 0 {name=l_XM4_B lab=vdda}
 T {four 0.25 uA PMOS units} 1560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M81 model=nfet_01v8 spiceprefix=X W=18 L=2 nf=18}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M81 model=nfet_01v8 spiceprefix=X W=72 L=8 nf=18}
 C {lab_pin.sym} 20 220 0 0 {name=l_XM81_D lab=pp}
 C {lab_pin.sym} -20 250 0 0 {name=l_XM81_G lab=vref}
 C {lab_pin.sym} 20 280 0 0 {name=l_XM81_S lab=vss}
@@ -113,13 +114,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l_XM13_G lab=dp}
 C {lab_pin.sym} 20 970 0 0 {name=l_XM13_S lab=vdda}
 C {lab_pin.sym} 20 1000 0 0 {name=l_XM13_B lab=vdda}
 T {folds the negative half down} 60 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
 C {lab_pin.sym} 520 970 0 0 {name=l_XM14_D lab=dn}
 C {lab_pin.sym} 480 1000 0 0 {name=l_XM14_G lab=dn}
 C {lab_pin.sym} 520 1030 0 0 {name=l_XM14_S lab=vss}
 C {lab_pin.sym} 520 1000 0 0 {name=l_XM14_B lab=vss}
 T {ten NMOS units, ripple pole below} 560 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
 C {lab_pin.sym} 1020 970 0 0 {name=l_XM15_D lab=dn2}
 C {lab_pin.sym} 980 1000 0 0 {name=l_XM15_G lab=dn2}
 C {lab_pin.sym} 1020 1030 0 0 {name=l_XM15_S lab=vss}
@@ -155,30 +156,30 @@ C {lab_pin.sym} 20 1530 0 0 {name=l_XM21_D lab=vdda}
 C {lab_pin.sym} -20 1500 0 0 {name=l_XM21_G lab=dn2}
 C {lab_pin.sym} 20 1470 0 0 {name=l_XM21_S lab=vdda}
 C {lab_pin.sym} 20 1500 0 0 {name=l_XM21_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=4 L=8 nf=1}
 C {lab_pin.sym} 520 1470 0 0 {name=l_XM22_D lab=pr}
 C {lab_pin.sym} 480 1500 0 0 {name=l_XM22_G lab=vref}
 C {lab_pin.sym} 520 1530 0 0 {name=l_XM22_S lab=vss}
 C {lab_pin.sym} 520 1500 0 0 {name=l_XM22_B lab=vss}
-T {one fifth of the IREF diode} 560 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
+T {one unit of the IREF diode, 0.2 uA} 560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=40 L=4 nf=10}
 C {lab_pin.sym} 1020 1530 0 0 {name=l_XM23_D lab=pr}
 C {lab_pin.sym} 980 1500 0 0 {name=l_XM23_G lab=pr}
 C {lab_pin.sym} 1020 1470 0 0 {name=l_XM23_S lab=vdda}
 C {lab_pin.sym} 1020 1500 0 0 {name=l_XM23_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
 C {lab_pin.sym} 1520 1530 0 0 {name=l_XM24_D lab=c}
 C {lab_pin.sym} 1480 1500 0 0 {name=l_XM24_G lab=pr}
 C {lab_pin.sym} 1520 1470 0 0 {name=l_XM24_S lab=vdda}
 C {lab_pin.sym} 1520 1500 0 0 {name=l_XM24_B lab=vdda}
-T {20 nA reference} 1560 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+T {22 nA: the class-B rectifier reads about 9% low, so 10 uA peak needs a 10% larger reference} 1560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1}
 C {lab_pin.sym} 20 1720 0 0 {name=l_XM25_D lab=c}
 C {lab_pin.sym} -20 1750 0 0 {name=l_XM25_G lab=dn}
 C {lab_pin.sym} 20 1780 0 0 {name=l_XM25_S lab=vss}
 C {lab_pin.sym} 20 1750 0 0 {name=l_XM25_B lab=vss}
 T {|i|/10} 60 1730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1}
 C {lab_pin.sym} 520 1720 0 0 {name=l_XM26_D lab=c}
 C {lab_pin.sym} 480 1750 0 0 {name=l_XM26_G lab=dn2}
 C {lab_pin.sym} 520 1780 0 0 {name=l_XM26_S lab=vss}
@@ -259,13 +260,13 @@ C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=pb}
 C {lab_pin.sym} 1520 2470 0 0 {name=l_XM32_S lab=vdda}
 C {lab_pin.sym} 1520 2500 0 0 {name=l_XM32_B lab=vdda}
 T {startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path} 1560 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
 C {lab_pin.sym} 20 2720 0 0 {name=l_XM33_D lab=ibn_a1}
 C {lab_pin.sym} -20 2750 0 0 {name=l_XM33_G lab=dn}
 C {lab_pin.sym} 20 2780 0 0 {name=l_XM33_S lab=vss}
 C {lab_pin.sym} 20 2750 0 0 {name=l_XM33_B lab=vss}
 T {|i|, so a startup overshoot is pulled back at once} 60 2730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
 C {lab_pin.sym} 520 2720 0 0 {name=l_XM34_D lab=ibn_a1}
 C {lab_pin.sym} 480 2750 0 0 {name=l_XM34_G lab=dn2}
 C {lab_pin.sym} 520 2780 0 0 {name=l_XM34_S lab=vss}
@@ -321,96 +322,181 @@ C {lab_pin.sym} 1520 3280 0 0 {name=l_XM37_D lab=c}
 C {lab_pin.sym} 1480 3250 0 0 {name=l_XM37_G lab=kick_b}
 C {lab_pin.sym} 1520 3220 0 0 {name=l_XM37_S lab=vpre}
 C {lab_pin.sym} 1520 3250 0 0 {name=l_XM37_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3500 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=18 L=2 nf=9}
-C {lab_pin.sym} 20 3530 0 0 {name=l_XM38_D lab=kl}
-C {lab_pin.sym} -20 3500 0 0 {name=l_XM38_G lab=pr}
-C {lab_pin.sym} 20 3470 0 0 {name=l_XM38_S lab=vdda}
-C {lab_pin.sym} 20 3500 0 0 {name=l_XM38_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 520 3470 0 0 {name=l_XM39_D lab=kl}
-C {lab_pin.sym} 480 3500 0 0 {name=l_XM39_G lab=dn}
-C {lab_pin.sym} 520 3530 0 0 {name=l_XM39_S lab=vss}
-C {lab_pin.sym} 520 3500 0 0 {name=l_XM39_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 1020 3470 0 0 {name=l_XM40_D lab=kl}
-C {lab_pin.sym} 980 3500 0 0 {name=l_XM40_G lab=dn2}
-C {lab_pin.sym} 1020 3530 0 0 {name=l_XM40_S lab=vss}
-C {lab_pin.sym} 1020 3500 0 0 {name=l_XM40_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=22 L=2 nf=11}
-C {lab_pin.sym} 1520 3530 0 0 {name=l_XM41_D lab=kh}
-C {lab_pin.sym} 1480 3500 0 0 {name=l_XM41_G lab=pr}
-C {lab_pin.sym} 1520 3470 0 0 {name=l_XM41_S lab=vdda}
-C {lab_pin.sym} 1520 3500 0 0 {name=l_XM41_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 20 3720 0 0 {name=l_XM42_D lab=kh}
-C {lab_pin.sym} -20 3750 0 0 {name=l_XM42_G lab=dn}
-C {lab_pin.sym} 20 3780 0 0 {name=l_XM42_S lab=vss}
-C {lab_pin.sym} 20 3750 0 0 {name=l_XM42_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3750 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=10 L=2 nf=10}
-C {lab_pin.sym} 520 3720 0 0 {name=l_XM43_D lab=kh}
-C {lab_pin.sym} 480 3750 0 0 {name=l_XM43_G lab=dn2}
-C {lab_pin.sym} 520 3780 0 0 {name=l_XM43_S lab=vss}
-C {lab_pin.sym} 520 3750 0 0 {name=l_XM43_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3750 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 3720 0 0 {name=l_XM44_D lab=kl}
-C {lab_pin.sym} 980 3750 0 0 {name=l_XM44_G lab=kick}
-C {lab_pin.sym} 1020 3780 0 0 {name=l_XM44_S lab=vss}
-C {lab_pin.sym} 1020 3750 0 0 {name=l_XM44_B lab=vss}
-T {both low while kicked, so no gate sits mid-rail} 1060 3730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 3720 0 0 {name=l_XM45_D lab=kh}
-C {lab_pin.sym} 1480 3750 0 0 {name=l_XM45_G lab=kick}
-C {lab_pin.sym} 1520 3780 0 0 {name=l_XM45_S lab=vss}
-C {lab_pin.sym} 1520 3750 0 0 {name=l_XM45_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4000 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 0 3970 0 0 {name=l_XC2_c0 lab=kl}
-C {lab_pin.sym} 0 4030 0 0 {name=l_XC2_c1 lab=vss}
-T {averages the ripple, 0.8 pF} 60 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 4000 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 500 3970 0 0 {name=l_XC3_c0 lab=kh}
-C {lab_pin.sym} 500 4030 0 0 {name=l_XC3_c1 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4000 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 4030 0 0 {name=l_XM46_D lab=khb}
-C {lab_pin.sym} 980 4000 0 0 {name=l_XM46_G lab=kh}
-C {lab_pin.sym} 1020 3970 0 0 {name=l_XM46_S lab=vdda}
-C {lab_pin.sym} 1020 4000 0 0 {name=l_XM46_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 3970 0 0 {name=l_XM47_D lab=khb}
-C {lab_pin.sym} 1480 4000 0 0 {name=l_XM47_G lab=kh}
-C {lab_pin.sym} 1520 4030 0 0 {name=l_XM47_S lab=vss}
-C {lab_pin.sym} 1520 4000 0 0 {name=l_XM47_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4250 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 20 4280 0 0 {name=l_XM48_D lab=nor1}
-C {lab_pin.sym} -20 4250 0 0 {name=l_XM48_G lab=kl}
-C {lab_pin.sym} 20 4220 0 0 {name=l_XM48_S lab=vdda}
-C {lab_pin.sym} 20 4250 0 0 {name=l_XM48_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 4250 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 520 4280 0 0 {name=l_XM49_D lab=amp_ok}
-C {lab_pin.sym} 480 4250 0 0 {name=l_XM49_G lab=khb}
-C {lab_pin.sym} 520 4220 0 0 {name=l_XM49_S lab=nor1}
-C {lab_pin.sym} 520 4250 0 0 {name=l_XM49_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 4250 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 4220 0 0 {name=l_XM50_D lab=amp_ok}
-C {lab_pin.sym} 980 4250 0 0 {name=l_XM50_G lab=kl}
-C {lab_pin.sym} 1020 4280 0 0 {name=l_XM50_S lab=vss}
-C {lab_pin.sym} 1020 4250 0 0 {name=l_XM50_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 4250 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 4220 0 0 {name=l_XM51_D lab=amp_ok}
-C {lab_pin.sym} 1480 4250 0 0 {name=l_XM51_G lab=khb}
-C {lab_pin.sym} 1520 4280 0 0 {name=l_XM51_S lab=vss}
-C {lab_pin.sym} 1520 4250 0 0 {name=l_XM51_B lab=vss}
-C {capa.sym} 0 4500 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 0 4470 0 0 {name=l_Cw1_p lab=isense}
-C {lab_pin.sym} 0 4530 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 500 4500 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 500 4470 0 0 {name=l_Cw2_p lab=g}
-C {lab_pin.sym} 500 4530 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 1000 4500 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 1000 4470 0 0 {name=l_Cw3_p lab=ibn_a1}
-C {lab_pin.sym} 1000 4530 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 1500 4500 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 1500 4470 0 0 {name=l_Cw4_p lab=amp_ok}
-C {lab_pin.sym} 1500 4530 0 0 {name=l_Cw4_m lab=vss}
-C {capa.sym} 0 4750 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 0 4720 0 0 {name=l_Cw5_p lab=pp}
-C {lab_pin.sym} 0 4780 0 0 {name=l_Cw5_m lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M83 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 20 3470 0 0 {name=l_XM83_D lab=s}
+C {lab_pin.sym} -20 3500 0 0 {name=l_XM83_G lab=dn}
+C {lab_pin.sym} 20 3530 0 0 {name=l_XM83_S lab=vss}
+C {lab_pin.sym} 20 3500 0 0 {name=l_XM83_B lab=vss}
+T {positive half over 20} 60 3480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M84 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 520 3470 0 0 {name=l_XM84_D lab=sm}
+C {lab_pin.sym} 480 3500 0 0 {name=l_XM84_G lab=dn2}
+C {lab_pin.sym} 520 3530 0 0 {name=l_XM84_S lab=vss}
+C {lab_pin.sym} 520 3500 0 0 {name=l_XM84_B lab=vss}
+T {negative half over 20} 560 3480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3500 0 0 {name=M85 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1020 3530 0 0 {name=l_XM85_D lab=sm}
+C {lab_pin.sym} 980 3500 0 0 {name=l_XM85_G lab=sm}
+C {lab_pin.sym} 1020 3470 0 0 {name=l_XM85_S lab=vdda}
+C {lab_pin.sym} 1020 3500 0 0 {name=l_XM85_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M86 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1520 3530 0 0 {name=l_XM86_D lab=s}
+C {lab_pin.sym} 1480 3500 0 0 {name=l_XM86_G lab=sm}
+C {lab_pin.sym} 1520 3470 0 0 {name=l_XM86_S lab=vdda}
+C {lab_pin.sym} 1520 3500 0 0 {name=l_XM86_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M87 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 3720 0 0 {name=l_XM87_D lab=vss}
+C {lab_pin.sym} -20 3750 0 0 {name=l_XM87_G lab=s}
+C {lab_pin.sym} 20 3780 0 0 {name=l_XM87_S lab=vss}
+C {lab_pin.sym} 20 3750 0 0 {name=l_XM87_B lab=vss}
+T {Cs, four MOS capacitors, about 2 kHz with the pair} 60 3730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3750 0 0 {name=M88 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 3720 0 0 {name=l_XM88_D lab=vss}
+C {lab_pin.sym} 480 3750 0 0 {name=l_XM88_G lab=s}
+C {lab_pin.sym} 520 3780 0 0 {name=l_XM88_S lab=vss}
+C {lab_pin.sym} 520 3750 0 0 {name=l_XM88_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3750 0 0 {name=M89 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 3720 0 0 {name=l_XM89_D lab=vss}
+C {lab_pin.sym} 980 3750 0 0 {name=l_XM89_G lab=s}
+C {lab_pin.sym} 1020 3780 0 0 {name=l_XM89_S lab=vss}
+C {lab_pin.sym} 1020 3750 0 0 {name=l_XM89_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M90 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 3720 0 0 {name=l_XM90_D lab=vss}
+C {lab_pin.sym} 1480 3750 0 0 {name=l_XM90_G lab=s}
+C {lab_pin.sym} 1520 3780 0 0 {name=l_XM90_S lab=vss}
+C {lab_pin.sym} 1520 3750 0 0 {name=l_XM90_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=M91 model=nfet_01v8_lvt spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l_XM91_D lab=s}
+C {lab_pin.sym} -20 4000 0 0 {name=l_XM91_G lab=kick}
+C {lab_pin.sym} 20 4030 0 0 {name=l_XM91_S lab=vmid}
+C {lab_pin.sym} 20 4000 0 0 {name=l_XM91_B lab=vss}
+T {reset while kicked} 60 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=M92 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 520 3970 0 0 {name=l_XM92_D lab=ts}
+C {lab_pin.sym} 480 4000 0 0 {name=l_XM92_G lab=ibn}
+C {lab_pin.sym} 520 4030 0 0 {name=l_XM92_S lab=vss}
+C {lab_pin.sym} 520 4000 0 0 {name=l_XM92_B lab=vss}
+T {0.25 uA tail, the servo's range} 560 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 4000 0 0 {name=M93 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 1020 3970 0 0 {name=l_XM93_D lab=sd}
+C {lab_pin.sym} 980 4000 0 0 {name=l_XM93_G lab=vmid}
+C {lab_pin.sym} 1020 4030 0 0 {name=l_XM93_S lab=ts}
+C {lab_pin.sym} 1020 4000 0 0 {name=l_XM93_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 4000 0 0 {name=M94 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 1520 3970 0 0 {name=l_XM94_D lab=x}
+C {lab_pin.sym} 1480 4000 0 0 {name=l_XM94_G lab=s}
+C {lab_pin.sym} 1520 4030 0 0 {name=l_XM94_S lab=ts}
+C {lab_pin.sym} 1520 4000 0 0 {name=l_XM94_B lab=vss}
+T {sinks from x as s rises} 1560 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4250 0 0 {name=M95 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
+C {lab_pin.sym} 20 4280 0 0 {name=l_XM95_D lab=sd}
+C {lab_pin.sym} -20 4250 0 0 {name=l_XM95_G lab=sd}
+C {lab_pin.sym} 20 4220 0 0 {name=l_XM95_S lab=vdda}
+C {lab_pin.sym} 20 4250 0 0 {name=l_XM95_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4250 0 0 {name=M96 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
+C {lab_pin.sym} 520 4280 0 0 {name=l_XM96_D lab=x}
+C {lab_pin.sym} 480 4250 0 0 {name=l_XM96_G lab=sd}
+C {lab_pin.sym} 520 4220 0 0 {name=l_XM96_S lab=vdda}
+C {lab_pin.sym} 520 4250 0 0 {name=l_XM96_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4250 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=39.6 L=4 nf=9}
+C {lab_pin.sym} 1020 4280 0 0 {name=l_XM38_D lab=kl}
+C {lab_pin.sym} 980 4250 0 0 {name=l_XM38_G lab=pr}
+C {lab_pin.sym} 1020 4220 0 0 {name=l_XM38_S lab=vdda}
+C {lab_pin.sym} 1020 4250 0 0 {name=l_XM38_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4250 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1520 4220 0 0 {name=l_XM39_D lab=kl}
+C {lab_pin.sym} 1480 4250 0 0 {name=l_XM39_G lab=dn}
+C {lab_pin.sym} 1520 4280 0 0 {name=l_XM39_S lab=vss}
+C {lab_pin.sym} 1520 4250 0 0 {name=l_XM39_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4500 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 20 4470 0 0 {name=l_XM40_D lab=kl}
+C {lab_pin.sym} -20 4500 0 0 {name=l_XM40_G lab=dn2}
+C {lab_pin.sym} 20 4530 0 0 {name=l_XM40_S lab=vss}
+C {lab_pin.sym} 20 4500 0 0 {name=l_XM40_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=48.4 L=4 nf=11}
+C {lab_pin.sym} 520 4530 0 0 {name=l_XM41_D lab=kh}
+C {lab_pin.sym} 480 4500 0 0 {name=l_XM41_G lab=pr}
+C {lab_pin.sym} 520 4470 0 0 {name=l_XM41_S lab=vdda}
+C {lab_pin.sym} 520 4500 0 0 {name=l_XM41_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4500 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1020 4470 0 0 {name=l_XM42_D lab=kh}
+C {lab_pin.sym} 980 4500 0 0 {name=l_XM42_G lab=dn}
+C {lab_pin.sym} 1020 4530 0 0 {name=l_XM42_S lab=vss}
+C {lab_pin.sym} 1020 4500 0 0 {name=l_XM42_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4500 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1520 4470 0 0 {name=l_XM43_D lab=kh}
+C {lab_pin.sym} 1480 4500 0 0 {name=l_XM43_G lab=dn2}
+C {lab_pin.sym} 1520 4530 0 0 {name=l_XM43_S lab=vss}
+C {lab_pin.sym} 1520 4500 0 0 {name=l_XM43_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4750 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 4720 0 0 {name=l_XM44_D lab=kl}
+C {lab_pin.sym} -20 4750 0 0 {name=l_XM44_G lab=kick}
+C {lab_pin.sym} 20 4780 0 0 {name=l_XM44_S lab=vss}
+C {lab_pin.sym} 20 4750 0 0 {name=l_XM44_B lab=vss}
+T {both low while kicked, so no gate sits mid-rail} 60 4730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4750 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 520 4720 0 0 {name=l_XM45_D lab=kh}
+C {lab_pin.sym} 480 4750 0 0 {name=l_XM45_G lab=kick}
+C {lab_pin.sym} 520 4780 0 0 {name=l_XM45_S lab=vss}
+C {lab_pin.sym} 520 4750 0 0 {name=l_XM45_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 4750 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 1000 4720 0 0 {name=l_XC2_c0 lab=kl}
+C {lab_pin.sym} 1000 4780 0 0 {name=l_XC2_c1 lab=vss}
+T {averages the ripple, 0.8 pF} 1060 4730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4750 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 1500 4720 0 0 {name=l_XC3_c0 lab=kh}
+C {lab_pin.sym} 1500 4780 0 0 {name=l_XC3_c1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 5030 0 0 {name=l_XM46_D lab=khb}
+C {lab_pin.sym} -20 5000 0 0 {name=l_XM46_G lab=kh}
+C {lab_pin.sym} 20 4970 0 0 {name=l_XM46_S lab=vdda}
+C {lab_pin.sym} 20 5000 0 0 {name=l_XM46_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5000 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 520 4970 0 0 {name=l_XM47_D lab=khb}
+C {lab_pin.sym} 480 5000 0 0 {name=l_XM47_G lab=kh}
+C {lab_pin.sym} 520 5030 0 0 {name=l_XM47_S lab=vss}
+C {lab_pin.sym} 520 5000 0 0 {name=l_XM47_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 1020 5030 0 0 {name=l_XM48_D lab=nor1}
+C {lab_pin.sym} 980 5000 0 0 {name=l_XM48_G lab=kl}
+C {lab_pin.sym} 1020 4970 0 0 {name=l_XM48_S lab=vdda}
+C {lab_pin.sym} 1020 5000 0 0 {name=l_XM48_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 5000 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 1520 5030 0 0 {name=l_XM49_D lab=amp_ok}
+C {lab_pin.sym} 1480 5000 0 0 {name=l_XM49_G lab=khb}
+C {lab_pin.sym} 1520 4970 0 0 {name=l_XM49_S lab=nor1}
+C {lab_pin.sym} 1520 5000 0 0 {name=l_XM49_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5250 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 5220 0 0 {name=l_XM50_D lab=amp_ok}
+C {lab_pin.sym} -20 5250 0 0 {name=l_XM50_G lab=kl}
+C {lab_pin.sym} 20 5280 0 0 {name=l_XM50_S lab=vss}
+C {lab_pin.sym} 20 5250 0 0 {name=l_XM50_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5250 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 520 5220 0 0 {name=l_XM51_D lab=amp_ok}
+C {lab_pin.sym} 480 5250 0 0 {name=l_XM51_G lab=khb}
+C {lab_pin.sym} 520 5280 0 0 {name=l_XM51_S lab=vss}
+C {lab_pin.sym} 520 5250 0 0 {name=l_XM51_B lab=vss}
+C {capa.sym} 1000 5250 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 1000 5220 0 0 {name=l_Cw1_p lab=isense}
+C {lab_pin.sym} 1000 5280 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 1500 5250 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 1500 5220 0 0 {name=l_Cw2_p lab=g}
+C {lab_pin.sym} 1500 5280 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 0 5500 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 0 5470 0 0 {name=l_Cw3_p lab=ibn_a1}
+C {lab_pin.sym} 0 5530 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 500 5500 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 500 5470 0 0 {name=l_Cw4_p lab=amp_ok}
+C {lab_pin.sym} 500 5530 0 0 {name=l_Cw4_m lab=vss}
+C {capa.sym} 1000 5500 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 1000 5470 0 0 {name=l_Cw5_p lab=pp}
+C {lab_pin.sym} 1000 5530 0 0 {name=l_Cw5_m lab=vss}
+C {capa.sym} 1500 5500 0 0 {name=Cw6 value=5f}
+C {lab_pin.sym} 1500 5470 0 0 {name=l_Cw6_p lab=s}
+C {lab_pin.sym} 1500 5530 0 0 {name=l_Cw6_m lab=vss}
+C {capa.sym} 0 5750 0 0 {name=Cw7 value=2f}
+C {lab_pin.sym} 0 5720 0 0 {name=l_Cw7_p lab=sm}
+C {lab_pin.sym} 0 5780 0 0 {name=l_Cw7_m lab=vss}
+C {capa.sym} 500 5750 0 0 {name=Cw8 value=2f}
+C {lab_pin.sym} 500 5720 0 0 {name=l_Cw8_p lab=sd}
+C {lab_pin.sym} 500 5780 0 0 {name=l_Cw8_m lab=vss}

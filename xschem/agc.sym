@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -10 -80 220 {}
-L 4 80 -10 80 220 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -10 -80 240 {}
+L 4 80 -10 80 240 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=isense dir=inout}
 L 4 -100 10 -80 10 {}
 T {isense} -75 4 0 0 0.2 0.2 {}
@@ -35,11 +35,14 @@ T {kick} -75 124 0 0 0.2 0.2 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=kick_b dir=inout}
 L 4 -100 150 -80 150 {}
 T {kick_b} -75 144 0 0 0.2 0.2 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=vdda dir=inout}
+B 5 -102.5 167.5 -97.5 172.5 {name=x dir=inout}
 L 4 -100 170 -80 170 {}
-T {vdda} -75 164 0 0 0.2 0.2 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=vss dir=inout}
+T {x} -75 164 0 0 0.2 0.2 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=vdda dir=inout}
 L 4 -100 190 -80 190 {}
-T {vss} -75 184 0 0 0.2 0.2 {}
+T {vdda} -75 184 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=vss dir=inout}
+L 4 -100 210 -80 210 {}
+T {vss} -75 204 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.3 0.3 {}
-T {@name} -60 225 0 0 0.3 0.3 {}
+T {@name} -60 245 0 0 0.3 0.3 {}

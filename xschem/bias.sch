@@ -139,12 +139,12 @@ C {lab_pin.sym} 520 1280 0 0 {name=l_XM20_D lab=ibn_buf2}
 C {lab_pin.sym} 480 1250 0 0 {name=l_XM20_G lab=pg}
 C {lab_pin.sym} 520 1220 0 0 {name=l_XM20_S lab=vdda}
 C {lab_pin.sym} 520 1250 0 0 {name=l_XM20_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=5 L=2 nf=5}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=8 nf=5}
 C {lab_pin.sym} 1020 1220 0 0 {name=l_XM21_D lab=iref}
 C {lab_pin.sym} 980 1250 0 0 {name=l_XM21_G lab=iref}
 C {lab_pin.sym} 1020 1280 0 0 {name=l_XM21_S lab=vss}
 C {lab_pin.sym} 1020 1250 0 0 {name=l_XM21_B lab=vss}
-T {five 0.2 uA units, copied by the amplitude loop} 1060 1230 0 0 0.25 0.25 {}
+T {five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop} 1060 1230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
 C {lab_pin.sym} 1520 1220 0 0 {name=l_XM22_D lab=iref}
 C {lab_pin.sym} 1480 1250 0 0 {name=l_XM22_G lab=pd}

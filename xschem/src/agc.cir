@@ -1,7 +1,7 @@
 * ============================================================================
 * agc.cir : amplitude loop, rectifier, PI control and window
 * ============================================================================
-.subckt agc isense vref vmid ibn ibn_a1 amp_ok kick kick_b vdda vss
+.subckt agc isense vref vmid ibn ibn_a1 amp_ok kick kick_b x vdda vss
 
 * bias, 1 uA in
 XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 uA units
@@ -10,7 +10,7 @@ XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4           ; 1 uA into t
 XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 uA PMOS units
 
 * preset current from IREF, not the bias, so it does not fall at the slow corner
-XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=18 L=2 nf=18        ; eighteen 0.2 uA units of the IREF diode
+XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.2 uA units of the IREF diode
 XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
 XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4         ; preset 3.6 uA, 0.45 uA a replica, reached before the kick is released
 
@@ -27,8 +27,8 @@ XM62 vdda g gp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1         ; follower, 
 XM63 gp ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA
 XM12 dp dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10        ; ten PMOS units
 XM13 dn2 dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; folds the negative half down
-XM14 dn dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10          ; ten NMOS units, ripple pole below
-XM15 dn2 dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM14 dn dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10          ; ten NMOS units, ripple pole below
+XM15 dn2 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 
 * ripple poles, about 25 kHz at the regulated level
 XM16 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1      ; MOS capacitor, inverted at 0.5 V
@@ -39,13 +39,13 @@ XM20 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XM21 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 
 * reference, 0.2 IREF in ten PMOS units of 20 nA
-XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1          ; one fifth of the IREF diode
-XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10
+XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; one unit of the IREF diode, 0.2 uA
+XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10
 
 * integral path, error scaled 1:10
-XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1           ; 20 nA reference
-XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1             ; |i|/10
-XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1           ; 22 nA: the class-B rectifier reads about 9% low, so 10 uA peak needs a 10% larger reference
+XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1             ; |i|/10
+XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, eight MOS capacitors, inverted above 0.6 V
 XM28 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM29 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
@@ -62,8 +62,8 @@ XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal dr
 
 * proportional path into the A1 diode
 XM32 ibn_a1 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=3 nf=1      ; startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path
-XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10      ; |i|, so a startup overshoot is pulled back at once
-XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10      ; |i|, so a startup overshoot is pulled back at once
+XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 
 * preset while kick is asserted
 XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; eight replicas of the V-to-I device
@@ -77,13 +77,32 @@ XM80 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
 XM36 c kick vpre vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 
-* window, 0.9 and 1.1 of the reference
-XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=18 L=2 nf=9
-XM39 kl dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
-XM40 kl dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
-XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=22 L=2 nf=11
-XM42 kh dn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
-XM43 kh dn2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10
+* DC servo: the mean of the positive half less the mean of the negative half
+* is the sense leg's DC, which the rectifier would read as amplitude. It is
+* integrated on s and fed back as a current into x, which moves the output
+* DC one for one. Held at VMID while kicked.
+XM83 s dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1            ; positive half over 20
+XM84 sm dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1          ; negative half over 20
+XM85 sm sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM86 s sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, four MOS capacitors, about 2 kHz with the pair
+XM88 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM89 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM90 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM91 s kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
+XM92 ts ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA tail, the servo's range
+XM93 sd vmid ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
+XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1       ; sinks from x as s rises
+XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
+XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
+
+* window, 0.9 and 1.1 of the integrator's reference
+XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=39.6 L=4 nf=9
+XM39 kl dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
+XM40 kl dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
+XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=48.4 L=4 nf=11
+XM42 kh dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
+XM43 kh dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM44 kl kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     ; both low while kicked, so no gate sits mid-rail
 XM45 kh kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 XC2  kl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1              ; averages the ripple, 0.8 pF
@@ -103,4 +122,7 @@ Cw2 g vss 5f
 Cw3 ibn_a1 vss 10f
 Cw4 amp_ok vss 10f
 Cw5 pp vss 5f
+Cw6 s vss 5f
+Cw7 sm vss 2f
+Cw8 sd vss 2f
 .ends

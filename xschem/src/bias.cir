@@ -34,7 +34,7 @@ XM19 ibn_buf1 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1    ; buffers
 XM20 ibn_buf2 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 
 * reference input, shunted in power-down
-XM21 iref iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=5        ; five 0.2 uA units, copied by the amplitude loop
+XM21 iref iref vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 nf=5        ; five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop
 XM22 iref pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
 
 * wiring
