@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "trim"))
 
 from quadsrc_trim import DEFAULT_CODE, TrimError, read_records, pick  # noqa: E402
+from quadsrc_trim.dac import CODE_MAX, relative_frequency  # noqa: E402
 
 TARGET_HZ = 100e3
 FIGURE = re.compile(r"^freq_hz = (\S+)$", re.MULTILINE)
@@ -120,6 +121,12 @@ def trim_code(header_text, workdir):
         sys.exit(f"trim script rejected the reading: {error}")
     print(f"reading_khz = {reading / 1e3:.4f}")
     print(f"code = {chosen.code}")
+
+    # how much further this part could lie from 100 kHz and still be trimmed
+    lowest = reading * relative_frequency(0)
+    highest = reading * relative_frequency(CODE_MAX)
+    room = min(TARGET_HZ / lowest, highest / TARGET_HZ) - 1
+    print(f"trim_room_pct = {room * 100:.4f}")
     return chosen.code
 
 

@@ -29,8 +29,9 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
      - A 35-unit DAC with default code 32 trims only 0.82 to 1.37 of f(32),
        so the fast corner (129 to 134 kHz untrimmed) ends 5 to 9% off.
      - serious
-     - 28 fixed units and default code 41 at the geometric middle of the
-       range (trim/quadsrc_trim/dac.py holds both values).
+     - Default code at the geometric middle of the range. The first cut had
+       28 fixed units and code 41; after the second review's case S2 it has
+       25 fixed units and code 43, with the unit resized for 100 kHz at tt.
      - Row freq_trimmed at every corner (trim bench). The code sweep at slow
        and fast is the make target ``sweep-trim`` (results in the datasheet,
        section 6).
@@ -45,10 +46,12 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
        crossover settles too slowly, the unfiltered 200 kHz ripple exceeds
        0.5% on gmA, and the control range needs volts.
      - serious
-     - Current-mode PI loop: the error is scaled 1:10 into the integrator
-       and 1:2 into the proportional path, two rectifier poles near 25 kHz
-       on MOS capacitors, integrator preset while kick is asserted, the
-       integral share clamped at 0.75 uA and the proportional share at zero.
+     - Current-mode I-P loop: the error is scaled 1:10 into the integrator,
+       the rectified current goes 1:1 into the proportional path against a
+       startup boost from the bias, rectifier poles on MOS capacitors, the
+       integrator preset from IREF while kick is asserted and its share
+       clamped at 1.25 uA, and a DC servo that keeps the sense leg's offset
+       out of the rectifier (datasheet, section 4).
      - Rows agc_overshoot (agcstep bench) and settle (wake bench), and the
        unlocked figure tone.gma_ripple_pct.
    * - R4
@@ -56,8 +59,9 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
        a square-law pair.
      - serious
      - Mirror gain 32 and a 0.2 IREF loop reference halve the swing, and
-       gm_b runs in moderate inversion. Source degeneration was not needed
-       at the default code (see datasheet, section 5).
+       gm_b runs in moderate inversion. Source degeneration was not used;
+       THD at the default code is below 1% at every corner (datasheet,
+       section 5).
      - Rows thd and thd_mismatch. THD at codes 0 and 63 at slow and fast
        is the make target ``sweep-thd``.
    * - R5
@@ -66,9 +70,10 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
      - serious
      - LVT pairs with standard-threshold tails of low Vdsat.
      - Every row at the slow corner, and the trimdac bench at code 63,
-       slow, 1.62 V, -20 C (make target ``crossings``). That run shows the
-       PMOS tail of gm_b 10 mV into triode at code 63, which stays open in
-       signoff/pending.
+       slow, 1.62 V, -20 C (make target ``crossings``, and the own row
+       gmb_tail_margin at every corner). That run first showed the PMOS tail
+       of gm_b 4.5 mV into triode at code 63; with the tail and pair twice
+       as wide the margin is 46 mV.
    * - R6
      - VOUT_Q leads VOUT_I with the old pin table, so the phase row reads
        -90 degrees.
@@ -122,15 +127,21 @@ Three cases were found later by reading the plan and the specification.
    * - S1
      - A 0.7 ms bench hides the DC shift of the electrode's 47 nF, which
        settles with 4.7 ms, so a mismatched part clips unseen.
-     - Every whole-circuit bench holds the 47 nF at 100 kohm times the
-       output's own DC current until the bias has settled, then releases it.
+     - The test fixture holds the 47 nF at 100 kohm times the output's own
+       mean current until t_hold, then releases it. The tone bench holds it
+       until 350 us, after the amplitude has settled, so the DC that the
+       oscillation adds is included. The DC servo of the amplitude loop
+       also brings the nominal output offset down to about 0.1 uA.
      - The tone bench prints load_error_mv and load_drift_mv, and the
        project row load_settled holds the drift over the measurement below
        5 mV at every corner and mismatch sample.
    * - S2
      - With 28 fixed units and default code 41 the fast corner has little
        trim room once the transistors add a few percent.
-     - Decided on measured figures (datasheet, section 6).
+     - Held: the default code gave 140.9 kHz at the fast corner (85 C) and
+       106.4 kHz at tt. The DAC now has 25 fixed units with default code 43
+       (0.715 to 1.34 of the default), and the unit is resized so that the
+       default code gives 100 kHz at tt.
      - Row freq_trimmed at every corner, and the code sweep.
    * - S3
      - If the controller stops CLK in the same cycle as it drops EN, a
