@@ -68,6 +68,15 @@ Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+1u} 0)
 Cvi   vout_i 0 1p
 Cvq   vout_q 0 1p
 
+* Frequency probe: VOUT_I against VMID through two 1.6 MHz poles, so that the
+* buffer's small ripple near 7 MHz cannot add zero crossings
+Bfi   fi1s 0 v = v(vout_i) - v(vmid)
+Rfi1  fi1s fi1 1k
+Cfi1  fi1 0 100p
+Bfi2  fi2s 0 v = v(fi1)
+Rfi2  fi2s vfi 1k
+Cfi2  vfi 0 100p
+
 * device under test
 xdut vdda vddd 0 vmid iref clk rst_n en trim0 trim1 trim2 trim3 trim4 trim5
 + iout_p vout_i vout_q ready fault quadsrc

@@ -12,9 +12,9 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 
 .control
 set num_threads=1
-save v(vout_i) v(vmid) v(ready) v(fault)
+save v(vout_i) v(vmid) v(vfi) v(ready) v(fault)
 tran 20n 700u 0 50n
-let vi = v(vout_i) - v(vmid)
+let vi = v(vfi)
 * crossings of the mean, so an offset larger than the swing still counts
 meas tran vi_mean avg vi from=350u to=700u
 let vi = vi - vi_mean

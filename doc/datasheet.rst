@@ -136,12 +136,27 @@ TRIM
 7 Power-down and wake-up
 ========================
 
-WAKE
+The sequencer runs from CLK on VDDD. RST_N low, or EN low, asserts pd and
+kick at once, without a clock edge, so power-down takes effect even when the
+controller stops CLK in the same cycle as it lowers EN. When EN rises the
+sequencer releases pd on the next clock, counts 32 clocks while the bias
+starts, then releases kick. READY rises once amp_ok has been high for 64
+consecutive clocks, and any drop of amp_ok restarts the count. FAULT rises
+if READY has not risen 1000 clocks after the kick; the oscillator keeps
+running. pd and kick reach VDDA through level shifters that hold both
+asserted while VDDD is absent.
+
+WAKETABLE
 
 8 Area
 ======
 
-AREA
+No layout has been drawn yet. The devices alone take AREA_DEV mm2, of which
+the capacitors (C1, C2, the loop's MOS capacitors and the window
+capacitors) take AREA_CAP mm2. The figure is the sum of gate, capacitor and
+resistor areas over the built netlists (doc/device_area.py, run after
+``make all``), so it is a floor for the macro's area, which will include
+spacing, wells and routing.
 
 9 Verification status
 =====================

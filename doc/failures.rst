@@ -180,10 +180,41 @@ its cause and the fix that was made. All runs are on the schematic.
        W=1 L=2, each with about 10% current mismatch in weak inversion.
      - Units of four times the area (W=2 L=4 on the rectifier's diodes,
        W=4 L=4 on the reference, W=4 L=8 on the IREF diode).
+   * - osc, trim, drift
+     - The drift bench read 143 kHz at tt, 85 C, 1.98 V while z+ ran at
+       100.0 kHz: the buffer's output carried a ripple of about 0.5 mV near
+       7 MHz, whose slope exceeds the signal's at the crossings and added
+       crossings.
+     - The frequency is counted on a bench probe of VOUT_I through two
+       1.6 MHz poles.
+   * - outmirror
+     - A trial with a mirror gain of 64 (and a sense leg of two units),
+       which halves the swing at z+, brought the fast corner's trim error
+       from 2.13% to 0.76%, but moved the phase to 84.4 to 84.8 degrees at
+       every corner. Halving the DC servo's gain did not change that, and
+       the cause was not found.
+     - Reverted to a gain of 32; the trim row stays open.
 
 2 Missed limits
 ===============
 
 No limit is counted as missed after three attempts yet. Rows that are still
 unmet stand in signoff/pending with their best figure, and their attempts are
-counted here as they are made.
+counted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - row
+     - attempts
+     - what was tried
+   * - freq_trimmed
+     - 2
+     - (1) 25 fixed units, default code 43 and a longer unit, after 28 units
+       and code 41 could not reach 100 kHz at the fast corner; (2) a mirror
+       gain of 64 against stage B's compression at low codes, reverted for
+       the phase. The code sweeps show f following R_trim^-0.55 rather than
+       the law's R_trim^-1/2, so the law's pick lands 1.8% high at the slow
+       corner and 2.1% low at the fast one.
+
