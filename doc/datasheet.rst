@@ -88,7 +88,204 @@ The macro has the following pins.
 3 Electrical characteristics
 ============================
 
-RESULTS
+The table below gives every row of the specification and the project's own
+rows, with the worst value at each corner over the row's supply and
+temperature points and over the eight mismatch samples at tt. Every value
+is on the schematic netlists, from the CI run of commit 8996d61 (.ci/run on a clean clone, 2026-12-25). Rows that are not met
+or not built stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - slow
+     - fast
+     - mismatch
+   * - freq_trimmed
+     - at most 1.5
+     - %
+     - 0.085
+     - 1.794
+     - 2.126
+     - 
+   * - freq_drift
+     - at most 10
+     - %
+     - 3.348
+     - 4.339
+     - 4.019
+     - 
+   * - phase
+     - 86 to 94
+     - deg
+     - 87.3
+     - 86.86
+     - 87.21
+     - 
+   * - thd
+     - at most 3
+     - %
+     - 0.5776
+     - 0.8348
+     - 0.5654
+     - 
+   * - iout_peak
+     - 8 to 12
+     - uA
+     - 9.537
+     - 9.487
+     - 9.562
+     - 
+   * - settle
+     - at most 400
+     - us
+     - 156.2
+     - 248.6
+     - 213.4
+     - 
+   * - ipd
+     - at most 100
+     - nA
+     - 
+     - 
+     - 39.2
+     - 
+   * - iactive
+     - at most 200
+     - uA
+     - 56.05
+     - 
+     - 
+     - 
+   * - iout_peak_mismatch
+     - 8 to 12
+     - uA
+     - 
+     - 
+     - 
+     - 8.041
+   * - phase_mismatch
+     - 86 to 94
+     - deg
+     - 
+     - 
+     - 
+     - 86.82
+   * - thd_mismatch
+     - at most 3
+     - %
+     - 
+     - 
+     - 
+     - 1.712
+   * - oscillates_tt
+     - 60 to 150
+     - kHz
+     - 102.5
+     - 
+     - 
+     - 
+   * - oscillates
+     - 60 to 150
+     - kHz
+     - 102.5
+     - 84.35
+     - 131.1
+     - 
+   * - agc_overshoot
+     - at most 25
+     - %
+     - 0.0668
+     - 8.299
+     - 7.407
+     - 
+   * - buffer_margin
+     - at least 60
+     - deg
+     - 83.36
+     - 83.5
+     - 83.32
+     - 
+   * - bias_start
+     - at most 50
+     - us
+     - 1.179
+     - 1.151
+     - 1.201
+     - 
+   * - model_freq
+     - at most 2
+     - %
+     - not built
+     - 
+     - 
+     - 
+   * - sequencer_bench
+     - at most 0
+     - 
+     - not built
+     - 
+     - 
+     - 
+   * - sequencer_reset
+     - at most 0
+     - 
+     - not built
+     - 
+     - 
+     - 
+   * - sequencer_slack
+     - at least 0
+     - ns
+     - not built
+     - 
+     - 
+     - 
+   * - sequencer_violations
+     - at most 0
+     - 
+     - not built
+     - 
+     - 
+     - 
+   * - thd_stretch (stretch)
+     - at most 1
+     - %
+     - 0.5776
+     - 0.8348
+     - 0.5654
+     - 
+   * - freq_drift_temp_stretch (stretch)
+     - at most 5
+     - %
+     - 1.131
+     - 3.555
+     - 2.439
+     - 
+   * - load_settled
+     - at most 5
+     - mV
+     - 1.388
+     - 0.1046
+     - 2.102
+     - 
+   * - gmb_tail_margin
+     - at least 0
+     - mV
+     - 230
+     - 46.5
+     - 317.8
+     - 
+   * - trim_room
+     - at least 3
+     - %
+     - 36.47
+     - 10.87
+     - 6.45
+     - 
 
 4 Amplitude loop
 ================
@@ -121,17 +318,192 @@ starting. The PMOS tails of stage A are therefore copied through a replica of
 the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
-LOOPTABLE
+The loop's figures at the three corners are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - overshoot after a 10% IREF step (%)
+     - 0.0668
+     - 8.3
+     - 7.41
+   * - amplitude change for the 10% step (%)
+     - 10.4
+     - 10.5
+     - 10.4
+   * - settling within 10% after power-down release (us)
+     - 156
+     - 249
+     - 213
+   * - READY after power-down release (us)
+     - 160
+     - 353
+     - 286
+   * - buffer unity-gain frequency (MHz)
+     - 6.7
+     - 7.3
+     - 6.01
+   * - buffer phase margin (deg)
+     - 83.4
+     - 83.5
+     - 83.3
 
 5 Output current
 ================
 
-OUTPUT
+The electrode current is stage B's output current copied by the push-pull
+mirror with a gain of 32. The figures below come from the tone bench at the
+default code (43), untrimmed, in the CI run of commit 8996d61 (.ci/run on a clean clone, 2026-12-25). The
+output DC offset current is the mean of IOUT over whole periods, with the
+DC servo of the amplitude loop working. The gmA ripple is the ripple of the
+summed A0 and A1 NMOS tail currents.
+
+The output figures at the three corners are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - frequency, untrimmed (kHz)
+     - 102
+     - 84.5
+     - 131
+   * - IOUT peak (uA)
+     - 9.54
+     - 9.49
+     - 9.56
+   * - THD (%)
+     - 0.578
+     - 0.835
+     - 0.565
+   * - phase, VOUT_Q behind VOUT_I (deg)
+     - 87.3
+     - 86.9
+     - 87.2
+   * - phase of IOUT against VOUT_I (deg)
+     - 1.04
+     - 1.08
+     - 1.13
+   * - output DC offset current (uA)
+     - 0.031
+     - -0.0542
+     - 0.13
+   * - gmA ripple (%)
+     - 2.25
+     - 5.09
+     - 4.95
+   * - VDDA current, oscillating (uA)
+     - 56.1
+     - 42.8
+     - 81.6
+   * - electrode DC drift over the measurement (mV)
+     - 1.39
+     - 0.105
+     - 2.1
+
+The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
+slow and fast corners. At the slow corner (schematic, ``make sweep-thd`` on
+the design of this release) code 0 gives 56.1 kHz with 4.1% THD, above the
+3% limit, because stage B's swing is largest there; code 63 gives 118 kHz
+with 0.36% THD. Code 0 is never picked at the slow corner, where the trim
+needs code 57. The fast corner's part of the sweep was not run for this
+release.
 
 6 Trim
 ======
 
-TRIM
+The trim DAC is the resistor of stage B's constant-gm loop: 25 fixed
+res_high_po units in series with binary segments of 1 to 32 units, shorted
+by switches, so R_trim = 25 + 63 - code units and the frequency rises with
+code. The default code is 43. By the DAC's own law, f proportional to
+R_trim^-1/2, the range is 0.715 to 1.342 of f(43), with steps of 0.56% at
+code 0 and 1.0% at code 63.
+
+The trim bench takes a transistor run at the default code, at 27 C and
+1.8 V, as the tester's reading, lets the trim script pick the code by the
+DAC's law, and confirms it with a second transistor run. The drift bench
+keeps that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+
+The trim bench gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 27 C, 1.8 V
+     - tt
+     - slow
+     - fast
+   * - reading at code 43 (kHz)
+     - 102
+     - 82.6
+     - 131
+   * - picked code
+     - 41
+     - 57
+     - 10
+   * - confirmed frequency (kHz)
+     - 100
+     - 102
+     - 97.9
+   * - error from 100 kHz (%)
+     - 0.085
+     - 1.79
+     - 2.13
+   * - trim room left (%)
+     - 36.5
+     - 10.9
+     - 6.45
+
+The code sweep (``make sweep-trim``, osc bench at the slow corner's own
+-20 C and 1.62 V, schematic) shows the frequency following about R_trim^-0.57
+rather than R_trim^-1/2. The table gives the measured frequency against the
+law scaled at code 43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - measured (kHz)
+     - law from code 43 (kHz)
+   * - 0
+     - below 57, outside the bench's count window
+     - 60.3
+   * - 8
+     - 59.67
+     - 63.3
+   * - 16
+     - 63.81
+     - 66.7
+   * - 24
+     - 68.57
+     - 70.7
+   * - 32
+     - 74.28
+     - 75.6
+   * - 43
+     - 84.35
+     - 84.35
+   * - 48
+     - 90.29
+     - 89.5
+   * - 56
+     - 102.49
+     - 100.0
+   * - 63
+     - 117.65
+     - 113.2
+
+Because the law's pick lands about 2% off at the slow and fast corners, the
+trim row stays open in signoff/pending until the Verilog-A model supplies
+the curve. The fast corner's part of the sweep was not run for this
+release.
 
 7 Power-down and wake-up
 ========================
@@ -146,14 +518,42 @@ if READY has not risen 1000 clocks after the kick; the oscillator keeps
 running. pd and kick reach VDDA through level shifters that hold both
 asserted while VDDD is absent.
 
-WAKETABLE
+Start-up and power-down figures are as follows. Times are from the power-down release, which the sequencer makes on the first clock after EN rises at 2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - bias start after power-down release (us)
+     - 1.18
+     - 1.15
+     - 1.2
+   * - amplitude within 10% of final (us)
+     - 156
+     - 249
+     - 213
+   * - READY (us)
+     - 160
+     - 353
+     - 286
+   * - power-down VDDA current, EN low (nA)
+     - 
+     - 
+     - 39.2
+   * - power-down VDDA current, VDDD absent (nA)
+     - 
+     - 
+     - 5
 
 8 Area
 ======
 
-No layout has been drawn yet. The devices alone take AREA_DEV mm2, of which
+No layout has been drawn yet. The devices alone take 0.032 mm2, of which
 the capacitors (C1, C2, the loop's MOS capacitors and the window
-capacitors) take AREA_CAP mm2. The figure is the sum of gate, capacitor and
+capacitors) take 0.028 mm2. The figure is the sum of gate, capacitor and
 resistor areas over the built netlists (doc/device_area.py, run after
 ``make all``), so it is a floor for the macro's area, which will include
 spacing, wells and routing.
@@ -161,4 +561,27 @@ spacing, wells and routing.
 9 Verification status
 =====================
 
-STATUS
+Every figure in this datasheet comes from ngspice on the schematic netlists
+built from the xschem sources, with junction areas and estimated wire loads,
+at the three corners of the specification: tt (27 C, 1.8 V), slow (ss,
+-20 C, 1.62 V, resistors and capacitors high) and fast (ff, 85 C, 1.98 V,
+low). Every whole-circuit run starts from power-down through the sequencer,
+which runs in Verilator co-simulation on VDDD with kit standard cells
+driving the level shifters.
+
+The following were run for this release.
+
+* `signoff run signoff/quadsrc.toml`, every row of the specification and the
+  project's own rows, with eight fixed-seed mismatch samples at tt.
+* The make targets ``sweep-trim`` and ``sweep-thd`` at the slow corner, and
+  ``crossings``.
+
+The following were not run or not built.
+
+* No layout exists, so no figure is extracted and the rows that the
+  specification asks on the extracted netlist are judged on the schematic.
+* The Verilog-A model, the sequencer's self-checking bench, its reset test
+  and its OpenROAD flow are not built, and their rows stand open.
+* No planted fault exists yet.
+* The fast corner's part of ``sweep-trim`` and ``sweep-thd``.
+* The amp_ok window comparator has no hysteresis.

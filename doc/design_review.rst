@@ -134,7 +134,7 @@ Three cases were found later by reading the plan and the specification.
        also brings the nominal output offset down to about 0.1 uA.
      - The tone bench prints load_error_mv and load_drift_mv, and the
        project row load_settled holds the drift over the measurement below
-       5 mV at every corner and mismatch sample.
+       5 mV at every corner; the mismatch samples print it too.
    * - S2
      - With 28 fixed units and default code 41 the fast corner has little
        trim room once the transistors add a few percent.

@@ -214,7 +214,7 @@ counted below.
      - (1) 25 fixed units, default code 43 and a longer unit, after 28 units
        and code 41 could not reach 100 kHz at the fast corner; (2) a mirror
        gain of 64 against stage B's compression at low codes, reverted for
-       the phase. The code sweeps show f following R_trim^-0.55 rather than
+       the phase. The code sweeps show f following about R_trim^-0.57 rather than
        the law's R_trim^-1/2, so the law's pick lands 1.8% high at the slow
        corner and 2.1% low at the fast one.
 
