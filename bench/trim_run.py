@@ -25,25 +25,12 @@ from quadsrc_trim import DEFAULT_CODE, TrimError, read_records, pick  # noqa: E4
 from quadsrc_trim.dac import CODE_MAX, relative_frequency  # noqa: E402
 
 TARGET_HZ = 100e3
-FIGURE = re.compile(r"^freq_hz = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^freq_khz = (\S+)$", re.MULTILINE)
 CACHE  = ROOT / "build" / "trim_readings"
 
-CONTROL = """
-.control
-set num_threads=1
-save v(vout_i) v(vmid) v(vfi)
-tran 20n 700u 0 50n
-let vi = v(vfi)
-* crossings of the mean, so an offset larger than the swing still counts
-meas tran vi_mean avg vi from=350u to=700u
-let vi = vi - vi_mean
-meas tran t_first when vi=0 rise=1 td=350u
-meas tran t_last when vi=0 rise=21 td=350u
-let freq_hz = 20 / (t_last - t_first)
-echo "freq_hz = $&freq_hz"
-.endc
-.end
-"""
+# The frequency count is the osc bench's own, so both benches measure alike
+OSC_DECK = (ROOT / "bench" / "osc.sp").read_text()
+CONTROL = OSC_DECK[OSC_DECK.index(".control"):]
 
 
 def inline(path):
@@ -108,7 +95,7 @@ def simulate(name, header_text, code, workdir):
     if returncode != 0 or len(found) != 1:
         sys.exit(f"{name}: simulation at code {code} gave no frequency "
                  f"(exit {returncode}), see {name}.log")
-    return float(found[0])
+    return float(found[0]) * 1e3
 
 
 def trim_code(header_text, workdir):
