@@ -318,7 +318,7 @@ starting. The PMOS tails of stage A are therefore copied through a replica of
 the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
-The loop's figures at the three corners are as follows.
+The loop's figures at the three corners are as follows, on the schematic, from the CI run of commit 8996d61 named in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ The trim bench takes a transistor run at the default code, at 27 C and
 DAC's law, and confirms it with a second transistor run. The drift bench
 keeps that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
 
-The trim bench gives the following.
+The trim bench gives the following, on the schematic, from the CI run of commit 8996d61 named in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +518,7 @@ if READY has not risen 1000 clocks after the kick; the oscillator keeps
 running. pd and kick reach VDDA through level shifters that hold both
 asserted while VDDD is absent.
 
-Start-up and power-down figures are as follows. Times are from the power-down release, which the sequencer makes on the first clock after EN rises at 2 us.
+Start-up and power-down figures are as follows, on the schematic, from the CI run of commit 8996d61 named in section 3. Times are from the power-down release, which the sequencer makes on the first clock after EN rises at 2 us.
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +554,7 @@ Start-up and power-down figures are as follows. Times are from the power-down re
 No layout has been drawn yet. The devices alone take 0.032 mm2, of which
 the capacitors (C1, C2, the loop's MOS capacitors and the window
 capacitors) take 0.028 mm2. The figure is the sum of gate, capacitor and
-resistor areas over the built netlists (doc/device_area.py, run after
+resistor areas over the schematic netlists of this release (doc/device_area.py, run after
 ``make all``), so it is a floor for the macro's area, which will include
 spacing, wells and routing.
 

@@ -72,7 +72,7 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
      - Every row at the slow corner, and the trimdac bench at code 63,
        slow, 1.62 V, -20 C (make target ``crossings``, and the own row
        gmb_tail_margin at every corner). That run first showed the PMOS tail
-       of gm_b 4.5 mV into triode at code 63; with the tail and pair twice
+       of gm_b 4.5 mV into triode at code 63 (schematic); with the tail and pair twice
        as wide the margin is 46 mV.
    * - R6
      - VOUT_Q leads VOUT_I with the old pin table, so the phase row reads
@@ -139,7 +139,8 @@ Three cases were found later by reading the plan and the specification.
      - With 28 fixed units and default code 41 the fast corner has little
        trim room once the transistors add a few percent.
      - Held: the default code gave 140.9 kHz at the fast corner (85 C) and
-       106.4 kHz at tt. The DAC now has 25 fixed units with default code 43
+       106.4 kHz at tt (osc bench, schematic, ``signoff sim`` runs during
+       design). The DAC now has 25 fixed units with default code 43
        (0.715 to 1.34 of the default), and the unit is resized so that the
        default code gives 100 kHz at tt.
      - Row freq_trimmed at every corner, and the code sweep.
