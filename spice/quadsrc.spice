@@ -25,8 +25,8 @@ xbias iref ibn_a0 ibn_c ibn_om ibn_agc ibn_buf1 ibn_buf2 pd pd_b vdda vss bias
 xdac  ibn_b t0 t1 t2 t3 t4 t5 pd pd_b vdda vss trimdac
 
 * ---------------------------------------------------------------- oscillator
-xvdga z x w om_n om_p vmid ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
-xcore z x vmid kick kick_b vss core
+xvdga z x w om_n om_p vmid vmidf ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
+xcore z x vmid vmidf kick kick_b vss core
 
 * ---------------------------------------------------------------- output and amplitude loop
 xmir om_n om_p iout isense ibn_om vdda vss outmirror
