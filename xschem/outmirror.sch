@@ -41,19 +41,19 @@ C {lab_pin.sym} 20 280 0 0 {name=l_XM5_D lab=vcp}
 C {lab_pin.sym} -20 250 0 0 {name=l_XM5_G lab=vcp}
 C {lab_pin.sym} 20 220 0 0 {name=l_XM5_S lab=x}
 C {lab_pin.sym} 20 250 0 0 {name=l_XM5_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 220 0 0 {name=l_XM6_D lab=n1}
 C {lab_pin.sym} 480 250 0 0 {name=l_XM6_G lab=om_p}
 C {lab_pin.sym} 520 280 0 0 {name=l_XM6_S lab=vss}
 C {lab_pin.sym} 520 250 0 0 {name=l_XM6_B lab=vss}
-T {unit, gate line pole near 5 MHz} 560 230 0 0 0.25 0.25 {}
+T {unit, L=2 so that the sense unit matches the 32 output units; gate line pole near 1.5 MHz} 560 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1}
 C {lab_pin.sym} 1020 220 0 0 {name=l_XM7_D lab=om_p}
 C {lab_pin.sym} 980 250 0 0 {name=l_XM7_G lab=ibn}
 C {lab_pin.sym} 1020 280 0 0 {name=l_XM7_S lab=n1}
 C {lab_pin.sym} 1020 250 0 0 {name=l_XM7_B lab=vss}
 T {unit cascode} 1060 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M8 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M8 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 220 0 0 {name=l_XM8_D lab=n3}
 C {lab_pin.sym} 1480 250 0 0 {name=l_XM8_G lab=om_p}
 C {lab_pin.sym} 1520 280 0 0 {name=l_XM8_S lab=vss}
@@ -63,19 +63,19 @@ C {lab_pin.sym} 20 470 0 0 {name=l_XM9_D lab=isense}
 C {lab_pin.sym} -20 500 0 0 {name=l_XM9_G lab=ibn}
 C {lab_pin.sym} 20 530 0 0 {name=l_XM9_S lab=n3}
 C {lab_pin.sym} 20 500 0 0 {name=l_XM9_B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 500 0 0 {name=M10 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 500 0 0 {name=M10 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 530 0 0 {name=l_XM10_D lab=p1}
 C {lab_pin.sym} 480 500 0 0 {name=l_XM10_G lab=om_n}
 C {lab_pin.sym} 520 470 0 0 {name=l_XM10_S lab=vdda}
 C {lab_pin.sym} 520 500 0 0 {name=l_XM10_B lab=vdda}
-T {unit, LVT keeps om_n high at 1.62 V, pole 3 MHz} 560 480 0 0 0.25 0.25 {}
+T {unit, LVT keeps om_n high at 1.62 V, L=2 for matching} 560 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=M11 model=pfet_01v8 spiceprefix=X W=8 L=1 nf=1}
 C {lab_pin.sym} 1020 530 0 0 {name=l_XM11_D lab=om_n}
 C {lab_pin.sym} 980 500 0 0 {name=l_XM11_G lab=vcp}
 C {lab_pin.sym} 1020 470 0 0 {name=l_XM11_S lab=p1}
 C {lab_pin.sym} 1020 500 0 0 {name=l_XM11_B lab=vdda}
 T {unit cascode, standard Vt for power-down} 1060 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=M12 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=M12 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 530 0 0 {name=l_XM12_D lab=p3}
 C {lab_pin.sym} 1480 500 0 0 {name=l_XM12_G lab=om_n}
 C {lab_pin.sym} 1520 470 0 0 {name=l_XM12_S lab=vdda}
@@ -85,163 +85,163 @@ C {lab_pin.sym} 20 780 0 0 {name=l_XM13_D lab=isense}
 C {lab_pin.sym} -20 750 0 0 {name=l_XM13_G lab=vcp}
 C {lab_pin.sym} 20 720 0 0 {name=l_XM13_S lab=p3}
 C {lab_pin.sym} 20 750 0 0 {name=l_XM13_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=M100 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=M100 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 720 0 0 {name=l_XM100_D lab=n2}
 C {lab_pin.sym} 480 750 0 0 {name=l_XM100_G lab=om_p}
 C {lab_pin.sym} 520 780 0 0 {name=l_XM100_S lab=vss}
 C {lab_pin.sym} 520 750 0 0 {name=l_XM100_B lab=vss}
 T {32 units as XM6} 560 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M101 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M101 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 720 0 0 {name=l_XM101_D lab=n2}
 C {lab_pin.sym} 980 750 0 0 {name=l_XM101_G lab=om_p}
 C {lab_pin.sym} 1020 780 0 0 {name=l_XM101_S lab=vss}
 C {lab_pin.sym} 1020 750 0 0 {name=l_XM101_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M102 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M102 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 720 0 0 {name=l_XM102_D lab=n2}
 C {lab_pin.sym} 1480 750 0 0 {name=l_XM102_G lab=om_p}
 C {lab_pin.sym} 1520 780 0 0 {name=l_XM102_S lab=vss}
 C {lab_pin.sym} 1520 750 0 0 {name=l_XM102_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M103 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M103 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 970 0 0 {name=l_XM103_D lab=n2}
 C {lab_pin.sym} -20 1000 0 0 {name=l_XM103_G lab=om_p}
 C {lab_pin.sym} 20 1030 0 0 {name=l_XM103_S lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l_XM103_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M104 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M104 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 970 0 0 {name=l_XM104_D lab=n2}
 C {lab_pin.sym} 480 1000 0 0 {name=l_XM104_G lab=om_p}
 C {lab_pin.sym} 520 1030 0 0 {name=l_XM104_S lab=vss}
 C {lab_pin.sym} 520 1000 0 0 {name=l_XM104_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M105 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M105 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 970 0 0 {name=l_XM105_D lab=n2}
 C {lab_pin.sym} 980 1000 0 0 {name=l_XM105_G lab=om_p}
 C {lab_pin.sym} 1020 1030 0 0 {name=l_XM105_S lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l_XM105_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M106 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M106 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 970 0 0 {name=l_XM106_D lab=n2}
 C {lab_pin.sym} 1480 1000 0 0 {name=l_XM106_G lab=om_p}
 C {lab_pin.sym} 1520 1030 0 0 {name=l_XM106_S lab=vss}
 C {lab_pin.sym} 1520 1000 0 0 {name=l_XM106_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M107 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M107 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 1220 0 0 {name=l_XM107_D lab=n2}
 C {lab_pin.sym} -20 1250 0 0 {name=l_XM107_G lab=om_p}
 C {lab_pin.sym} 20 1280 0 0 {name=l_XM107_S lab=vss}
 C {lab_pin.sym} 20 1250 0 0 {name=l_XM107_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=M108 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=M108 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 1220 0 0 {name=l_XM108_D lab=n2}
 C {lab_pin.sym} 480 1250 0 0 {name=l_XM108_G lab=om_p}
 C {lab_pin.sym} 520 1280 0 0 {name=l_XM108_S lab=vss}
 C {lab_pin.sym} 520 1250 0 0 {name=l_XM108_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=M109 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=M109 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 1220 0 0 {name=l_XM109_D lab=n2}
 C {lab_pin.sym} 980 1250 0 0 {name=l_XM109_G lab=om_p}
 C {lab_pin.sym} 1020 1280 0 0 {name=l_XM109_S lab=vss}
 C {lab_pin.sym} 1020 1250 0 0 {name=l_XM109_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M110 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M110 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 1220 0 0 {name=l_XM110_D lab=n2}
 C {lab_pin.sym} 1480 1250 0 0 {name=l_XM110_G lab=om_p}
 C {lab_pin.sym} 1520 1280 0 0 {name=l_XM110_S lab=vss}
 C {lab_pin.sym} 1520 1250 0 0 {name=l_XM110_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M111 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M111 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 1470 0 0 {name=l_XM111_D lab=n2}
 C {lab_pin.sym} -20 1500 0 0 {name=l_XM111_G lab=om_p}
 C {lab_pin.sym} 20 1530 0 0 {name=l_XM111_S lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l_XM111_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M112 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M112 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 1470 0 0 {name=l_XM112_D lab=n2}
 C {lab_pin.sym} 480 1500 0 0 {name=l_XM112_G lab=om_p}
 C {lab_pin.sym} 520 1530 0 0 {name=l_XM112_S lab=vss}
 C {lab_pin.sym} 520 1500 0 0 {name=l_XM112_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M113 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M113 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 1470 0 0 {name=l_XM113_D lab=n2}
 C {lab_pin.sym} 980 1500 0 0 {name=l_XM113_G lab=om_p}
 C {lab_pin.sym} 1020 1530 0 0 {name=l_XM113_S lab=vss}
 C {lab_pin.sym} 1020 1500 0 0 {name=l_XM113_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M114 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M114 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 1470 0 0 {name=l_XM114_D lab=n2}
 C {lab_pin.sym} 1480 1500 0 0 {name=l_XM114_G lab=om_p}
 C {lab_pin.sym} 1520 1530 0 0 {name=l_XM114_S lab=vss}
 C {lab_pin.sym} 1520 1500 0 0 {name=l_XM114_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M115 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M115 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 1720 0 0 {name=l_XM115_D lab=n2}
 C {lab_pin.sym} -20 1750 0 0 {name=l_XM115_G lab=om_p}
 C {lab_pin.sym} 20 1780 0 0 {name=l_XM115_S lab=vss}
 C {lab_pin.sym} 20 1750 0 0 {name=l_XM115_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M116 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M116 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 1720 0 0 {name=l_XM116_D lab=n2}
 C {lab_pin.sym} 480 1750 0 0 {name=l_XM116_G lab=om_p}
 C {lab_pin.sym} 520 1780 0 0 {name=l_XM116_S lab=vss}
 C {lab_pin.sym} 520 1750 0 0 {name=l_XM116_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M117 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M117 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 1720 0 0 {name=l_XM117_D lab=n2}
 C {lab_pin.sym} 980 1750 0 0 {name=l_XM117_G lab=om_p}
 C {lab_pin.sym} 1020 1780 0 0 {name=l_XM117_S lab=vss}
 C {lab_pin.sym} 1020 1750 0 0 {name=l_XM117_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M118 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M118 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 1720 0 0 {name=l_XM118_D lab=n2}
 C {lab_pin.sym} 1480 1750 0 0 {name=l_XM118_G lab=om_p}
 C {lab_pin.sym} 1520 1780 0 0 {name=l_XM118_S lab=vss}
 C {lab_pin.sym} 1520 1750 0 0 {name=l_XM118_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M119 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M119 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 1970 0 0 {name=l_XM119_D lab=n2}
 C {lab_pin.sym} -20 2000 0 0 {name=l_XM119_G lab=om_p}
 C {lab_pin.sym} 20 2030 0 0 {name=l_XM119_S lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l_XM119_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M120 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M120 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 1970 0 0 {name=l_XM120_D lab=n2}
 C {lab_pin.sym} 480 2000 0 0 {name=l_XM120_G lab=om_p}
 C {lab_pin.sym} 520 2030 0 0 {name=l_XM120_S lab=vss}
 C {lab_pin.sym} 520 2000 0 0 {name=l_XM120_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M121 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M121 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 1970 0 0 {name=l_XM121_D lab=n2}
 C {lab_pin.sym} 980 2000 0 0 {name=l_XM121_G lab=om_p}
 C {lab_pin.sym} 1020 2030 0 0 {name=l_XM121_S lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=l_XM121_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M122 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M122 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 1970 0 0 {name=l_XM122_D lab=n2}
 C {lab_pin.sym} 1480 2000 0 0 {name=l_XM122_G lab=om_p}
 C {lab_pin.sym} 1520 2030 0 0 {name=l_XM122_S lab=vss}
 C {lab_pin.sym} 1520 2000 0 0 {name=l_XM122_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M123 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M123 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 2220 0 0 {name=l_XM123_D lab=n2}
 C {lab_pin.sym} -20 2250 0 0 {name=l_XM123_G lab=om_p}
 C {lab_pin.sym} 20 2280 0 0 {name=l_XM123_S lab=vss}
 C {lab_pin.sym} 20 2250 0 0 {name=l_XM123_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M124 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M124 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 2220 0 0 {name=l_XM124_D lab=n2}
 C {lab_pin.sym} 480 2250 0 0 {name=l_XM124_G lab=om_p}
 C {lab_pin.sym} 520 2280 0 0 {name=l_XM124_S lab=vss}
 C {lab_pin.sym} 520 2250 0 0 {name=l_XM124_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M125 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M125 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 2220 0 0 {name=l_XM125_D lab=n2}
 C {lab_pin.sym} 980 2250 0 0 {name=l_XM125_G lab=om_p}
 C {lab_pin.sym} 1020 2280 0 0 {name=l_XM125_S lab=vss}
 C {lab_pin.sym} 1020 2250 0 0 {name=l_XM125_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2250 0 0 {name=M126 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2250 0 0 {name=M126 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 2220 0 0 {name=l_XM126_D lab=n2}
 C {lab_pin.sym} 1480 2250 0 0 {name=l_XM126_G lab=om_p}
 C {lab_pin.sym} 1520 2280 0 0 {name=l_XM126_S lab=vss}
 C {lab_pin.sym} 1520 2250 0 0 {name=l_XM126_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=M127 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=M127 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 2470 0 0 {name=l_XM127_D lab=n2}
 C {lab_pin.sym} -20 2500 0 0 {name=l_XM127_G lab=om_p}
 C {lab_pin.sym} 20 2530 0 0 {name=l_XM127_S lab=vss}
 C {lab_pin.sym} 20 2500 0 0 {name=l_XM127_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2500 0 0 {name=M128 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2500 0 0 {name=M128 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 520 2470 0 0 {name=l_XM128_D lab=n2}
 C {lab_pin.sym} 480 2500 0 0 {name=l_XM128_G lab=om_p}
 C {lab_pin.sym} 520 2530 0 0 {name=l_XM128_S lab=vss}
 C {lab_pin.sym} 520 2500 0 0 {name=l_XM128_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=M129 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=M129 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1020 2470 0 0 {name=l_XM129_D lab=n2}
 C {lab_pin.sym} 980 2500 0 0 {name=l_XM129_G lab=om_p}
 C {lab_pin.sym} 1020 2530 0 0 {name=l_XM129_S lab=vss}
 C {lab_pin.sym} 1020 2500 0 0 {name=l_XM129_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M130 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M130 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 1520 2470 0 0 {name=l_XM130_D lab=n2}
 C {lab_pin.sym} 1480 2500 0 0 {name=l_XM130_G lab=om_p}
 C {lab_pin.sym} 1520 2530 0 0 {name=l_XM130_S lab=vss}
 C {lab_pin.sym} 1520 2500 0 0 {name=l_XM130_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M131 model=nfet_01v8 spiceprefix=X W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M131 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1}
 C {lab_pin.sym} 20 2720 0 0 {name=l_XM131_D lab=n2}
 C {lab_pin.sym} -20 2750 0 0 {name=l_XM131_G lab=om_p}
 C {lab_pin.sym} 20 2780 0 0 {name=l_XM131_S lab=vss}
@@ -407,163 +407,163 @@ C {lab_pin.sym} 20 4720 0 0 {name=l_XM231_D lab=iout}
 C {lab_pin.sym} -20 4750 0 0 {name=l_XM231_G lab=ibn}
 C {lab_pin.sym} 20 4780 0 0 {name=l_XM231_S lab=n2}
 C {lab_pin.sym} 20 4750 0 0 {name=l_XM231_B lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 4750 0 0 {name=M300 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 4750 0 0 {name=M300 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 4780 0 0 {name=l_XM300_D lab=p2}
 C {lab_pin.sym} 480 4750 0 0 {name=l_XM300_G lab=om_n}
 C {lab_pin.sym} 520 4720 0 0 {name=l_XM300_S lab=vdda}
 C {lab_pin.sym} 520 4750 0 0 {name=l_XM300_B lab=vdda}
 T {32 units as XM10} 560 4730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 4750 0 0 {name=M301 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 4750 0 0 {name=M301 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 4780 0 0 {name=l_XM301_D lab=p2}
 C {lab_pin.sym} 980 4750 0 0 {name=l_XM301_G lab=om_n}
 C {lab_pin.sym} 1020 4720 0 0 {name=l_XM301_S lab=vdda}
 C {lab_pin.sym} 1020 4750 0 0 {name=l_XM301_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4750 0 0 {name=M302 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4750 0 0 {name=M302 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 4780 0 0 {name=l_XM302_D lab=p2}
 C {lab_pin.sym} 1480 4750 0 0 {name=l_XM302_G lab=om_n}
 C {lab_pin.sym} 1520 4720 0 0 {name=l_XM302_S lab=vdda}
 C {lab_pin.sym} 1520 4750 0 0 {name=l_XM302_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5000 0 0 {name=M303 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5000 0 0 {name=M303 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 5030 0 0 {name=l_XM303_D lab=p2}
 C {lab_pin.sym} -20 5000 0 0 {name=l_XM303_G lab=om_n}
 C {lab_pin.sym} 20 4970 0 0 {name=l_XM303_S lab=vdda}
 C {lab_pin.sym} 20 5000 0 0 {name=l_XM303_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5000 0 0 {name=M304 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5000 0 0 {name=M304 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 5030 0 0 {name=l_XM304_D lab=p2}
 C {lab_pin.sym} 480 5000 0 0 {name=l_XM304_G lab=om_n}
 C {lab_pin.sym} 520 4970 0 0 {name=l_XM304_S lab=vdda}
 C {lab_pin.sym} 520 5000 0 0 {name=l_XM304_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5000 0 0 {name=M305 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5000 0 0 {name=M305 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 5030 0 0 {name=l_XM305_D lab=p2}
 C {lab_pin.sym} 980 5000 0 0 {name=l_XM305_G lab=om_n}
 C {lab_pin.sym} 1020 4970 0 0 {name=l_XM305_S lab=vdda}
 C {lab_pin.sym} 1020 5000 0 0 {name=l_XM305_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5000 0 0 {name=M306 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5000 0 0 {name=M306 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 5030 0 0 {name=l_XM306_D lab=p2}
 C {lab_pin.sym} 1480 5000 0 0 {name=l_XM306_G lab=om_n}
 C {lab_pin.sym} 1520 4970 0 0 {name=l_XM306_S lab=vdda}
 C {lab_pin.sym} 1520 5000 0 0 {name=l_XM306_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5250 0 0 {name=M307 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5250 0 0 {name=M307 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 5280 0 0 {name=l_XM307_D lab=p2}
 C {lab_pin.sym} -20 5250 0 0 {name=l_XM307_G lab=om_n}
 C {lab_pin.sym} 20 5220 0 0 {name=l_XM307_S lab=vdda}
 C {lab_pin.sym} 20 5250 0 0 {name=l_XM307_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5250 0 0 {name=M308 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5250 0 0 {name=M308 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 5280 0 0 {name=l_XM308_D lab=p2}
 C {lab_pin.sym} 480 5250 0 0 {name=l_XM308_G lab=om_n}
 C {lab_pin.sym} 520 5220 0 0 {name=l_XM308_S lab=vdda}
 C {lab_pin.sym} 520 5250 0 0 {name=l_XM308_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5250 0 0 {name=M309 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5250 0 0 {name=M309 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 5280 0 0 {name=l_XM309_D lab=p2}
 C {lab_pin.sym} 980 5250 0 0 {name=l_XM309_G lab=om_n}
 C {lab_pin.sym} 1020 5220 0 0 {name=l_XM309_S lab=vdda}
 C {lab_pin.sym} 1020 5250 0 0 {name=l_XM309_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5250 0 0 {name=M310 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5250 0 0 {name=M310 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 5280 0 0 {name=l_XM310_D lab=p2}
 C {lab_pin.sym} 1480 5250 0 0 {name=l_XM310_G lab=om_n}
 C {lab_pin.sym} 1520 5220 0 0 {name=l_XM310_S lab=vdda}
 C {lab_pin.sym} 1520 5250 0 0 {name=l_XM310_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5500 0 0 {name=M311 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5500 0 0 {name=M311 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 5530 0 0 {name=l_XM311_D lab=p2}
 C {lab_pin.sym} -20 5500 0 0 {name=l_XM311_G lab=om_n}
 C {lab_pin.sym} 20 5470 0 0 {name=l_XM311_S lab=vdda}
 C {lab_pin.sym} 20 5500 0 0 {name=l_XM311_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5500 0 0 {name=M312 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5500 0 0 {name=M312 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 5530 0 0 {name=l_XM312_D lab=p2}
 C {lab_pin.sym} 480 5500 0 0 {name=l_XM312_G lab=om_n}
 C {lab_pin.sym} 520 5470 0 0 {name=l_XM312_S lab=vdda}
 C {lab_pin.sym} 520 5500 0 0 {name=l_XM312_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5500 0 0 {name=M313 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5500 0 0 {name=M313 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 5530 0 0 {name=l_XM313_D lab=p2}
 C {lab_pin.sym} 980 5500 0 0 {name=l_XM313_G lab=om_n}
 C {lab_pin.sym} 1020 5470 0 0 {name=l_XM313_S lab=vdda}
 C {lab_pin.sym} 1020 5500 0 0 {name=l_XM313_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5500 0 0 {name=M314 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5500 0 0 {name=M314 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 5530 0 0 {name=l_XM314_D lab=p2}
 C {lab_pin.sym} 1480 5500 0 0 {name=l_XM314_G lab=om_n}
 C {lab_pin.sym} 1520 5470 0 0 {name=l_XM314_S lab=vdda}
 C {lab_pin.sym} 1520 5500 0 0 {name=l_XM314_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5750 0 0 {name=M315 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5750 0 0 {name=M315 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 5780 0 0 {name=l_XM315_D lab=p2}
 C {lab_pin.sym} -20 5750 0 0 {name=l_XM315_G lab=om_n}
 C {lab_pin.sym} 20 5720 0 0 {name=l_XM315_S lab=vdda}
 C {lab_pin.sym} 20 5750 0 0 {name=l_XM315_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5750 0 0 {name=M316 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 5750 0 0 {name=M316 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 5780 0 0 {name=l_XM316_D lab=p2}
 C {lab_pin.sym} 480 5750 0 0 {name=l_XM316_G lab=om_n}
 C {lab_pin.sym} 520 5720 0 0 {name=l_XM316_S lab=vdda}
 C {lab_pin.sym} 520 5750 0 0 {name=l_XM316_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5750 0 0 {name=M317 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5750 0 0 {name=M317 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 5780 0 0 {name=l_XM317_D lab=p2}
 C {lab_pin.sym} 980 5750 0 0 {name=l_XM317_G lab=om_n}
 C {lab_pin.sym} 1020 5720 0 0 {name=l_XM317_S lab=vdda}
 C {lab_pin.sym} 1020 5750 0 0 {name=l_XM317_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5750 0 0 {name=M318 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 5750 0 0 {name=M318 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 5780 0 0 {name=l_XM318_D lab=p2}
 C {lab_pin.sym} 1480 5750 0 0 {name=l_XM318_G lab=om_n}
 C {lab_pin.sym} 1520 5720 0 0 {name=l_XM318_S lab=vdda}
 C {lab_pin.sym} 1520 5750 0 0 {name=l_XM318_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6000 0 0 {name=M319 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6000 0 0 {name=M319 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 6030 0 0 {name=l_XM319_D lab=p2}
 C {lab_pin.sym} -20 6000 0 0 {name=l_XM319_G lab=om_n}
 C {lab_pin.sym} 20 5970 0 0 {name=l_XM319_S lab=vdda}
 C {lab_pin.sym} 20 6000 0 0 {name=l_XM319_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6000 0 0 {name=M320 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6000 0 0 {name=M320 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 6030 0 0 {name=l_XM320_D lab=p2}
 C {lab_pin.sym} 480 6000 0 0 {name=l_XM320_G lab=om_n}
 C {lab_pin.sym} 520 5970 0 0 {name=l_XM320_S lab=vdda}
 C {lab_pin.sym} 520 6000 0 0 {name=l_XM320_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6000 0 0 {name=M321 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6000 0 0 {name=M321 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 6030 0 0 {name=l_XM321_D lab=p2}
 C {lab_pin.sym} 980 6000 0 0 {name=l_XM321_G lab=om_n}
 C {lab_pin.sym} 1020 5970 0 0 {name=l_XM321_S lab=vdda}
 C {lab_pin.sym} 1020 6000 0 0 {name=l_XM321_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6000 0 0 {name=M322 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6000 0 0 {name=M322 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 6030 0 0 {name=l_XM322_D lab=p2}
 C {lab_pin.sym} 1480 6000 0 0 {name=l_XM322_G lab=om_n}
 C {lab_pin.sym} 1520 5970 0 0 {name=l_XM322_S lab=vdda}
 C {lab_pin.sym} 1520 6000 0 0 {name=l_XM322_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6250 0 0 {name=M323 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6250 0 0 {name=M323 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 6280 0 0 {name=l_XM323_D lab=p2}
 C {lab_pin.sym} -20 6250 0 0 {name=l_XM323_G lab=om_n}
 C {lab_pin.sym} 20 6220 0 0 {name=l_XM323_S lab=vdda}
 C {lab_pin.sym} 20 6250 0 0 {name=l_XM323_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6250 0 0 {name=M324 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6250 0 0 {name=M324 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 6280 0 0 {name=l_XM324_D lab=p2}
 C {lab_pin.sym} 480 6250 0 0 {name=l_XM324_G lab=om_n}
 C {lab_pin.sym} 520 6220 0 0 {name=l_XM324_S lab=vdda}
 C {lab_pin.sym} 520 6250 0 0 {name=l_XM324_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6250 0 0 {name=M325 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6250 0 0 {name=M325 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 6280 0 0 {name=l_XM325_D lab=p2}
 C {lab_pin.sym} 980 6250 0 0 {name=l_XM325_G lab=om_n}
 C {lab_pin.sym} 1020 6220 0 0 {name=l_XM325_S lab=vdda}
 C {lab_pin.sym} 1020 6250 0 0 {name=l_XM325_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6250 0 0 {name=M326 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6250 0 0 {name=M326 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 6280 0 0 {name=l_XM326_D lab=p2}
 C {lab_pin.sym} 1480 6250 0 0 {name=l_XM326_G lab=om_n}
 C {lab_pin.sym} 1520 6220 0 0 {name=l_XM326_S lab=vdda}
 C {lab_pin.sym} 1520 6250 0 0 {name=l_XM326_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6500 0 0 {name=M327 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6500 0 0 {name=M327 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 6530 0 0 {name=l_XM327_D lab=p2}
 C {lab_pin.sym} -20 6500 0 0 {name=l_XM327_G lab=om_n}
 C {lab_pin.sym} 20 6470 0 0 {name=l_XM327_S lab=vdda}
 C {lab_pin.sym} 20 6500 0 0 {name=l_XM327_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6500 0 0 {name=M328 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 6500 0 0 {name=M328 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 520 6530 0 0 {name=l_XM328_D lab=p2}
 C {lab_pin.sym} 480 6500 0 0 {name=l_XM328_G lab=om_n}
 C {lab_pin.sym} 520 6470 0 0 {name=l_XM328_S lab=vdda}
 C {lab_pin.sym} 520 6500 0 0 {name=l_XM328_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6500 0 0 {name=M329 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 6500 0 0 {name=M329 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1020 6530 0 0 {name=l_XM329_D lab=p2}
 C {lab_pin.sym} 980 6500 0 0 {name=l_XM329_G lab=om_n}
 C {lab_pin.sym} 1020 6470 0 0 {name=l_XM329_S lab=vdda}
 C {lab_pin.sym} 1020 6500 0 0 {name=l_XM329_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6500 0 0 {name=M330 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 6500 0 0 {name=M330 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 1520 6530 0 0 {name=l_XM330_D lab=p2}
 C {lab_pin.sym} 1480 6500 0 0 {name=l_XM330_G lab=om_n}
 C {lab_pin.sym} 1520 6470 0 0 {name=l_XM330_S lab=vdda}
 C {lab_pin.sym} 1520 6500 0 0 {name=l_XM330_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6750 0 0 {name=M331 model=pfet_01v8_lvt spiceprefix=X W=4 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 6750 0 0 {name=M331 model=pfet_01v8_lvt spiceprefix=X W=8 L=2 nf=1}
 C {lab_pin.sym} 20 6780 0 0 {name=l_XM331_D lab=p2}
 C {lab_pin.sym} -20 6750 0 0 {name=l_XM331_G lab=om_n}
 C {lab_pin.sym} 20 6720 0 0 {name=l_XM331_S lab=vdda}

@@ -11,15 +11,15 @@ XM4   vcp vcp x vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1        ; two cascode u
 XM5   vcp vcp x vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 
 * NMOS half, input and sense
-XM6   n1 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1       ; unit, gate line pole near 5 MHz
+XM6   n1 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1       ; unit, L=2 so that the sense unit matches the 32 output units; gate line pole near 1.5 MHz
 XM7   om_p ibn n1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1       ; unit cascode
-XM8   n3 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM8   n3 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 XM9   isense ibn n3 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
 * PMOS half, input and sense
-XM10  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; unit, LVT keeps om_n high at 1.62 V, pole 3 MHz
+XM10  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ; unit, LVT keeps om_n high at 1.62 V, L=2 for matching
 XM11  om_n vcp p1 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1      ; unit cascode, standard Vt for power-down
-XM12  p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM12  p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
 XM13  isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 
 * The x32 copies are single-finger units. The kit scales its corner Vth shift
@@ -27,38 +27,38 @@ XM13  isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 * in ss and ff.
 
 * NMOS half, output
-XM100 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1       ; 32 units as XM6
-XM101 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM102 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM103 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM104 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM105 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM106 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM107 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM108 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM109 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM110 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM111 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM112 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM113 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM114 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM115 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM116 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM117 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM118 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM119 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM120 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM121 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM122 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM123 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM124 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM125 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM126 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM127 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM128 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM129 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM130 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
-XM131 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XM100 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1       ; 32 units as XM6
+XM101 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM102 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM103 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM104 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM105 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM106 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM107 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM108 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM109 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM110 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM111 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM112 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM113 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM114 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM115 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM116 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM117 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM118 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM119 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM120 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM121 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM122 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM123 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM124 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM125 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM126 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM127 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM128 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM129 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM130 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM131 n2 om_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 XM200 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1       ; 32 units as XM7
 XM201 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM202 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
@@ -93,38 +93,38 @@ XM230 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 XM231 iout ibn n2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 
 * PMOS half, output
-XM300 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; 32 units as XM10
-XM301 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM302 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM303 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM304 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM305 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM306 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM307 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM308 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM309 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM310 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM311 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM312 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM313 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM314 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM315 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM316 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM317 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM318 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM319 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM320 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM321 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM322 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM323 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM324 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM325 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM326 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM327 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM328 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM329 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM330 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
-XM331 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM300 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ; 32 units as XM10
+XM301 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM302 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM303 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM304 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM305 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM306 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM307 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM308 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM309 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM310 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM311 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM312 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM313 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM314 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM315 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM316 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM317 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM318 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM319 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM320 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM321 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM322 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM323 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM324 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM325 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM326 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM327 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM328 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM329 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM330 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
+XM331 p2 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
 XM400 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1      ; 32 units as XM11
 XM401 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 XM402 iout vcp p2 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
