@@ -16,7 +16,7 @@ CELL_FILE = HERE / "src" / "trimdac.cir"
 CODE_FILE = ROOT / "spice" / "trimcode.spice"
 
 # ---------------------------------------------------------------- sizes
-UNIT_L       = 7.3                  # um of res_high_po_0p35, about 8.4 kohm: 100 kHz at the default code at tt
+UNIT_L       = 8.2                  # um of res_high_po_0p35, about 9.4 kohm: 100 kHz at the default code at tt
 RATIO        = 4                    # K of the core
 DEGENERATION = 4                    # units under the unit device
 OUTPUT_UNITS = 8                    # output over core branch current
