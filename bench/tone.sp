@@ -41,7 +41,7 @@ echo "iactive_ua = $&iactive_ua"
 
 * waveforms for the post script; gmA follows the sum of the A0 and A1 tails
 let ia = @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
-linearize v(vout_i) v(vout_q) i(viout) ia
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia
+linearize v(vout_i) v(vout_q) i(viout) ia v(vmid)
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid)
 .endc
 .end

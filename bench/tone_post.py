@@ -17,6 +17,7 @@ VOUT_I = "v(vout_i)"
 VOUT_Q = "v(vout_q)"
 IOUT   = "i(viout)"
 IA     = "ia"      # stage A tail current, A0 plus A1
+VMID   = "v(vmid)"
 
 
 def figures(path) -> dict[str, float]:
@@ -39,6 +40,13 @@ def figures(path) -> dict[str, float]:
         "iout_offset_ua": mean(time, iout, periods) * 1e6,
         "gma_ripple_pct": ripple_pct(time, tail, periods),
     }
+
+    # voltage outputs against VMID, for the demodulator
+    vmid = table.column(VMID)
+    for name, column in (("vout_i", vout_i), ("vout_q", vout_q)):
+        against = [v - m for v, m in zip(column, vmid)]
+        values[f"{name}_peak_mv"] = fundamental(time, against, periods).amplitude * 1e3
+        values[f"{name}_offset_mv"] = mean(time, against, periods) * 1e3
     for name, value in values.items():
         if not math.isfinite(value):
             raise WaveError(f"{table.source}: {name} is {value}")

@@ -14,8 +14,10 @@ from synthetic import ragged_grid, tone, write_table
 
 FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+\.[0-9]{4})$")
 NAMES = ["freq_khz", "phase_deg", "thd_pct", "iout_peak_ua",
-         "iout_phase_deg", "iout_offset_ua", "gma_ripple_pct"]
-HEADER = ["time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia"]
+         "iout_phase_deg", "iout_offset_ua", "gma_ripple_pct",
+         "vout_i_peak_mv", "vout_i_offset_mv", "vout_q_peak_mv",
+         "vout_q_offset_mv"]
+HEADER = ["time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia", "v(vmid)"]
 
 FREQUENCY = 112.5e3
 STOP      = 0.7e-3
@@ -53,7 +55,8 @@ def tone_columns(times):
                        harmonics=[(3, 0.21e-6, 10)]))
     ia1 = settle(tone(times, 2 * FREQUENCY, 0.1e-6, offset=1.2e-6),
                  tone(times, 2 * FREQUENCY, 3.6e-9, offset=1.2e-6))
-    return [times, vout_i, vout_q, iout, ia1]
+    vmid = tone(times, 4 * FREQUENCY, 0.2e-3, offset=0.898)
+    return [times, vout_i, vout_q, iout, ia1, vmid]
 
 
 @pytest.fixture(scope="module")
@@ -78,6 +81,10 @@ def test_figures(root, good_table):
     assert values["iout_peak_ua"] == pytest.approx(10.5, abs=2e-3)
     assert values["iout_phase_deg"] == pytest.approx(3.0, abs=0.01)
     assert values["iout_offset_ua"] == pytest.approx(0.2, abs=2e-4)
+    assert values["vout_i_peak_mv"] == pytest.approx(25.0, abs=0.01)
+    assert values["vout_q_peak_mv"] == pytest.approx(24.0, abs=0.01)
+    assert values["vout_i_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["vout_q_offset_mv"] == pytest.approx(-8.0, abs=0.01)
     assert values["gma_ripple_pct"] == pytest.approx(0.3, abs=2e-4)
 
 
@@ -101,6 +108,7 @@ def garble(source, target, line):
 @pytest.mark.parametrize("case, message", [
     ("none",           "no such file"),
     ("missing_column", "no column 'ia'"),
+    ("missing_vmid",   "no column 'v(vmid)'"),
     ("garbled",        "line 12000: field '8.9O000000e-01'"),
     ("short_run",      "before the window start"),
     ("flat",           "flat signal"),
@@ -109,13 +117,16 @@ def test_refuses(root, cases, good_table, tmp_path, case, message):
     target = tmp_path / "tone.dat"
     if case == "missing_column":
         shutil.copy(cases / "missing_column.dat", target)
+    elif case == "missing_vmid":
+        times = ragged_grid(STOP, 10e-9, 40e-9, seed=3)
+        write_table(target, HEADER[:-1], tone_columns(times)[:-1])
     elif case == "garbled":
         garble(good_table, target, 12000)
     elif case == "short_run":
         shutil.copy(cases / "good_short.dat", target)
     elif case == "flat":
         times = [index * 20e-9 for index in range(30001)]
-        write_table(target, HEADER, [times] + [[0.9] * len(times)] * 4)
+        write_table(target, HEADER, [times] + [[0.9] * len(times)] * 5)
 
     result = run(root, tmp_path)
     assert result.returncode != 0
