@@ -50,6 +50,14 @@ let err_a0 = abs(i(va0) - ia0_final) / ia0_final
 let err_b = abs(i(vb) - ib_final) / ib_final
 let late = time * ((err_a0 gt 0.05) + (err_b gt 0.05) gt 0)
 let start_us = (vecmax(late) - 10u) * 1e6
+
+* A core that never started settles too, at zero current, so a final
+* current below a quarter of 1 uA counts as not started within the run.
+let started = (ia0_final gt 0.25u) * (ib_final gt 0.25u)
+if started = 0
+  echo "bias did not start: whole run counted"
+  let start_us = (time[length(time) - 1] - 10u) * 1e6
+end
 let ia0_ua = ia0_final * 1e6
 let ib_ua = ib_final * 1e6
 echo "ia0_ua = $&ia0_ua"
