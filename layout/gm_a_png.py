@@ -18,7 +18,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
-view.zoom_fit()
 
 # hide implants, markers and the text-only layers, which cover the devices
 keep = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
@@ -33,7 +32,8 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-box = view.box()
+box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"{png}: {width} x {height}")
