@@ -39,7 +39,15 @@ set ring        0.29
 set well_margin 0.25   ;# nwell past its tap ring
 set edge_gap    0.60   ;# tap ring to the first diffusion
 
-set pitch [expr {max($pair_n_l, $pair_p_l, $replica_l, $tail_p_l, $bias_l) + $sd_min}]
+# Rows that face each other across a channel share a gate pitch, so that
+# their straps to the tracks between them never cross: the two pairs, and
+# the PMOS tail row with the replica.
+set pitch(pair)   [expr {max($pair_n_l, $pair_p_l) + $sd_min}]
+set pitch(mirror) [expr {max($tail_p_l, $replica_l) + $sd_min}]
+set pitch(bias)   [expr {$bias_l + $sd_min}]
+set strip(pair)   [expr {$pitch(pair) - min($pair_n_l, $pair_p_l)}]
+set strip(mirror) [expr {$pitch(mirror) - min($tail_p_l, $replica_l)}]
+set strip(bias)   $sd_min
 
 # ---------------------------------------------------------------- drawing
 proc grid {value} {
@@ -61,8 +69,8 @@ proc centred {layer x y width height} {
 # gates the fingers between them, and x is the centre of the first strip, so
 # that gates fall on the same pitch whatever their length. Returns each
 # terminal as {net x bottom top}, where bottom and top bound its metal1.
-proc island {x y width length device nets gates pad_side} {
-    global pitch contact contact_end pc_gap pc_width poly_end
+proc island {x y pitch width length device nets gates pad_side} {
+    global contact contact_end pc_gap pc_width poly_end
     set strip [expr {$pitch - $length}]
     set count [llength $gates]
     set diffusion [expr {$device in {nfet nfetlvt} ? "ndiff" : "pdiff"}]
@@ -109,17 +117,17 @@ proc island {x y width length device nets gates pad_side} {
     return $terminals
 }
 
-# A row of islands, each {x width length device nets gates}. Terminals whose
-# net is in up or down (net -> {y layer}) are strapped there on metal1.
+# A row of islands, each {x pitch width length device nets gates}. Terminals
+# whose net is in up or down (net -> {y layer}) are strapped there on metal1.
 proc row {y islands up down} {
     global track_x
     foreach item $islands {
-        lassign $item x width length device nets gates
+        lassign $item x pitch width length device nets gates
         set sides {}
         foreach gate $gates {
             lappend sides [expr {[dict exists $up $gate] ? "top" : "bottom"}]
         }
-        foreach terminal [island $x $y $width $length $device $nets $gates $sides] {
+        foreach terminal [island $x $y $pitch $width $length $device $nets $gates $sides] {
             lassign $terminal net centre bottom top
             if {[dict exists $up $net]} {
                 lassign [dict get $up $net] level layer
@@ -145,17 +153,22 @@ proc connect {net x from level layer} {
     }
 }
 
-# finger row of one slice from x, its left edge: four fingers between end
-# dummies whose gate and strips are all on the rail
-proc fingers {x width length device nets gates rail} {
-    global pitch gap_diff strip_max
-    set x [expr {$x + $strip_max / 2.0}]
-    set centre [expr {$x + $pitch + $strip_max + $gap_diff}]
-    set right [expr {$centre + 4 * $pitch + $strip_max + $gap_diff}]
+# finger row of one slice, centred on x: four fingers between end dummies
+# whose gate and strips are all on the rail
+proc fingers_width {group} {
+    global pitch strip gap_diff
+    return [expr {6 * $pitch($group) + 3 * $strip($group) + 2 * $gap_diff}]
+}
+
+proc fingers {x group width length device nets gates rail} {
+    global pitch strip gap_diff
+    set left [expr {$x - [fingers_width $group] / 2.0 + $strip($group) / 2.0}]
+    set centre [expr {$left + $pitch($group) + $strip($group) + $gap_diff}]
+    set right [expr {$centre + 4 * $pitch($group) + $strip($group) + $gap_diff}]
     return [list \
-        [list $x $width $length $device [list $rail $rail] [list $rail]] \
-        [list $centre $width $length $device $nets $gates] \
-        [list $right $width $length $device [list $rail $rail] [list $rail]]]
+        [list $left $pitch($group) $width $length $device [list $rail $rail] [list $rail]] \
+        [list $centre $pitch($group) $width $length $device $nets $gates] \
+        [list $right $pitch($group) $width $length $device [list $rail $rail] [list $rail]]]
 }
 
 # tracks of a channel, bottom to top, from the first centre
@@ -176,8 +189,9 @@ set row_w(p3) [expr {$tail_p_w / 2.0}]
 set row_w(p2) [expr {$replica_w / 4.0}]
 set row_w(n2) [tcl::mathfunc::max {*}$bias_w(0) {*}$bias_w(1)]
 
-set strip_max [expr {$pitch - min($pair_n_l, $pair_p_l, $replica_l, $tail_p_l, $bias_l)}]
-set column_width [expr {6 * $pitch + 3 * $strip_max + 2 * $gap_diff}]
+set bias_step [expr {$pitch(bias) + $strip(bias) + 0.6}]
+set column_width [expr {max([fingers_width pair], [fingers_width mirror], \
+    3 * $bias_step - 0.6)}]
 set column_gap 1.0
 set column_x(0) [expr {$well_margin + $ring + $edge_gap}]
 set column_x(1) [expr {$column_x(0) + $column_width + $column_gap}]
@@ -218,6 +232,7 @@ set n_right     [expr {$cell_width - $well_margin - $ring / 2.0}]
 # ---------------------------------------------------------------- slices
 foreach slice {0 1} {
     set x $column_x($slice)
+    set middle [expr {$x + $column_width / 2.0}]
     lassign $bias_w($slice) w_ref w_tail w_feed
     set ibn ibn$slice
     set tn tn$slice
@@ -234,28 +249,27 @@ foreach slice {0 1} {
     set top_rail [dict create vdda [list [expr {$n_ring_top + $ring / 2.0}] m1]]
 
     # NMOS bias: feed M3, reference M1 and its tail M2 beside it
-    set first [expr {$x + $strip_max / 2.0}]
-    set step [expr {$pitch + $strip_max + 0.6}]
+    set first [expr {$x + $strip(bias) / 2.0}]
     row $y_n2 [list \
-        [list $first $w_feed $bias_l nfet [list $rp vss] [list $ibn]] \
-        [list [expr {$first + $step}] $w_ref $bias_l nfet [list $ibn vss] [list $ibn]] \
-        [list [expr {$first + 2 * $step}] $w_tail $bias_l nfet [list vss $tn] [list $ibn]]] \
+        [list $first $pitch(bias) $w_feed $bias_l nfet [list $rp vss] [list $ibn]] \
+        [list [expr {$first + $bias_step}] $pitch(bias) $w_ref $bias_l nfet [list $ibn vss] [list $ibn]] \
+        [list [expr {$first + 2 * $bias_step}] $pitch(bias) $w_tail $bias_l nfet [list vss $tn] [list $ibn]]] \
         [dict remove $c1 vss] $bottom_rail
 
     # NMOS pair, ABBA
-    row $y_n1 [fingers $x $row_w(n1) $pair_n_l nfetlvt \
+    row $y_n1 [fingers $middle pair $row_w(n1) $pair_n_l nfetlvt \
         [list zm $tn zp $tn zm] {p n n p} vss] $c2 $c1
 
     # PMOS pair, ABBA, aligned finger for finger with the NMOS pair
-    row $y_p1 [fingers $x $row_w(p1) $pair_p_l pfetlvt \
+    row $y_p1 [fingers $middle pair $row_w(p1) $pair_p_l pfetlvt \
         [list zm $tp zp $tp zm] {p n n p} vdda] $c3 $c2
 
     # PMOS tail M5 interdigitated with its reference M4
-    row $y_p3 [fingers $x $row_w(p3) $tail_p_l pfet \
+    row $y_p3 [fingers $middle mirror $row_w(p3) $tail_p_l pfet \
         [list $q vdda $tp vdda $q] [list $rp $rp $rp $rp] vdda] $c4 $c3
 
     # replica of the PMOS pair on top of the reference
-    row $y_p2 [fingers $x $row_w(p2) $replica_l pfetlvt \
+    row $y_p2 [fingers $middle mirror $row_w(p2) $replica_l pfetlvt \
         [list $rp $q $rp $q $rp] {p p p p} vdda] $top_rail $c4
 
     # metal3 risers: rp from the bias row to the mirror, p to the replica
