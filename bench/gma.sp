@@ -1,6 +1,6 @@
 gma : excess phase of transconductor A at 100 kHz, with its core loads
 * ============================================================================
-* gma.sp : gm_a alone, loaded as in the oscillator, ideal sources around it
+* gma.sp : gm_a alone with its oscillator loads
 * ============================================================================
 * ibn1 is the A1 tail current of the whole circuit at tt: M10's mean drain
 * current from 450 to 700 us of the osc deck, 0.428 uA (ripple 74 nA pp)

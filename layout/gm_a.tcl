@@ -1,8 +1,6 @@
 # =============================================================================
 # gm_a.tcl : Magic layout of transconductor A
 # =============================================================================
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#   layout/gm_a.tcl, from the project's root; writes build/gds/gm_a.gds
 
 # ---------------------------------------------------------------- sizes (um)
 # Each pair device is drawn as two fingers of half its width (ABBA), the

@@ -1,12 +1,12 @@
 # =============================================================================
 # gm_a_png.py : renders build/gds/gm_a.gds to doc/gm_a_layout.png
 # =============================================================================
-# klayout -zz -r layout/gm_a_png.py [-rd gds=...] [-rd png=...] [-rd width=...]
 import os
 
 import pya
 
 pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+# klayout -rd gds=FILE -rd png=FILE -rd width=PIXELS
 gds = globals().get("gds", "build/gds/gm_a.gds")
 png = globals().get("png", "doc/gm_a_layout.png")
 width = int(globals().get("width", "1200"))
