@@ -15,8 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout_i) v(vout_q) v(vmid) v(el) i(viout) i(vdda)
-+ @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xagc.xm59.msky130_fd_pr__pfet_01v8[id] @m.xdut.xagc.xm32.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xagc.xm33.msky130_fd_pr__nfet_01v8[id] @m.xdut.xagc.xm34.msky130_fd_pr__nfet_01v8[id]
 
 tran 20n 700u 0 50n
 meas tran iout_mean avg i(viout) from=450u to=700u
@@ -39,8 +40,13 @@ meas tran ivdda avg i(vdda) from=450u to=700u
 let iactive_ua = -ivdda * 1e6
 echo "iactive_ua = $&iactive_ua"
 
-* waveforms for the post script; gmA follows the sum of the A0 and A1 tails
-let ia = @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
+* waveforms for the post script. gmA follows stage A's tails, 1.2 times the
+* A0 reference and once the A1 reference. gm_a may be extracted, with its
+* devices renumbered, so the references are read where they are made.
+let ia0 = 1.2 * abs(@m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[id])
+let ia1 = abs(@m.xdut.xagc.xm59.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xagc.xm32.msky130_fd_pr__pfet_01v8[id])
+let ia1 = ia1 - abs(@m.xdut.xagc.xm33.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xdut.xagc.xm34.msky130_fd_pr__nfet_01v8[id])
+let ia = ia0 + ia1
 linearize v(vout_i) v(vout_q) i(viout) ia v(vmid)
 wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid)
 .endc
