@@ -22,6 +22,17 @@ sweep-thd: all
 	-$(SIGNOFF_SIM) tone --corner slow --samples 0 --at code=0,63 --out $(BUILD)/sweep-thd/slow
 	-$(SIGNOFF_SIM) tone --corner fast --samples 0 --at code=0,63 --out $(BUILD)/sweep-thd/fast
 
-# trim loop and stage B tails at code 63, ss, 1.62 V, -20 C
+# Each block's shortest bench once at the crossings of process, supply,
+# temperature and passives. Slow and cold is the slow corner, which CI runs
+# for every bench but the mirror and level shifter. A missed row does not
+# stop the others, and doc/datasheet.rst records the results.
+CROSSINGS       := fast_hot_low fast_passives_high slow_passives_low
+CROSSING_BENCH  := buffer biasstart trimdac outmirror levelshift osc
+CROSSING_SIM    := signoff sim signoff/crossings/quadsrc.toml
+
 crossings: all
-	$(SIGNOFF_SIM) trimdac --corner slow --out $(BUILD)/crossings
+	-$(CROSSING_SIM) outmirror levelshift --corner slow --samples 0 --out $(BUILD)/crossings/slow
+	-for corner in $(CROSSINGS); do \
+	  $(CROSSING_SIM) $(CROSSING_BENCH) --corner $$corner --samples 0 --out $(BUILD)/crossings/$$corner; \
+	  signoff sim signoff/crossings/gm_a.toml gma --corner $$corner --out $(BUILD)/crossings/gma_$$corner; \
+	done
