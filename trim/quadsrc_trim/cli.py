@@ -8,7 +8,7 @@ import sys
 from collections.abc import Sequence
 from pathlib import Path
 
-from .curve import TARGET_HZ, pick
+from .curve import TARGET_HZ, pick, read_curve
 from .dac import CODE_MAX, CODES, DEFAULT_CODE
 from .errors import TrimError
 from .records import read_records
@@ -48,11 +48,16 @@ def main(argv: Sequence[str] | None = None) -> int:
                              f"{DEFAULT_CODE}")
     parser.add_argument("--target-hz", type=_target, default=TARGET_HZ,
                         help=f"target frequency (default {TARGET_HZ:g})")
+    parser.add_argument("--curve", type=Path,
+                        help="CSV with header code,freq_hz and all 64 codes, "
+                             "the predicted frequency against code in any "
+                             "scale (default: the DAC law)")
     args = parser.parse_args(argv)
 
     try:
         records = read_records(args.records, {DEFAULT_CODE, *args.codes})
-        result = pick(records, args.target_hz)
+        shape = None if args.curve is None else read_curve(args.curve)
+        result = pick(records, args.target_hz, shape)
     except (TrimError, OSError) as error:
         print(f"quadsrc-trim: {error}", file=sys.stderr)
         return 1

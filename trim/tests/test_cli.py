@@ -16,7 +16,7 @@ from quadsrc_trim.cli import main
 FIGURE = re.compile(r"^[a-z_]+ = -?[0-9]+(\.[0-9]+)?$")
 
 
-def _output(code, error_pct):
+def _output(code, error_pct, *_):
     return f"code = {code}\npredicted_err_pct = {error_pct:.4f}\n"
 
 
@@ -38,6 +38,18 @@ def test_codes_option_accepts_present_codes(cases, worked, capsys):
     assert capsys.readouterr().out == _output(*worked["good_tt.csv"])
 
 
+@pytest.mark.parametrize("name", ["part_default.csv", "part_two.csv"])
+def test_curve_option(cases, worked, capsys, name):
+    assert main([str(cases / name), "--curve",
+                 str(cases / "part_curve.csv")]) == 0
+    assert capsys.readouterr().out == _output(*worked[f"{name}+curve"])
+
+
+def test_without_curve_option_follows_law(cases, worked, capsys):
+    assert main([str(cases / "part_default.csv")]) == 0
+    assert capsys.readouterr().out == _output(*worked["part_default.csv"])
+
+
 # ---------------------------------------------------------------- rejected
 @pytest.mark.parametrize("args, message", [
     (["swapped.csv"],                  "does not rise with code"),
@@ -50,9 +62,14 @@ def test_codes_option_accepts_present_codes(cases, worked, capsys):
     (["reach_fast.csv"],               "out of trim reach"),
     (["reach_slow.csv"],               "out of trim reach"),
     (["no_such_file.csv"],             "No such file"),
+    (["good_tt.csv", "--curve", "missing_top.csv"],
+                                       "missing record of code 63"),
+    (["good_tt.csv", "--curve", "no_such_file.csv"],
+                                       "No such file"),
 ])
 def test_rejects(cases, capsys, args, message):
-    assert main([str(cases / args[0]), *args[1:]]) == 1
+    args = [str(cases / arg) if arg.endswith(".csv") else arg for arg in args]
+    assert main(args) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("quadsrc-trim: ")

@@ -114,11 +114,29 @@ and fast corners) and `make crossings` (the trim loop and stage B at code
 
 The trim script (package quadsrc_trim under trim/) reads the tester's
 records of code and frequency, rejects a missing, garbled or duplicated
-record and a frequency that does not rise with code, scales a
-frequency-against-code curve to the reading at the default code, and picks
-the code nearest 100 kHz. Until the Verilog-A model exists, the curve is the
-DAC's own law, f proportional to R_trim(code)^-1/2, with R_trim = 25 + 63 -
-code units and the default code 43.
+record and a frequency that does not rise with code, and picks the code
+nearest 100 kHz from every record it is given. A frequency-against-code
+curve gives the shape between and beyond the records. A single record (the
+default code 43 must always be read) scales the curve. With two or more
+records, log f = a + b log curve is fitted to all of them, and the fit's
+residual is interpolated between measured codes, so the prediction passes
+through every record. A measured code is therefore judged by its measured
+frequency, and the printed error of a measured pick is its measured error.
+A target more than half an end step beyond the prediction at code 0 or 63
+is rejected as out of reach.
+
+The command line is used as follows.
+
+| command | what it does |
+|---------|--------------|
+| `quadsrc-trim RECORDS.csv` | picks the code with the DAC's own law as the curve, f proportional to R_trim(code)^-1/2 with R_trim = 25 + 63 - code units |
+| `quadsrc-trim RECORDS.csv --curve CURVE.csv` | uses the curve file, a predicted frequency for each of the 64 codes in any scale |
+| `--codes 0,63` | also requires the listed codes in the records |
+| `--target-hz 95000` | picks for another target frequency |
+
+Records and curve files are CSV with the header `code,freq_hz`. The script
+prints `code = N` and `predicted_err_pct = E` and exits 1 with the reason on
+a rejected record or a target out of reach.
 
 ## 5 Repository
 
