@@ -4,14 +4,15 @@
 # =============================================================================
 """Command bench for the trim and drift rows.
 
-trim:  transistor run at the default code as the tester reading, the trim
-       script picks the code, a second run at that code confirms it.
-drift: the same trim at 27 C and 1.8 V, then a run at the bench's own
-       temperature and supplies with that code.
+trim:  a block run of the trim loop and stage B gives gmB at every code and
+       so the curve, a whole-circuit run at the default code is the tester
+       reading, the trim script picks the code, and a second whole-circuit
+       run at that code confirms it.
+drift: the same trim at 27 C and 1.8 V, then a whole-circuit run at the
+       bench's own temperature and supplies with that code.
 """
 
-import fcntl
-import hashlib
+import math
 import os
 import re
 import subprocess
@@ -21,18 +22,45 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "trim"))
 
-from quadsrc_trim import DEFAULT_CODE, TrimError, read_records, pick  # noqa: E402
-from quadsrc_trim.dac import CODE_MAX, relative_frequency  # noqa: E402
+from quadsrc_trim import (CODE_MAX, CODES, DEFAULT_CODE, TrimError,  # noqa: E402
+                          fitted, pick, read_curve, read_records)
 
 TARGET_HZ = 100e3
-FIGURE = re.compile(r"^freq_khz = (\S+)$", re.MULTILINE)
-CACHE  = ROOT / "build" / "trim_readings"
+NUMBER    = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
-# The frequency count is the osc bench's own, so both benches measure alike
-OSC_DECK = (ROOT / "bench" / "osc.sp").read_text()
-CONTROL = OSC_DECK[OSC_DECK.index(".control"):]
+# ---------------------------------------------------------------- frequency count
+# The osc bench's count (VOUT_I through the bench probe, crossings of its
+# mean) on a shorter run. At the slow corner's -20 C and 1.62 V the
+# amplitude loop still rings after 250 us and moves the frequency by a few
+# tenths of a percent, so the count waits until 400 us. Eight periods from
+# there agree with the osc bench's 20 periods from 350 us within 0.01% at
+# tt, slow and fast, and fit down to 69 kHz.
+COUNT_START  = 400e-6
+COUNT_CYCLES = 8
+RUN_STOP     = 520e-6
+
+COUNT = f"""
+.control
+set num_threads=1
+save v(vfi)
+tran 20n {RUN_STOP:.6g} 0 50n
+let vi = v(vfi)
+meas tran vi_mean avg vi from={COUNT_START:.6g} to={RUN_STOP:.6g}
+let vi = vi - vi_mean
+meas tran t_first when vi=0 rise=1 td={COUNT_START:.6g}
+meas tran t_last when vi=0 rise={COUNT_CYCLES + 1} td={COUNT_START:.6g}
+if t_last > t_first
+  let freq_khz = {COUNT_CYCLES} / (t_last - t_first) / 1e3
+  echo "freq_khz = $&freq_khz"
+else
+  echo "no oscillation after {COUNT_START * 1e6:.0f} us"
+end
+.endc
+.end
+"""
 
 
+# ---------------------------------------------------------------- decks
 def inline(path):
     """The text of a project file with its project includes inlined.
 
@@ -51,10 +79,6 @@ def inline(path):
     return re.sub(r"^\.include (\S+)$", include, text, flags=re.MULTILINE)
 
 
-def fixture_text():
-    return inline(ROOT / "bench" / "fixture.spice")
-
-
 def header_at_27c(header):
     text = Path(header).read_text()
     text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.MULTILINE)
@@ -63,57 +87,167 @@ def header_at_27c(header):
     return text
 
 
-def simulate(name, header_text, code, workdir):
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def ngspice(name, title, body, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"{name} : {title}\n{body}")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        sys.exit(f"{name}: ngspice exit {run.returncode}, see {name}.log")
+    return log
+
+
+# ---------------------------------------------------------------- whole circuit
+def frequency(name, header_text, code, workdir):
     body = (f"{header_text}\n"
-            f".include {netlist}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
             f".param code = {code}\n"
             ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 30u\n"
             ".param clk_pulses = 1e6\n"
-            f"{fixture_text()}\n{CONTROL}")
-    deck = workdir / f"{name}.sp"
-    deck.write_text(f"{name} : quadsrc frequency at code {code}\n{body}")
-
-    # Every drift run of a corner repeats the same 27 C reading, so equal
-    # decks on equal netlists share one simulation.
-    key = hashlib.sha256((body.replace(netlist, "") +
-                          Path(netlist).read_text()).encode()).hexdigest()
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = CACHE / f"{key}.log"
-        if done.exists():
-            stdout, returncode = done.read_text(), 0
-        else:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                 capture_output=True, text=True)
-            stdout, returncode = run.stdout + run.stderr, run.returncode
-            if returncode == 0 and len(FIGURE.findall(stdout)) == 1:
-                done.write_text(stdout)
-    (workdir / f"{name}.log").write_text(stdout)
-    found = FIGURE.findall(stdout)
-    if returncode != 0 or len(found) != 1:
-        sys.exit(f"{name}: simulation at code {code} gave no frequency "
-                 f"(exit {returncode}), see {name}.log")
+            f"{inline(ROOT / 'bench' / 'fixture.spice')}\n{COUNT}")
+    log = ngspice(name, f"quadsrc frequency at code {code}", body, workdir)
+    found = re.findall(rf"^freq_khz = {NUMBER}$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        sys.exit(f"{name}: no frequency at code {code}, see {name}.log")
     return float(found[0]) * 1e3
 
 
+# ---------------------------------------------------------------- block run
+# Stage B's swing at z is the output current over gmB, from 12 mV at code 63
+# to about 50 mV at code 0, and the pair compresses by up to 3% of gm there,
+# which moves f by up to 1.5% against the small-signal gm. The curve
+# therefore takes stage B's fundamental transconductance at the swing of
+# each code, from the small-signal gm and two DC steps each way.
+OUTPUT_PEAK = 10e-6 / 32            # o current that the amplitude loop holds
+STEPS       = (30e-3, 60e-3)        # DC input steps, both signs
+
+
+def gm_deck():
+    """Trim loop and stage B at every code, the currents at x and w read.
+
+    Stage B senses z against VMID and drives x and w, both held at VMID.
+    The bits come from VDDA or VSS as the level shifters give them."""
+    lines = ["* supplies",
+             "vdda  vdda 0   {vdd}",
+             "vmid  vm   0   {vdd/2}",
+             "vpd   pd   0   0",
+             "vpdb  pd_b 0   {vdd}",
+             "",
+             "* drive of every stage B input",
+             "vz    z    vm  dc 0 ac 1"]
+    for code in CODES:
+        bits = " ".join("vdda" if code >> bit & 1 else "0"
+                        for bit in range(CODE_MAX.bit_length()))
+        lines += ["",
+                  f"xdac{code} ibn{code} {bits} pd pd_b vdda 0 trimdac",
+                  f"xb{code} z vm x{code} w{code} ibn{code} vdda 0 gm_b",
+                  f"vx{code} x{code} vm 0",
+                  f"vw{code} w{code} vm 0"]
+
+    lines += ["", ".control", "set num_threads=1", "ac lin 1 1k 1k"]
+    for code in CODES:
+        lines += [f"let gx{code} = real(i(vx{code}))",
+                  f"let gw{code} = real(i(vw{code}))",
+                  f'echo "ac {code} = $&gx{code} $&gw{code}"']
+    low, high = STEPS
+    lines += ["option itl2=400", f"dc vz {-high:g} {high:g} {high - low:g}"]
+    for code in CODES:
+        lines += [f"let dx{code} = i(vx{code})",
+                  f"let dw{code} = i(vw{code})",
+                  f'echo "dc {code} = $&dx{code} $&dw{code}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fundamental(small, low, high):
+    """Peak fundamental current against peak input, from an odd fit.
+
+    small is the gm at zero input, low and high the odd parts of the
+    current at the two steps."""
+    step_low, step_high = STEPS
+    rest_low = low - small * step_low
+    rest_high = high - small * step_high
+    # rest = g3 v^3 + g5 v^5 through both steps
+    det = step_low ** 3 * step_high ** 5 - step_high ** 3 * step_low ** 5
+    g3 = (rest_low * step_high ** 5 - rest_high * step_low ** 5) / det
+    g5 = (step_low ** 3 * rest_high - step_high ** 3 * rest_low) / det
+    return lambda peak: small * peak + 0.75 * g3 * peak ** 3 + 0.625 * g5 * peak ** 5
+
+
+def gm_curve(header_text, workdir):
+    """Writes curve.csv, f ~ sqrt(stage B's gm at its swing), and returns it."""
+    body = (f"{header_text}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{gm_deck()}")
+    log = ngspice("gmb", "stage B transconductance at every trim code",
+                  body, workdir)
+    small = {int(code): (float(x), float(w)) for code, x, w in re.findall(
+        rf"^ac ([0-9]+) = {NUMBER} {NUMBER}$", log, flags=re.MULTILINE)}
+    steps = {int(match[0]): [float(value) for value in match[1].split()]
+             for match in re.findall(r'^"?dc ([0-9]+) = ([^"]*)"?$', log,
+                                    flags=re.MULTILINE)}
+    if sorted(small) != list(CODES) or sorted(steps) != list(CODES) \
+            or any(len(values) != 10 for values in steps.values()):
+        sys.exit("gmb: no transconductance at some codes, see gmb.log")
+
+    gm = {}
+    swing = {}
+    for code in CODES:
+        # sweep points -60, -30, 0, 30, 60 mV, x currents then w currents
+        x, w = steps[code][:5], steps[code][5:]
+        current_x = fundamental(abs(small[code][0]), abs(x[3] - x[1]) / 2,
+                                abs(x[4] - x[0]) / 2)
+        current_w = fundamental(abs(small[code][1]), abs(w[3] - w[1]) / 2,
+                                abs(w[4] - w[0]) / 2)
+        peak = OUTPUT_PEAK / abs(small[code][1])
+        for _ in range(50):
+            peak *= OUTPUT_PEAK / current_w(peak)
+        if not (0 < peak < 2 * STEPS[1] and current_x(peak) > 0):
+            sys.exit(f"gmb: no stage B swing found at code {code}, see gmb.log")
+        gm[code] = current_x(peak) / peak
+        swing[code] = peak
+
+    # A loop that settled at its zero-current state reads no gm here and
+    # fails the curve's check that frequency rises with code.
+    rows = ["code,freq_hz"] + [
+        f"{code},{1e5 * math.sqrt(gm[code] / gm[DEFAULT_CODE]):.6f}"
+        for code in CODES]
+    path = workdir / "curve.csv"
+    path.write_text("\n".join(rows) + "\n")
+    print(f"gmb_us_default = {abs(small[DEFAULT_CODE][0]) * 1e6:.4f}")
+    print(f"swing_mv_default = {swing[DEFAULT_CODE] * 1e3:.3f}")
+    return path
+
+
+# ---------------------------------------------------------------- trim
 def trim_code(header_text, workdir):
-    reading = simulate("reading", header_text, DEFAULT_CODE, workdir)
+    try:
+        shape = read_curve(gm_curve(header_text, workdir))
+    except TrimError as error:
+        sys.exit(f"trim script rejected the block run's curve: {error}")
+
+    reading = frequency("reading", header_text, DEFAULT_CODE, workdir)
     records = workdir / "records.csv"
     records.write_text(f"code,freq_hz\n{DEFAULT_CODE},{reading:.6g}\n")
     try:
-        chosen = pick(read_records(records), TARGET_HZ)
+        chosen = pick(read_records(records), TARGET_HZ, shape)
     except TrimError as error:
         sys.exit(f"trim script rejected the reading: {error}")
     print(f"reading_khz = {reading / 1e3:.4f}")
     print(f"code = {chosen.code}")
+    print(f"predicted_err_pct = {chosen.error_pct:.4f}")
 
     # how much further this part could lie from 100 kHz and still be trimmed
-    lowest = reading * relative_frequency(0)
-    highest = reading * relative_frequency(CODE_MAX)
-    room = min(TARGET_HZ / lowest, highest / TARGET_HZ) - 1
+    predicted = fitted({DEFAULT_CODE: reading}, shape)
+    room = min(TARGET_HZ / predicted[0], predicted[CODE_MAX] / TARGET_HZ) - 1
     print(f"trim_room_pct = {room * 100:.4f}")
+
+    # a pick is as good as the code step allows when within half of it
+    lower = min(chosen.code, CODE_MAX - 1)
+    half_step = (shape[lower + 1] / shape[lower] - 1) / 2
+    print(f"half_step_pct = {half_step * 100:.4f}")
     return chosen.code
 
 
@@ -126,10 +260,10 @@ def main():
 
     if mode == "trim":
         code = trim_code(Path(header).read_text(), workdir)
-        freq = simulate("confirm", Path(header).read_text(), code, workdir)
+        freq = frequency("confirm", Path(header).read_text(), code, workdir)
     else:
         code = trim_code(header_at_27c(header), workdir)
-        freq = simulate("drift", Path(header).read_text(), code, workdir)
+        freq = frequency("drift", Path(header).read_text(), code, workdir)
 
     print(f"freq_khz = {freq / 1e3:.4f}")
     print(f"freq_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
