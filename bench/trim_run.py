@@ -2,19 +2,11 @@
 # =============================================================================
 # trim_run.py : trim and drift benches on the whole circuit
 # =============================================================================
-"""Command bench for the trim and drift rows.
-
-trim:  a block run of the trim loop and stage B gives gmB at every code and
-       so the curve, a whole-circuit run at the default code is the tester
-       reading, the trim script picks the code, and a second whole-circuit
-       run at that code confirms it.
-drift: the same trim at 27 C and 1.8 V, then a whole-circuit run at the
-       bench's own temperature and supplies with that code.
-"""
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -90,10 +82,13 @@ def header_at_27c(header):
 def ngspice(name, title, body, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(f"{name} : {title}\n{body}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                          capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = run.stdout + run.stderr
-    (workdir / f"{name}.log").write_text(log)
+    (workdir / f"{name}.log").write_text(f"{log}\n* ngspice CPU time {cpu:.1f} s\n")
     if run.returncode != 0:
         sys.exit(f"{name}: ngspice exit {run.returncode}, see {name}.log")
     return log
@@ -262,6 +257,7 @@ def main():
         code = trim_code(Path(header).read_text(), workdir)
         freq = frequency("confirm", Path(header).read_text(), code, workdir)
     else:
+        # trimmed at 27 C and 1.8 V, run at the bench's own conditions
         code = trim_code(header_at_27c(header), workdir)
         freq = frequency("drift", Path(header).read_text(), code, workdir)
 
