@@ -426,12 +426,25 @@ code. The default code is 43. By the DAC's own law, f proportional to
 R_trim^-1/2, the range is 0.715 to 1.342 of f(43), with steps of 0.56% at
 code 0 and 1.0% at code 63.
 
-The trim bench takes a transistor run at the default code, at 27 C and
-1.8 V, as the tester's reading, lets the trim script pick the code by the
-DAC's law, and confirms it with a second transistor run. The drift bench
-keeps that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+The trim bench first simulates the trim loop and stage B alone at all 64
+codes, at the same corner, with stage B's outputs held at VMID. It takes
+stage B's fundamental transconductance at each code's own swing at z (the
+0.31 uA o current over gmB, 12 to 50 mV peak), from the small-signal gm and
+DC steps of 30 and 60 mV each way, and writes f proportional to its square
+root as the curve file. The swing matters because the pair's fundamental gm
+falls 1.5% below its small-signal gm at the low codes. A transistor run at
+the default code, at 27 C and 1.8 V, is the tester's reading. The trim
+script scales the curve to it and picks the code, and a second transistor
+run confirms it. Both runs stop at 520 us and count 8 periods from 400 us,
+which agrees with the osc bench's 700 us count within 0.01% at tt, slow and
+fast. The drift bench trims in the same way at 27 C and 1.8 V, then keeps
+that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
 
-The trim bench gives the following, on the schematic, from the CI run of commit 8996d61 named in section 3.
+The trim bench gives the following, on the schematic, from
+``signoff sim signoff/quadsrc.toml trim --corner CORNER --samples 0`` on
+the commit that brought the block run's curve. The half step is half of
+f(code+1)/f(code) - 1 on the curve at the picked code, the best that a
+pick can be sure of.
 
 .. list-table::
    :header-rows: 1
@@ -441,25 +454,29 @@ The trim bench gives the following, on the schematic, from the CI run of commit 
      - slow
      - fast
    * - reading at code 43 (kHz)
-     - 102
-     - 82.6
-     - 131
+     - 102.47
+     - 82.64
+     - 131.37
    * - picked code
      - 41
-     - 57
-     - 10
+     - 56
+     - 13
    * - confirmed frequency (kHz)
-     - 100
-     - 102
-     - 97.9
+     - 100.08
+     - 100.01
+     - 99.98
    * - error from 100 kHz (%)
-     - 0.085
-     - 1.79
-     - 2.13
+     - 0.083
+     - 0.011
+     - 0.017
+   * - half of the local code step (%)
+     - 0.587
+     - 0.884
+     - 0.368
    * - trim room left (%)
-     - 36.5
-     - 10.9
-     - 6.45
+     - 41.6
+     - 14.7
+     - 9.35
 
 The code sweep (``make sweep-trim``, osc bench at the slow corner's own
 -20 C and 1.62 V, schematic) shows the frequency following about R_trim^-0.57
@@ -500,10 +517,9 @@ law scaled at code 43.
      - 117.65
      - 113.2
 
-Because the law's pick lands about 2% off at the slow and fast corners, the
-trim row stays open in signoff/pending until the Verilog-A model supplies
-the curve. The fast corner's part of the sweep was not run for this
-release.
+The law's pick landed 1.8% high at the slow corner and 2.1% low at the
+fast one, which is why the trim bench takes its curve from the block run.
+The fast corner's part of the sweep was not run for this release.
 
 7 Power-down and wake-up
 ========================

@@ -195,12 +195,30 @@ its cause and the fix that was made. All runs are on the schematic.
        the cause was not found.
      - Reverted to a gain of 32; the trim row stays open.
 
+   * - trim
+     - With a curve of stage B's small-signal gm from the block run, the
+       fast corner's trim still landed 1.44% low (code 11, half step
+       0.33%), while the slow corner came to 0.011%. The swing at z is the
+       o current over gmB, 41 mV at code 11 against 23 mV at code 43, and
+       the pair's fundamental gm at that swing is 1.5% below its
+       small-signal gm.
+     - The curve takes stage B's fundamental transconductance at each
+       code's own swing, from the small-signal gm and DC steps of 30 and
+       60 mV each way. The fast corner came to 0.017%.
+   * - trim, drift
+     - A count of 12 periods from 300 us on a shorter run missed the osc
+       bench's 700 us count by 0.28% at the slow corner's -20 C and
+       1.62 V, where the amplitude loop still rings and moves the
+       frequency by about 0.4% between 300 and 450 us.
+     - The count starts at 400 us and takes 8 periods, which agrees with
+       the 700 us count within 0.01% at tt, slow and fast.
+
 2 Missed limits
 ===============
 
 No limit is counted as missed after three attempts yet. Rows that are still
-unmet stand in signoff/pending with their best figure, and their attempts are
-counted below.
+unmet stand in signoff/pending with their best figure, and the attempts at
+every row that has missed are counted below.
 
 .. list-table::
    :header-rows: 1
@@ -210,11 +228,55 @@ counted below.
      - attempts
      - what was tried
    * - freq_trimmed
-     - 2
+     - 3
      - (1) 25 fixed units, default code 43 and a longer unit, after 28 units
        and code 41 could not reach 100 kHz at the fast corner; (2) a mirror
        gain of 64 against stage B's compression at low codes, reverted for
        the phase. The code sweeps show f following about R_trim^-0.57 rather than
        the law's R_trim^-1/2, so the law's pick lands 1.8% high at the slow
-       corner and 2.1% low at the fast one.
+       corner and 2.1% low at the fast one. (3) The trim bench takes the
+       curve from a block run of the trim loop and stage B at the same
+       corner, stage B's fundamental transconductance at the swing of each
+       code, and the trim script fits it to the reading. The trim bench
+       (``signoff sim signoff/quadsrc.toml trim --corner CORNER --samples 0``,
+       schematic, on commit 82175c1 for slow and fast and on the commit
+       after it for tt, the same bench code) then gave the figures in the
+       table below, each within half of the local code step, and the row
+       left signoff/pending.
 
+The third attempt at freq_trimmed gave the following, at 27 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - reading at code 43 (kHz)
+     - 102.47
+     - 82.64
+     - 131.37
+   * - picked code
+     - 41
+     - 56
+     - 13
+   * - predicted error (%)
+     - +0.095
+     - -0.179
+     - -0.105
+   * - confirmed error (%)
+     - 0.083
+     - 0.011
+     - 0.017
+   * - half of the local code step (%)
+     - 0.587
+     - 0.884
+     - 0.368
+   * - trim room (%)
+     - 41.6
+     - 14.7
+     - 9.35
+
+With the small-signal gm in place of the fundamental, the same bench gave
+0.011% at slow and 1.44% at fast (section 1).
