@@ -21,35 +21,9 @@ TARGET_HZ = 100e3
 NUMBER    = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
 # ---------------------------------------------------------------- frequency count
-# The osc bench's count (VOUT_I through the bench probe, crossings of its
-# mean) on a shorter run. At the slow corner's -20 C and 1.62 V the
-# amplitude loop still rings after 250 us and moves the frequency by a few
-# tenths of a percent, so the count waits until 400 us. Eight periods from
-# there agree with the osc bench's 20 periods from 350 us within 0.01% at
-# tt, slow and fast, and fit down to 69 kHz.
-COUNT_START  = 400e-6
-COUNT_CYCLES = 8
-RUN_STOP     = 520e-6
-
-COUNT = f"""
-.control
-set num_threads=1
-save v(vfi)
-tran 20n {RUN_STOP:.6g} 0 50n
-let vi = v(vfi)
-meas tran vi_mean avg vi from={COUNT_START:.6g} to={RUN_STOP:.6g}
-let vi = vi - vi_mean
-meas tran t_first when vi=0 rise=1 td={COUNT_START:.6g}
-meas tran t_last when vi=0 rise={COUNT_CYCLES + 1} td={COUNT_START:.6g}
-if t_last > t_first
-  let freq_khz = {COUNT_CYCLES} / (t_last - t_first) / 1e3
-  echo "freq_khz = $&freq_khz"
-else
-  echo "no oscillation after {COUNT_START * 1e6:.0f} us"
-end
-.endc
-.end
-"""
+# the osc bench's own count, so that every frequency is measured alike
+OSC_DECK = (ROOT / "bench" / "osc.sp").read_text()
+COUNT = OSC_DECK[OSC_DECK.index(".control"):]
 
 
 # ---------------------------------------------------------------- decks
