@@ -89,7 +89,16 @@ def frequency(name, header_text, code, workdir):
 # which moves f by up to 1.5% against the small-signal gm. The curve
 # therefore takes stage B's fundamental transconductance at the swing of
 # each code, from the small-signal gm and two DC steps each way.
-OUTPUT_PEAK = 10e-6 / 32            # o current that the amplitude loop holds
+ELECTRODE_PEAK = 10e-6                 # electrode current that the amplitude loop holds
+OUTPUT_PEAK    = ELECTRODE_PEAK / 32  # o current, before the x32 mirror
+
+# The electrode current returns through VMID's source resistance, which
+# leaves a voltage on VMID in phase with z+. C1 returns to VMID, so it sees
+# only 1 - k of z+'s swing, with k = R_vmid ELECTRODE_PEAK / swing, and acts
+# as C1 (1 - k). k is 3 to 5% and grows with gmB, so it is part of the curve.
+FIXTURE = (ROOT / "bench" / "fixture.spice").read_text()
+VMID_SOURCE = float(re.search(r"^Rmid\s+\S+\s+\S+\s+(\S+)", FIXTURE,
+                              flags=re.MULTILINE).group(1))
 STEPS       = (30e-3, 60e-3)        # DC input steps, both signs
 
 
@@ -146,7 +155,8 @@ def fundamental(small, low, high):
 
 
 def gm_curve(header_text, workdir):
-    """Writes curve.csv, f ~ sqrt(stage B's gm at its swing), and returns it."""
+    """Writes curve.csv, f ~ sqrt(stage B's gm at its swing over C1's share
+    of that swing), and returns it."""
     body = (f"{header_text}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{gm_deck()}")
@@ -163,6 +173,7 @@ def gm_curve(header_text, workdir):
 
     gm = {}
     swing = {}
+    share = {}
     for code in CODES:
         # sweep points -60, -30, 0, 30, 60 mV, x currents then w currents
         x, w = steps[code][:5], steps[code][5:]
@@ -177,11 +188,13 @@ def gm_curve(header_text, workdir):
             sys.exit(f"gmb: no stage B swing found at code {code}, see gmb.log")
         gm[code] = current_x(peak) / peak
         swing[code] = peak
+        share[code] = 1 - VMID_SOURCE * ELECTRODE_PEAK / peak
 
     # A loop that settled at its zero-current state reads no gm here and
     # fails the curve's check that frequency rises with code.
+    scale = gm[DEFAULT_CODE] / share[DEFAULT_CODE]
     rows = ["code,freq_hz"] + [
-        f"{code},{1e5 * math.sqrt(gm[code] / gm[DEFAULT_CODE]):.6f}"
+        f"{code},{1e5 * math.sqrt(gm[code] / share[code] / scale):.6f}"
         for code in CODES]
     path = workdir / "curve.csv"
     path.write_text("\n".join(rows) + "\n")
