@@ -48,18 +48,30 @@ Rt4   trim4_s trim4 50
 Rt5   trim5_s trim5 50
 
 * Electrode load. Until t_hold a bench switch holds the 47 nF at the output's
-* own mean current times 100 kohm, so that it starts near its settled voltage
-* instead of charging for 4.7 ms. The mean is taken over a third of t_hold,
-* so a bench that holds until the amplitude has settled also includes the
-* DC that the oscillation adds.
+* mean current times 100 kohm, so that it starts near its settled voltage
+* instead of charging for 4.7 ms. The mean is a boxcar average over the
+* last t_mean before t_hold, taken after three 10 us poles that bring the
+* tone's ripple below 1 mV, so that the start-up and the kick do not enter
+* it. A bench that holds until the amplitude has settled therefore holds the
+* settled DC, including what the oscillation adds.
+.param t_mean = {min(t_hold/3, 100u)}
 Viout iout_p iout_l 0
 Rel   iout_l el 1k
 Cel   el vmid 47n
 Rsh   el vmid 100k
 Bpi   pi 0 v = 1e5*i(viout)
-Rpf   pi pf 1meg
-Cpf   pf 0 {t_hold/3e6}
-Bpc   pc vmid v = v(pf)
+Rpf1  pi pf1 1meg
+Cpf1  pf1 0 10p
+Bpf1  pf1s 0 v = v(pf1)
+Rpf2  pf1s pf2 1meg
+Cpf2  pf2 0 10p
+Bpf2  pf2s 0 v = v(pf2)
+Rpf3  pf2s pf3 1meg
+Cpf3  pf3 0 10p
+Vwin  win 0 pwl(0 0 {t_hold-t_mean} 0 {t_hold-t_mean+1n} 1)
+Bacc  0 acc i = 1e-9*v(win)*v(pf3)
+Cacc  acc 0 {1e-9*t_mean}
+Bpc   pc vmid v = v(acc)
 Spc   el pc hold 0 precharge
 Vhold hold 0 pwl(0 1 {t_hold} 1 {t_hold+1u} 0)
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e13

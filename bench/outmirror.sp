@@ -37,7 +37,8 @@ rpar   load   ret    100k
 * ---------------------------------------------------------------- rectifier node
 vsense isense 0      0.9
 
-xdut   om_n   om_p   iout   isense ibn    vddc   0      outmirror
+* power-down released
+xdut   om_n   om_p   iout   isense ibn    0      vddc   vddc   0      outmirror
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ powerdown : analog supply current of quadsrc in power-down
 
 .control
 set num_threads=1
-save v(vout_i) v(vmid) i(vdda)
+save v(vout_i) v(vmid) i(vdda) i(viout)
 
 * EN falls while oscillating, and CLK stops at the same edge
 tran 20n 260u 0 50n
@@ -23,6 +23,13 @@ meas tran ien avg i(vdda) from=220u to=260u
 let ipd_en_na = -ien * 1e9
 let swing_before_mv = swing * 1e3
 echo "swing_before_mv = $&swing_before_mv"
+
+* IOUT from EN's fall (t_dis) to the end
+let iout_abs = abs(i(viout))
+meas tran entry_peak max iout_abs from=150u to=260u
+let iout_entry_peak_ua = entry_peak * 1e6
+echo "iout_entry_peak_ua = $&iout_entry_peak_ua"
+
 * the vector stays in the first plot: carry its value over in a variable
 set ipd_en_value = "$&ipd_en_na"
 

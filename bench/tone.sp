@@ -30,6 +30,8 @@ meas tran vel_hold find vel at=352u
 let load_dc_mv = vload * 1e3
 let load_error_mv = (vel_hold - vload) * 1e3
 echo "load_error_mv = $&load_error_mv"
+let load_error_abs_mv = abs(load_error_mv)
+echo "load_error_abs_mv = $&load_error_abs_mv"
 let load_drift_mv = abs(vel_end - vel_start) * 1e3
 echo "load_dc_mv = $&load_dc_mv"
 echo "load_drift_mv = $&load_drift_mv"

@@ -8,11 +8,12 @@ import os
 import sys
 from pathlib import Path
 
-from wavemeasure import (WaveError, envelope, falling_edge, read_table,
-                         whole_periods)
+from wavemeasure import (WaveError, edges, envelope, falling_edge,
+                         peak_abs, read_table, whole_periods)
 
 IOUT  = "i(viout)"
 PD    = "v(xdut.pd)"
+KICK  = "v(xdut.kick)"
 READY = "v(ready)"
 VDDA  = "v(vdda)"
 
@@ -41,17 +42,23 @@ def figures(path) -> dict[str, float]:
     for end, amplitude in slices:
         if abs(amplitude - final) > TOLERANCE * final:
             settled = end
-    ready = [t for t, v0, v1 in zip(time[1:], table.column(READY),
-                                    table.column(READY)[1:])
-             if v0 < supply / 2 <= v1]
+
+    # READY rises once and stays
+    ready, ready_falls = edges(time, table.column(READY), supply / 2)
     if not ready:
         raise WaveError("READY never rose")
+    falls = [t for t in ready_falls if t > ready[0]]
+
+    # IOUT while the bias and the mirror start, up to the kick's release
+    kicked = falling_edge(time, table.column(KICK), supply / 2, released)
 
     values = {
-        "settle_us":        (settled - released) * 1e6,
-        "ready_us":         (ready[0] - released) * 1e6,
-        "ready_margin_us":  (ready[0] - settled) * 1e6,
-        "final_peak_ua":    final * 1e6,
+        "settle_us":            (settled - released) * 1e6,
+        "ready_us":             (ready[0] - released) * 1e6,
+        "ready_margin_us":      (ready[0] - settled) * 1e6,
+        "ready_falls":          len(falls),
+        "final_peak_ua":        final * 1e6,
+        "iout_release_peak_ua": peak_abs(time, iout, released, kicked) * 1e6,
     }
     for name, value in values.items():
         if not math.isfinite(value):

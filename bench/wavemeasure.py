@@ -311,6 +311,35 @@ def envelope(time, values, t_start, t_end, period):
     return slices
 
 
+def edges(time, values, level):
+    """Rising and falling crossings of level, linearly interpolated.
+
+    Returns (rising, falling) lists of times. A sample exactly at level
+    counts as below it, so a signal that only touches level makes no edge.
+    """
+    if len(time) != len(values):
+        raise WaveError(f"{len(time)} times but {len(values)} values")
+    if len(time) < 2:
+        raise WaveError(f"{len(time)} samples, need 2 for an edge")
+    rising, falling = [], []
+    for index in range(1, len(time)):
+        v0, v1 = values[index - 1], values[index]
+        if (v0 > level) == (v1 > level):
+            continue
+        t0, t1 = time[index - 1], time[index]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        (rising if v1 > level else falling).append(at)
+    return rising, falling
+
+
+def peak_abs(time, values, t_start, t_end):
+    """Largest magnitude over t_start to t_end, end points interpolated."""
+    if not t_start < t_end:
+        raise WaveError(f"window {t_start:g} to {t_end:g} s is empty")
+    _, points = _samples(time, values, t_start, t_end)
+    return max(abs(value) for value in points)
+
+
 def falling_edge(time, values, level, t_start=None):
     """First time the signal falls through level, linearly interpolated."""
     for index in range(1, len(time)):

@@ -29,7 +29,7 @@ xvdga z x w om_n om_p vmid ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
 xcore z x vmid kick kick_b vss core
 
 * ---------------------------------------------------------------- output and amplitude loop
-xmir om_n om_p iout isense ibn_om vdda vss outmirror
+xmir om_n om_p iout isense ibn_om pd pd_b vdda vss outmirror
 xagc isense iref vmid ibn_agc ibn_a1 amp_ok kick kick_b x vdda vss agc
 
 * ---------------------------------------------------------------- voltage outputs

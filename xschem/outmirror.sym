@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -10 -80 160 {}
-L 4 80 -10 80 160 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -10 -80 200 {}
+L 4 80 -10 80 200 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=om_n dir=inout}
 L 4 -100 10 -80 10 {}
 T {om_n} -75 4 0 0 0.2 0.2 {}
@@ -26,11 +26,17 @@ T {isense} -75 64 0 0 0.2 0.2 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=ibn dir=inout}
 L 4 -100 90 -80 90 {}
 T {ibn} -75 84 0 0 0.2 0.2 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vdda dir=inout}
+B 5 -102.5 107.5 -97.5 112.5 {name=pd dir=inout}
 L 4 -100 110 -80 110 {}
-T {vdda} -75 104 0 0 0.2 0.2 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=vss dir=inout}
+T {pd} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=pd_b dir=inout}
 L 4 -100 130 -80 130 {}
-T {vss} -75 124 0 0 0.2 0.2 {}
+T {pd_b} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=vdda dir=inout}
+L 4 -100 150 -80 150 {}
+T {vdda} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=vss dir=inout}
+L 4 -100 170 -80 170 {}
+T {vss} -75 164 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.3 0.3 {}
-T {@name} -60 165 0 0 0.3 0.3 {}
+T {@name} -60 205 0 0 0.3 0.3 {}

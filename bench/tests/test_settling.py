@@ -9,7 +9,7 @@ import pytest
 import agcstep_post
 import wake_post
 from synthetic import uniform_grid, write_table
-from wavemeasure import WaveError, envelope, falling_edge
+from wavemeasure import WaveError, edges, envelope, falling_edge, peak_abs
 
 FREQ = 97.3e3
 STEP = 20e-9
@@ -42,8 +42,41 @@ def test_falling_edge_is_not_a_rising_one():
         falling_edge(times, [0.0, 0.0, 2.0, 2.0], 1.0)
 
 
+def test_edges_in_order():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    rising, falling = edges(times, [0.0, 2.0, 2.0, 0.0, 2.0, 1.5], 1.0)
+    assert rising == pytest.approx([0.5, 3.5])
+    assert falling == pytest.approx([2.5])
+
+
+def test_edges_touching_level_makes_none():
+    assert edges([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 1.0) == ([], [])
+    assert edges([0.0, 1.0, 2.0], [0.0, 1.5, 0.0], 1.0) == ([2 / 3], [4 / 3])
+
+
+def test_edges_need_matching_columns():
+    with pytest.raises(WaveError):
+        edges([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(WaveError):
+        edges([0.0], [0.0], 0.5)
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, 2.0), (2.0, -3.0)])
+def test_peak_abs_takes_magnitude_in_window(first, second):
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [9.0, first, second, 0.0, -9.0]
+    assert peak_abs(times, values, 1.0, 3.0) == pytest.approx(3.0)
+    with pytest.raises(WaveError):
+        peak_abs(times, values, 2.0, 2.0)
+
+
 # ---------------------------------------------------------------- wake
-def wake_table(path, ready_at=300e-6, with_ready=True):
+KICKED = 40e-6
+
+
+def wake_table(path, ready_at=300e-6, with_ready=True, ready_drops=(),
+               glitches=()):
+    """ready_drops: (fall, rise) pairs; glitches: (time, current) pulses."""
     times = uniform_grid(800e-6, STEP)
     released = 10e-6
 
@@ -52,10 +85,19 @@ def wake_table(path, ready_at=300e-6, with_ready=True):
     def amplitude(t):
         return 0.0 if t < released else min(10e-6, 10e-6 * (t - released) / 200e-6)
 
-    columns = [sine_with(amplitude, times, 2e-6),
+    def ready(t):
+        if not with_ready or t < ready_at:
+            return 0.0
+        return 0.0 if any(fall <= t < rise for fall, rise in ready_drops) else 1.8
+
+    iout = sine_with(amplitude, times, 2e-6)
+    for at, current in glitches:
+        iout[round(at / STEP)] = current
+
+    columns = [iout,
                [1.8 if t < released else 0.0 for t in times],
-               [1.8 if t < 40e-6 else 0.0 for t in times],
-               [1.8 if with_ready and t >= ready_at else 0.0 for t in times],
+               [1.8 if t < KICKED else 0.0 for t in times],
+               [ready(t) for t in times],
                [1.8] * len(times)]
     write_table(path, ["time", "i(viout)", "v(xdut.pd)", "v(xdut.kick)",
                        "v(ready)", "v(vdda)"], [times, *columns])
@@ -67,6 +109,39 @@ def test_wake_settling_time(tmp_path):
     assert values["settle_us"] == pytest.approx(180, abs=11)
     assert values["ready_us"] == pytest.approx(290, abs=0.1)
     assert values["final_peak_ua"] == pytest.approx(10, rel=1e-3)
+
+
+def test_wake_counts_ready_falls(tmp_path):
+    wake_table(tmp_path / "wake.dat")
+    assert wake_post.figures(tmp_path / "wake.dat")["ready_falls"] == 0
+    wake_table(tmp_path / "wake.dat",
+               ready_drops=[(320e-6, 330e-6), (500e-6, 510e-6)])
+    values = wake_post.figures(tmp_path / "wake.dat")
+    assert values["ready_falls"] == 2
+    assert values["ready_us"] == pytest.approx(290, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(-30e-6, 20e-6), (20e-6, -30e-6)])
+def test_wake_release_peak_from_release_to_kick(tmp_path, first, second):
+    # the pulses before the release and after the kick do not count
+    wake_table(tmp_path / "wake.dat",
+               glitches=[(5e-6, 90e-6), (20e-6, first), (30e-6, second),
+                         (60e-6, 50e-6)])
+    values = wake_post.figures(tmp_path / "wake.dat")
+    assert values["iout_release_peak_ua"] == pytest.approx(30, rel=1e-6)
+
+
+def test_wake_without_kick_release_fails(tmp_path):
+    wake_table(tmp_path / "wake.dat")
+    path = tmp_path / "wake.dat"
+    lines = path.read_text().splitlines()
+    kick = lines[0].split().index("v(xdut.kick)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[kick] = "1.8e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(WaveError, match="never falls"):
+        wake_post.figures(path)
 
 
 def test_wake_without_ready_fails(tmp_path):

@@ -96,11 +96,23 @@ XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1       ; sinks from x as
 XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 
-* window, 0.9 and 1.1 of the integrator's reference
-XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=39.6 L=4 nf=9
+* Window with hysteresis. It is 0.9 to 1.1 of the integrator's reference
+* while amp_ok is low and widens to 0.85 to 1.15 once amp_ok is high, so a
+* ripple or slow drift at one edge cannot toggle amp_ok. Each 5% step is a
+* stacked pair of reference units, which halves a unit without changing its
+* finger width.
+XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=35.2 L=4 nf=8       ; 0.8
+XM97 kl1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1       ; 0.05
+XM98 kl pr kl1 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
+XM99 kl2 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1       ; 0.05 while amp_ok is low
+XM100 kl3 pr kl2 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
+XM101 kl amp_ok kl3 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 XM39 kl dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM40 kl dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
-XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=48.4 L=4 nf=11
+XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=48.4 L=4 nf=11      ; 1.1
+XM102 kh1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1      ; 0.05 while amp_ok is high
+XM103 kh2 pr kh1 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
+XM104 kh okb kh2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 XM42 kh dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM43 kh dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM44 kl kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1     ; both low while kicked, so no gate sits mid-rail
@@ -115,6 +127,8 @@ XM48 nor1 kl vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1
 XM49 amp_ok khb nor1 vdda sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1
 XM50 amp_ok kl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XM51 amp_ok khb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XM105 okb amp_ok vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
+XM106 okb amp_ok vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 
 * wiring
 Cw1 isense vss 20f
@@ -125,4 +139,8 @@ Cw5 pp vss 5f
 Cw6 s vss 5f
 Cw7 sm vss 2f
 Cw8 sd vss 2f
+Cw9 kl3 vss 2f
+Cw12 kl1 vss 2f
+Cw10 kh2 vss 2f
+Cw11 okb vss 2f
 .ends

@@ -27,11 +27,20 @@ XM14 su pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 
 * outputs, sourced into each block's NMOS diode
 XM15 ibn_a0 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1      ; stage A0
-XM16 ibn_c pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1       ; stage C
+XM16 ibn_c pgc vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1      ; stage C, delayed
 XM17 ibn_om pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1      ; mirror cascodes
 XM18 ibn_agc pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1     ; amplitude loop
 XM19 ibn_buf1 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1    ; buffers
 XM20 ibn_buf2 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+
+* Stage C starts over about 10 us, after the mirror cascodes have settled.
+* Both halves of the output mirror then follow one rising tail current, so
+* IOUT carries only the scaled offset while they come up.
+XR3  pg r3 vss sky130_fd_pr__res_high_po_0p35 L=140
+XR4  r3 pgc vss sky130_fd_pr__res_high_po_0p35 L=140
+XM23 vdda pgc vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1     ; MOS capacitors, 7 pF
+XM24 vdda pgc vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+XM25 pgc pd_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 
 * reference input, shunted in power-down
 XM21 iref iref vss vss sky130_fd_pr__nfet_01v8 W=20 L=8 nf=5        ; five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop
@@ -42,4 +51,5 @@ Cw1 gn vss 10f
 Cw2 pg vss 20f
 Cw3 iref vss 20f
 Cw4 s2 vss 5f
+Cw5 pgc vss 5f
 .ends

@@ -1,7 +1,7 @@
 * ============================================================================
 * outmirror.cir : push-pull x32 output current mirror
 * ============================================================================
-.subckt outmirror om_n om_p iout isense ibn vdda vss
+.subckt outmirror om_n om_p iout isense ibn pd pd_b vdda vss
 
 * cascode gate bias
 XM1   ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1       ; NMOS cascode gate, NMOS units at Vds 0.2 V
@@ -21,6 +21,12 @@ XM10  p1 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; unit, LVT kee
 XM11  om_n vcp p1 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1      ; unit cascode, standard Vt for power-down
 XM12  p3 om_n vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XM13  isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
+
+* Power-down holds both mirror gates off. Left floating, om_n sits near
+* 0.7 V, and once the cascodes bias up its diode recharges it through a x32
+* copy, which put 80 uA into the electrode at release.
+XM14  om_n pd_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XM15  om_p pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 
 * The x32 copies are single-finger units. The kit scales its corner Vth shift
 * with the total W of an instance, so one nf=32 device would not copy at 32
