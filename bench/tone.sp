@@ -6,7 +6,7 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
-.param t_hold = 350u
+.param t_hold = 550u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 
@@ -14,19 +14,21 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout_i) v(vout_q) v(vmid) v(el) i(viout) i(vdda)
+save v(vout_i) v(vout_q) v(vmid) v(el) v(pf3) i(viout) i(vdda)
 + @m.xdut.xvdga.xa.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xvdga.xa.xm11.msky130_fd_pr__nfet_01v8[id]
 
-tran 20n 700u 0 50n
-meas tran iout_mean avg i(viout) from=450u to=700u
-let vload = iout_mean * 1e5
+tran 20n 820u 0 50n
+
+* settled DC, from the fixture's filtered copy of the output current, so that
+* a part period of the tone does not enter it
+meas tran vload avg v(pf3) from=570u to=820u
 
 * load drift over the measurement
 let vel = v(el) - v(vmid)
-meas tran vel_start avg vel from=450u to=475u
-meas tran vel_end avg vel from=675u to=700u
-meas tran vel_hold find vel at=352u
+meas tran vel_start avg vel from=570u to=595u
+meas tran vel_end avg vel from=795u to=820u
+meas tran vel_hold find vel at=552u
 let load_dc_mv = vload * 1e3
 let load_error_mv = (vel_hold - vload) * 1e3
 echo "load_error_mv = $&load_error_mv"
@@ -37,7 +39,7 @@ echo "load_dc_mv = $&load_dc_mv"
 echo "load_drift_mv = $&load_drift_mv"
 
 * active current
-meas tran ivdda avg i(vdda) from=450u to=700u
+meas tran ivdda avg i(vdda) from=570u to=820u
 let iactive_ua = -ivdda * 1e6
 echo "iactive_ua = $&iactive_ua"
 

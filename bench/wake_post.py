@@ -21,27 +21,11 @@ FINAL_START = 0.65e-3    # s, amplitude taken as final from here
 TOLERANCE   = 0.10
 
 
-def figures(path) -> dict[str, float]:
-    table = read_table(path)
+def ready_figures(table) -> dict[str, float]:
+    """READY and the release transient, for any wake-up run."""
     time = table.time
-    iout = table.column(IOUT)
     supply = table.column(VDDA)[0]
-
     released = falling_edge(time, table.column(PD), supply / 2)
-    periods = whole_periods(time, iout, FINAL_START, time[-1])
-    period = 1 / periods.frequency
-
-    slices = envelope(time, iout, released, time[-1], period)
-    final_slices = [a for end, a in slices if end - period >= FINAL_START]
-    if not final_slices:
-        raise WaveError("no slice inside the final window")
-    final = sum(final_slices) / len(final_slices)
-
-    # Settled from the end of the last slice outside the band
-    settled = released
-    for end, amplitude in slices:
-        if abs(amplitude - final) > TOLERANCE * final:
-            settled = end
 
     # READY rises once and stays
     ready, ready_falls = edges(time, table.column(READY), supply / 2)
@@ -51,15 +35,48 @@ def figures(path) -> dict[str, float]:
 
     # IOUT while the bias and the mirror start, up to the kick's release
     kicked = falling_edge(time, table.column(KICK), supply / 2, released)
+    peak = peak_abs(time, table.column(IOUT), released, kicked)
 
-    values = {
-        "settle_us":            (settled - released) * 1e6,
+    return {
+        "released":             released,
         "ready_us":             (ready[0] - released) * 1e6,
-        "ready_margin_us":      (ready[0] - settled) * 1e6,
         "ready_falls":          len(falls),
-        "final_peak_ua":        final * 1e6,
-        "iout_release_peak_ua": peak_abs(time, iout, released, kicked) * 1e6,
+        "iout_release_peak_ua": peak * 1e6,
     }
+
+
+def figures(path, ready_only=False) -> dict[str, float]:
+    table = read_table(path)
+    time = table.time
+    iout = table.column(IOUT)
+    ready = ready_figures(table)
+    released = ready.pop("released")
+
+    if ready_only:
+        values = ready
+    else:
+        periods = whole_periods(time, iout, FINAL_START, time[-1])
+        period = 1 / periods.frequency
+
+        slices = envelope(time, iout, released, time[-1], period)
+        final_slices = [a for end, a in slices if end - period >= FINAL_START]
+        if not final_slices:
+            raise WaveError("no slice inside the final window")
+        final = sum(final_slices) / len(final_slices)
+
+        # Settled from the end of the last slice outside the band
+        settled = released
+        for end, amplitude in slices:
+            if abs(amplitude - final) > TOLERANCE * final:
+                settled = end
+
+        values = {
+            "settle_us":       (settled - released) * 1e6,
+            "ready_margin_us": ready["ready_us"] - (settled - released) * 1e6,
+            "final_peak_ua":   final * 1e6,
+            **ready,
+        }
+
     for name, value in values.items():
         if not math.isfinite(value):
             raise WaveError(f"{table.source}: {name} is {value}")
@@ -67,7 +84,17 @@ def figures(path) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+
+    # A run whose amplitude is moved on purpose has no final amplitude
+    ready_only = "--ready-only" in argv
+    if ready_only:
+        argv.remove("--ready-only")
+    if len(argv) > 1:
+        print("usage: wake_post.py [--ready-only] [TABLE]  "
+              "(default $SIGNOFF_DIR/wake.dat)", file=sys.stderr)
+        return 2
+
     if argv:
         path = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
@@ -77,7 +104,7 @@ def main(argv=None) -> int:
               file=sys.stderr)
         return 1
     try:
-        values = figures(path)
+        values = figures(path, ready_only)
     except WaveError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1

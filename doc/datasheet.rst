@@ -309,8 +309,10 @@ compared with 0.2 IREF. The loop is of I-P form.
 * The kick releases both integrating nodes from VMID and puts a charge step
   of about 0.3 pF times VDDA on z+ through 50 kohm, so the oscillation starts
   near its final swing.
-* amp_ok is high while the filtered rectified current lies between 0.9 and
-  1.1 of the reference. It has no hysteresis yet.
+* amp_ok rises when the filtered rectified current comes within 0.9 to 1.1
+  of the reference, and falls only when it leaves 0.85 to 1.15. The 5% steps
+  are switched in by amp_ok itself, so the slow creep of the amplitude while
+  the DC servo settles does not toggle amp_ok near an edge.
 
 The rectifier sees the DC offset of the sense leg as well as the sine, so an
 offset comparable with the 0.2 uA reference would stop the loop from
@@ -518,6 +520,14 @@ if READY has not risen 1000 clocks after the kick; the oscillator keeps
 running. pd and kick reach VDDA through level shifters that hold both
 asserted while VDDD is absent.
 
+In power-down both gate lines of the output mirror are held at their off
+rails. At release the mirror's cascode biases come up within about 1 us,
+while the bias feeds stage C through an RC of about 2 us from the core, so
+its tail rises over about 10 us. Both halves of the mirror then follow the
+same tail current, and IOUT carries only the scaled offset of stage C while
+they start. At power-down entry the same gate holds switch both halves off
+together.
+
 Start-up and power-down figures are as follows, on the schematic, from the CI run of commit 8996d61 named in section 3. Times are from the power-down release, which the sequencer makes on the first clock after EN rises at 2 us.
 
 .. list-table::
@@ -584,4 +594,3 @@ The following were not run or not built.
   and its OpenROAD flow are not built, and their rows stand open.
 * No planted fault exists yet.
 * The fast corner's part of ``sweep-trim`` and ``sweep-thd``.
-* The amp_ok window comparator has no hysteresis.

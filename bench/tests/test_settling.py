@@ -75,9 +75,9 @@ KICKED = 40e-6
 
 
 def wake_table(path, ready_at=300e-6, with_ready=True, ready_drops=(),
-               glitches=()):
+               glitches=(), stop=800e-6):
     """ready_drops: (fall, rise) pairs; glitches: (time, current) pulses."""
-    times = uniform_grid(800e-6, STEP)
+    times = uniform_grid(stop, STEP)
     released = 10e-6
 
     # amplitude ramps from 0 at release to 10 uA at 210 us, so it enters the
@@ -129,6 +129,25 @@ def test_wake_release_peak_from_release_to_kick(tmp_path, first, second):
                          (60e-6, 50e-6)])
     values = wake_post.figures(tmp_path / "wake.dat")
     assert values["iout_release_peak_ua"] == pytest.approx(30, rel=1e-6)
+
+
+def test_wake_ready_only_needs_no_final_window(tmp_path, capsys):
+    # ends before the final window, where the full set must fail
+    wake_table(tmp_path / "wake.dat", stop=500e-6,
+               ready_drops=[(400e-6, 420e-6)], glitches=[(20e-6, 7e-6)])
+    with pytest.raises(WaveError):
+        wake_post.figures(tmp_path / "wake.dat")
+    assert wake_post.main(["--ready-only", str(tmp_path / "wake.dat")]) == 0
+    printed = dict(line.split(" = ") for line in
+                   capsys.readouterr().out.splitlines())
+    assert set(printed) == {"ready_us", "ready_falls", "iout_release_peak_ua"}
+    assert float(printed["ready_falls"]) == 1
+    assert float(printed["ready_us"]) == pytest.approx(290, abs=0.1)
+    assert float(printed["iout_release_peak_ua"]) == pytest.approx(7, rel=1e-6)
+
+
+def test_wake_post_rejects_two_tables(tmp_path):
+    assert wake_post.main([str(tmp_path / "a.dat"), str(tmp_path / "b.dat")]) == 2
 
 
 def test_wake_without_kick_release_fails(tmp_path):
