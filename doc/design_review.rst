@@ -128,13 +128,15 @@ Three cases were found later by reading the plan and the specification.
      - A 0.7 ms bench hides the DC shift of the electrode's 47 nF, which
        settles with 4.7 ms, so a mismatched part clips unseen.
      - The test fixture holds the 47 nF at 100 kohm times the output's own
-       mean current until t_hold, then releases it. The tone bench holds it
-       until 350 us, after the amplitude has settled, so the DC that the
-       oscillation adds is included. The DC servo of the amplitude loop
-       also brings the nominal output offset down to about 0.1 uA.
-     - The tone bench prints load_error_mv and load_drift_mv, and the
-       project row load_settled holds the drift over the measurement below
-       5 mV at every corner; the mismatch samples print it too.
+       mean current until t_hold, then releases it. The mean is taken over
+       the last 100 us before t_hold through three 10 us poles, so the
+       start-up and the kick do not enter it. The tone bench holds it until
+       550 us, after the amplitude and the DC servo of the amplitude loop
+       have settled, so the DC that the oscillation adds is included.
+     - The tone bench prints load_error_mv and load_drift_mv. The project
+       rows load_precharge and load_settled hold the held voltage's error
+       and the drift over the measurement below 5 mV at every corner; the
+       mismatch samples print both.
    * - S2
      - With 28 fixed units and default code 41 the fast corner has little
        trim room once the transistors add a few percent.

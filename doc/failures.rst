@@ -194,6 +194,45 @@ its cause and the fix that was made. All runs are on the schematic.
        every corner. Halving the DC servo's gain did not change that, and
        the cause was not found.
      - Reverted to a gain of 32; the trim row stays open.
+   * - outmirror, bias
+     - At the power-down release IOUT swung from -16 to +83 uA within 1 us
+       (wake, tt). In power-down om_n floated near 0.7 V, so the mirror's
+       PMOS gates were on. The NMOS half came up first on its fast cascode
+       bias, and once the PMOS cascode bias (1 uA into about 2 pF) came
+       down, the PMOS diode recharged om_n through its x32 copy. Holding
+       the gate lines at their off rails alone still gave +27 and -15 uA,
+       because the halves then came on at different times, and holding
+       om_n alone left -16 uA at power-down entry.
+     - Both gate lines are held off in power-down, and stage C's tail is fed
+       through about 2 us of RC, so it rises after the cascode biases and
+       both halves follow one tail current. The release peak became 1.4,
+       2.6 and 4.7 uA at tt, slow and fast.
+   * - agc
+     - READY rose at 164.5 us, fell at 170.5 us and rose again at 275.5 us
+       (wake, tt). The amplitude dipped by about 10% while the DC servo
+       settled, and the window's lower comparator node sat near the NOR's
+       threshold for tens of microseconds.
+     - The window widens from 0.9 to 1.1 to 0.85 to 1.15 of the reference
+       once amp_ok is high.
+   * - agc
+     - The first cut of that hysteresis built its pull-ups from fingers of
+       2.2 um against the reference's 4.4 um, and amp_ok never rose at tt:
+       the narrow fingers carried more current per um than the reference.
+     - Every window pull-up uses the reference's finger, and each 5% step is
+       a stacked pair of units.
+   * - tone
+     - The tone bench held the electrode at -27 mV against a DC of -5.2 mV.
+       The fixture's mean ran through an RC from time zero over a third of
+       t_hold, so the kick phase (-1.3 uA) and the start-up weighed in. The
+       reference DC was a plain average over 250 us, which a part period of
+       the 9.5 uA tone moved by about 9 mV. With a late mean the hold at
+       350 us still missed by 19 mV, because the DC servo brings the output
+       DC from -2.8 uA to about +0.04 uA with a time constant of about
+       100 us.
+     - The fixture averages over the last 100 us before t_hold through
+       three 10 us poles, the tone bench holds until 550 us and measures
+       from 570 us, and its reference DC comes through the same filter. The
+       error became -3.0 mV at tt.
 
 2 Missed limits
 ===============
