@@ -5,9 +5,9 @@ powerdown : analog supply current of quadsrc in power-down
 .include spice/trimcode.spice
 .param code = trim_default
 .param t_en = 2u
-.param t_dis = 150u
+.param t_dis = 300u
 .param t_hold = 30u
-.param clk_pulses = 150
+.param clk_pulses = 300
 
 .include bench/fixture.spice
 
@@ -15,18 +15,19 @@ powerdown : analog supply current of quadsrc in power-down
 set num_threads=1
 save v(vout_i) v(vmid) i(vdda) i(viout)
 
-* EN falls while oscillating, and CLK stops at the same edge
-tran 20n 260u 0 50n
+* EN falls while oscillating, after the amplitude has settled at every
+* corner, and CLK stops at the same edge
+tran 20n 410u 0 50n
 let vi = v(vout_i) - v(vmid)
-meas tran swing pp vi from=130u to=150u
-meas tran ien avg i(vdda) from=220u to=260u
+meas tran swing pp vi from=280u to=300u
+meas tran ien avg i(vdda) from=370u to=410u
 let ipd_en_na = -ien * 1e9
 let swing_before_mv = swing * 1e3
 echo "swing_before_mv = $&swing_before_mv"
 
 * IOUT from EN's fall (t_dis) to the end
 let iout_abs = abs(i(viout))
-meas tran entry_peak max iout_abs from=150u to=260u
+meas tran entry_peak max iout_abs from=300u to=410u
 let iout_entry_peak_ua = entry_peak * 1e6
 echo "iout_entry_peak_ua = $&iout_entry_peak_ua"
 

@@ -146,6 +146,13 @@ def test_wake_ready_only_needs_no_final_window(tmp_path, capsys):
     assert float(printed["iout_release_peak_ua"]) == pytest.approx(7, rel=1e-6)
 
 
+def test_wake_ready_only_without_ready_column_fails(tmp_path):
+    (tmp_path / "wake.dat").write_text(
+        "time i(viout) v(xdut.pd) v(xdut.kick) v(vdda)\n"
+        "0 0 1.8 1.8 1.8\n1e-6 0 0 0 1.8\n")
+    assert wake_post.main(["--ready-only", str(tmp_path / "wake.dat")]) == 1
+
+
 def test_wake_post_rejects_two_tables(tmp_path):
     assert wake_post.main([str(tmp_path / "a.dat"), str(tmp_path / "b.dat")]) == 2
 
