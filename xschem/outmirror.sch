@@ -87,12 +87,12 @@ C {lab_pin.sym} 20 780 0 0 {name=l_XM13_D lab=isense}
 C {lab_pin.sym} -20 750 0 0 {name=l_XM13_G lab=vcp}
 C {lab_pin.sym} 20 720 0 0 {name=l_XM13_S lab=p3}
 C {lab_pin.sym} 20 750 0 0 {name=l_XM13_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=M14 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1}
 C {lab_pin.sym} 520 780 0 0 {name=l_XM14_D lab=om_n}
 C {lab_pin.sym} 480 750 0 0 {name=l_XM14_G lab=pd_b}
 C {lab_pin.sym} 520 720 0 0 {name=l_XM14_S lab=vdda}
 C {lab_pin.sym} 520 750 0 0 {name=l_XM14_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=0.42 L=4 nf=1}
 C {lab_pin.sym} 1020 720 0 0 {name=l_XM15_D lab=om_p}
 C {lab_pin.sym} 980 750 0 0 {name=l_XM15_G lab=pd}
 C {lab_pin.sym} 1020 780 0 0 {name=l_XM15_S lab=vss}

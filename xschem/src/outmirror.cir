@@ -24,9 +24,11 @@ XM13  isense vcp p3 vdda sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
 
 * Power-down holds both mirror gates off. Left floating, om_n sits near
 * 0.7 V, and once the cascodes bias up its diode recharges it through a x32
-* copy, which put 80 uA into the electrode at release.
-XM14  om_n pd_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
-XM15  om_p pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+* copy, which put 80 uA into the electrode at release. The PMOS gate line
+* carries twice the NMOS line's capacitance, so its hold is the stronger
+* one, and both halves switch off together at power-down entry.
+XM14  om_n pd_b vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1
+XM15  om_p pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 
 * The x32 copies are single-finger units. The kit scales its corner Vth shift
 * with the total W of an instance, so one nf=32 device would not copy at 32
