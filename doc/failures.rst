@@ -207,6 +207,15 @@ its cause and the fix that was made. All runs are on the schematic.
        through about 2 us of RC, so it rises after the cascode biases and
        both halves follow one tail current. The release peak became 1.4,
        2.6 and 4.7 uA at tt, slow and fast.
+   * - outmirror
+     - With equal holds (W=0.42 L=0.5 on both gate lines) power-down entry
+       at the fast corner put 11.7 uA into the electrode (powerdown, fast,
+       EN falling at 300 us), because the NMOS line, with half the PMOS
+       line's capacitance, switched off first. Weaker holds on both lines
+       (L=8) gave 20 uA.
+     - The PMOS hold is W=2 L=0.5 and the NMOS hold W=0.42 L=4. The entry
+       peak became 5.0 uA at fast, where the sine stood at 3.3 uA at the
+       edge.
    * - agc
      - READY rose at 164.5 us, fell at 170.5 us and rose again at 275.5 us
        (wake, tt). The amplitude dipped by about 10% while the DC servo
