@@ -205,8 +205,9 @@ its cause and the fix that was made. All runs are on the schematic.
        om_n alone left -16 uA at power-down entry.
      - Both gate lines are held off in power-down, and stage C's tail is fed
        through about 2 us of RC, so it rises after the cascode biases and
-       both halves follow one tail current. The release peak became 1.4,
-       2.6 and 4.7 uA at tt, slow and fast.
+       both halves follow one tail current. With the holds sized as in the
+       next entry, the release peak is 1.6, 2.2 and 5.1 uA at tt, slow and
+       fast.
    * - outmirror
      - With equal holds (W=0.42 L=0.5 on both gate lines) power-down entry
        at the fast corner put 11.7 uA into the electrode (powerdown, fast,
