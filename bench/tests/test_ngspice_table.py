@@ -11,7 +11,7 @@ import pytest
 
 from wavemeasure import phase_lag_deg, read_table, whole_periods
 
-HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia")
+HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia", "v(vmid)")
 RC_LAG = math.degrees(math.atan(2 * math.pi * 100e3 * 1e3 * 1.591549e-9))
 
 
@@ -40,7 +40,7 @@ def test_rc_tone(rc_run, cases, root):
     # reader
     table = read_table(path)
     assert table.names == HEADER
-    assert table.time[-1] == pytest.approx(0.6e-3, rel=1e-9)
+    assert table.time[-1] == pytest.approx(0.85e-3, rel=1e-9)
     vout_i, vout_q = table.column("v(vout_i)"), table.column("v(vout_q)")
 
     # phase through one RC pole
@@ -65,3 +65,7 @@ def test_rc_tone(rc_run, cases, root):
     assert values["iout_phase_deg"] == pytest.approx(0.0, abs=0.01)
     assert values["iout_offset_ua"] == pytest.approx(10.0, abs=1e-3)
     assert values["gma_ripple_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert values["vout_i_peak_mv"] == pytest.approx(25.0, abs=0.01)
+    assert values["vout_q_peak_mv"] == pytest.approx(25.0 / math.sqrt(2), abs=0.01)
+    assert values["vout_i_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["vout_q_offset_mv"] == pytest.approx(2.0, abs=0.01)

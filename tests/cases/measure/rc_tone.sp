@@ -15,6 +15,9 @@ viout  vout_i  io      0
 rio    io      ret     2.5k
 vret   ret     0       0.875
 
+* mid-supply return, 2 mV below the outputs' DC
+vm     vmid    0       dc 0.898
+
 * control current, 1 uA with 0.4% ripple at 200 kHz
 va1    a1      0       dc 1 sin(1 4m 200k 0 0 0)
 via1   a1      a1r     0
@@ -24,8 +27,8 @@ ra1    a1r     0       1meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 0.6m 0 20n
+tran 20n 0.85m 0 20n
 let ia = i(via1)
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid)
 .endc
 .end
