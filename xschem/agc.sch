@@ -167,12 +167,12 @@ C {lab_pin.sym} 1020 1530 0 0 {name=l_XM23_D lab=pr}
 C {lab_pin.sym} 980 1500 0 0 {name=l_XM23_G lab=pr}
 C {lab_pin.sym} 1020 1470 0 0 {name=l_XM23_S lab=vdda}
 C {lab_pin.sym} 1020 1500 0 0 {name=l_XM23_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 1520 1530 0 0 {name=l_XM24_D lab=c}
 C {lab_pin.sym} 1480 1500 0 0 {name=l_XM24_G lab=pr}
 C {lab_pin.sym} 1520 1470 0 0 {name=l_XM24_S lab=vdda}
 C {lab_pin.sym} 1520 1500 0 0 {name=l_XM24_B lab=vdda}
-T {22 nA: the class-B rectifier reads about 9% low, so 10 uA peak needs a 10% larger reference} 1560 1480 0 0 0.25 0.25 {}
+T {23 nA: the class-B rectifier reads about 13% low, so 10 uA peak needs a 15% larger reference} 1560 1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1}
 C {lab_pin.sym} 20 1720 0 0 {name=l_XM25_D lab=c}
 C {lab_pin.sym} -20 1750 0 0 {name=l_XM25_G lab=dn}
@@ -398,30 +398,30 @@ C {lab_pin.sym} 520 4280 0 0 {name=l_XM96_D lab=x}
 C {lab_pin.sym} 480 4250 0 0 {name=l_XM96_G lab=sd}
 C {lab_pin.sym} 520 4220 0 0 {name=l_XM96_S lab=vdda}
 C {lab_pin.sym} 520 4250 0 0 {name=l_XM96_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4250 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=35.2 L=4 nf=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4250 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=36.8 L=4 nf=8}
 C {lab_pin.sym} 1020 4280 0 0 {name=l_XM38_D lab=kl}
 C {lab_pin.sym} 980 4250 0 0 {name=l_XM38_G lab=pr}
 C {lab_pin.sym} 1020 4220 0 0 {name=l_XM38_S lab=vdda}
 C {lab_pin.sym} 1020 4250 0 0 {name=l_XM38_B lab=vdda}
 T {0.8} 1060 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 4250 0 0 {name=M97 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 4250 0 0 {name=M97 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 1520 4280 0 0 {name=l_XM97_D lab=kl1}
 C {lab_pin.sym} 1480 4250 0 0 {name=l_XM97_G lab=pr}
 C {lab_pin.sym} 1520 4220 0 0 {name=l_XM97_S lab=vdda}
 C {lab_pin.sym} 1520 4250 0 0 {name=l_XM97_B lab=vdda}
 T {0.05} 1560 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=M98 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=M98 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 20 4530 0 0 {name=l_XM98_D lab=kl}
 C {lab_pin.sym} -20 4500 0 0 {name=l_XM98_G lab=pr}
 C {lab_pin.sym} 20 4470 0 0 {name=l_XM98_S lab=kl1}
 C {lab_pin.sym} 20 4500 0 0 {name=l_XM98_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=M99 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=M99 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 520 4530 0 0 {name=l_XM99_D lab=kl2}
 C {lab_pin.sym} 480 4500 0 0 {name=l_XM99_G lab=pr}
 C {lab_pin.sym} 520 4470 0 0 {name=l_XM99_S lab=vdda}
 C {lab_pin.sym} 520 4500 0 0 {name=l_XM99_B lab=vdda}
 T {0.05 while amp_ok is low} 560 4480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4500 0 0 {name=M100 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4500 0 0 {name=M100 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 1020 4530 0 0 {name=l_XM100_D lab=kl3}
 C {lab_pin.sym} 980 4500 0 0 {name=l_XM100_G lab=pr}
 C {lab_pin.sym} 1020 4470 0 0 {name=l_XM100_S lab=kl2}
@@ -441,19 +441,19 @@ C {lab_pin.sym} 520 4720 0 0 {name=l_XM40_D lab=kl}
 C {lab_pin.sym} 480 4750 0 0 {name=l_XM40_G lab=dn2}
 C {lab_pin.sym} 520 4780 0 0 {name=l_XM40_S lab=vss}
 C {lab_pin.sym} 520 4750 0 0 {name=l_XM40_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4750 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=48.4 L=4 nf=11}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4750 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50.6 L=4 nf=11}
 C {lab_pin.sym} 1020 4780 0 0 {name=l_XM41_D lab=kh}
 C {lab_pin.sym} 980 4750 0 0 {name=l_XM41_G lab=pr}
 C {lab_pin.sym} 1020 4720 0 0 {name=l_XM41_S lab=vdda}
 C {lab_pin.sym} 1020 4750 0 0 {name=l_XM41_B lab=vdda}
 T {1.1} 1060 4730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 4750 0 0 {name=M102 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 4750 0 0 {name=M102 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 1520 4780 0 0 {name=l_XM102_D lab=kh1}
 C {lab_pin.sym} 1480 4750 0 0 {name=l_XM102_G lab=pr}
 C {lab_pin.sym} 1520 4720 0 0 {name=l_XM102_S lab=vdda}
 C {lab_pin.sym} 1520 4750 0 0 {name=l_XM102_B lab=vdda}
 T {0.05 while amp_ok is high} 1560 4730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M103 model=pfet_01v8 spiceprefix=X W=4.4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M103 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 20 5030 0 0 {name=l_XM103_D lab=kh2}
 C {lab_pin.sym} -20 5000 0 0 {name=l_XM103_G lab=pr}
 C {lab_pin.sym} 20 4970 0 0 {name=l_XM103_S lab=kh1}

@@ -43,7 +43,7 @@ XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; one unit of
 XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10
 
 * integral path, error scaled 1:10
-XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1           ; 22 nA: the class-B rectifier reads about 9% low, so 10 uA peak needs a 10% larger reference
+XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1           ; 23 nA: the class-B rectifier reads about 13% low, so 10 uA peak needs a 15% larger reference
 XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1             ; |i|/10
 XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
 XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, eight MOS capacitors, inverted above 0.6 V
@@ -101,17 +101,17 @@ XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 * ripple or slow drift at one edge cannot toggle amp_ok. Each 5% step is a
 * stacked pair of reference units, which halves a unit without changing its
 * finger width.
-XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=35.2 L=4 nf=8       ; 0.8
-XM97 kl1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1       ; 0.05
-XM98 kl pr kl1 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
-XM99 kl2 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1       ; 0.05 while amp_ok is low
-XM100 kl3 pr kl2 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
+XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=36.8 L=4 nf=8       ; 0.8
+XM97 kl1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1       ; 0.05
+XM98 kl pr kl1 vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1
+XM99 kl2 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1       ; 0.05 while amp_ok is low
+XM100 kl3 pr kl2 vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1
 XM101 kl amp_ok kl3 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 XM39 kl dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM40 kl dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
-XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=48.4 L=4 nf=11      ; 1.1
-XM102 kh1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1      ; 0.05 while amp_ok is high
-XM103 kh2 pr kh1 vdda sky130_fd_pr__pfet_01v8 W=4.4 L=4 nf=1
+XM41 kh pr vdda vdda sky130_fd_pr__pfet_01v8 W=50.6 L=4 nf=11      ; 1.1
+XM102 kh1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1      ; 0.05 while amp_ok is high
+XM103 kh2 pr kh1 vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1
 XM104 kh okb kh2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 XM42 kh dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM43 kh dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
