@@ -26,9 +26,14 @@ trim DAC, so f follows 1/(R C) and the trim code. The electrode current is
 stage B's own output current, copied by a cascoded push-pull mirror with a
 gain of 32.
 
-All figures in this datasheet come from ngspice simulations of the
-schematic (no layout has been drawn yet). Each names the `signoff` run or
-make target that produced it.
+Stage A takes VMID through a low-pass filter in the core, because the
+electrode current returns through VMID's source resistance and the voltage
+that it leaves there would otherwise turn the quadrature by 2.5 degrees.
+
+All figures in this datasheet come from ngspice simulations. Transconductor
+A (gm_a) is drawn and every whole-circuit run uses its extracted netlist,
+while the other blocks are simulated from their schematics. Each figure
+names the `signoff` run or make target that produced it.
 
 2 Pins
 ======
@@ -53,7 +58,7 @@ The macro has the following pins.
      - common ground
    * - VMID
      - input
-     - mid-supply return, VDDA/2
+     - mid-supply return, VDDA/2, source resistance 100 ohm (section 6)
    * - IREF
      - input
      - 1 uA bias reference sourced into the pin, shunted to VSS in power-down
@@ -296,7 +301,7 @@ of the output current (the sense leg) is rectified in full wave by a class-B
 stage held at VMID, filtered by MOS capacitors on the rectifier's diodes and
 compared with 0.2 IREF. The loop is of I-P form.
 
-* The integrator compares one tenth of the rectified current with 20 nA on
+* The integrator compares one tenth of the rectified current with 23 nA on
   eight MOS capacitors, and a long NMOS turns its voltage into the integral
   share of the A1 tail, clamped at 1.25 uA.
 * The proportional path subtracts the rectified current from a startup boost
@@ -320,7 +325,7 @@ starting. The PMOS tails of stage A are therefore copied through a replica of
 the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
-The loop's figures at the three corners are as follows, on the schematic, from the CI run of commit 8996d61 named in section 3.
+The loop's figures at the three corners are as follows, on commit 4f90ff9, with gm_a extracted and every other block on its schematic, from ``signoff sim signoff/quadsrc.toml BENCH --corner CORNER`` (the tt column with eight mismatch samples where the rows ask for them).
 
 .. list-table::
    :header-rows: 1
@@ -330,24 +335,32 @@ The loop's figures at the three corners are as follows, on the schematic, from t
      - slow
      - fast
    * - overshoot after a 10% IREF step (%)
-     - 0.0668
-     - 8.3
-     - 7.41
+     - 0.0676
+     - 6.18
+     - 3.69
+   * - overshoot over the mismatch samples (%)
+     - 0.0323 to 3.19
+     - 
+     - 
    * - amplitude change for the 10% step (%)
+     - 10.3
      - 10.4
-     - 10.5
-     - 10.4
+     - 10.6
    * - settling within 10% after power-down release (us)
-     - 156
-     - 249
-     - 213
+     - 217
+     - 255
+     - 99.6
    * - READY after power-down release (us)
-     - 160
-     - 353
-     - 286
+     - 360
+     - 365
+     - 187
+   * - READY falling edges after its first rise (wake and wakeslow)
+     - 0
+     - 0
+     - 0
    * - buffer unity-gain frequency (MHz)
-     - 6.7
-     - 7.3
+     - 6.70
+     - 7.30
      - 6.01
    * - buffer phase margin (deg)
      - 83.4
@@ -358,11 +371,14 @@ The loop's figures at the three corners are as follows, on the schematic, from t
 ================
 
 The electrode current is stage B's output current copied by the push-pull
-mirror with a gain of 32. The figures below come from the tone bench at the
-default code (43), untrimmed, in the CI run of commit 8996d61 (.ci/run on a clean clone, 2026-12-25). The
-output DC offset current is the mean of IOUT over whole periods, with the
-DC servo of the amplitude loop working. The gmA ripple is the ripple of the
-summed A0 and A1 NMOS tail currents.
+mirror with a gain of 32. The mirror's units are L=2, so that the single
+sense unit matches the 32 output units. The figures below come from the
+tone bench at the default code (43), untrimmed, on commit 4f90ff9, with
+gm_a extracted and every other block on its schematic
+(``signoff sim signoff/quadsrc.toml tone --corner CORNER``). The output DC
+offset current is the mean of IOUT over whole periods, with the DC servo of
+the amplitude loop working. The gmA ripple is the ripple of the summed A0
+and A1 tail references. The voltage outputs are taken against VMID.
 
 The output figures at the three corners are as follows.
 
@@ -374,41 +390,103 @@ The output figures at the three corners are as follows.
      - slow
      - fast
    * - frequency, untrimmed (kHz)
-     - 102
-     - 84.5
-     - 131
+     - 101.2
+     - 82.3
+     - 130.6
    * - IOUT peak (uA)
-     - 9.54
-     - 9.49
-     - 9.56
+     - 9.70
+     - 9.62
+     - 9.74
    * - THD (%)
-     - 0.578
-     - 0.835
-     - 0.565
+     - 0.647
+     - 1.10
+     - 0.631
    * - phase, VOUT_Q behind VOUT_I (deg)
-     - 87.3
-     - 86.9
-     - 87.2
+     - 89.58
+     - 88.97
+     - 89.77
    * - phase of IOUT against VOUT_I (deg)
-     - 1.04
-     - 1.08
-     - 1.13
+     - 5.53
+     - 5.31
+     - 5.93
    * - output DC offset current (uA)
-     - 0.031
-     - -0.0542
-     - 0.13
+     - 0.042
+     - -0.052
+     - 0.129
    * - gmA ripple (%)
-     - 2.25
-     - 5.09
-     - 4.95
+     - 2.28
+     - 5.14
+     - 2.96
+   * - VOUT_I peak, DC offset (mV)
+     - 28.4, 5.62
+     - 33.3, -0.55
+     - 24.3, 10.2
+   * - VOUT_Q peak, DC offset (mV)
+     - 25.2, 2.60
+     - 27.1, 0.23
+     - 22.3, 4.54
    * - VDDA current, oscillating (uA)
-     - 56.1
+     - 56.0
      - 42.8
-     - 81.6
+     - 81.4
+   * - electrode precharge error (mV)
+     - -2.42
+     - 1.60
+     - -0.38
    * - electrode DC drift over the measurement (mV)
-     - 1.39
-     - 0.105
-     - 2.1
+     - 0.14
+     - 0.074
+     - 0.041
+
+The eight fixed-seed mismatch samples at tt give the following ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - lowest
+     - highest
+   * - IOUT peak (uA)
+     - 9.10
+     - 10.02
+   * - phase, VOUT_Q behind VOUT_I (deg)
+     - 89.51
+     - 89.62
+   * - THD (%)
+     - 0.33
+     - 2.03
+   * - output DC offset current (uA)
+     - -1.66
+     - 0.92
+   * - VOUT_I DC offset (mV)
+     - 3.3
+     - 10.1
+   * - VOUT_Q DC offset (mV)
+     - -0.03
+     - 7.3
+   * - electrode precharge error (mV)
+     - -18.1
+     - -0.44
+
+The voltage outputs carry DC offsets of several millivolts against VMID.
+About 1.5 mV of each is the buffers' systematic offset, and the rest at
+VOUT_I is the DC that the amplitude loop's servo sets at z+ to null the
+output mirror's offset. A demodulator must therefore take both outputs
+against VMID through a DC block or a multiplier. A comparator that squares
+them would see their crossings move by up to 25 degrees. The phase figure
+is taken from the fundamentals, so the offsets do not enter it.
+
+VMID is expected from a source of 100 ohm or less. The electrode current
+returns through it, and the voltage that it leaves on VMID, 1 mV at 10 uA
+through 100 ohm, is in phase with z+. Stage A's quiet VMID keeps it out of
+the quadrature, but C1 still returns to VMID and sees 3 to 5% less swing,
+which raises the frequency by half of that. The trim curve counts this term
+for the bench's 100 ohm (section 6).
+
+The precharge error of the mismatch samples is larger than at the corners
+because their output DC offset reaches 1.7 uA, and the DC servo is still
+settling when the tone bench releases the electrode. The drift over the
+measurement stays below 0.9 mV in every sample.
 
 The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
 slow and fast corners. At the slow corner (schematic, ``make sweep-thd`` on
@@ -432,14 +510,17 @@ The trim bench first simulates the trim loop and stage B alone at all 64
 codes, at the same corner, with stage B's outputs held at VMID. It takes
 stage B's fundamental transconductance at each code's own swing at z (the
 0.31 uA o current over gmB, 12 to 50 mV peak), from the small-signal gm and
-DC steps of 30 and 60 mV each way, and writes f proportional to its square
-root as the curve file. The swing matters because the pair's fundamental gm
-falls 1.5% below its small-signal gm at the low codes. A transistor run at
+DC steps of 30 and 60 mV each way. The curve file holds f proportional to
+the square root of that gm over 1 - k, where k is VMID's source resistance
+(the fixture's 100 ohm) times the 10 uA electrode peak over the code's
+swing. C1 returns to VMID and sees only 1 - k of the swing (section 5), and
+k grows with gmB from about 3 to 5%. The swing matters because the pair's
+fundamental gm falls 1.5% below its small-signal gm at the low codes. A transistor run at
 the default code, at 27 C and 1.8 V, is the tester's reading. The trim
 script scales the curve to it and picks the code, and a second transistor
-run confirms it. Both runs stop at 520 us and count 8 periods from 400 us,
-which agrees with the osc bench's 700 us count within 0.01% at tt, slow and
-fast. The drift bench trims in the same way at 27 C and 1.8 V, then keeps
+run confirms it. Both runs use the osc bench's count, 8 periods from
+400 us on a run of 540 us, which agreed with a 700 us count within 0.01% at
+tt, slow and fast. The drift bench trims in the same way at 27 C and 1.8 V, then keeps
 that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
 
 The trim bench gives the following, on the schematic, from
@@ -544,7 +625,12 @@ same tail current, and IOUT carries only the scaled offset of stage C while
 they start. At power-down entry the same gate holds switch both halves off
 together.
 
-Start-up and power-down figures are as follows, on the schematic, from the CI run of commit 8996d61 named in section 3. Times are from the power-down release, which the sequencer makes on the first clock after EN rises at 2 us.
+Start-up and power-down figures are as follows, on commit 4f90ff9, with
+gm_a extracted and every other block on its schematic, from
+``signoff sim signoff/quadsrc.toml BENCH --corner CORNER``. Times are from
+the power-down release, which the sequencer makes on the first clock after
+EN rises at 2 us. The powerdown bench runs at the corner's own temperature
+and again at 85 C, and drops EN at 300 us, after the amplitude has settled.
 
 .. list-table::
    :header-rows: 1
@@ -554,35 +640,68 @@ Start-up and power-down figures are as follows, on the schematic, from the CI ru
      - slow
      - fast
    * - bias start after power-down release (us)
-     - 1.18
-     - 1.15
-     - 1.2
+     - 1.25
+     - 6.86
+     - 1.27
    * - amplitude within 10% of final (us)
-     - 156
-     - 249
-     - 213
+     - 217
+     - 255
+     - 99.6
    * - READY (us)
-     - 160
-     - 353
-     - 286
+     - 360
+     - 365
+     - 187
+   * - largest IOUT from release to the kick's release (uA)
+     - 4.64
+     - 7.03
+     - 3.70
+   * - largest IOUT after EN falls (uA)
+     - 2.27
+     - 6.68
+     - 4.20
+   * - the same at 85 C (uA)
+     - 10.1
+     - 7.49
+     - 4.20
    * - power-down VDDA current, EN low (nA)
+     - 12.6
+     - 9.88
      - 
-     - 
-     - 39.2
-   * - power-down VDDA current, VDDD absent (nA)
-     - 
-     - 
-     - 5
+   * - the same at 85 C (nA)
+     - 21.6
+     - 15.2
+     - 35.3
+   * - power-down VDDA current, VDDD absent, 85 C (nA)
+     - 3.49
+     - 2.79
+     - 5.40
+
+Over the eight mismatch samples at tt, the bias starts within 1.09 to
+5.45 us, the amplitude settles within 54.6 to 246 us, and the largest IOUT
+before the kick's release is 0.87 to 9.16 uA. The IOUT figure after EN
+falls includes the sine's own value at that edge, which reached 10.1 uA in
+the 85 C run at tt.
 
 8 Area
 ======
 
-No layout has been drawn yet. The devices alone take 0.032 mm2, of which
-the capacitors (C1, C2, the loop's MOS capacitors and the window
-capacitors) take 0.028 mm2. The figure is the sum of gate, capacitor and
-resistor areas over the schematic netlists of this release (doc/device_area.py, run after
-``make all``), so it is a floor for the macro's area, which will include
-spacing, wells and routing.
+Transconductor A is drawn in Magic by layout/gm_a.tcl. Its input pairs of
+both slices are interdigitated in common-centroid order with dummy fingers
+at the row ends, each tail sits beside its reference, and guard rings
+surround the NMOS rows and the n-well. The cell measures 57.9 um by 31.8 um
+(1840 um2, the figure gm_a.area_um2 of ``signoff run signoff/gm_a.toml``),
+with zero DRC errors and an LVS match. Its excess phase at 100 kHz with the
+core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
+(row gma_excess_phase, limit 1 deg).
+
+.. image:: gm_a_layout.png
+
+The rest of the macro is not drawn yet. The devices of the whole macro take
+0.036 mm2 (0.031 mm2 of it capacitors), most of it in C1, C2, the loop's MOS capacitors and the quiet
+VMID's filter. That figure is the sum of gate, capacitor and resistor areas
+over the schematic netlists (doc/device_area.py, run after ``make all``),
+so it is a floor for the macro's area, which will include spacing, wells
+and routing.
 
 9 Verification status
 =====================

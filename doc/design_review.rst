@@ -153,3 +153,110 @@ Three cases were found later by reading the plan and the specification.
        release is synchronised to CLK.
      - The powerdown bench drops EN from oscillation with CLK stopped at
        that edge.
+
+4 Cases of the third review
+===========================
+
+The third review read the results of the first whole sign-off run against
+the specification and the plan, and worked each case below through the
+circuit or the benches. Each case names the failing case, its severity,
+the fix and the run that covers it. Figures are from the schematic with
+gm_a extracted, by ``signoff sim`` runs named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The trimmed frequency missed by 2.13% at fast and 1.79% at slow,
+       because the trim script predicted from f proportional to
+       R_trim^-1/2 while the transistors follow about R_trim^-0.57.
+     - serious
+     - The trim bench takes its curve from a block run of the trim loop and
+       stage B at the same corner. The curve is the square root of stage
+       B's fundamental transconductance at each code's own swing, over the
+       share of that swing that C1 sees (VMID's drop takes the rest).
+     - Row freq_trimmed at every corner (trim bench), which also prints
+       half_step_pct, half of the local code step.
+   * - T2
+     - Given a full 64-code sweep of a part off the curve's law, the trim
+       script picked a code 3.5% from 100 kHz and printed 0.22%, although
+       a code in the sweep measured within 0.3%. Given two readings, it
+       used only the default code.
+     - serious
+     - One reading scales the curve. Two or more fit log f = a + b log
+       curve, the fit's residual is interpolated between measured codes,
+       and a measured code carries its measured error.
+     - pytest cases on synthetic parts of known frequency (tests/cases/trim,
+       part_*.csv): a full sweep off the law, two readings, a sweep with
+       one code missing.
+   * - T3
+     - iout_peak_mismatch was met by 0.04 uA (8.04 to 11.07 uA over the
+       eight samples), with an output DC offset from -1.52 to +1.61 uA.
+     - moderate
+     - A static block run over 16 seeds showed the single sense unit
+       against the 32 output units setting most of the spread. Mirror units
+       at L=2 with four times the area, and a loop reference of 23 nA for
+       10 uA peak.
+     - Row iout_peak_mismatch (tone, 8 samples), which prints
+       iout_offset_ua in every sample.
+   * - T4
+     - The quadrature was 87.3 deg at tt and 86.82 deg in the worst sample,
+       the same 2.7 deg short at every corner.
+     - serious
+     - One run for each candidate found 2.45 deg from VMID's 100 ohm
+       source, through which the electrode current returns. Stage A now
+       takes VMID through an 8 kHz low-pass in the core.
+     - Rows phase and phase_mismatch. The tone bench prints the amplitude
+       and DC offset of VOUT_I and VOUT_Q against VMID at every corner and
+       in every sample.
+   * - T5
+     - READY rose at 164.5 us, fell at 170.5 us and rose again at 275.5 us
+       (wake, tt).
+     - moderate
+     - amp_ok's window widens from 0.9 to 1.1 to 0.85 to 1.15 of the
+       reference once amp_ok is high.
+     - Rows ready_steady (wake) and ready_steady_creep (wakeslow, an IREF
+       ramp that the amplitude follows with lag), each 0 falling edges of
+       READY after its first rise, at every corner.
+   * - T6
+     - At power-down release IOUT swung from -16 to +83 uA within 1 us,
+       then carried -1.3 uA until the kick was released.
+     - serious
+     - Both gate lines of the output mirror are held off in power-down, and
+       stage C's tail rises after the mirror's cascode biases.
+     - Rows iout_release (wake) and iout_entry (powerdown), each at most
+       the rated 12 uA at every corner.
+   * - T7
+     - The tone bench held the electrode at -27 mV against a settled DC of
+       -5.2 mV, and load_settled judged only the drift.
+     - moderate
+     - The fixture takes the held value from a late mean of the output
+       current, and the tone bench holds until 550 us.
+     - Row load_precharge (load_error_abs_mv at most 5 mV) beside
+       load_settled.
+   * - T8
+     - VOUT_I and VOUT_Q sat 5.2 and 2.5 mV above VMID on peaks of 26 and
+       23 mV (tt), so a demodulator that squares them with a comparator
+       would see the crossings move by up to 11 deg.
+     - moderate
+     - Not fixed. About 1.5 mV of each is the buffers' systematic offset,
+       and the rest at VOUT_I is the DC that the amplitude loop's servo
+       sets at z+ to null the output mirror's offset. A demodulator should
+       take both outputs against VMID through a DC block or a multiplier,
+       as the datasheet says.
+     - The tone bench prints vout_i_offset_mv and vout_q_offset_mv at
+       every corner and in every sample, with no limit.
+   * - T9
+     - The trim bench kept a cache of readings in build/trim_readings, so
+       drift runs shared one simulation.
+     - moderate
+     - The cache is gone. Every trim and drift run simulates its own block
+       run, reading and confirmation, on 540 us runs that count eight
+       periods from 400 us.
+     - Trim and drift benches at every corner.

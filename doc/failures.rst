@@ -243,7 +243,6 @@ its cause and the fix that was made. All runs are on the schematic.
        three 10 us poles, the tone bench holds until 550 us and measures
        from 570 us, and its reference DC comes through the same filter. The
        error became -3.0 mV at tt.
-
    * - trim
      - With a curve of stage B's small-signal gm from the block run, the
        fast corner's trim still landed 1.44% low (code 11, half step
@@ -261,6 +260,61 @@ its cause and the fix that was made. All runs are on the schematic.
        frequency by about 0.4% between 300 and 450 us.
      - The count starts at 400 us and takes 8 periods, which agrees with
        the 700 us count within 0.01% at tt, slow and fast.
+   * - quadsrc
+     - VOUT_Q lagged VOUT_I by 87.3 deg at every corner. One run for each
+       candidate placed the causes (tone bench at tt, schematic). Removing
+       the gmA ripple at 2f with a bench filter on the A1 reference moved
+       the lag by 0.54 deg. An AC run gave 0.08 deg of excess phase in
+       stage A and 81 nS at z+ (gm_a's outputs), worth 0.37 deg. The two
+       buffers lagged by 0.76 deg each, which cancels. The other 2.45 deg
+       came from VMID's 100 ohm source. The electrode current returns
+       through it and leaves 1 mV on VMID in phase with z+, which reached
+       stage A's p input and acted as a negative conductance of gmA/26 at
+       z+. With VMID's source at 0.01 ohm the lag was 89.75 deg. The same
+       drop explains the 84.4 deg of the earlier trial with a mirror gain
+       of 64.
+     - Stage A takes VMID through a 1 Mohm, 20 pF low-pass in the core
+       (8 kHz), which carries no DC and is shorted while kicked. The lag
+       became 89.6 deg at tt.
+   * - trimdac
+     - With the quiet VMID the default code ran at 107.0 kHz at tt, since
+       the loop no longer needs the extra gmA that the drop had taken.
+     - A trim unit of 8.2 um in place of 7.3 um: 101.4 kHz at tt and
+       130.7 kHz at the fast corner (osc, schematic).
+   * - outmirror
+     - The output peak ranged from 8.04 to 11.07 uA over the eight mismatch
+       samples. A static block run of stage C, the output mirror, the bias
+       and the amplitude loop over 16 fixed seeds, which solves for the
+       swing at which the integrator's input current averages to zero over
+       a sine, put the spread at 6.9% (one sigma). Four times the area on
+       every mirror unit brought it to 4.0%, and nine times the area on the
+       rectifier's 1:10 copies as well to 3.2%. The single sense unit
+       against the 32 output units set most of it.
+     - Mirror units at L=2 (NMOS W=4, PMOS W=8), with the cascodes as
+       before. The samples then ranged from 8.90 to 10.14 uA.
+   * - tone
+     - With gm_a extracted the tone bench stopped at every corner with no
+       vector ia, because the extracted netlist renumbers its devices and
+       the bench probed stage A's tail devices.
+     - The bench reads the tails' references where they are made, in the
+       bias and the amplitude loop.
+   * - biasstart
+     - Planting a start-up enable on the wrong phase of pd left the bias
+       core at 1.4 pA, and the bench still read a start-up of 1.25 us,
+       because a core that never starts settles at once to zero current.
+     - A final current below a quarter of 1 uA counts as not started within
+       the run (90 us). The planted fault then fails bias_start at every
+       corner.
+   * - trim
+     - With the quiet VMID, the curve of stage B's fundamental gm alone left
+       the trim at 1.23% at slow and 1.00% at fast (half steps 0.93 and
+       0.38%). The electrode current's drop on VMID is in phase with z+, and
+       C1 returns to VMID, so C1 sees only 1 - k of the swing, with k = R_vmid
+       times 10 uA over the swing, 3 to 5% and rising with gmB. Before the
+       quiet VMID the same drop at stage A's input had cancelled it.
+     - The curve takes f as the square root of gmB over 1 - k, with R_vmid
+       the fixture's 100 ohm. The trim came to 0.08, 0.63 and 0.24% at tt,
+       slow and fast, each within half of the local step.
 
 2 Missed limits
 ===============

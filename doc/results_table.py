@@ -2,9 +2,9 @@
 # =============================================================================
 # results_table.py : README results table from a sign-off run
 # =============================================================================
-"""usage: results_table.py RUN_NAME CONFIG=VALUES.CSV [CONFIG=VALUES.CSV ...]
+"""usage: results_table.py [--rst] RUN_NAME CONFIG=VALUES.CSV [CONFIG=VALUES.CSV ...]
 
-Prints a Markdown table of every row of each configuration and its included
+Prints a Markdown table (or with --rst a reStructuredText list-table) of every row of each configuration and its included
 limits, with the worst value at each corner (and over the mismatch samples)
 from the values.csv that a signoff run leaves in its spec folder, and says
 which netlist each row was simulated on."""
@@ -61,12 +61,8 @@ def worst(row, values):
     return max(values, key=badness)
 
 
-def main():
-    if len(sys.argv) < 3 or any("=" not in arg for arg in sys.argv[2:]):
-        sys.exit(__doc__)
-    print("| row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for pair in sys.argv[2:]:
+def table_rows(pairs):
+    for pair in pairs:
         config_path, values_path = pair.split("=", 1)
         config, rows = load(config_path)
         kinds = netlists(config)
@@ -92,12 +88,34 @@ def main():
                 cells = ["not built"] + [""] * 3
             stretch = " (stretch)" if row.get("stretch") else ""
             kind = kinds.get(row["figure"].split(".")[0], "")
-            print(f"| {name}{stretch} | {row['figure']} | {bound(row)} | "
-                  f"{units.get(name, row.get('unit', ''))} | {kind} | "
-                  + " | ".join(cells) + " |")
+            yield ([f"{name}{stretch}", row["figure"], bound(row),
+                    units.get(name, row.get("unit", "")), kind] + cells)
+
+
+def main():
+    args = sys.argv[1:]
+    rst = bool(args) and args[0] == "--rst"
+    if rst:
+        args = args[1:]
+    if len(args) < 2 or any("=" not in arg for arg in args[1:]):
+        sys.exit(__doc__)
+    header = ["row", "figure", "limit", "unit", "netlist", "tt", "slow",
+              "fast", "mismatch (8)"]
+    if rst:
+        print(".. list-table::")
+        print("   :header-rows: 1")
+        for cells in [header] + list(table_rows(args[1:])):
+            print()
+            print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}".rstrip()
+                            for index, cell in enumerate(cells)))
+        return
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for cells in table_rows(args[1:]):
+        print("| " + " | ".join(cells) + " |")
     print()
     print(f"Worst value at each corner over the row's supply and temperature "
-          f"points, from {sys.argv[1]}.")
+          f"points, from {args[0]}.")
 
 
 if __name__ == "__main__":
