@@ -204,6 +204,17 @@ def gm_curve(header_text, workdir):
 
 
 # ---------------------------------------------------------------- trim
+def pick_from(records, shape, workdir):
+    """The trim script's pick from the tester's records so far."""
+    path = workdir / "records.csv"
+    path.write_text("code,freq_hz\n" + "".join(
+        f"{code},{freq:.6g}\n" for code, freq in sorted(records.items())))
+    try:
+        return pick(read_records(path), TARGET_HZ, shape)
+    except TrimError as error:
+        sys.exit(f"trim script rejected the records: {error}")
+
+
 def trim_code(header_text, workdir):
     try:
         shape = read_curve(gm_curve(header_text, workdir))
@@ -211,12 +222,7 @@ def trim_code(header_text, workdir):
         sys.exit(f"trim script rejected the block run's curve: {error}")
 
     reading = frequency("reading", header_text, DEFAULT_CODE, workdir)
-    records = workdir / "records.csv"
-    records.write_text(f"code,freq_hz\n{DEFAULT_CODE},{reading:.6g}\n")
-    try:
-        chosen = pick(read_records(records), TARGET_HZ, shape)
-    except TrimError as error:
-        sys.exit(f"trim script rejected the reading: {error}")
+    chosen = pick_from({DEFAULT_CODE: reading}, shape, workdir)
     print(f"reading_khz = {reading / 1e3:.4f}")
     print(f"code = {chosen.code}")
     print(f"predicted_err_pct = {chosen.error_pct:.4f}")
@@ -225,12 +231,13 @@ def trim_code(header_text, workdir):
     predicted = fitted({DEFAULT_CODE: reading}, shape)
     room = min(TARGET_HZ / predicted[0], predicted[CODE_MAX] / TARGET_HZ) - 1
     print(f"trim_room_pct = {room * 100:.4f}")
+    return chosen.code, shape, reading
 
-    # a pick is as good as the code step allows when within half of it
-    lower = min(chosen.code, CODE_MAX - 1)
-    half_step = (shape[lower + 1] / shape[lower] - 1) / 2
-    print(f"half_step_pct = {half_step * 100:.4f}")
-    return chosen.code
+
+def half_step_pct(shape, code):
+    """Half of the local code step, as good as a pick can be sure of."""
+    lower = min(code, CODE_MAX - 1)
+    return (shape[lower + 1] / shape[lower] - 1) / 2 * 100
 
 
 def main():
@@ -241,11 +248,26 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
 
     if mode == "trim":
-        code = trim_code(Path(header).read_text(), workdir)
+        code, shape, reading = trim_code(Path(header).read_text(), workdir)
         freq = frequency("confirm", Path(header).read_text(), code, workdir)
+
+        # The tester reads the picked code as well. With both records the
+        # script also fits the curve's slope, and where that moves the pick
+        # to a neighbour, the part is trimmed again and read once more.
+        if code != DEFAULT_CODE:
+            second = pick_from({DEFAULT_CODE: reading, code: freq}, shape,
+                               workdir)
+            if second.code != code:
+                print(f"first_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
+                code = second.code
+                freq = frequency("confirm2", Path(header).read_text(), code,
+                                 workdir)
+        print(f"final_code = {code}")
+        print(f"half_step_pct = {half_step_pct(shape, code):.4f}")
     else:
-        # trimmed at 27 C and 1.8 V, run at the bench's own conditions
-        code = trim_code(header_at_27c(header), workdir)
+        # trimmed at 27 C and 1.8 V from the reading alone, run at the
+        # bench's own conditions
+        code, shape, reading = trim_code(header_at_27c(header), workdir)
         freq = frequency("drift", Path(header).read_text(), code, workdir)
 
     print(f"freq_khz = {freq / 1e3:.4f}")
