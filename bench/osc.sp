@@ -14,11 +14,12 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 set num_threads=1
 save v(vout_i) v(vmid) v(vfi) v(ready) v(fault)
 * The amplitude loop still rings at the slow corner after 250 us, so the
-* count waits until 400 us; eight periods fit down to 60 kHz.
-tran 20n 540u 0 50n
+* count waits until 400 us. Nine crossings, eight periods after the first,
+* fit in 160 us down to 60 kHz.
+tran 20n 560u 0 50n
 let vi = v(vfi)
 * crossings of the mean, so an offset larger than the swing still counts
-meas tran vi_mean avg vi from=400u to=540u
+meas tran vi_mean avg vi from=400u to=560u
 let vi = vi - vi_mean
 meas tran t_first when vi=0 rise=1 td=400u
 meas tran t_last when vi=0 rise=9 td=400u
@@ -26,7 +27,7 @@ if t_last > t_first
   let freq_khz = 8 / (t_last - t_first) / 1e3
   echo "freq_khz = $&freq_khz"
 else
-  echo "no oscillation between 400 us and 540 us"
+  echo "no oscillation between 400 us and 560 us"
 end
 .endc
 .end

@@ -489,12 +489,12 @@ settling when the tone bench releases the electrode. The drift over the
 measurement stays below 0.9 mV in every sample.
 
 The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
-slow and fast corners. At the slow corner (schematic, ``make sweep-thd`` on
-the design of this release) code 0 gives 56.1 kHz with 4.1% THD, above the
-3% limit, because stage B's swing is largest there; code 63 gives 118 kHz
-with 0.36% THD. Code 0 is never picked at the slow corner, where the trim
-needs code 57. The fast corner's part of the sweep was not run for this
-release.
+slow and fast corners (``make sweep-thd`` on commit 4f90ff9, gm_a
+extracted). Code 0 gives 5.41% THD at 53.1 kHz at the slow corner and 3.23%
+at 90.7 kHz at the fast corner, above the 3% limit, because stage B's swing
+is largest there (75 and 49 mV peak at VOUT_I). Code 63 gives 0.77% at
+117.8 kHz and 0.13% at 181 kHz. Neither code 0 is ever picked, since the
+trim needs code 56 or 57 at the slow corner and code 15 at the fast one.
 
 6 Trim
 ======
@@ -515,19 +515,23 @@ the square root of that gm over 1 - k, where k is VMID's source resistance
 (the fixture's 100 ohm) times the 10 uA electrode peak over the code's
 swing. C1 returns to VMID and sees only 1 - k of the swing (section 5), and
 k grows with gmB from about 3 to 5%. The swing matters because the pair's
-fundamental gm falls 1.5% below its small-signal gm at the low codes. A transistor run at
-the default code, at 27 C and 1.8 V, is the tester's reading. The trim
-script scales the curve to it and picks the code, and a second transistor
-run confirms it. Both runs use the osc bench's count, 8 periods from
-400 us on a run of 540 us, which agreed with a 700 us count within 0.01% at
-tt, slow and fast. The drift bench trims in the same way at 27 C and 1.8 V, then keeps
-that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+fundamental gm falls 1.5% below its small-signal gm at the low codes.
 
-The trim bench gives the following, on the schematic, from
-``signoff sim signoff/quadsrc.toml trim --corner CORNER --samples 0`` on
-the commit that brought the block run's curve. The half step is half of
-f(code+1)/f(code) - 1 on the curve at the picked code, the best that a
-pick can be sure of.
+A transistor run at the default code, at 27 C and 1.8 V, is the tester's
+reading. The trim script scales the curve to it and picks the code, and a
+second transistor run reads the picked code, as a tester would to confirm
+it. Where the script, given both readings, fits the curve's slope as well
+and moves the pick to a neighbour, the part is trimmed again and read once
+more. Every run uses the osc bench's count, 8 periods from 400 us on a run
+of 560 us, which agreed with a 700 us count within 0.01% at tt, slow and
+fast. The drift bench picks from the reading alone at 27 C and 1.8 V, then
+keeps that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+
+The trim bench gives the following, with gm_a extracted and the rest on
+the schematic, from ``signoff sim signoff/quadsrc.toml trim --corner CORNER
+--samples 0`` on commit ae13199. The half step is half of
+f(code+1)/f(code) - 1 on the curve at the final code, the best that a pick
+can be sure of.
 
 .. list-table::
    :header-rows: 1
@@ -537,29 +541,38 @@ pick can be sure of.
      - slow
      - fast
    * - reading at code 43 (kHz)
-     - 102.47
-     - 82.64
-     - 131.37
-   * - picked code
-     - 41
+     - 101.23
+     - 81.25
+     - 130.58
+   * - first pick, its predicted error (%)
+     - 42, -0.007
+     - 57, +0.88
+     - 15, -0.40
+   * - error read at the first pick (%)
+     - 0.016
+     - 1.16
+     - 0.37
+   * - final code
+     - 42
      - 56
-     - 13
-   * - confirmed frequency (kHz)
-     - 100.08
-     - 100.01
-     - 99.98
-   * - error from 100 kHz (%)
-     - 0.083
-     - 0.011
-     - 0.017
+     - 15
+   * - error from 100 kHz at the final code (%)
+     - 0.016
+     - 0.71
+     - 0.37
    * - half of the local code step (%)
-     - 0.587
-     - 0.884
-     - 0.368
+     - 0.62
+     - 0.93
+     - 0.41
    * - trim room left (%)
-     - 41.6
+     - 42.5
      - 14.7
-     - 9.35
+     - 11.8
+
+The drift bench (``signoff sim signoff/quadsrc.toml drift --corner CORNER
+--samples 0`` on commit 4f90ff9) gives a worst error over supply and
+temperature of 2.82, 3.17 and 2.34% at tt, slow and fast (limit 10%), and
+1.20, 2.77 and 0.71% over temperature at 1.8 V (stretch limit 5%).
 
 The code sweep (``make sweep-trim``, osc bench at the slow corner's own
 -20 C and 1.62 V, schematic) shows the frequency following about R_trim^-0.57
@@ -706,26 +719,102 @@ and routing.
 9 Verification status
 =====================
 
-Every figure in this datasheet comes from ngspice on the schematic netlists
-built from the xschem sources, with junction areas and estimated wire loads,
-at the three corners of the specification: tt (27 C, 1.8 V), slow (ss,
--20 C, 1.62 V, resistors and capacitors high) and fast (ff, 85 C, 1.98 V,
-low). Every whole-circuit run starts from power-down through the sequencer,
-which runs in Verilator co-simulation on VDDD with kit standard cells
-driving the level shifters.
+Every figure in this datasheet comes from ngspice, at the three corners of
+the specification: tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, resistors and
+capacitors high) and fast (ff, 85 C, 1.98 V, low). Transconductor A is
+simulated from its extracted layout (Magic, capacitance only) in every
+whole-circuit run. The other blocks are simulated from their schematic
+netlists, built from the xschem sources, with junction areas and estimated
+wire loads. Every whole-circuit run starts from power-down through the
+sequencer, which runs in Verilator co-simulation on VDDD with kit standard
+cells driving the level shifters.
 
 The following were run for this release.
 
-* `signoff run signoff/quadsrc.toml`, every row of the specification and the
-  project's own rows, with eight fixed-seed mismatch samples at tt.
-* The make targets ``sweep-trim`` and ``sweep-thd`` at the slow corner, and
-  ``crossings``.
+* ``signoff run signoff/quadsrc.toml``, every row of the specification and
+  the project's own rows, with eight fixed-seed mismatch samples at tt, and
+  the planted circuit fault (the bias start-up enable on the wrong phase of
+  pd, which bias_start must catch).
+* ``signoff run signoff/gm_a.toml``, the drawn gm_a's DRC (KLayout and
+  Magic), LVS, extraction and its excess-phase row, and the planted layout
+  fault (one finger's drain strapped to the wrong output, which LVS must
+  catch).
+* The ``signoff sim`` runs on commit 4f90ff9 that sections 4, 5 and 7
+  quote, and the trim runs that section 6 quotes.
+* The make targets ``crossings`` (section 10), ``sweep-thd`` (section 5)
+  and ``sweep-trim`` (section 6).
 
 The following were not run or not built.
 
-* No layout exists, so no figure is extracted and the rows that the
-  specification asks on the extracted netlist are judged on the schematic.
+* The blocks other than gm_a are not drawn, so their parasitics are
+  estimates.
 * The Verilog-A model, the sequencer's self-checking bench, its reset test
-  and its OpenROAD flow are not built, and their rows stand open.
-* No planted fault exists yet.
-* The fast corner's part of ``sweep-trim`` and ``sweep-thd``.
+  and its OpenROAD flow are not built, and their rows stand open in
+  signoff/pending, as do the planted faults in the model and the logic.
+
+10 Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow (``make crossings`` on commit 4f90ff9,
+gm_a extracted, the rest schematic). Slow and cold is the slow corner
+itself, which CI runs for every bench. The other crossings are fast and hot
+at low supply (ff, 85 C, 1.62 V, passives low), fast transistors with
+passives high (ff, 85 C, 1.98 V) and slow transistors with passives low
+(ss, -20 C, 1.62 V). The trim bench runs at 27 C and 1.8 V, so its fast and
+hot crossing is the fast corner's own run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast, hot, 1.62 V
+     - fast, passives high
+     - slow, passives low
+   * - untrimmed frequency (kHz)
+     - 126.8
+     - 73.8
+     - 108.6
+   * - trimmed error at 27 C, 1.8 V (%)
+     - as the fast corner
+     - 0.985 (code 60)
+     - 0.039 (code 7)
+   * - trim room at 27 C, 1.8 V (%)
+     - as the fast corner
+     - 7.2
+     - 5.0
+   * - bias start (us)
+     - 5.61
+     - 1.46
+     - 5.96
+   * - buffer phase margin (deg)
+     - 83.4
+     - 83.3
+     - 83.5
+   * - stage B tail margin at code 63 (mV)
+     - 178
+     - 360
+     - 31.7
+   * - gm_a excess phase (deg)
+     - 0.30
+     - 0.20
+     - 0.44
+   * - output mirror gain
+     - 31.38
+     - 31.40
+     - 31.55
+   * - output mirror THD (%)
+     - 0.28
+     - 0.28
+     - 0.17
+   * - level shifter delay (ns)
+     - 2.53
+     - 2.27
+     - 3.36
+
+Every block works and every row that these benches carry is met at every
+crossing. The output mirror and the level shifter, which CI does not run,
+give the same figures at the slow corner as at slow with passives low. The
+closest figures are the stage B tail margin at slow with passives low and
+the trimmed error at fast with passives high, where the untrimmed
+frequency at 27 C (76.2 kHz) needs code 60 of 63.

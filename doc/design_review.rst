@@ -257,6 +257,6 @@ gm_a extracted, by ``signoff sim`` runs named in the datasheet.
        drift runs shared one simulation.
      - moderate
      - The cache is gone. Every trim and drift run simulates its own block
-       run, reading and confirmation, on 540 us runs that count eight
+       run, reading and confirmation, on 560 us runs that count eight
        periods from 400 us.
      - Trim and drift benches at every corner.
