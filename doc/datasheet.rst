@@ -574,48 +574,70 @@ The drift bench (``signoff sim signoff/quadsrc.toml drift --corner CORNER
 temperature of 2.82, 3.17 and 2.34% at tt, slow and fast (limit 10%), and
 1.20, 2.77 and 0.71% over temperature at 1.8 V (stretch limit 5%).
 
-The code sweep (``make sweep-trim``, osc bench at the slow corner's own
--20 C and 1.62 V, schematic) shows the frequency following about R_trim^-0.57
-rather than R_trim^-1/2. The table gives the measured frequency against the
+The code sweep (``make sweep-trim`` on commit 4f90ff9, osc bench at each
+corner's own temperature and supply, gm_a extracted, with codes 0, 8 and 16
+at the slow corner read again on commit 3b337aa, whose count fits down to
+60 kHz) shows the frequency rising faster with code than the DAC's law,
+about as R_trim^-0.57. The table gives the measured frequency against the
 law scaled at code 43.
 
 .. list-table::
    :header-rows: 1
 
    * - code
-     - measured (kHz)
-     - law from code 43 (kHz)
+     - slow, measured (kHz)
+     - slow, law (kHz)
+     - fast, measured (kHz)
+     - fast, law (kHz)
    * - 0
-     - below 57, outside the bench's count window
-     - 60.3
+     - 52.99
+     - 58.68
+     - 90.70
+     - 93.37
    * - 8
-     - 59.67
-     - 63.3
+     - 56.77
+     - 61.54
+     - 95.65
+     - 97.93
    * - 16
-     - 63.81
-     - 66.7
+     - 61.05
+     - 64.87
+     - 101.35
+     - 103.22
    * - 24
-     - 68.57
-     - 70.7
+     - 65.96
+     - 68.81
+     - 108.03
+     - 109.49
    * - 32
-     - 74.28
-     - 75.6
+     - 71.79
+     - 73.56
+     - 116.11
+     - 117.05
    * - 43
-     - 84.35
-     - 84.35
+     - 82.06
+     - 82.06
+     - 130.57
+     - 130.57
    * - 48
-     - 90.29
-     - 89.5
+     - 88.14
+     - 87.04
+     - 139.24
+     - 138.49
    * - 56
-     - 102.49
-     - 100.0
+     - 100.84
+     - 97.31
+     - 157.41
+     - 154.84
    * - 63
-     - 117.65
-     - 113.2
+     - 116.75
+     - 110.09
+     - 181.00
+     - 175.18
 
-The law's pick landed 1.8% high at the slow corner and 2.1% low at the
-fast one, which is why the trim bench takes its curve from the block run.
-The fast corner's part of the sweep was not run for this release.
+The law's pick would land about 1.8% high at the slow corner and 2% low at
+the fast one, which is why the trim bench takes its curve from the block
+run.
 
 7 Power-down and wake-up
 ========================

@@ -339,13 +339,14 @@ every row that has missed are counted below.
        the law's R_trim^-1/2, so the law's pick lands 1.8% high at the slow
        corner and 2.1% low at the fast one. (3) The trim bench takes the
        curve from a block run of the trim loop and stage B at the same
-       corner, stage B's fundamental transconductance at the swing of each
-       code, and the trim script fits it to the reading. The trim bench
-       (``signoff sim signoff/quadsrc.toml trim --corner CORNER --samples 0``,
-       schematic, on commit 82175c1 for slow and fast and on the commit
-       after it for tt, the same bench code) then gave the figures in the
-       table below, each within half of the local code step, and the row
-       left signoff/pending.
+       corner, the square root of stage B's fundamental transconductance at
+       the swing of each code over C1's share of that swing, and the trim
+       script fits it to the reading. Where the reading at the picked code
+       moves the pick, the script picks again from both readings. The trim
+       bench (``signoff sim signoff/quadsrc.toml trim --corner CORNER
+       --samples 0``, gm_a extracted, the rest schematic, on commit
+       ae13199) then gave the figures in the table below, each within half
+       of the local code step, and the row left signoff/pending.
 
 The third attempt at freq_trimmed gave the following, at 27 C and 1.8 V.
 
@@ -357,29 +358,26 @@ The third attempt at freq_trimmed gave the following, at 27 C and 1.8 V.
      - slow
      - fast
    * - reading at code 43 (kHz)
-     - 102.47
-     - 82.64
-     - 131.37
-   * - picked code
-     - 41
-     - 56
-     - 13
-   * - predicted error (%)
-     - +0.095
-     - -0.179
-     - -0.105
-   * - confirmed error (%)
-     - 0.083
-     - 0.011
-     - 0.017
+     - 101.23
+     - 81.25
+     - 130.58
+   * - first pick, error read there (%)
+     - 42, 0.016
+     - 57, 1.16
+     - 15, 0.37
+   * - final code, error (%)
+     - 42, 0.016
+     - 56, 0.71
+     - 15, 0.37
    * - half of the local code step (%)
-     - 0.587
-     - 0.884
-     - 0.368
+     - 0.62
+     - 0.93
+     - 0.41
    * - trim room (%)
-     - 41.6
+     - 42.5
      - 14.7
-     - 9.35
+     - 11.8
 
-With the small-signal gm in place of the fundamental, the same bench gave
-0.011% at slow and 1.44% at fast (section 1).
+On the circuit before the quiet VMID, the curve of the fundamental gm alone
+gave 0.083, 0.011 and 0.017% at tt, slow and fast, and the small-signal gm
+gave 1.44% at fast (section 1).
