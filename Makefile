@@ -57,4 +57,4 @@ clean:
 main: all venv
 	signoff sim signoff/quadsrc.toml tone --corner tt --samples 0 --out $(BUILD)/main
 	$(PYTHON) doc/plot_tone.py $(BUILD)/main/spec/tone/tt/tone.dat doc/tone_tt.png \
-	  "quadsrc at tt, schematic (make main)"
+	  "quadsrc at tt, gm_a extracted, other blocks schematic (make main)"

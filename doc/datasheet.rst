@@ -93,204 +93,377 @@ The macro has the following pins.
 3 Electrical characteristics
 ============================
 
-The table below gives every row of the specification and the project's own
-rows, with the worst value at each corner over the row's supply and
-temperature points and over the eight mismatch samples at tt. Every value
-is on the schematic netlists, from the CI run of commit 8996d61 (.ci/run on a clean clone, 2026-12-25). Rows that are not met
-or not built stand in signoff/pending.
+The table below gives every row of the specification, the project's own
+rows and the drawn gm_a's row, with the worst value at each corner over the
+row's supply and temperature points and over the eight fixed-seed mismatch
+samples at tt. The netlist column says whether a row ran with gm_a
+extracted (every whole-circuit bench) or on the schematic alone (the block
+benches). The values come from the CI run of commit f96825c (.ci/run on a
+clean clone, 2026-12-25), written by doc/results_table.py with --rst. Rows
+that are not built stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - row
+     - figure
      - limit
      - unit
+     - netlist
      - tt
      - slow
      - fast
-     - mismatch
+     - mismatch (8)
+
    * - freq_trimmed
+     - trim.freq_err_pct
      - at most 1.5
      - %
-     - 0.085
-     - 1.794
-     - 2.126
-     - 
+     - gm_a extracted
+     - 0.0156
+     - 0.7112
+     - 0.3738
+     -
+
    * - freq_drift
+     - drift.freq_err_pct
      - at most 10
      - %
-     - 3.348
-     - 4.339
-     - 4.019
-     - 
+     - gm_a extracted
+     - 2.82
+     - 3.166
+     - 2.343
+     -
+
    * - phase
+     - tone.phase_deg
      - 86 to 94
      - deg
-     - 87.3
-     - 86.86
-     - 87.21
-     - 
+     - gm_a extracted
+     - 89.58
+     - 88.97
+     - 89.77
+     -
+
    * - thd
+     - tone.thd_pct
      - at most 3
      - %
-     - 0.5776
-     - 0.8348
-     - 0.5654
-     - 
+     - gm_a extracted
+     - 0.6474
+     - 1.104
+     - 0.6308
+     -
+
    * - iout_peak
+     - tone.iout_peak_ua
      - 8 to 12
      - uA
-     - 9.537
-     - 9.487
-     - 9.562
-     - 
+     - gm_a extracted
+     - 9.703
+     - 9.619
+     - 9.74
+     -
+
    * - settle
+     - wake.settle_us
      - at most 400
      - us
-     - 156.2
-     - 248.6
-     - 213.4
-     - 
+     - gm_a extracted
+     - 217.3
+     - 255.2
+     - 99.57
+     -
+
    * - ipd
+     - powerdown.ipd_na
      - at most 100
      - nA
-     - 
-     - 
-     - 39.2
-     - 
+     - gm_a extracted
+     -
+     -
+     - 35.29
+     -
+
    * - iactive
+     - tone.iactive_ua
      - at most 200
      - uA
-     - 56.05
-     - 
-     - 
-     - 
+     - gm_a extracted
+     - 56.02
+     -
+     -
+     -
+
    * - iout_peak_mismatch
+     - tone.iout_peak_ua
      - 8 to 12
      - uA
-     - 
-     - 
-     - 
-     - 8.041
+     - gm_a extracted
+     -
+     -
+     -
+     - 9.104
+
    * - phase_mismatch
+     - tone.phase_deg
      - 86 to 94
      - deg
-     - 
-     - 
-     - 
-     - 86.82
+     - gm_a extracted
+     -
+     -
+     -
+     - 89.51
+
    * - thd_mismatch
+     - tone.thd_pct
      - at most 3
      - %
-     - 
-     - 
-     - 
-     - 1.712
-   * - oscillates_tt
-     - 60 to 150
-     - kHz
-     - 102.5
-     - 
-     - 
-     - 
-   * - oscillates
-     - 60 to 150
-     - kHz
-     - 102.5
-     - 84.35
-     - 131.1
-     - 
-   * - agc_overshoot
+     - gm_a extracted
+     -
+     -
+     -
+     - 2.026
+
+   * - settle_mismatch
+     - wake.settle_us
+     - at most 400
+     - us
+     - gm_a extracted
+     -
+     -
+     -
+     - 245.6
+
+   * - agc_overshoot_mismatch
+     - agcstep.overshoot_pct
      - at most 25
      - %
-     - 0.0668
-     - 8.299
-     - 7.407
-     - 
+     - gm_a extracted
+     -
+     -
+     -
+     - 3.192
+
+   * - bias_start_mismatch
+     - biasstart.start_us
+     - at most 50
+     - us
+     - schematic
+     -
+     -
+     -
+     - 5.449
+
+   * - oscillates_tt
+     - osc.freq_khz
+     - 60 to 150
+     - kHz
+     - gm_a extracted
+     - 101.2
+     -
+     -
+     -
+
+   * - oscillates
+     - osc.freq_khz
+     - 60 to 150
+     - kHz
+     - gm_a extracted
+     - 101.2
+     - 82.06
+     - 130.6
+     -
+
+   * - agc_overshoot
+     - agcstep.overshoot_pct
+     - at most 25
+     - %
+     - gm_a extracted
+     - 0.0676
+     - 6.184
+     - 3.69
+     -
+
    * - buffer_margin
+     - buffer.pm_deg
      - at least 60
      - deg
+     - schematic
      - 83.36
      - 83.5
      - 83.32
-     - 
+     -
+
    * - bias_start
+     - biasstart.start_us
      - at most 50
      - us
-     - 1.179
-     - 1.151
-     - 1.201
-     - 
+     - schematic
+     - 1.246
+     - 6.855
+     - 1.275
+     -
+
    * - model_freq
+     - model.freq_err_pct
      - at most 2
      - %
+     -
      - not built
-     - 
-     - 
-     - 
+     -
+     -
+     -
+
    * - sequencer_bench
+     - seqbench.failures
      - at most 0
-     - 
+     -
+     -
      - not built
-     - 
-     - 
-     - 
+     -
+     -
+     -
+
    * - sequencer_reset
+     - seqbench.reset_unknowns
      - at most 0
-     - 
+     -
+     -
      - not built
-     - 
-     - 
-     - 
+     -
+     -
+     -
+
    * - sequencer_slack
+     - seqflow.slack_ns
      - at least 0
      - ns
+     -
      - not built
-     - 
-     - 
-     - 
+     -
+     -
+     -
+
    * - sequencer_violations
+     - seqflow.violations
      - at most 0
-     - 
+     -
+     -
      - not built
-     - 
-     - 
-     - 
+     -
+     -
+     -
+
    * - thd_stretch (stretch)
+     - tone.thd_pct
      - at most 1
      - %
-     - 0.5776
-     - 0.8348
-     - 0.5654
-     - 
+     - gm_a extracted
+     - 0.6474
+     - 1.104
+     - 0.6308
+     -
+
    * - freq_drift_temp_stretch (stretch)
+     - drift.freq_err_pct
      - at most 5
      - %
-     - 1.131
-     - 3.555
-     - 2.439
-     - 
+     - gm_a extracted
+     - 1.2
+     - 2.774
+     - 0.7078
+     -
+
    * - load_settled
+     - tone.load_drift_mv
      - at most 5
      - mV
-     - 1.388
-     - 0.1046
-     - 2.102
-     - 
+     - gm_a extracted
+     - 0.1379
+     - 0.07372
+     - 0.04062
+     -
+
+   * - load_precharge
+     - tone.load_error_abs_mv
+     - at most 5
+     - mV
+     - gm_a extracted
+     - 2.424
+     - 1.601
+     - 0.3766
+     -
+
+   * - ready_steady
+     - wake.ready_falls
+     - at most 0
+     -
+     - gm_a extracted
+     - 0
+     - 0
+     - 0
+     -
+
+   * - ready_steady_creep
+     - wakeslow.ready_falls
+     - at most 0
+     -
+     - gm_a extracted
+     - 0
+     - 0
+     - 0
+     -
+
+   * - iout_release
+     - wake.iout_release_peak_ua
+     - at most 12
+     - uA
+     - gm_a extracted
+     - 4.644
+     - 7.026
+     - 3.703
+     -
+
+   * - iout_entry
+     - powerdown.iout_entry_peak_ua
+     - at most 12
+     - uA
+     - gm_a extracted
+     - 2.266
+     - 6.679
+     - 4.199
+     -
+
    * - gmb_tail_margin
+     - trimdac.tail_margin_mv
      - at least 0
      - mV
-     - 230
-     - 46.5
-     - 317.8
-     - 
+     - schematic
+     - 239.7
+     - 54.46
+     - 330
+     -
+
    * - trim_room
+     - trim.trim_room_pct
      - at least 3
      - %
-     - 36.47
-     - 10.87
-     - 6.45
-     - 
+     - gm_a extracted
+     - 42.52
+     - 14.74
+     - 11.84
+     -
+
+   * - gma_excess_phase
+     - gma.excess_phase_deg
+     - -1 to 1
+     - deg
+     - gm_a extracted
+     - 0.2771
+     - 0.3366
+     - 0.2886
+     -
 
 4 Amplitude loop
 ================
@@ -325,7 +498,10 @@ starting. The PMOS tails of stage A are therefore copied through a replica of
 the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
-The loop's figures at the three corners are as follows, on commit 4f90ff9, with gm_a extracted and every other block on its schematic, from ``signoff sim signoff/quadsrc.toml BENCH --corner CORNER`` (the tt column with eight mismatch samples where the rows ask for them).
+The loop's figures at the three corners are as follows, on commit 4f90ff9,
+with gm_a extracted and every other block on its schematic, from ``signoff
+sim signoff/quadsrc.toml BENCH --corner CORNER`` (the tt column with eight
+mismatch samples where the rows ask for them).
 
 .. list-table::
    :header-rows: 1
@@ -732,11 +908,11 @@ core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
 .. image:: gm_a_layout.png
 
 The rest of the macro is not drawn yet. The devices of the whole macro take
-0.036 mm2 (0.031 mm2 of it capacitors), most of it in C1, C2, the loop's MOS capacitors and the quiet
-VMID's filter. That figure is the sum of gate, capacitor and resistor areas
-over the schematic netlists (doc/device_area.py, run after ``make all``),
-so it is a floor for the macro's area, which will include spacing, wells
-and routing.
+0.036 mm2 (0.031 mm2 of it capacitors), most of it in C1, C2, the loop's MOS
+capacitors and the quiet VMID's filter. That figure is the sum of gate,
+capacitor and resistor areas over the schematic netlists
+(doc/device_area.py, run after ``make all``), so it is a floor for the
+macro's area, which will include spacing, wells and routing.
 
 9 Verification status
 =====================

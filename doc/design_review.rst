@@ -7,7 +7,8 @@ quadsrc design review
 
 The plan of the macro was reviewed before design work by hand analysis of
 worked cases, without simulation. A second review of the plan added three
-cases later. Each finding below names the failing case, its severity, the fix
+cases later, and a third review worked nine cases through the results of
+the first whole sign-off run. Each finding below names the failing case, its severity, the fix
 that was made or the reason for none, and the test or run that covers it.
 Where a run is not built yet, the finding stays open in signoff/pending.
 
@@ -99,16 +100,20 @@ The findings R1 to R5 are serious, R6 to R10 moderate.
    * - R9
      - An unfiltered one-sided amp_ok chatters or fires during overshoot.
      - moderate
-     - A window comparator at 0.9 and 1.1 of the reference on the filtered
-       rectified current, with integrating nodes, and the sequencer restarts
-       its count on any drop. Hysteresis is not built yet.
+     - A window comparator on the filtered rectified current, with
+       integrating nodes, at 0.9 and 1.1 of the reference, widening to 0.85
+       and 1.15 once amp_ok is high (case T5). The sequencer restarts its
+       count on any drop.
      - The wake bench prints ready_margin_us (READY after the amplitude has
-       settled). The sequencer bench is not built yet.
+       settled), and the rows ready_steady and ready_steady_creep count
+       READY's falling edges. The sequencer bench is not built yet.
    * - R10
      - 66 whole-circuit runs fit the 30-minute aim only with no margin.
      - moderate
-     - Faults go on short benches, the load precharge costs no extra run,
-       and the wall time of each CI run is recorded in the README.
+     - Faults go on short benches (the circuit fault on the bias start-up
+       bench, the layout fault on gm_a's LVS), the load precharge costs no
+       extra run, the frequency counts stop at 560 us, and the wall time of
+       each CI run is recorded in the README.
      - CI log.
 
 3 Cases of the second review

@@ -41,52 +41,78 @@ VMID turned the quadrature by 2.5 degrees.
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows
-(load_settled, gmb_tail_margin, trim_room), with the worst value at each
-corner. All values are on the schematic netlists; no layout is drawn yet.
-It was written by doc/results_table.py from the values.csv of the CI run of commit 8996d61 (.ci/run on a clean clone, 2026-12-25).
-Rows that are not met, and parts not built yet, stand in signoff/pending
-with their best figure and reason, and that run ended SIGNOFF OPEN: not
-signed off.
+The table gives every row of the specification, the project's own rows and
+the drawn gm_a's row, with the worst value at each corner over the row's
+supply and temperature points and over the eight fixed-seed mismatch
+samples at tt. The netlist column says how each row was simulated: every
+whole-circuit bench runs gm_a extracted from its layout (Magic,
+capacitance only) with the other blocks on their schematics, and the block
+benches run on schematics. The table was written by doc/results_table.py
+from the values.csv files of the CI run of commit f96825c (.ci/run on a
+clean clone with an empty HOME, 2026-12-25). In that run
+`signoff run signoff/gm_a.toml` ended SIGNOFF PASS, and
+`signoff run signoff/quadsrc.toml` ended SIGNOFF OPEN, which is not signed
+off: the five open rows are parts not built yet (the Verilog-A model and
+the sequencer's bench, reset test and flow), and they stand in
+signoff/pending with the two planted faults that wait for them. Every
+built row is met. The stretch row thd_stretch is missed at the slow corner
+(1.10% against 1%), which gates nothing.
 
-| row | figure | limit | unit | tt | slow | fast | mismatch (8) |
-|---|---|---|---|---|---|---|---|
-| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | 0.085 | 1.794 | 2.126 |  |
-| freq_drift | drift.freq_err_pct | at most 10 | % | 3.348 | 4.339 | 4.019 |  |
-| phase | tone.phase_deg | 86 to 94 | deg | 87.3 | 86.86 | 87.21 |  |
-| thd | tone.thd_pct | at most 3 | % | 0.5776 | 0.8348 | 0.5654 |  |
-| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | 9.537 | 9.487 | 9.562 |  |
-| settle | wake.settle_us | at most 400 | us | 156.2 | 248.6 | 213.4 |  |
-| ipd | powerdown.ipd_na | at most 100 | nA |  |  | 39.2 |  |
-| iactive | tone.iactive_ua | at most 200 | uA | 56.05 |  |  |  |
-| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA |  |  |  | 8.041 |
-| phase_mismatch | tone.phase_deg | 86 to 94 | deg |  |  |  | 86.82 |
-| thd_mismatch | tone.thd_pct | at most 3 | % |  |  |  | 1.712 |
-| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | 102.5 |  |  |  |
-| oscillates | osc.freq_khz | 60 to 150 | kHz | 102.5 | 84.35 | 131.1 |  |
-| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | 0.0668 | 8.299 | 7.407 |  |
-| buffer_margin | buffer.pm_deg | at least 60 | deg | 83.36 | 83.5 | 83.32 |  |
-| bias_start | biasstart.start_us | at most 50 | us | 1.179 | 1.151 | 1.201 |  |
-| model_freq | model.freq_err_pct | at most 2 | % | not built |  |  |  |
-| sequencer_bench | seqbench.failures | at most 0 |  | not built |  |  |  |
-| sequencer_reset | seqbench.reset_unknowns | at most 0 |  | not built |  |  |  |
-| sequencer_slack | seqflow.slack_ns | at least 0 | ns | not built |  |  |  |
-| sequencer_violations | seqflow.violations | at most 0 |  | not built |  |  |  |
-| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | 0.5776 | 0.8348 | 0.5654 |  |
-| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | 1.131 | 3.555 | 2.439 |  |
-| load_settled | tone.load_drift_mv | at most 5 | mV | 1.388 | 0.1046 | 2.102 |  |
-| gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | 230 | 46.5 | 317.8 |  |
-| trim_room | trim.trim_room_pct | at least 3 | % | 36.47 | 10.87 | 6.45 |  |
+| row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
+|---|---|---|---|---|---|---|---|---|
+| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.0156 | 0.7112 | 0.3738 |  |
+| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.82 | 3.166 | 2.343 |  |
+| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.58 | 88.97 | 89.77 |  |
+| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
+| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.703 | 9.619 | 9.74 |  |
+| settle | wake.settle_us | at most 400 | us | gm_a extracted | 217.3 | 255.2 | 99.57 |  |
+| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 35.29 |  |
+| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 56.02 |  |  |  |
+| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 9.104 |
+| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.51 |
+| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.026 |
+| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 245.6 |
+| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 3.192 |
+| bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 5.449 |
+| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 101.2 |  |  |  |
+| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 101.2 | 82.06 | 130.6 |  |
+| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0676 | 6.184 | 3.69 |  |
+| buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.5 | 83.32 |  |
+| bias_start | biasstart.start_us | at most 50 | us | schematic | 1.246 | 6.855 | 1.275 |  |
+| model_freq | model.freq_err_pct | at most 2 | % |  | not built |  |  |  |
+| sequencer_bench | seqbench.failures | at most 0 |  |  | not built |  |  |  |
+| sequencer_reset | seqbench.reset_unknowns | at most 0 |  |  | not built |  |  |  |
+| sequencer_slack | seqflow.slack_ns | at least 0 | ns |  | not built |  |  |  |
+| sequencer_violations | seqflow.violations | at most 0 |  |  | not built |  |  |  |
+| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
+| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.2 | 2.774 | 0.7078 |  |
+| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.1379 | 0.07372 | 0.04062 |  |
+| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 2.424 | 1.601 | 0.3766 |  |
+| ready_steady | wake.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
+| ready_steady_creep | wakeslow.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
+| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 4.644 | 7.026 | 3.703 |  |
+| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 2.266 | 6.679 | 4.199 |  |
+| gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 239.7 | 54.46 | 330 |  |
+| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 42.52 | 14.74 | 11.84 |  |
+| gma_excess_phase | gma.excess_phase_deg | -1 to 1 | deg | gm_a extracted | 0.2771 | 0.3366 | 0.2886 |  |
 
-The whole-circuit transient of 0.7 ms (tone bench at tt) took 110 s of CPU
-time (109.1 s user and 0.7 s system, with its post-processing), against an
-aim of 2 CPU minutes. signoff's own log gives no CPU time, so this was read
-from /usr/bin/time around `signoff sim signoff/quadsrc.toml tone --corner tt
---samples 0` on the same commit, with one other simulation running. CI took
-1225 s (20.4 minutes) of wall time on 8 cores in that run, of which the sign-off took 1181 s.
+Transconductor A measures 57.9 um by 31.8 um (gm_a.area_um2 = 1840 um2 in
+that run), with zero DRC errors in KLayout's and Magic's rules and an LVS
+match.
+
+![gm_a layout](doc/gm_a_layout.png)
+
+CI took 1466 s (24.4 minutes) of wall time on 8 cores in that run, of which
+the whole-circuit sign-off took 1434 s. The longest bench is agcstep, a
+1.2 ms whole-circuit transient, which took 212.6 s of CPU time at tt (211.7 s
+user and 0.9 s system, with its post-processing). The tone bench, 0.82 ms,
+took 144.0 s, or 123 s for 0.7 ms against an aim of 2 CPU minutes. Both were
+read from /usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH
+--corner tt --samples 0 -j 1` on commit 4f90ff9 while other simulations
+ran, because signoff's own log gives no CPU time.
 
 The main job draws doc/tone_tt.png, the electrode current and both voltage
-outputs at tt (schematic, `make main`).
+outputs at tt (gm_a extracted, other blocks schematic, `make main`).
 
 ![IOUT, VOUT_I and VOUT_Q at tt](doc/tone_tt.png)
 
@@ -148,6 +174,14 @@ The command line is used as follows.
 Records and curve files are CSV with the header `code,freq_hz`. The script
 prints `code = N` and `predicted_err_pct = E` and exits 1 with the reason on
 a rejected record or a target out of reach.
+
+The trim bench gives the script a curve from a block run of the trim loop
+and stage B at the same corner: the square root of stage B's fundamental
+transconductance at each code's swing, over the share of that swing that
+C1 sees, since the electrode current's drop on VMID takes 3 to 5% of it
+(datasheet, section 6). The tester's reading at code 43 scales it, and the
+reading at the picked code either confirms the pick or, fitted together
+with the first, moves it to a neighbour that is then read again.
 
 ## 5 Repository
 
