@@ -14,7 +14,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 .PHONY: all netlists schematics test main venv clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
-all: netlists cosim
+all: netlists cosim model
 
 -include mk/*.mk
 

@@ -1,0 +1,192 @@
+// ============================================================================
+// quadsrc.va : behavioural model of the quadrature source's analog part
+// ============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok);
+    inout vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
+    electrical vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
+
+    // oscillator nodes, filtered VMID, and the states of bias and loop
+    electrical z, x, vmidf, bias, rect, win, c, ok;
+
+    // ------------------------------------------------------------------------
+    // Parameters, typical design values
+    // ------------------------------------------------------------------------
+    // passives at z and x, with every stage's loading
+    parameter real c1       = 20.4e-12 from (0:inf);   // total at z
+    parameter real c2       = 20.6e-12 from (0:inf);   // total at x
+    parameter real r        = 80e3     from (0:inf);
+    parameter real gz       = 20e-9    from [0:inf);   // conductance at z besides C1
+    parameter real gx       = 40e-9    from [0:inf);   // conductance at x besides R
+
+    // stage A: slice A0 from the bias, slice A1 from the loop's current
+    parameter real gma0     = 10.5e-6  from [0:inf);
+    parameter real ga1      = 20.0     from [0:inf);   // gm of A1 per ampere of tail, at low current
+    parameter real ga1_knee = 2e-6     from (0:inf);   // tail current at which A1's gm/I halves
+    parameter real vla      = 60e-3    from (0:inf);   // linear range, i = gm vl tanh(v/vl)
+    parameter real kzm      = 1.0      from (0:inf);   // gm at z- over gm at z+
+
+    // stage B at the code being run, stage C and the output mirror
+    parameter real gmb      = 12.6e-6  from [0:inf);
+    parameter real vlb      = 60e-3    from (0:inf);
+    parameter real kw       = 1.0      from (0:inf);   // B's current into w over its current into x
+    parameter real kout     = 32.0     from [0:inf);   // IOUT over the current into w
+    parameter real ksense   = 1.0      from [0:inf);   // sense leg over the current into w
+    parameter real gout     = 2e-9     from [0:inf);   // output conductance at IOUT
+    parameter real iout_dc  = 0.0;                     // output DC offset current
+
+    // amplitude loop
+    parameter real krect    = 1.15     from (0:inf);   // mean rectified current over mean |isense|
+    parameter real fpole    = 25e3     from (0:inf);   // ripple pole
+    parameter real kint     = 0.1      from [0:inf);   // integral path's share of the rectified current
+    parameter real kref     = 0.023    from [0:inf);   // integrator reference per ampere of IREF
+    parameter real cint     = 27e-12   from (0:inf);
+    parameter real kvi      = 4e-6     from (0:inf);   // V-to-I, i = kvi (v - vvi)^2
+    parameter real vvi      = 0.5;
+    parameter real iclamp   = 1.25e-6  from (0:inf);
+    parameter real iboost   = 0.17e-6  from [0:inf);   // bias share of the A1 tail
+    parameter real kprop    = 1.0      from [0:inf);   // proportional sink per rectified current
+    parameter real kpre     = 0.45     from [0:inf);   // preset V-to-I current per ampere of IREF
+
+    // window comparator on the filtered rectified current
+    parameter real win_low  = 0.90;
+    parameter real win_high = 1.10;
+    parameter real win_hyst = 0.05;
+    parameter real fwin     = 10e3     from (0:inf);   // averaging of the window's inputs
+
+    // bias, supply and pins
+    parameter real tbias    = 5e-6     from (0:inf);
+    parameter real idd      = 60e-6    from [0:inf);
+    parameter real riref    = 500e3    from (0:inf);   // IREF input, a diode seen as a resistor
+    parameter real rbuf     = 200      from (0:inf);   // buffer output resistance
+    parameter real vos_i    = 0.0;
+    parameter real vos_q    = 0.0;
+    parameter real rvmidf   = 1e6      from (0:inf);
+    parameter real cvmidf   = 20e-12   from (0:inf);
+    parameter real ckick    = 0.3e-12  from [0:inf);
+    parameter real rkick    = 10e3     from (0:inf);   // kick switches' on resistance
+
+    // ------------------------------------------------------------------------
+    // Internal quantities
+    // ------------------------------------------------------------------------
+    real vdd, pd_on, kick_on, bias_on;
+    real iref_in, vz, vd, gma1, gma, ia1, iint, ivi, vpre;
+    real ia, ib, iw, isense, irect_in, ifilt, iwin, target, ref, low, high;
+    real tpole, twin, csrc, csink;
+
+    // smooth |v|, max(v, 0) and a logistic step, so that every branch stays continuous
+    analog function real smooth_abs;
+        input v, eps;
+        real v, eps;
+        smooth_abs = sqrt(v * v + eps * eps) - eps;
+    endfunction
+
+    analog function real smooth_pos;
+        input v, eps;
+        real v, eps;
+        smooth_pos = 0.5 * (v + sqrt(v * v + eps * eps));
+    endfunction
+
+    analog function real step;
+        input v, width;
+        real v, width;
+        step = 0.5 * (1 + tanh(v / width));
+    endfunction
+
+    analog begin
+        vdd     = V(vdda, vss);
+        pd_on   = step(V(pd, vss) - vdd / 2, 0.05);
+        kick_on = step(V(kick, vss) - vdd / 2, 0.05);
+
+        // ---------------------------------------------------------------- bias
+        // starts with a first-order lag once pd is released
+        I(bias, vss) <+ 1e-6 * tbias * ddt(V(bias, vss));
+        I(bias, vss) <+ 1e-6 * (V(bias, vss) - (1 - pd_on));
+        bias_on = min(max(V(bias, vss), 0), 1);
+
+        // IREF input, shunted in power-down
+        I(iref, vss) <+ V(iref, vss) / riref + 1e-4 * pd_on * V(iref, vss);
+        iref_in = max(V(iref, vss), 0) / riref;
+
+        I(vdda, vss) <+ idd * bias_on;
+
+        // ---------------------------------------------------------------- passives
+        I(z, vmid) <+ c1 * ddt(V(z, vmid)) + gz * V(z, vmid);
+        I(x, vmid) <+ c2 * ddt(V(x, vmid)) + (1 / r + gx) * V(x, vmid);
+
+        // kick: both integrators held at VMID, then a charge step into z
+        I(z, vmid) <+ kick_on * V(z, vmid) / rkick;
+        I(x, vmid) <+ kick_on * V(x, vmid) / rkick;
+        I(z, vss)  <+ ckick * ddt(V(z, vss) - vdd * (1 - kick_on));
+
+        // stage A's reference, VMID through a low-pass that is shorted while kicked
+        I(vmid, vmidf)  <+ V(vmid, vmidf) * (1 / rvmidf + kick_on / rkick);
+        I(vmidf, vss)   <+ cvmidf * ddt(V(vmidf, vss));
+
+        // ---------------------------------------------------------------- stage B
+        vz = V(z, vmid);
+        ib = bias_on * gmb * vlb * tanh(vz / vlb);
+        I(vss, x) <+ ib;
+
+        // stage C closes on w and copies B's current into w to the mirror
+        iw     = kw * ib;
+        isense = ksense * iw;
+        I(vss, iout) <+ kout * iw + bias_on * iout_dc;
+        I(iout, vmid) <+ gout * V(iout, vmid);
+
+        // ---------------------------------------------------------------- buffers
+        I(vout_i, vss) <+ (V(vout_i, vss) - V(z, vss) - vos_i) / rbuf;
+        I(vout_q, vss) <+ (V(vout_q, vss) - V(x, vss) - vos_q) / rbuf;
+
+        // ---------------------------------------------------------------- amplitude loop
+        // rectifier and its ripple pole, in microamperes on rect
+        tpole    = 1 / (2 * `M_PI * fpole);
+        irect_in = krect * smooth_abs(isense * 1e6, 1e-3);
+        I(rect, vss) <+ 1e-6 * tpole * ddt(V(rect, vss));
+        I(rect, vss) <+ 1e-6 * (V(rect, vss) - irect_in);
+        ifilt = max(V(rect, vss), 0) * 1e-6;
+
+        // integrator, its sources saturating near the rails
+        csrc  = 1 - exp(-smooth_pos(vdd - V(c, vss), 1e-3) / 0.1);
+        csink = 1 - exp(-smooth_pos(V(c, vss), 1e-3) / 0.1);
+        I(c, vss) <+ cint * ddt(V(c, vss));
+        I(vss, c) <+ bias_on * (kref * iref_in * csrc - kint * ifilt * csink);
+
+        // preset while kicked, to the voltage at which the V-to-I gives kpre IREF
+        vpre = vvi + sqrt(kpre * iref_in / kvi + 1e-18);
+        I(c, vss) <+ kick_on * (V(c, vss) - vpre) / rkick;
+
+        // V-to-I with its clamp, boost and the proportional sink
+        ivi  = kvi * pow(smooth_pos(V(c, vss) - vvi, 1e-3), 2);
+        iint = ivi / pow(1 + pow(ivi / iclamp, 4), 0.25);
+        ia1  = smooth_pos(bias_on * (iint + iboost) - kprop * ifilt, 5e-9);
+        gma1 = ga1 * ia1 / (1 + ia1 / ga1_knee);
+        gma  = bias_on * gma0 + gma1;
+
+        // ---------------------------------------------------------------- stage A
+        // senses VMID - x, drives -gmA v(x) into z and +gmA v(x) into x
+        vd   = V(vmidf, x);
+        ia   = gma * vla * tanh(vd / vla);
+        I(vss, z) <+ ia;
+        I(x, vss) <+ kzm * ia;
+
+        // ---------------------------------------------------------------- window
+        // Continuous Schmitt trigger: the thresholds widen with the output
+        // state itself, which a 100 ns lag keeps from an algebraic loop.
+        twin = 1 / (2 * `M_PI * fwin);
+        I(win, vss) <+ 1e-6 * twin * ddt(V(win, vss));
+        I(win, vss) <+ 1e-6 * (V(win, vss) - V(rect, vss));
+        iwin   = V(win, vss) * 1e-6;
+        ref    = kref * iref_in / kint;
+        low    = (win_low - win_hyst * V(ok, vss)) * ref;
+        high   = (win_high + win_hyst * V(ok, vss)) * ref;
+        target = (1 - kick_on) * bias_on
+               * step(iwin - low, 0.005 * ref + 1e-12) * step(high - iwin, 0.005 * ref + 1e-12);
+        I(ok, vss) <+ 1e-6 * 100e-9 * ddt(V(ok, vss));
+        I(ok, vss) <+ 1e-6 * (V(ok, vss) - target);
+        I(amp_ok, vss) <+ (V(amp_ok, vss) - vdd * V(ok, vss)) / 1e3;
+    end
+endmodule
