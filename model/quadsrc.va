@@ -10,7 +10,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     electrical vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
 
     // oscillator nodes, filtered VMID, and the states of bias and loop
-    electrical z, x, vmidf, bias, rect, win, c, ok;
+    electrical z, x, vmidf, bias, rect, win, c, ok, kick_b;
 
     // ------------------------------------------------------------------------
     // Parameters, typical design values
@@ -27,7 +27,9 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real ga1      = 20.0     from [0:inf);   // gm of A1 per ampere of tail, at low current
     parameter real ga1_knee = 2e-6     from (0:inf);   // tail current at which A1's gm/I halves
     parameter real vla      = 60e-3    from (0:inf);   // linear range, i = gm vl tanh(v/vl)
-    parameter real kzm      = 1.0      from (0:inf);   // gm at z- over gm at z+
+    parameter real gma0_m   = 10.5e-6  from [0:inf);   // the same three at z-
+    parameter real ga1_m    = 20.0     from [0:inf);
+    parameter real ga1_knee_m = 2e-6   from (0:inf);
 
     // stage B at the code being run, stage C and the output mirror
     parameter real gmb      = 12.6e-6  from [0:inf);
@@ -68,13 +70,14 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real cvmidf   = 20e-12   from (0:inf);
     parameter real ckick    = 0.3e-12  from [0:inf);
     parameter real rkick    = 10e3     from (0:inf);   // kick switches' on resistance
+    parameter real rkick_b  = 50e3     from (0:inf);   // spreads the kick step over 15 ns
 
     // ------------------------------------------------------------------------
     // Internal quantities
     // ------------------------------------------------------------------------
     real vdd, pd_on, kick_on, bias_on;
-    real iref_in, vz, vd, gma1, gma, ia1, iint, ivi, vpre;
-    real ia, ib, iw, isense, irect_in, ifilt, iwin, target, ref, low, high;
+    real iref_in, vz, vd, gma1, gma, gma_m, ia1, iint, ivi, vpre;
+    real ia, ia_m, ib, iw, isense, irect_in, ifilt, iwin, target, ref, low, high;
     real tpole, twin, csrc, csink;
 
     // smooth |v|, max(v, 0) and a logistic step, so that every branch stays continuous
@@ -120,7 +123,8 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         // kick: both integrators held at VMID, then a charge step into z
         I(z, vmid) <+ kick_on * V(z, vmid) / rkick;
         I(x, vmid) <+ kick_on * V(x, vmid) / rkick;
-        I(z, vss)  <+ ckick * ddt(V(z, vss) - vdd * (1 - kick_on));
+        I(kick_b, vss) <+ (V(kick_b, vss) - vdd * (1 - kick_on)) / rkick_b;
+        I(kick_b, z)   <+ ckick * ddt(V(kick_b, z));
 
         // stage A's reference, VMID through a low-pass that is shorted while kicked
         I(vmid, vmidf)  <+ V(vmid, vmidf) * (1 / rvmidf + kick_on / rkick);
@@ -165,13 +169,15 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         ia1  = smooth_pos(bias_on * (iint + iboost) - kprop * ifilt, 5e-9);
         gma1 = ga1 * ia1 / (1 + ia1 / ga1_knee);
         gma  = bias_on * gma0 + gma1;
+        gma_m = bias_on * gma0_m + ga1_m * ia1 / (1 + ia1 / ga1_knee_m);
 
         // ---------------------------------------------------------------- stage A
         // senses VMID - x, drives -gmA v(x) into z and +gmA v(x) into x
         vd   = V(vmidf, x);
         ia   = gma * vla * tanh(vd / vla);
+        ia_m = gma_m * vla * tanh(vd / vla);
         I(vss, z) <+ ia;
-        I(x, vss) <+ kzm * ia;
+        I(x, vss) <+ ia_m;
 
         // ---------------------------------------------------------------- window
         // Continuous Schmitt trigger: the thresholds widen with the output

@@ -24,4 +24,8 @@ Cw1 iout vss 100f
 Cw2 vout_i vss 50f
 Cw3 vout_q vss 50f
 Cw4 amp_ok vss 5f
+Cw5 pd vss 5f
+Cw6 kick vss 5f
+Cw7 pd_b vss 2f
+Cw8 kick_b vss 2f
 .ends

@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_params.py : model parameters from block benches at the corner
+# =============================================================================
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "trim"))
+
+from quadsrc_trim import CODE_MAX, DEFAULT_CODE  # noqa: E402
+
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+OMEGA  = 2 * math.pi * 100e3          # admittances are read at the tone
+
+# the loop's currents at which stage A is measured, and the one for its
+# output admittance and large-signal shape
+A1_TAILS   = (0.0, 0.2e-6, 0.4e-6, 0.6e-6, 0.8e-6, 1.0e-6, 1.2e-6, 1.6e-6)
+A1_NOMINAL = 3                         # index into A1_TAILS
+STEPS      = (30e-3, 60e-3)            # DC input steps, both signs
+SENSE_PEAK = 10e-6 / 32                # sense leg at 10 uA peak out
+VC_HOLD    = 0.8                       # integrator node while its currents are read
+VC_TOP     = 1.6                       # V-to-I sweep, below the lowest supply
+VC_STEP    = 0.05
+BITS       = CODE_MAX.bit_length()
+
+
+# ---------------------------------------------------------------- ngspice
+def ngspice(name, title, body, workdir):
+    """Runs one deck in workdir and returns its log; exits on an error."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"{name} : {title}\n{body}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                         capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = run.stdout + run.stderr
+    (workdir / f"{name}.log").write_text(f"{log}\n* ngspice CPU time {cpu:.1f} s\n")
+    if run.returncode != 0:
+        sys.exit(f"{name}: ngspice exit {run.returncode}, see {name}.log")
+    return log
+
+
+def figures(log, name):
+    """Every 'key = value' line that the deck echoed, as floats."""
+    found = {}
+    for key, value in re.findall(rf"^([a-z0-9_]+) = {NUMBER}$", log,
+                                 flags=re.MULTILINE):
+        found[key] = float(value)
+    return found
+
+
+def need(found, keys, name):
+    missing = [key for key in keys if key not in found]
+    if missing:
+        sys.exit(f"{name}: no value for {', '.join(missing[:4])}, see {name}.log")
+    return [found[key] for key in keys]
+
+
+def bit_nodes(code):
+    return " ".join("vdda" if code >> bit & 1 else "0" for bit in range(BITS))
+
+
+def supply(header_text):
+    """VDDA of the header, as signoff writes it."""
+    match = re.search(r"^\.param vdd\s*=\s*" + NUMBER + r"\s*$", header_text,
+                      flags=re.MULTILINE)
+    if not match:
+        sys.exit("no .param vdd in the header")
+    return float(match.group(1))
+
+
+def header_and_cells(header_text):
+    return f"{header_text}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+# ---------------------------------------------------------------- blocks deck
+def blocks_deck():
+    """Core, stages A, B and C, output mirror and buffer, each on its own.
+
+    Every stage runs from the kit's bias or trim loop, inputs and outputs
+    at VMID. Admittances are read at 100 kHz and large-signal shapes from
+    DC steps of the input. Stage A's tail and stage B's code change by
+    alter between runs, which leaves the kit's models alone."""
+    low, high = STEPS
+    lines = ["* ---------------------------------------------------------------- supplies",
+             "vdda  vdda   0  {vdd}",
+             "vm    vm     0  {vdd/2}",
+             "vpd   pd     0  0",
+             "vpdb  pd_b   0  {vdd}",
+             "vkick kick   0  0",
+             "vkb   kick_b 0  {vdd}",
+             "",
+             "* ---------------------------------------------------------------- core",
+             "xcz  cz1 cx1 vm cf1 kick kick_b 0 core",
+             "vcz  cz1 vm dc 0 ac 1",
+             "vcx1 cx1 vm 0",
+             "xcx  cz2 cx2 vm cf2 kick kick_b 0 core",
+             "vcz2 cz2 vm 0",
+             "vcx  cx2 vm dc 0 ac 1",
+             "",
+             "* ---------------------------------------------------------------- bias",
+             "* equal outputs of one bias: A0 of the three stage A instances, stage C,",
+             "* the mirror and the buffer",
+             "iref 0 ref 1u",
+             "xbias ref a0g cbias obias a0z fbias a0x pd pd_b vdda 0 bias",
+             "",
+             "* ---------------------------------------------------------------- stage A",
+             "* gm and input admittance, then the output admittance at z+ and at z-",
+             f"ia1g vdda a1g {A1_TAILS[A1_NOMINAL]:g}",
+             "xag  vm nag zpg zmg a0g a1g vdda 0 gm_a",
+             "vnag nag vm dc 0 ac 1",
+             "vzpg zpg vm 0",
+             "vzmg zmg vm 0",
+             f"ia1z vdda a1z {A1_TAILS[A1_NOMINAL]:g}",
+             "xaz  vm vm zpz zmz a0z a1z vdda 0 gm_a",
+             "vzpz zpz vm dc 0 ac 1",
+             "vzmz zmz vm 0",
+             f"ia1x vdda a1x {A1_TAILS[A1_NOMINAL]:g}",
+             "xax  vm vm zpx zmx a0x a1x vdda 0 gm_a",
+             "vzpx zpx vm 0",
+             "vzmx zmx vm dc 0 ac 1",
+             "",
+             "* ---------------------------------------------------------------- stage B",
+             "* output admittance at x and input admittance at z"]
+    for name, z, x in (("o", "0", "dc 0 ac 1"), ("i", "dc 0 ac 1", "0")):
+        lines += [f"xdac{name} tb{name} {bit_nodes(DEFAULT_CODE)} pd pd_b vdda 0 trimdac",
+                  f"xb{name} zb{name} vm xb{name} wb{name} tb{name} vdda 0 gm_b",
+                  f"vzb{name} zb{name} vm {z}",
+                  f"vxb{name} xb{name} vm {x}",
+                  f"vwb{name} wb{name} vm 0"]
+
+    lines += ["", "* ---------------------------------------------------------------- stage C, mirror, buffer",
+              "xc   vm wc wc omn omp cbias vdda 0 gm_c",
+              "vwc  wc vm dc 0 ac 1",
+              "xm   omn omp iom ism obias pd pd_b vdda 0 outmirror",
+              "viom iom vm 0",
+              "vism ism vm 0",
+              "xf   fin fout fout fbias vdda 0 buffer",
+              "vfin fin vm dc 0 ac 1"]
+
+    probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))",
+              "gc1": "real(i(vcz))", "gc2": "real(i(vcx))",
+              "aoz_g": "real(i(vzpz))", "aoz_c": "imag(i(vzpz))",
+              "aox_g": "real(i(vzmx))", "aox_c": "imag(i(vzmx))",
+              "ain_c": "imag(i(vnag))",
+              "bo_g": "real(i(vxbo))", "bo_c": "imag(i(vxbo))",
+              "bi_c": "imag(i(vzbi))",
+              "c_w": "real(i(vwc))", "c_out": "real(i(viom))",
+              "c_sense": "real(i(vism))",
+              "f_c": "imag(i(vfin))"}
+
+    lines += ["", ".control", "set num_threads=1", "option itl2=400",
+              "ac lin 1 100k 100k"]
+    for key, expression in probes.items():
+        lines += [f"let p_{key} = {expression}", f'echo "{key} = $&p_{key}"']
+
+    # stage A against its tail, then its large-signal steps at the nominal tail
+    for index, tail in enumerate(A1_TAILS):
+        lines += [f"alter ia1g dc = {tail:g}",
+                  "ac lin 1 100k 100k",
+                  f"let a_zp = real(i(vzpg))", f'echo "a_zp{index} = $&a_zp"',
+                  f"let a_zm = real(i(vzmg))", f'echo "a_zm{index} = $&a_zm"']
+    lines += [f"alter ia1g dc = {A1_TAILS[A1_NOMINAL]:g}",
+              f"dc vnag {-high:g} {high:g} {high - low:g}",
+              "let s_a = i(vzpg)", 'echo "a_steps = $&s_a"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def codes_deck(codes, vdd):
+    """Trim loop and stage B alone, the code set by alter between runs.
+
+    Stage B senses z against VMID, and its outputs x and w are held at
+    VMID. The bits come from VDDA or VSS as the level shifters give them."""
+    low, high = STEPS
+    lines = ["vdda  vdda   0  {vdd}",
+             "vm    vm     0  {vdd/2}",
+             "vpd   pd     0  0",
+             "vpdb  pd_b   0  {vdd}",
+             f"xdac  ib {' '.join(f'b{bit}' for bit in range(BITS))} pd pd_b vdda 0 trimdac",
+             "xb    z vm x w ib vdda 0 gm_b",
+             "vz    z vm dc 0 ac 1",
+             "vx    x vm 0",
+             "vw    w vm 0"]
+    lines += [f"vb{bit}   b{bit} 0 0" for bit in range(BITS)]
+    lines += ["", ".control", "set num_threads=1", "option itl2=400"]
+    for code in codes:
+        for bit in range(BITS):
+            lines += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0:g}"]
+        lines += ["ac lin 1 100k 100k",
+                  "let b_x = real(i(vx))", f'echo "b_x{code} = $&b_x"',
+                  "let b_w = real(i(vw))", f'echo "b_w{code} = $&b_w"',
+                  f"dc vz {-high:g} {high:g} {high - low:g}",
+                  "let s_b = i(vx)", f'echo "b_steps{code} = $&s_b"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- loop deck
+def loop_deck():
+    """Amplitude loop with stage A as its load, its integrator node held.
+
+    Instance s gives the reference, the V-to-I with its boost (DC sweep of
+    the held node), the integrator's capacitance, the DC servo's loading at
+    x, and in a transient of a 100 kHz sense current the rectifier's mean.
+    Instance g gives the ripple pole, on a DC sense current at the mean of
+    the sine. Instance p is kicked and gives the preset."""
+    lines = ["vdda  vdda   0  {vdd}",
+             "vm    vm     0  {vdd/2}",
+             "vpd   pd     0  0",
+             "vpdb  pd_b   0  {vdd}",
+             "vk0   k0     0  0",
+             "vkb0  kb0    0  {vdd}",
+             "vk1   k1     0  {vdd}",
+             "vkb1  kb1    0  0"]
+    sources = {"s": f"dc 0 sin(0 {SENSE_PEAK:g} 100k)",
+               "g": f"dc {SENSE_PEAK * 2 / math.pi:g} ac 1",
+               "p": "dc 0"}
+    holds = {"s": f"dc {VC_HOLD:g} ac 1", "g": f"dc {VC_HOLD:g}", "p": None}
+    for name in ("s", "g", "p"):
+        kick, kick_b = ("k1", "kb1") if name == "p" else ("k0", "kb0")
+        lines += ["",
+                  f"ir{name} 0 r{name} 1u",
+                  f"xb{name} r{name} a0{name} m{name}2 m{name}3 ag{name} m{name}5 m{name}6 "
+                  "pd pd_b vdda 0 bias",
+                  f"xl{name} vm vm lz{name} lx{name} a0{name} a1{name} vdda 0 gm_a",
+                  f"vlz{name} lz{name} vm 0",
+                  f"vlx{name} lx{name} vm 0",
+                  f"vma{name} s1{name} a1{name} 0",
+                  f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
+                  f"x{name} vdda 0 agc",
+                  f"is{name} 0 is{name} {sources[name]}",
+                  f"vx{name} x{name} vm dc 0 {'ac 1' if name == 's' else ''}"]
+        if holds[name]:
+            lines += [f"vch{name} xg{name}.c 0 {holds[name]}"]
+
+    lines += ["", ".control", "set num_threads=1",
+              "op",
+              "let ref = i(vchs)", 'echo "ref = $&ref"',
+              "let a1_mid = i(vmas)", 'echo "a1_mid = $&a1_mid"',
+              "let vpre = v(xgp.c)", 'echo "vpre = $&vpre"',
+              f"dc vchs 0 {VC_TOP:g} {VC_STEP:g}",
+              "let sweep = i(vmas)", 'echo "vi_sweep = $&sweep"',
+              "ac dec 20 100 1meg",
+              "let hc = mag(i(vchg))",
+              "let yc = imag(i(vchs))",
+              "let yxg = real(i(vxs))",
+              "let yxc = imag(i(vxs))",
+              'echo "ac_freq = $&frequency"',
+              'echo "ac_hc = $&hc"',
+              "meas ac cint_y find yc at=1k", 'echo "cint_y = $&cint_y"',
+              "meas ac servo_g find yxg at=100k", 'echo "servo_g = $&servo_g"',
+              "meas ac servo_c find yxc at=100k", 'echo "servo_c = $&servo_c"',
+              "tran 100n 120u 0 100n",
+              "meas tran sine_c avg i(vchs) from=40u to=120u",
+              "meas tran sine_a avg i(vmas) from=40u to=120u",
+              'echo "sine_c = $&sine_c"', 'echo "sine_a = $&sine_a"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- fits
+def large_signal_range(gm, low, high):
+    """Linear range vl of i = gm vl tanh(v/vl) from the odd currents at
+    the two steps, through the cubic term of their odd fit."""
+    step_low, step_high = STEPS
+    rest_low = low - gm * step_low
+    rest_high = high - gm * step_high
+    det = step_low ** 3 * step_high ** 5 - step_high ** 3 * step_low ** 5
+    g3 = (rest_low * step_high ** 5 - rest_high * step_low ** 5) / det
+    # a pair that does not compress is linear to well past its swing
+    if g3 >= 0:
+        return 1.0
+    return math.sqrt(-gm / (3 * g3))
+
+
+def slice_law(gms):
+    """Slice A0's gm, and gm1 = ga1 I / (1 + I / knee) of slice A1, from
+    stage A's gm at each of the loop's currents. I / gm1 is a straight
+    line in I."""
+    xs = [tail for tail in A1_TAILS if tail > 0]
+    ys = [tail / (gm - gms[0]) for tail, gm in zip(A1_TAILS, gms) if tail > 0]
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) \
+        / sum((x - mean_x) ** 2 for x in xs)
+    intercept = mean_y - slope * mean_x
+    if intercept <= 0 or slope <= 0:
+        sys.exit("blocks: stage A's gm does not follow its tail, see blocks.log")
+    return gms[0], 1 / intercept, intercept / slope
+
+
+def odd_parts(values):
+    """Odd parts at the two steps, sweep points -60, -30, 0, 30, 60 mV."""
+    if len(values) != 5:
+        raise ValueError("five sweep points expected")
+    return abs(values[3] - values[1]) / 2, abs(values[4] - values[0]) / 2
+
+
+def vector(log, key):
+    match = re.search(rf'^"?{key} = ([^"\n]*)"?$', log, flags=re.MULTILINE)
+    if not match:
+        return None
+    return [float(value) for value in match.group(1).split()]
+
+
+def block_parameters(header_text, workdir, codes):
+    """Runs both decks and returns the model's parameters, with stage B's
+    gm and range at each code under 'codes'."""
+    name = "blocks"
+    log = ngspice(name, "core, stages, mirror and buffer alone",
+                  header_and_cells(header_text) + blocks_deck(), workdir)
+    found = figures(log, name)
+    keys = ["c1", "c2", "gc1", "gc2", "aoz_g", "aoz_c", "aox_g", "aox_c",
+            "ain_c", "bo_g", "bo_c", "bi_c", "c_w", "c_out", "c_sense", "f_c"]
+    values = dict(zip(keys, need(found, keys, name)))
+    a_zp = need(found, [f"a_zp{i}" for i in range(len(A1_TAILS))], name)
+    a_zm = need(found, [f"a_zm{i}" for i in range(len(A1_TAILS))], name)
+    a_steps = vector(log, "a_steps")
+    if a_steps is None or len(a_steps) != 5:
+        sys.exit(f"{name}: no stage A steps, see {name}.log")
+
+    loop = ngspice("loop", "amplitude loop alone",
+                   header_and_cells(header_text) + loop_deck(), workdir)
+    loop_found = figures(loop, "loop")
+    ref, a1_mid, vpre, cint_y, servo_g, servo_c, sine_c, sine_a = need(
+        loop_found, ["ref", "a1_mid", "vpre", "cint_y", "servo_g", "servo_c",
+                     "sine_c", "sine_a"], "loop")
+    sweep = vector(loop, "vi_sweep")
+    frequency = vector(loop, "ac_freq")
+    hc = vector(loop, "ac_hc")
+    if not sweep or not frequency or not hc or len(frequency) != len(hc):
+        sys.exit("loop: sweep or AC vectors missing, see loop.log")
+
+    params = {}
+
+    # passives with every stage's loading at z and x
+    params["c1"] = (abs(values["c1"]) + abs(values["aoz_c"]) + abs(values["bi_c"])
+                    + abs(values["f_c"])) / OMEGA
+    params["c2"] = (abs(values["c2"]) + abs(values["aox_c"]) + abs(values["ain_c"])
+                    + abs(values["bo_c"]) + abs(values["f_c"]) + abs(servo_c)) / OMEGA
+    params["r"] = 1 / abs(values["gc2"])
+    params["gz"] = abs(values["gc1"]) + abs(values["aoz_g"])
+    params["gx"] = abs(values["aox_g"]) + abs(values["bo_g"]) + abs(servo_g)
+
+    # stage A against the loop's current
+    gm_zp = [abs(value) for value in a_zp]
+    gm_zm = [abs(value) for value in a_zm]
+    for suffix, gms in (("", gm_zp), ("_m", gm_zm)):
+        params["gma0" + suffix], params["ga1" + suffix], \
+            params["ga1_knee" + suffix] = slice_law(gms)
+    low, high = odd_parts(a_steps)
+    params["vla"] = large_signal_range(gm_zp[A1_NOMINAL], low, high)
+
+    # stage C and the mirror, per ampere into w
+    params["kout"] = abs(values["c_out"]) / abs(values["c_w"])
+    params["ksense"] = abs(values["c_sense"]) / abs(values["c_w"])
+
+    # amplitude loop
+    if ref <= 0:
+        sys.exit("loop: the integrator's reference does not source current")
+    params["kref"] = ref / 1e-6
+    dc_gain_c = hc[0]
+    corner = next((f for f, h in zip(frequency, hc) if h < dc_gain_c / math.sqrt(2)),
+                  None)
+    if corner is None:
+        sys.exit("loop: no ripple pole below 1 MHz, see loop.log")
+    params["fpole"] = corner
+    mean_abs = SENSE_PEAK * 2 / math.pi
+    rect_a = (a1_mid - sine_a) / mean_abs
+    rect_c = (ref - sine_c) / mean_abs
+    if rect_a <= 0 or rect_c <= 0:
+        sys.exit("loop: the rectifier does not respond to the sense current")
+    params["krect"] = rect_a
+    params["kprop"] = 1.0
+    params["kint"] = rect_c / rect_a
+    params["cint"] = abs(cint_y) / (2 * math.pi * 1e3)
+
+    # V-to-I: boost at 0 V, clamp at the top, square law between
+    volts = [VC_STEP * step for step in range(len(sweep))]
+    boost = sweep[0]
+    clamp = max(sweep) - boost
+    points = [(volt, current - boost) for volt, current in zip(volts, sweep)
+              if 0.1 * clamp < current - boost < 0.6 * clamp]
+    if len(points) < 2 or clamp <= 0:
+        sys.exit("loop: the V-to-I has no square-law range, see loop.log")
+    (v1, i1), (v2, i2) = points[0], points[-1]
+    root1, root2 = math.sqrt(i1), math.sqrt(i2)
+    kvi = ((root2 - root1) / (v2 - v1)) ** 2
+    params["kvi"] = kvi
+    params["vvi"] = v1 - root1 / math.sqrt(kvi)
+    params["iclamp"] = clamp
+    params["iboost"] = boost
+    params["kpre"] = kvi * max(vpre - params["vvi"], 0) ** 2 / 1e-6
+
+    name = "codes"
+    log = ngspice(name, "trim loop and stage B at each code",
+                  header_and_cells(header_text) + codes_deck(codes, supply(header_text)),
+                  workdir)
+    found = figures(log, name)
+    b_x = need(found, [f"b_x{code}" for code in codes], name)
+    b_w = need(found, [f"b_w{code}" for code in codes], name)
+    per_code = {}
+    for code, x, w in zip(codes, b_x, b_w):
+        steps = vector(log, f"b_steps{code}")
+        if steps is None or len(steps) != 5:
+            sys.exit(f"{name}: no stage B steps at code {code}, see {name}.log")
+        low, high = odd_parts(steps)
+        per_code[code] = {"gmb": abs(x), "vlb": large_signal_range(abs(x), low, high),
+                          "kw": abs(w) / abs(x)}
+    params["codes"] = per_code
+    return params
+
+
+def card(params, code, name="quadsrc_core_model"):
+    """The .model card of the model at one code."""
+    values = {key: value for key, value in params.items() if key != "codes"}
+    values.update(params["codes"][code])
+    body = "\n".join(f"+ {key:<9}= {value:.6g}" for key, value in sorted(values.items()))
+    return f".model {name} quadsrc_core\n{body}\n"
