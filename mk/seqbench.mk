@@ -1,0 +1,10 @@
+# =============================================================================
+# seqbench.mk : sequencer reset test and sequences on the model
+# =============================================================================
+
+.PHONY: seqbench
+
+# Runs outside signoff with the kit's typical models, in build/seqbench, and
+# fails on any unknown output or failed check.
+seqbench: cosim model $(BUILD)/netlist/levelshift.spice
+	python3 bench/seqbench_run.py --gate
