@@ -821,9 +821,10 @@ run.
 The sequencer runs from CLK on VDDD. RST_N low, or EN low, asserts pd and
 kick at once, without a clock edge, so power-down takes effect even when the
 controller stops CLK in the same cycle as it lowers EN. When EN rises the
-sequencer releases pd on the next clock, counts 32 clocks while the bias
-starts, then releases kick. READY rises once amp_ok has been high for 64
-consecutive clocks, and any drop of amp_ok restarts the count. FAULT rises
+sequencer releases pd on the third clock edge, since EN's release passes a
+two-flop synchroniser, counts 32 clocks while the bias starts, then releases
+kick. READY rises once amp_ok has been high for 64 consecutive clocks, and
+any drop of amp_ok restarts the count. FAULT rises
 if READY has not risen 1000 clocks after the kick; the oscillator keeps
 running. pd and kick reach VDDA through level shifters that hold both
 asserted while VDDD is absent.
@@ -839,9 +840,10 @@ together.
 Start-up and power-down figures are as follows, on commit 4f90ff9, with
 gm_a extracted and every other block on its schematic, from
 ``signoff sim signoff/quadsrc.toml BENCH --corner CORNER``. Times are from
-the power-down release, which the sequencer makes on the first clock after
-EN rises at 2 us. The powerdown bench runs at the corner's own temperature
-and again at 85 C, and drops EN at 300 us, after the amplitude has settled.
+the power-down release, which the sequencer makes on the third clock edge
+after EN rises at 2 us. The powerdown bench runs at the corner's own
+temperature and again at 85 C, and drops EN at 300 us, after the amplitude
+has settled.
 
 .. list-table::
    :header-rows: 1
@@ -892,6 +894,50 @@ Over the eight mismatch samples at tt, the bias starts within 1.09 to
 before the kick's release is 0.87 to 9.16 uA. The IOUT figure after EN
 falls includes the sine's own value at that edge, which reached 10.1 uA in
 the 85 C run at tt.
+
+The sequencer is also checked on its own, by the bench seqbench. Its first
+part is a reset test in Icarus that starts every input and every flop
+unknown, holds RST_N or EN low with and without clock edges, and counts
+every output bit that is unknown or has the wrong value. Its second part
+runs the macro's model (the sequencer in co-simulation, both level shifters
+and the Verilog-A analog part at its typical defaults) through every
+sequence of this section, and counts the checks that fail. After the first
+READY, IREF steps from 1 to 1.4 uA so that amp_ok leaves its window, and
+IREF is absent for the time-out. The clock counts that it checks are given
+in the following table. Counts that start at EN or amp_ok pass a two-flop
+synchroniser and have a tolerance, and counts between two outputs are exact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sequence
+     - clock edges
+     - tolerance
+   * - pd released after EN rises
+     - 3
+     - 1
+   * - kick released after pd
+     - 32
+     - 0
+   * - READY after amp_ok rises, and after it returns
+     - 66
+     - 2
+   * - READY falls after amp_ok falls
+     - 3
+     - 2
+   * - FAULT after the kick's release, IREF absent
+     - 1000
+     - 0
+   * - pd and kick asserted, READY and FAULT low after EN falls, CLK running or stopped
+     - 0, within 100 ns
+     - 0
+
+The bench also checks that pd and kick stay asserted while VDDD is absent,
+with IOUT below 0.5 uA, and that EN high does nothing while CLK is stopped.
+On commit 40560e6, ``signoff sim signoff/quadsrc.toml seqbench --corner tt``
+gave reset_unknowns 0 and failures 0 (49 checks, from the model) in 15 s.
+With the planted logic fault applied to a copy (the settle count not
+restarted when amp_ok drops), the same run gave failures 2.
 
 8 Area
 ======
@@ -946,9 +992,9 @@ The following were not run or not built.
 
 * The blocks other than gm_a are not drawn, so their parasitics are
   estimates.
-* The Verilog-A model, the sequencer's self-checking bench, its reset test
-  and its OpenROAD flow are not built, and their rows stand open in
-  signoff/pending, as do the planted faults in the model and the logic.
+* The model's comparison with the transistors, the sequencer's OpenROAD
+  flow and the planted fault in the model are not built, and their rows
+  stand open in signoff/pending.
 
 10 Crossings
 ============

@@ -145,7 +145,9 @@ and fast corners) and `make crossings` (each block's shortest bench at the
 crossings of process, supply, temperature and passives that the
 specification's ranges allow, from the configurations in signoff/crossings/).
 `make layout` draws gm_a into build/gds/gm_a.gds, and `make layout-png`
-renders doc/gm_a_layout.png from it.
+renders doc/gm_a_layout.png from it. `make seqbench` runs the sequencer's
+reset test in Icarus and its sequences on the model outside signoff, with
+the kit's typical models, and fails on any unknown output or failed check.
 
 ## 4 Trim
 
