@@ -13,64 +13,65 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     electrical z, x, vmidf, bias, rect, win, c, ok, kick_b;
 
     // ------------------------------------------------------------------------
-    // Parameters, typical design values
+    // Parameters, typical values from the block benches at tt
     // ------------------------------------------------------------------------
     // passives at z and x, with every stage's loading
-    parameter real c1       = 20.4e-12 from (0:inf);   // total at z
-    parameter real c2       = 20.6e-12 from (0:inf);   // total at x
-    parameter real r        = 80e3     from (0:inf);
-    parameter real gz       = 20e-9    from [0:inf);   // conductance at z besides C1
-    parameter real gx       = 40e-9    from [0:inf);   // conductance at x besides R
+    parameter real c1         = 19.74e-12 from (0:inf);   // total at z
+    parameter real c2         = 19.63e-12 from (0:inf);   // total at x
+    parameter real r          = 73.56e3   from (0:inf);
+    parameter real gz         = 88e-9     from [0:inf);   // conductance at z besides C1
+    parameter real gx         = 192e-9    from [0:inf);   // conductance at x besides R
 
     // stage A: slice A0 from the bias, slice A1 from the loop's current
-    parameter real gma0     = 10.5e-6  from [0:inf);
-    parameter real ga1      = 20.0     from [0:inf);   // gm of A1 per ampere of tail, at low current
-    parameter real ga1_knee = 2e-6     from (0:inf);   // tail current at which A1's gm/I halves
-    parameter real vla      = 60e-3    from (0:inf);   // linear range, i = gm vl tanh(v/vl)
-    parameter real gma0_m   = 10.5e-6  from [0:inf);   // the same three at z-
-    parameter real ga1_m    = 20.0     from [0:inf);
-    parameter real ga1_knee_m = 2e-6   from (0:inf);
+    parameter real gma0       = 9.733e-6  from [0:inf);
+    parameter real ga1        = 11.02     from [0:inf);   // gm of A1 per ampere of tail, at low current
+    parameter real ga1_knee   = 3.271e-6  from (0:inf);   // tail current at which A1's gm/I halves
+    parameter real gma0_m     = 9.661e-6  from [0:inf);   // the same three at z-
+    parameter real ga1_m      = 11.01     from [0:inf);
+    parameter real ga1_knee_m = 3.176e-6  from (0:inf);
+    parameter real vla        = 127.3e-3  from (0:inf);   // linear range, i = gm vl tanh(v/vl)
 
     // stage B at the code being run, stage C and the output mirror
-    parameter real gmb      = 12.6e-6  from [0:inf);
-    parameter real vlb      = 60e-3    from (0:inf);
-    parameter real kw       = 1.0      from (0:inf);   // B's current into w over its current into x
-    parameter real kout     = 32.0     from [0:inf);   // IOUT over the current into w
-    parameter real ksense   = 1.0      from [0:inf);   // sense leg over the current into w
-    parameter real gout     = 2e-9     from [0:inf);   // output conductance at IOUT
-    parameter real iout_dc  = 0.0;                     // output DC offset current
+    parameter real gmb        = 10.92e-6  from [0:inf);
+    parameter real vlb        = 105.5e-3  from (0:inf);
+    parameter real kw         = 1.007     from (0:inf);   // B's current into w over its current into x
+    parameter real kout       = 31.41     from [0:inf);   // IOUT over the current into w
+    parameter real ksense     = 0.9817    from [0:inf);   // sense leg over the current into w
+    parameter real gout       = 2e-9      from [0:inf);   // output conductance at IOUT
+    parameter real iout_dc    = 0.0;                      // output DC offset current
 
     // amplitude loop
-    parameter real krect    = 1.15     from (0:inf);   // mean rectified current over mean |isense|
-    parameter real fpole    = 25e3     from (0:inf);   // ripple pole
-    parameter real kint     = 0.1      from [0:inf);   // integral path's share of the rectified current
-    parameter real kref     = 0.023    from [0:inf);   // integrator reference per ampere of IREF
-    parameter real cint     = 27e-12   from (0:inf);
-    parameter real kvi      = 4e-6     from (0:inf);   // V-to-I, i = kvi (v - vvi)^2
-    parameter real vvi      = 0.5;
-    parameter real iclamp   = 1.25e-6  from (0:inf);
-    parameter real iboost   = 0.17e-6  from [0:inf);   // bias share of the A1 tail
-    parameter real kprop    = 1.0      from [0:inf);   // proportional sink per rectified current
-    parameter real kpre     = 0.45     from [0:inf);   // preset V-to-I current per ampere of IREF
+    parameter real krect      = 1.021     from (0:inf);   // mean rectified current over mean |isense|
+    parameter real fpole      = 70.79e3   from (0:inf);   // ripple pole
+    parameter real kint       = 0.1021    from [0:inf);   // integral path's share of the rectified current
+    parameter real kref       = 0.02167   from [0:inf);   // integrator reference per ampere of IREF
+    parameter real cint       = 23.40e-12 from (0:inf);
+    parameter real kvi        = 3.731e-6  from (0:inf);   // V-to-I, i = kvi (v - vvi)^2
+    parameter real vvi        = 0.519;
+    parameter real iclamp     = 1.223e-6  from (0:inf);
+    parameter real iboost     = 155.9e-9  from [0:inf);   // bias share of the A1 tail
+    parameter real kprop      = 1.0       from [0:inf);   // proportional sink per rectified current
+    parameter real kpre       = 0.4527    from [0:inf);   // preset V-to-I current per ampere of IREF
 
     // window comparator on the filtered rectified current
-    parameter real win_low  = 0.90;
-    parameter real win_high = 1.10;
-    parameter real win_hyst = 0.05;
-    parameter real fwin     = 10e3     from (0:inf);   // averaging of the window's inputs
+    parameter real win_low    = 0.90;
+    parameter real win_high   = 1.10;
+    parameter real win_hyst   = 0.05;
+    parameter real kwin       = 10.0      from (0:inf);   // window reference over the integrator's
+    parameter real fwin       = 10e3      from (0:inf);   // averaging of the window's inputs
 
     // bias, supply and pins
-    parameter real tbias    = 5e-6     from (0:inf);
-    parameter real idd      = 60e-6    from [0:inf);
-    parameter real riref    = 500e3    from (0:inf);   // IREF input, a diode seen as a resistor
-    parameter real rbuf     = 200      from (0:inf);   // buffer output resistance
-    parameter real vos_i    = 0.0;
-    parameter real vos_q    = 0.0;
-    parameter real rvmidf   = 1e6      from (0:inf);
-    parameter real cvmidf   = 20e-12   from (0:inf);
-    parameter real ckick    = 0.3e-12  from [0:inf);
-    parameter real rkick    = 10e3     from (0:inf);   // kick switches' on resistance
-    parameter real rkick_b  = 50e3     from (0:inf);   // spreads the kick step over 15 ns
+    parameter real tbias      = 5e-6      from (0:inf);
+    parameter real idd        = 56e-6     from [0:inf);
+    parameter real riref      = 500e3     from (0:inf);   // IREF input, a diode seen as a resistor
+    parameter real rbuf       = 200       from (0:inf);   // buffer output resistance
+    parameter real vos_i      = 0.0;
+    parameter real vos_q      = 0.0;
+    parameter real rvmidf     = 1e6       from (0:inf);
+    parameter real cvmidf     = 20e-12    from (0:inf);
+    parameter real ckick      = 0.3e-12   from [0:inf);
+    parameter real rkick      = 10e3      from (0:inf);   // kick switches' on resistance
+    parameter real rkick_b    = 50e3      from (0:inf);   // spreads the kick step over 15 ns
 
     // ------------------------------------------------------------------------
     // Internal quantities
@@ -186,7 +187,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(win, vss) <+ 1e-6 * twin * ddt(V(win, vss));
         I(win, vss) <+ 1e-6 * (V(win, vss) - V(rect, vss));
         iwin   = V(win, vss) * 1e-6;
-        ref    = kref * iref_in / kint;
+        ref    = kwin * kref * iref_in;
         low    = (win_low - win_hyst * V(ok, vss)) * ref;
         high   = (win_high + win_hyst * V(ok, vss)) * ref;
         target = (1 - kick_on) * bias_on
