@@ -53,8 +53,10 @@ clean:
 	rm -rf $(BUILD)
 
 # ---------------------------------------------------------------- main job
-# whole circuit at typical, schematic, with the plot of its outputs
+# whole circuit at typical, tone and wake-up, with the plots of both
 main: all venv
-	signoff sim signoff/quadsrc.toml tone --corner tt --samples 0 --out $(BUILD)/main
+	signoff sim signoff/quadsrc.toml tone wake --corner tt --samples 0 --out $(BUILD)/main
 	$(PYTHON) doc/plot_tone.py $(BUILD)/main/spec/tone/tt/tone.dat doc/tone_tt.png \
 	  "quadsrc at tt, gm_a extracted, other blocks schematic (make main)"
+	$(PYTHON) doc/plot_wake.py $(BUILD)/main/spec/wake/tt/wake.dat doc/wake_tt.png \
+	  "quadsrc wake-up at tt, gm_a extracted, other blocks schematic (make main)"
