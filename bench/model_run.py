@@ -111,16 +111,22 @@ def curve_deck(params, codes):
                   f"rsh{code} e{code} m{code} 100k",
                   f"ci{code} i{code} 0 1p",
                   f"cq{code} q{code} 0 1p"]
+    # The model runs on to 800 us, so that the nine crossings fit down to
+    # 25 kHz. A failed measure keeps its old value, so both times are
+    # cleared before each code and a code without them prints nothing.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "tran 20n 560u 0 50n"]
+              "tran 20n 800u 0 50n"]
     for code in codes:
         lines += [f"let vi = v(i{code}) - v(m{code})",
-                  "meas tran vi_mean avg vi from=400u to=560u",
+                  "meas tran vi_mean avg vi from=400u to=800u",
                   "let vi = vi - vi_mean",
+                  "let t_first = 0", "let t_last = 0",
                   "meas tran t_first when vi=0 rise=1 td=400u",
                   "meas tran t_last when vi=0 rise=9 td=400u",
-                  "let f = 8 / (t_last - t_first)",
-                  f'echo "model_hz {code} = $&f"']
+                  "if t_last > t_first",
+                  "  let f = 8 / (t_last - t_first)",
+                  f'  echo "model_hz {code} = $&f"',
+                  "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
