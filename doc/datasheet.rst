@@ -58,7 +58,7 @@ The macro has the following pins.
      - common ground
    * - VMID
      - input
-     - mid-supply return, VDDA/2, source resistance 100 ohm (section 6)
+     - mid-supply return, VDDA/2, source resistance 100 ohm (section 7)
    * - IREF
      - input
      - 1 uA bias reference sourced into the pin, shunted to VSS in power-down
@@ -90,7 +90,43 @@ The macro has the following pins.
      - output
      - amplitude not settled within 1000 clocks of the kick
 
-3 Electrical characteristics
+3 Operating conditions
+======================
+
+The macro is specified over the following conditions, which are also the
+conditions of every testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - condition
+   * - VDDA
+     - 1.62 to 1.98 V
+   * - VDDD
+     - 1.62 to 1.98 V, independent of VDDA, and may be absent
+   * - temperature
+     - -20 to 85 C
+   * - VMID
+     - VDDA/2 from a source of at most 100 ohm
+   * - IREF
+     - 1 uA sourced into the pin (bench: 10 Mohm in parallel with 1 pF)
+   * - CLK
+     - 1 MHz, VDDD levels, 5 ns edges, through 50 ohm
+   * - electrode load on IOUT
+     - 1 kohm in series with 47 nF, shunted by 100 kohm to VMID
+   * - VOUT_I and VOUT_Q loads
+     - 1 pF each
+   * - TRIM[5:0]
+     - static while EN is high
+
+The three corners of verification are tt (27 C, 1.8 V), slow (ss, -20 C,
+1.62 V, resistors and capacitors high) and fast (ff, 85 C, 1.98 V,
+resistors and capacitors low). Rows with their own supply and temperature
+points run them at each corner.
+
+4 Electrical characteristics
 ============================
 
 The table below gives every row of the specification, the project's own
@@ -465,7 +501,7 @@ that are not built stand in signoff/pending.
      - 0.2886
      -
 
-4 Amplitude loop
+5 Amplitude loop
 ================
 
 The amplitude loop holds the electrode current by moving the tail current
@@ -543,7 +579,7 @@ mismatch samples where the rows ask for them).
      - 83.5
      - 83.3
 
-5 Output current
+6 Output current
 ================
 
 The electrode current is stage B's output current copied by the push-pull
@@ -657,7 +693,7 @@ returns through it, and the voltage that it leaves on VMID, 1 mV at 10 uA
 through 100 ohm, is in phase with z+. Stage A's quiet VMID keeps it out of
 the quadrature, but C1 still returns to VMID and sees 3 to 5% less swing,
 which raises the frequency by half of that. The trim curve counts this term
-for the bench's 100 ohm (section 6).
+for the bench's 100 ohm (section 7).
 
 The precharge error of the mismatch samples is larger than at the corners
 because their output DC offset reaches 1.7 uA, and the DC servo is still
@@ -672,7 +708,7 @@ is largest there (75 and 49 mV peak at VOUT_I). Code 63 gives 0.77% at
 117.8 kHz and 0.13% at 181 kHz. Neither code 0 is ever picked, since the
 trim needs code 56 or 57 at the slow corner and code 15 at the fast one.
 
-6 Trim
+7 Trim
 ======
 
 The trim DAC is the resistor of stage B's constant-gm loop: 25 fixed
@@ -682,16 +718,16 @@ code. The default code is 43. By the DAC's own law, f proportional to
 R_trim^-1/2, the range is 0.715 to 1.342 of f(43), with steps of 0.56% at
 code 0 and 1.0% at code 63.
 
-The trim bench first simulates the trim loop and stage B alone at all 64
-codes, at the same corner, with stage B's outputs held at VMID. It takes
-stage B's fundamental transconductance at each code's own swing at z (the
-0.31 uA o current over gmB, 12 to 50 mV peak), from the small-signal gm and
-DC steps of 30 and 60 mV each way. The curve file holds f proportional to
-the square root of that gm over 1 - k, where k is VMID's source resistance
-(the fixture's 100 ohm) times the 10 uA electrode peak over the code's
-swing. C1 returns to VMID and sees only 1 - k of the swing (section 5), and
-k grows with gmB from about 3 to 5%. The swing matters because the pair's
-fundamental gm falls 1.5% below its small-signal gm at the low codes.
+The trim bench takes its curve from the model (section 10) at the same
+corner, at 27 C and 1.8 V. It runs the block benches, writes the model's
+parameters for all 64 codes into its run folder, and runs the model alone
+at every code in one simulation, each copy in its own fixture, counting
+eight periods from 400 us of an 800 us run. The model carries stage B's
+large-signal range at each code and C1's return to VMID, through whose
+100 ohm source the electrode current flows, so the curve holds both terms
+that bend the frequency away from the DAC's law (section 6). The curve is
+written in the trim script's curve format (code,freq_hz) and read by the
+script itself, which rejects a curve that does not rise with code.
 
 A transistor run at the default code, at 27 C and 1.8 V, is the tester's
 reading. The trim script scales the curve to it and picks the code, and a
@@ -815,7 +851,7 @@ The law's pick would land about 1.8% high at the slow corner and 2% low at
 the fast one, which is why the trim bench takes its curve from the block
 run.
 
-7 Power-down and wake-up
+8 Power-down and wake-up
 ========================
 
 The sequencer runs from CLK on VDDD. RST_N low, or EN low, asserts pd and
@@ -895,7 +931,16 @@ before the kick's release is 0.87 to 9.16 uA. The IOUT figure after EN
 falls includes the sine's own value at that edge, which reached 10.1 uA in
 the 85 C run at tt.
 
-The sequencer is also checked on its own, by the bench seqbench. Its first
+9 Sequencer logic
+=================
+
+The sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog. Every
+flop clears asynchronously on RST_N or EN low, and the all-zero state is
+OFF, so the outputs are defined from the first instant of reset with or
+without a clock. In every whole-circuit run it runs in Verilator
+co-simulation on VDDD, with kit standard cells driving the level shifters.
+
+The bench seqbench checks the sequencer on its own. Its first
 part is a reset test in Icarus that starts every input and every flop
 unknown, holds RST_N or EN low with and without clock edges, and counts
 every output bit that is unknown or has the wrong value. Its second part
@@ -939,8 +984,154 @@ gave reset_unknowns 0 and failures 0 (49 checks, from the model) in 15 s.
 With the planted logic fault applied to a copy (the settle count not
 restarted when amp_ok drops), the same run gave failures 2.
 
-8 Area
-======
+The sequencer goes through the stock OpenROAD flow scripts on sky130hd by
+one short script, flow/seqflow.tcl (``make flow``, and the bench seqflow
+in CI). Yosys reads the SystemVerilog with its built-in read_slang. The
+flow repairs timing at the slow corner (sky130_fd_sc_hd__ss_100C_1v60) and
+the fast corner (sky130_fd_sc_hd__ff_n40C_1v95), and repairs hold after the
+clock tree with a margin of 0.25 ns. After routing, each corner is timed in
+its own OpenROAD session with only that corner's Liberty loaded and
+parasitics extracted with the kit's OpenRCX rules (maximum RC at slow,
+minimum at fast), with propagated clocks and a derate of 1.05 late and
+0.95 early on cell and net delays. CLK is constrained at 1 MHz. RST_N, EN
+and amp_ok are asynchronous and bounded to 10 ns from the pin with no hold
+check, and the outputs keep 200 ns outside the block. The violation count
+adds the detailed router's DRC errors, the kit's full KLayout DRC deck on
+the final GDS, antenna nets, and slew, capacitance and fanout violations
+at both corners. Results, logs and the GDS stay in the build folder.
+
+The routed sequencer gives the following, from {flow_run}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst slack, setup or hold, over both corners (ns)
+     - {slack} (fast hold, a removal check on the reset tree)
+   * - slow corner, setup and hold slack (ns)
+     - 9.364, 0.934
+   * - fast corner, setup and hold slack (ns)
+     - 9.802, 0.258
+   * - violations: routing DRC, layout DRC, antenna, slew, capacitance and fanout
+     - {violations}
+   * - standard cells, with taps
+     - 187 (25 flip-flops), and 274 fill cells
+   * - cell area, die
+     - 1526 um2 on a die of 60.2 um by 60.2 um (3625 um2)
+   * - wall time
+     - 77 to 81 s on two threads
+
+The setup slacks are set by the 10 ns bound on the asynchronous inputs. The
+register-to-register setup slack is about 996 ns. The slow and fast corner
+figures come from the flow's own report of commit 88b8e23
+(``signoff sim signoff/quadsrc.toml seqflow --corner tt``).
+
+10 Model
+========
+
+The Verilog-A model (module quadsrc_core in model/quadsrc.va, compiled by
+OpenVAF with ``make model``) is the analog part of the macro written as its
+equations. The wrapper spice/quadsrc_model.spice keeps the real sequencer,
+in co-simulation, and the two transistor level shifters around it, so the
+model has the pins of the macro. The model is continuous in time: its
+integrators, filters, the window comparator and the kick are internal
+capacitor nodes and smooth functions.
+
+The oscillator is written as follows, with v(z) and v(x) taken against
+VMID and VMIDF the filtered VMID of stage A.
+
+.. code-block:: text
+
+   C1 dv(z)/dt = iA(VMIDF - v(x))  - gz v(z)
+   C2 dv(x)/dt = iB(v(z)) - iA-(VMIDF - v(x)) - (1/R + gx) v(x)
+   iA  = gmA  vlA tanh(v / vlA),  gmA  = gmA0  + gA1  I_A1 / (1 + I_A1 / Iknee)
+   iA- = gmA- vlA tanh(v / vlA),  gmA- = gmA0- + gA1- I_A1 / (1 + I_A1 / Iknee-)
+   iB  = gmB(code) vlB tanh(v(z) / vlB)
+   IOUT = kout kw iB,   isense = ksense kw iB
+
+The amplitude loop is written as follows.
+
+.. code-block:: text
+
+   tau_p di_f/dt = krect |isense| - i_f                    ripple pole
+   Cint dVc/dt   = kref IREF - kint i_f                    integrator
+   I_int = kvi (Vc - vvi)^2, clamped at Iclamp             V-to-I
+   I_A1  = max(I_int + Iboost - i_f, 0)                     proportional path
+   amp_ok = step(i_w - lo) step(hi - i_w)                   window, i_w filtered
+   lo, hi = (0.90, 1.10) kwin kref IREF, widened to (0.85, 1.15) by amp_ok
+
+While kick is asserted, z and x are held at VMID, VMIDF follows VMID and Vc
+is preset to the voltage at which the V-to-I gives kpre IREF. At the kick's
+release a charge of 0.3 pF times VDDA enters z through 50 kohm. The bias
+comes up with a first-order lag of 5 us after pd falls, and every tail
+follows it.
+
+Every parameter but the last group comes from block benches that the model
+bench (and the trim and drift benches) run through the corner's models at
+the corner being judged, in ngspice with the same cell netlists as the
+whole circuit (gm_a extracted). The parameter file is written into each
+run's own folder. The block benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - parameters
+     - block bench
+   * - C1, C2, R, gz, gx
+     - the core's admittance at z and x at 100 kHz, plus the output
+       admittance of stages A and B, the input admittance of stages A and B
+       and of the buffer, and the DC servo's admittance at x
+   * - gmA0, gA1, Iknee and the same at z-, vlA
+     - stage A from the bias, its A1 tail set to 0 to 1.6 uA by an ideal
+       source, gm at z+ and z- at 100 kHz, and DC input steps of 30 and
+       60 mV at 0.6 uA for the large-signal range
+   * - gmB(code), vlB(code), kw(code)
+     - the trim loop and stage B at each code, gm at x and w at 100 kHz and
+       DC input steps of 30 and 60 mV
+   * - kout, ksense
+     - stage C closing on w, into the output mirror, IOUT and the sense leg
+       held at VMID, at 100 kHz
+   * - kref, kint, krect, tau_p, Cint, kvi, vvi, Iclamp, Iboost, kpre
+     - the amplitude loop with stage A's A1 slice as its load and its
+       integrator node held at 0.8 V: reference current, V-to-I sweep, AC
+       response to the sense current for the ripple pole, a 100 kHz sense
+       current of 0.31 uA peak for the rectifier's mean, and the kicked
+       preset
+   * - window ratios, kwin, bias lag, supply current, buffer resistance
+     - design values of the schematic, not measured
+
+The parameters at the three corners are as follows, from the model bench
+of the CI run of commit {commit}.
+
+{param_table}
+
+The model bench runs the model wrapper and the transistors at the default
+code, in the same fixture, with the same frequency count (eight periods
+from 400 us), and prints the difference as model.freq_err_pct. CLK stops
+after 60 pulses in both runs, once the kick is released, so that the clock
+edges do not take half of the CPU time. The count at tt was the same to
+five digits with the clock running and stopped. The results are as
+follows, from the same CI run.
+
+{compare_table}
+
+The model is lower than the transistors at tt and fast and higher at slow,
+where stage A's z- output gives up to 22% less gm than its z+ output at the
+higher A1 tails. The model therefore carries its own gm law for each
+output. The slow corner's remaining 1.2% is not explained. The excess phase
+of stages A and B at 100 kHz is below 0.2 deg there, and stage A's
+large-signal range is the same at both outputs, so neither accounts for it.
+
+The model leaves out the DC servo, the output DC offset current, the
+buffers' offset and dynamics (a follower with 200 ohm output resistance),
+the supply current's dependence on anything but the bias, and all noise.
+The sequencer bench (section 9) runs the model at its typical defaults,
+which are the tt parameters above.
+
+11 Area
+=======
 
 Transconductor A is drawn in Magic by layout/gm_a.tcl. Its input pairs of
 both slices are interdigitated in common-centroid order with dummy fingers
@@ -953,15 +1144,37 @@ core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
 
 .. image:: gm_a_layout.png
 
-The rest of the macro is not drawn yet. The devices of the whole macro take
-0.036 mm2 (0.031 mm2 of it capacitors), most of it in C1, C2, the loop's MOS
-capacitors and the quiet VMID's filter. That figure is the sum of gate,
-capacitor and resistor areas over the schematic netlists
-(doc/device_area.py, run after ``make all``), so it is a floor for the
-macro's area, which will include spacing, wells and routing.
+The rest of the macro is not drawn yet, so its area is estimated from its
+devices (doc/device_area.py, run after ``make all`` on commit {commit}).
+The devices of the analog part take 0.036 mm2, of which 0.031 mm2 are
+capacitors (C1, C2, the loop's MOS capacitors and the quiet VMID's filter).
+The capacitor arrays are counted with 15% for spacing, and the other
+transistors and resistors with gm_a's own ratio of drawn area to device
+area, 3.89 (1840 um2 drawn for 474 um2 of devices). The sequencer's routed
+die from the flow (section 9) is added as it is. The estimate is given in
+the following table. It leaves out the routing between the blocks and the
+pin ring, and is within the 0.08 mm2 that the plan allows.
 
-9 Verification status
-=====================
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - area (um2)
+   * - gm_a, drawn
+     - 1840
+   * - devices of the analog part, sum of gate, capacitor and resistor areas
+     - 36346
+   * - capacitors among them
+     - 31128
+   * - analog part, estimated (capacitors x 1.15, the rest x 3.89)
+     - 56069
+   * - sequencer, routed die
+     - 3625
+   * - macro, estimated
+     - 59694
+
+12 Verification status
+======================
 
 Every figure in this datasheet comes from ngspice, at the three corners of
 the specification: tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, resistors and
@@ -976,27 +1189,33 @@ cells driving the level shifters.
 The following were run for this release.
 
 * ``signoff run signoff/quadsrc.toml``, every row of the specification and
-  the project's own rows, with eight fixed-seed mismatch samples at tt, and
-  the planted circuit fault (the bias start-up enable on the wrong phase of
-  pd, which bias_start must catch).
+  the project's own rows, with eight fixed-seed mismatch samples at tt, the
+  model bench, the sequencer's bench and flow, and the three planted faults
+  of this configuration: the bias start-up enable on the wrong phase of pd
+  (bias_start must catch it), C1 drawn at half its length (freq_trimmed
+  must catch it, with the model's C1 following it) and the sequencer's
+  settle count not restarted when amp_ok drops (sequencer_bench must catch
+  it).
 * ``signoff run signoff/gm_a.toml``, the drawn gm_a's DRC (KLayout and
   Magic), LVS, extraction and its excess-phase row, and the planted layout
   fault (one finger's drain strapped to the wrong output, which LVS must
   catch).
-* The ``signoff sim`` runs on commit 4f90ff9 that sections 4, 5 and 7
-  quote, and the trim runs that section 6 quotes.
-* The make targets ``crossings`` (section 10), ``sweep-thd`` (section 5)
-  and ``sweep-trim`` (section 6).
+* ``signoff run --release`` on both configurations, once (RELEASE_RESULT).
+* The ``signoff sim`` runs that sections 5 to 10 quote, each with its
+  commit.
+* The make targets ``crossings`` (section 13), ``sweep-thd`` (section 6),
+  ``sweep-trim``, ``sweep-model`` and ``spectrum`` (section 10).
 
 The following were not run or not built.
 
-* The blocks other than gm_a are not drawn, so their parasitics are
-  estimates.
-* The model's comparison with the transistors, the sequencer's OpenROAD
-  flow and the planted fault in the model are not built, and their rows
-  stand open in signoff/pending.
+* The blocks other than gm_a and the sequencer are not drawn, so their
+  parasitics are estimates, and the macro's area is an estimate from its
+  devices (section 11).
+* The sequencer has no LVS of its routed layout, since the flow's own LVS
+  fails as installed.
+* No noise analysis was run.
 
-10 Crossings
+13 Crossings
 ============
 
 Each block's shortest bench was run once, outside CI, at the crossings that
