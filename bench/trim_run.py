@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "trim"))
 
 from model_run import frequency, model_curve  # noqa: E402
-from quadsrc_trim import (CODE_MAX, CODES, DEFAULT_CODE, TrimError,  # noqa: E402
-                          fitted, pick, read_curve, read_records)
+from quadsrc_trim import (CODE_MAX, CODES, DEFAULT_CODE, Pick,  # noqa: E402
+                          ReachError, TrimError, fitted, pick, read_curve,
+                          read_records)
 
 TARGET_HZ = 100e3
 
@@ -50,7 +51,21 @@ def pick_from(records, shape, workdir):
     path.write_text("code,freq_hz\n" + "".join(
         f"{code},{freq:.6g}\n" for code, freq in sorted(records.items())))
     try:
-        return pick(read_records(path), TARGET_HZ, shape)
+        records = read_records(path)
+    except TrimError as error:
+        sys.exit(f"trim script rejected the records: {error}")
+
+    # A part out of reach is rejected by the script. The bench then trims it
+    # to the nearer end code, so that the row is judged on the frequency
+    # that the best code gives.
+    try:
+        return pick(records, TARGET_HZ, shape)
+    except ReachError as error:
+        print(f"out of reach: {error}".replace("=", ":"))
+        frequencies = fitted(records, shape)
+        code = 0 if TARGET_HZ < frequencies[0] else CODE_MAX
+        error_pct = (frequencies[code] - TARGET_HZ) / TARGET_HZ * 100
+        return Pick(code, frequencies[code], error_pct, code in records)
     except TrimError as error:
         sys.exit(f"trim script rejected the records: {error}")
 

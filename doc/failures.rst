@@ -33,7 +33,7 @@ its cause and the fix that was made. All runs are on the schematic.
        the oscillator stayed damped.
      - The real cascoded mirror keeps the sense offset small against the
        0.2 uA reference; the rectifier's DC response is a known limit of
-       this loop (datasheet, section 4).
+       this loop (datasheet, section 5).
    * - buffer
      - With a standard-threshold PMOS mirror load (Vth about 1.0 V) the
        diode-side input device fell into triode at the slow corner.
@@ -315,6 +315,53 @@ its cause and the fix that was made. All runs are on the schematic.
      - The curve takes f as the square root of gmB over 1 - k, with R_vmid
        the fixture's 100 ohm. The trim came to 0.08, 0.63 and 0.24% at tt,
        slow and fast, each within half of the local step.
+
+   * - model
+     - The model's bias, rectifier, window and amp_ok states settled at half
+       their value in the whole-circuit fixture, and the oscillation died
+       after the kick. Each state was an internal node with a conductance of
+       1 nS or 1 pS, and the sign-off's rshunt of 1e12 ohm on every node
+       took its share.
+     - The states use 1 uS, so the 1 pS shunt is negligible.
+   * - model
+     - At the slow corner the model run stopped at the kick's release with a
+       time step too small, because the kick's charge step followed the
+       level shifter's nanosecond edge through a tanh of 50 mV width.
+     - The step reaches z through an internal node with the schematic's
+       50 kohm and 0.3 pF, as in the core.
+   * - model bench
+     - Stage C and the mirror gave IOUT over the current into w of 13.7
+       instead of 31.4, with the mirror's input at 0.48 V. In the block
+       deck, the trim loop of stage B's admittance instance took the node
+       name of the mirror's bias, so the mirror's cascodes were starved.
+     - Node names of every block instance are now distinct. The ratio came
+       to 31.4 at tt, as the whole circuit shows (IOUT over stage B's
+       current at VOUT_I's 28.4 mV).
+   * - model
+     - The model ran 3.9% above the transistors at the slow corner. Stage
+       A's z- output gives up to 22% less gm than its z+ output there at the
+       higher A1 tails, and the model had used one ratio averaged over all
+       tails.
+     - Each output has its own law against the A1 tail. The slow corner
+       came to 1.24%.
+   * - trim
+     - At the slow corner the trim script rejected the model's curve,
+       because codes 1 and 2 read 59.6 and 58.2 kHz between 53.3 and 54.6
+       kHz. Their ninth crossing fell after the 560 us end of the run, and
+       the failed measure kept the previous code's time.
+     - The model curve runs to 800 us, both times are cleared before each
+       code, and a code without them prints nothing, so the bench stops.
+   * - seqflow
+     - With a hold margin of 0.1 ns, the extracted fast-corner hold slack
+       was 0.097 ns on removal checks from the reset synchroniser through the
+       reset buffers. The flow repairs from estimated parasitics.
+     - A hold margin of 0.25 ns, which gave 0.258 ns extracted at the cost of
+       ten more repair buffers.
+   * - seqflow
+     - OpenROAD crashed with signal 11 in the fanout violation count when no
+       fanout limit was set.
+     - The constraints set a fanout limit of 10, and the script runs the
+       check-type report first.
 
 2 Missed limits
 ===============
