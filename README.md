@@ -119,35 +119,43 @@ outputs at tt (gm_a extracted, other blocks schematic, `make main`).
 ## 3 Set-up and use
 
 The project needs the tools that the machine image provides: ngspice 45
-with Verilator co-simulation, xschem, Verilator, Magic, Netgen, KLayout,
-Tcl, Python 3 with the SKY130 kit under PDK_ROOT, and `signoff`, the
-project's sign-off command. `signoff run signoff/quadsrc.toml` judges every
-row of the specification on the whole circuit, and `signoff run
-signoff/gm_a.toml` judges the drawn gm_a (DRC, LVS and its own row). Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending, so it is not signed off.
+with Verilator co-simulation, xschem, Verilator, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Magic,
+Netgen, KLayout, Tcl, Python 3 with the SKY130 kit under PDK_ROOT, and
+`signoff`, the project's sign-off command. `signoff run
+signoff/quadsrc.toml` judges every row of the specification on the whole
+circuit, the model and the sequencer, and `signoff run signoff/gm_a.toml`
+judges the drawn gm_a (DRC, LVS and its own row). Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending, so it is not signed off.
 
 Two commands do all the set-up and work:
 
 | command | what it does |
 |---------|--------------|
-| `make main` | builds the netlists and the co-simulation library, runs the whole circuit at tt and draws doc/tone_tt.png |
+| `make main` | builds the netlists, the co-simulation library and the model, runs the whole circuit at tt and draws doc/tone_tt.png and doc/wake_tt.png |
 | `make test` | runs the tests of the trim script and of the bench measurements (needs pytest and the trim package, as .ci/run installs them) |
 
 `.ci/run` installs what it needs, builds everything from source, runs
 `make test` and `signoff run` on every configuration, and prints
 signoff/pending.
 
-The sweeps that are too long for CI are make targets whose results are
-recorded in the datasheet: `make sweep-trim` (frequency against code at the
-slow and fast corners), `make sweep-thd` (THD at codes 0 and 63 at the slow
-and fast corners) and `make crossings` (each block's shortest bench at the
+The records that are too long for CI are make targets whose results are
+recorded in the datasheet, failures too: `make sweep-trim` (frequency
+against code on the transistors), `make sweep-model` (the same on the model
+at each corner, drawn against the transistor points in doc/freq_code.png),
+`make spectrum` (200-cycle spectra of IOUT on the model at each corner,
+doc/spectrum.png), `make sweep-thd` (THD at codes 0 and 63 at the slow and
+fast corners) and `make crossings` (each block's shortest bench at the
 crossings of process, supply, temperature and passives that the
 specification's ranges allow, from the configurations in signoff/crossings/).
 `make layout` draws gm_a into build/gds/gm_a.gds, and `make layout-png`
-renders doc/gm_a_layout.png from it. `make seqbench` runs the sequencer's
-reset test in Icarus and its sequences on the model outside signoff, with
-the kit's typical models, and fails on any unknown output or failed check.
+renders doc/gm_a_layout.png from it. `make model` compiles the Verilog-A
+model with OpenVAF. `make seqbench` runs the sequencer's reset test in
+Icarus and its sequences on the model outside signoff, with the kit's
+typical models, and fails on any unknown output or failed check. `make flow`
+takes the sequencer through the stock OpenROAD flow on sky130hd into
+build/flow.
 
 ## 4 Trim
 
@@ -177,13 +185,13 @@ Records and curve files are CSV with the header `code,freq_hz`. The script
 prints `code = N` and `predicted_err_pct = E` and exits 1 with the reason on
 a rejected record or a target out of reach.
 
-The trim bench gives the script a curve from a block run of the trim loop
-and stage B at the same corner: the square root of stage B's fundamental
-transconductance at each code's swing, over the share of that swing that
-C1 sees, since the electrode current's drop on VMID takes 3 to 5% of it
-(datasheet, section 6). The tester's reading at code 43 scales it, and the
-reading at the picked code either confirms the pick or, fitted together
-with the first, moves it to a neighbour that is then read again.
+The trim bench gives the script the model's curve at the same corner: the
+Verilog-A model, with its parameters from block benches run at that corner,
+simulated at every code (datasheet, section 7). The tester's reading at code
+43 scales it, and the reading at the picked code either confirms the pick
+or, fitted together with the first, moves it to a neighbour that is then
+read again. A part out of reach is rejected by the script, and the bench
+then judges it at the nearer end code.
 
 ## 5 Repository
 
@@ -192,9 +200,10 @@ The sources are arranged as follows.
 | folder | contents |
 |--------|----------|
 | xschem/ | leaf schematics and symbols: gm_a drawn by hand, the others generated from the SPICE sources in xschem/src/ by xschem/spice2sch.tcl (make schematics); xschem/src/trimdac.cir and spice/trimcode.spice are generated by xschem/trimdac_gen.py from the DAC constants of the trim package |
-| spice/ | the levels above the leaves (vdga, quadsrc) and the sequencer's co-simulation wrapper |
+| spice/ | the levels above the leaves (vdga, quadsrc), the sequencer's co-simulation wrapper and the model's wrapper |
 | bench/ | ngspice testbenches, their measurement scripts and tests |
-| rtl/ | the sequencer |
+| rtl/, flow/ | the sequencer, and its script for the stock OpenROAD flow |
+| model/ | the Verilog-A model of the analog part |
 | trim/ | the trim script and its tests |
 | layout/ | the Magic script of the drawn gm_a and its PNG renderer |
 | signoff/ | the sign-off configurations (quadsrc of kind models, gm_a of kind analog), the locked limits, the pending list, and the crossing corners for `make crossings` |
