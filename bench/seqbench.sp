@@ -4,7 +4,8 @@ seqbench : sequencer around the quadsrc model, every wake and sleep sequence
 * ============================================================================
 .include spice/trimcode.spice
 .include spice/quadsrc_model.spice
-.model quadsrc_core_model quadsrc_core
+* the card quadsrc_core_model, from the block benches of the same run
+.include $SIGNOFF_DIR/quadsrc_core_model.spice
 
 * ----------------------------------------------------------------------------
 * timeline

@@ -4,7 +4,8 @@
 
 .PHONY: seqbench
 
-# Runs outside signoff with the kit's typical models, in build/seqbench, and
-# fails on any unknown output or failed check.
-seqbench: cosim model $(BUILD)/netlist/levelshift.spice
+# Runs outside signoff with the kit's typical models and every block's
+# schematic, in build/seqbench, and fails on any unknown output or failed
+# check.
+seqbench: cosim model netlists
 	python3 bench/seqbench_run.py --gate
