@@ -21,13 +21,15 @@ OMEGA  = 2 * math.pi * 100e3          # admittances are read at the tone
 
 # the loop's currents at which stage A is measured, and the one for its
 # output admittance and large-signal shape
-A1_TAILS   = (0.0, 0.2e-6, 0.4e-6, 0.6e-6, 0.8e-6, 1.0e-6, 1.2e-6, 1.6e-6)
+A1_STEP    = 0.2e-6                    # stage A's tail table, 0 to 1.6 uA
+A1_TAILS   = tuple(A1_STEP * index for index in range(9))
 A1_NOMINAL = 3                         # index into A1_TAILS
 STEPS      = (30e-3, 60e-3)            # DC input steps, both signs
 SENSE_PEAK = 10e-6 / 32                # sense leg at 10 uA peak out
 VC_HOLD    = 0.8                       # integrator node while its currents are read
 VC_TOP     = 1.6                       # V-to-I sweep, below the lowest supply
 VC_STEP    = 0.05
+RIPPLE_WINDOW = (40e-6, 120e-6)        # eight periods of the tone, after the ripple pole settles
 BITS       = CODE_MAX.bit_length()
 
 
@@ -105,6 +107,11 @@ def blocks_deck():
              "xcx  cz2 cx2 vm cf2 kick kick_b 0 core",
              "vcz2 cz2 vm 0",
              "vcx  cx2 vm dc 0 ac 1",
+             "* the kick capacitor, from kick_b into z held at VMID",
+             "xck  cz3 cx3 vm cf3 kick kb3 0 core",
+             "vcz3 cz3 vm 0",
+             "vcx3 cx3 vm 0",
+             "vkb3 kb3 0 dc {vdd} ac 1",
              "",
              "* ---------------------------------------------------------------- bias",
              "* equal outputs of one bias: A0 of the three stage A instances, stage C,",
@@ -146,7 +153,7 @@ def blocks_deck():
               "xf   fin fout fout fbias vdda 0 buffer",
               "vfin fin vm dc 0 ac 1"]
 
-    probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))",
+    probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))", "ckick": "imag(i(vcz3))",
               "gc1": "real(i(vcz))", "gc2": "real(i(vcx))",
               "aoz_g": "real(i(vzpz))", "aoz_c": "imag(i(vzpz))",
               "aox_g": "real(i(vzmx))", "aox_c": "imag(i(vzmx))",
@@ -209,10 +216,10 @@ def loop_deck():
     """Amplitude loop with stage A as its load, its integrator node held.
 
     Instance s gives the reference, the V-to-I with its boost (DC sweep of
-    the held node), the integrator's capacitance, the DC servo's loading at
-    x, and in a transient of a 100 kHz sense current the rectifier's mean.
-    Instance g gives the ripple pole, on a DC sense current at the mean of
-    the sine. Instance p is kicked and gives the preset."""
+    the held node), the integrator's capacitance, and in a transient of a
+    100 kHz sense current of 10 uA / 32 peak the rectifier's mean and its
+    ripple at 200 kHz in the A1 tail. Instance p is kicked and gives the
+    preset."""
     lines = ["vdda  vdda   0  {vdd}",
              "vm    vm     0  {vdd/2}",
              "vpd   pd     0  0",
@@ -221,11 +228,8 @@ def loop_deck():
              "vkb0  kb0    0  {vdd}",
              "vk1   k1     0  {vdd}",
              "vkb1  kb1    0  0"]
-    sources = {"s": f"dc 0 sin(0 {SENSE_PEAK:g} 100k)",
-               "g": f"dc {SENSE_PEAK * 2 / math.pi:g} ac 1",
-               "p": "dc 0"}
-    holds = {"s": f"dc {VC_HOLD:g} ac 1", "g": f"dc {VC_HOLD:g}", "p": None}
-    for name in ("s", "g", "p"):
+    sources = {"s": f"dc 0 sin(0 {SENSE_PEAK:g} 100k)", "p": "dc 0"}
+    for name in ("s", "p"):
         kick, kick_b = ("k1", "kb1") if name == "p" else ("k0", "kb0")
         lines += ["",
                   f"ir{name} 0 r{name} 1u",
@@ -238,10 +242,10 @@ def loop_deck():
                   f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
                   f"x{name} vdda 0 agc",
                   f"is{name} 0 is{name} {sources[name]}",
-                  f"vx{name} x{name} vm dc 0 {'ac 1' if name == 's' else ''}"]
-        if holds[name]:
-            lines += [f"vch{name} xg{name}.c 0 {holds[name]}"]
+                  f"vx{name} x{name} vm 0"]
+    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1"]
 
+    start, stop = RIPPLE_WINDOW
     lines += ["", ".control", "set num_threads=1",
               "op",
               "let ref = i(vchs)", 'echo "ref = $&ref"',
@@ -249,20 +253,17 @@ def loop_deck():
               "let vpre = v(xgp.c)", 'echo "vpre = $&vpre"',
               f"dc vchs 0 {VC_TOP:g} {VC_STEP:g}",
               "let sweep = i(vmas)", 'echo "vi_sweep = $&sweep"',
-              "ac dec 20 100 1meg",
-              "let hc = mag(i(vchg))",
-              "let yc = imag(i(vchs))",
-              "let yxg = real(i(vxs))",
-              "let yxc = imag(i(vxs))",
-              'echo "ac_freq = $&frequency"',
-              'echo "ac_hc = $&hc"',
-              "meas ac cint_y find yc at=1k", 'echo "cint_y = $&cint_y"',
-              "meas ac servo_g find yxg at=100k", 'echo "servo_g = $&servo_g"',
-              "meas ac servo_c find yxc at=100k", 'echo "servo_c = $&servo_c"',
-              "tran 100n 120u 0 100n",
-              "meas tran sine_c avg i(vchs) from=40u to=120u",
-              "meas tran sine_a avg i(vmas) from=40u to=120u",
+              "ac lin 1 1k 1k",
+              "let cint_y = imag(i(vchs))", 'echo "cint_y = $&cint_y"',
+              "tran 50n 120u 0 50n",
+              f"meas tran sine_c avg i(vchs) from={start:g} to={stop:g}",
+              f"meas tran sine_a avg i(vmas) from={start:g} to={stop:g}",
+              "let ripple_c = i(vmas) * cos(2 * pi * 200e3 * time)",
+              "let ripple_s = i(vmas) * sin(2 * pi * 200e3 * time)",
+              f"meas tran ripple_ci integ ripple_c from={start:g} to={stop:g}",
+              f"meas tran ripple_si integ ripple_s from={start:g} to={stop:g}",
               'echo "sine_c = $&sine_c"', 'echo "sine_a = $&sine_a"',
+              'echo "ripple_ci = $&ripple_ci"', 'echo "ripple_si = $&ripple_si"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -282,27 +283,35 @@ def large_signal_range(gm, low, high):
     return math.sqrt(-gm / (3 * g3))
 
 
-def slice_law(gms):
-    """Slice A0's gm, and gm1 = ga1 I / (1 + I / knee) of slice A1, from
-    stage A's gm at each of the loop's currents. I / gm1 is a straight
-    line in I."""
-    xs = [tail for tail in A1_TAILS if tail > 0]
-    ys = [tail / (gm - gms[0]) for tail, gm in zip(A1_TAILS, gms) if tail > 0]
-    count = len(xs)
-    mean_x, mean_y = sum(xs) / count, sum(ys) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) \
-        / sum((x - mean_x) ** 2 for x in xs)
-    intercept = mean_y - slope * mean_x
-    if intercept <= 0 or slope <= 0:
-        sys.exit("blocks: stage A's gm does not follow its tail, see blocks.log")
-    return gms[0], 1 / intercept, intercept / slope
+def ripple_poles(gain, lag, frequency):
+    """Two real poles that give a low-pass the gain and phase lag (rad) at
+    frequency. With lags t1 and t2 of the two poles, cos t1 cos t2 is the
+    gain and t1 + t2 the lag, so cos(t1 - t2) = 2 gain - cos(lag). A gain
+    above what two equal poles give at that lag takes the equal poles."""
+    if not 0 < gain < 1 or not 0 < lag < math.pi:
+        raise ValueError(f"ripple gain {gain:g} and lag {math.degrees(lag):g} deg "
+                         "are no two-pole low-pass")
+    spread = math.acos(min(2 * gain - math.cos(lag), 1.0))
+    first = (lag + spread) / 2
+    second = lag - first
+    if second <= 0:
+        raise ValueError(f"ripple gain {gain:g} needs a pole above {frequency:g} Hz"
+                         " with a lead")
+    return frequency / math.tan(first), frequency / math.tan(second)
 
 
-def odd_parts(values):
-    """Odd parts at the two steps, sweep points -60, -30, 0, 30, 60 mV."""
+def odd_parts(values, sign=1):
+    """Odd parts at the two steps, sweep points -60, -30, 0, 30, 60 mV.
+
+    sign is the sign of the stage's gm at that output, so a sweep read in
+    the wrong order or with the wrong sign is refused."""
     if len(values) != 5:
         raise ValueError("five sweep points expected")
-    return abs(values[3] - values[1]) / 2, abs(values[4] - values[0]) / 2
+    rising = [sign * (later - earlier) for earlier, later in zip(values, values[1:])]
+    if min(rising) <= 0:
+        raise ValueError("the sweep's current does not follow its input")
+    return (sign * (values[3] - values[1]) / 2,
+            sign * (values[4] - values[0]) / 2)
 
 
 def vector(log, key):
@@ -319,7 +328,7 @@ def block_parameters(header_text, workdir, codes):
     log = ngspice(name, "core, stages, mirror and buffer alone",
                   header_and_cells(header_text) + blocks_deck(), workdir)
     found = figures(log, name)
-    keys = ["c1", "c2", "gc1", "gc2", "aoz_g", "aoz_c", "aox_g", "aox_c",
+    keys = ["c1", "c2", "ckick", "gc1", "gc2", "aoz_g", "aoz_c", "aox_g", "aox_c",
             "ain_c", "bo_g", "bo_c", "bi_c", "c_w", "c_out", "c_sense", "f_c"]
     values = dict(zip(keys, need(found, keys, name)))
     a_zp = need(found, [f"a_zp{i}" for i in range(len(A1_TAILS))], name)
@@ -331,33 +340,38 @@ def block_parameters(header_text, workdir, codes):
     loop = ngspice("loop", "amplitude loop alone",
                    header_and_cells(header_text) + loop_deck(), workdir)
     loop_found = figures(loop, "loop")
-    ref, a1_mid, vpre, cint_y, servo_g, servo_c, sine_c, sine_a = need(
-        loop_found, ["ref", "a1_mid", "vpre", "cint_y", "servo_g", "servo_c",
-                     "sine_c", "sine_a"], "loop")
+    ref, a1_mid, vpre, cint_y, sine_c, sine_a, ripple_ci, ripple_si = need(
+        loop_found, ["ref", "a1_mid", "vpre", "cint_y", "sine_c", "sine_a",
+                     "ripple_ci", "ripple_si"], "loop")
     sweep = vector(loop, "vi_sweep")
-    frequency = vector(loop, "ac_freq")
-    hc = vector(loop, "ac_hc")
-    if not sweep or not frequency or not hc or len(frequency) != len(hc):
-        sys.exit("loop: sweep or AC vectors missing, see loop.log")
+    if not sweep:
+        sys.exit("loop: no V-to-I sweep, see loop.log")
 
     params = {}
 
-    # passives with every stage's loading at z and x
+    # Passives with every stage's loading at z and x. The model draws the
+    # kick capacitor itself, so C1 leaves it out. The DC servo at x is left
+    # out: open-loop it runs to a rail, and its 4 nS is 2% of gx.
+    params["ckick"] = abs(values["ckick"]) / OMEGA
     params["c1"] = (abs(values["c1"]) + abs(values["aoz_c"]) + abs(values["bi_c"])
-                    + abs(values["f_c"])) / OMEGA
+                    + abs(values["f_c"])) / OMEGA - params["ckick"]
     params["c2"] = (abs(values["c2"]) + abs(values["aox_c"]) + abs(values["ain_c"])
-                    + abs(values["bo_c"]) + abs(values["f_c"]) + abs(servo_c)) / OMEGA
+                    + abs(values["bo_c"]) + abs(values["f_c"])) / OMEGA
     params["r"] = 1 / abs(values["gc2"])
     params["gz"] = abs(values["gc1"]) + abs(values["aoz_g"])
-    params["gx"] = abs(values["aox_g"]) + abs(values["bo_g"]) + abs(servo_g)
+    params["gx"] = abs(values["aox_g"]) + abs(values["bo_g"])
 
-    # stage A against the loop's current
+    # stage A against the loop's current, as a table at each output
+    for index, (zp, zm) in enumerate(zip(a_zp, a_zm)):
+        params[f"gma_p{index}"] = abs(zp)
+        params[f"gma_m{index}"] = abs(zm)
     gm_zp = [abs(value) for value in a_zp]
-    gm_zm = [abs(value) for value in a_zm]
-    for suffix, gms in (("", gm_zp), ("_m", gm_zm)):
-        params["gma0" + suffix], params["ga1" + suffix], \
-            params["ga1_knee" + suffix] = slice_law(gms)
-    low, high = odd_parts(a_steps)
+    if any(later <= earlier for earlier, later in zip(gm_zp, gm_zp[1:])):
+        sys.exit(f"{name}: stage A's gm does not rise with its tail, see {name}.log")
+    try:
+        low, high = odd_parts(a_steps, math.copysign(1, a_zp[A1_NOMINAL]))
+    except ValueError as error:
+        sys.exit(f"{name}: stage A steps: {error}, see {name}.log")
     params["vla"] = large_signal_range(gm_zp[A1_NOMINAL], low, high)
 
     # stage C and the mirror, per ampere into w
@@ -368,12 +382,6 @@ def block_parameters(header_text, workdir, codes):
     if ref <= 0:
         sys.exit("loop: the integrator's reference does not source current")
     params["kref"] = ref / 1e-6
-    dc_gain_c = hc[0]
-    corner = next((f for f, h in zip(frequency, hc) if h < dc_gain_c / math.sqrt(2)),
-                  None)
-    if corner is None:
-        sys.exit("loop: no ripple pole below 1 MHz, see loop.log")
-    params["fpole"] = corner
     mean_abs = SENSE_PEAK * 2 / math.pi
     rect_a = (a1_mid - sine_a) / mean_abs
     rect_c = (ref - sine_c) / mean_abs
@@ -383,6 +391,19 @@ def block_parameters(header_text, workdir, codes):
     params["kprop"] = 1.0
     params["kint"] = rect_c / rect_a
     params["cint"] = abs(cint_y) / (2 * math.pi * 1e3)
+
+    # The A1 tail's ripple at 200 kHz against the full-wave sine's second
+    # harmonic, -4 / (3 pi) of its peak times cos(2 w t), which the
+    # proportional path subtracts, gives the ripple poles. Its gain and
+    # phase both move the frequency through gmA's ripple.
+    span = RIPPLE_WINDOW[1] - RIPPLE_WINDOW[0]
+    ripple = 2 / span * math.hypot(ripple_ci, ripple_si)
+    lag = -math.atan2(-ripple_si, ripple_ci)
+    try:
+        params["fpole1"], params["fpole2"] = ripple_poles(
+            ripple / (rect_a * 4 / (3 * math.pi) * SENSE_PEAK), lag, 200e3)
+    except ValueError as error:
+        sys.exit(f"loop: no ripple poles: {error}, see loop.log")
 
     # V-to-I: boost at 0 V, clamp at the top, square law between
     volts = [VC_STEP * step for step in range(len(sweep))]
@@ -413,7 +434,10 @@ def block_parameters(header_text, workdir, codes):
         steps = vector(log, f"b_steps{code}")
         if steps is None or len(steps) != 5:
             sys.exit(f"{name}: no stage B steps at code {code}, see {name}.log")
-        low, high = odd_parts(steps)
+        try:
+            low, high = odd_parts(steps, math.copysign(1, x))
+        except ValueError as error:
+            sys.exit(f"{name}: stage B steps at code {code}: {error}, see {name}.log")
         per_code[code] = {"gmb": abs(x), "vlb": large_signal_range(abs(x), low, high),
                           "kw": abs(w) / abs(x)}
     params["codes"] = per_code

@@ -10,25 +10,38 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     electrical vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
 
     // oscillator nodes, filtered VMID, and the states of bias and loop
-    electrical z, x, vmidf, bias, rect, win, c, ok, kick_b;
+    electrical z, x, vmidf, bias, rect, rect2, win, c, ok, kick_b;
 
     // ------------------------------------------------------------------------
     // Parameters, typical values from the block benches at tt
     // ------------------------------------------------------------------------
     // passives at z and x, with every stage's loading
-    parameter real c1         = 19.74e-12 from (0:inf);   // total at z
+    parameter real c1         = 19.44e-12 from (0:inf);   // total at z, less the kick capacitor
     parameter real c2         = 19.63e-12 from (0:inf);   // total at x
     parameter real r          = 73.56e3   from (0:inf);
-    parameter real gz         = 88e-9     from [0:inf);   // conductance at z besides C1
-    parameter real gx         = 192e-9    from [0:inf);   // conductance at x besides R
+    parameter real gz         = 87.95e-9  from [0:inf);   // conductance at z besides C1
+    parameter real gx         = 188.1e-9  from [0:inf);   // conductance at x besides R
 
-    // stage A: slice A0 from the bias, slice A1 from the loop's current
-    parameter real gma0       = 9.733e-6  from [0:inf);
-    parameter real ga1        = 11.02     from [0:inf);   // gm of A1 per ampere of tail, at low current
-    parameter real ga1_knee   = 3.271e-6  from (0:inf);   // tail current at which A1's gm/I halves
-    parameter real gma0_m     = 9.661e-6  from [0:inf);   // the same three at z-
-    parameter real ga1_m      = 11.01     from [0:inf);
-    parameter real ga1_knee_m = 3.176e-6  from (0:inf);
+    // Stage A: gm at z+ and z- against the A1 tail from the loop, in steps of
+    // 0.2 uA from 0 to 1.6 uA, slice A0's share included
+    parameter real gma_p0     = 9.733e-6  from [0:inf);
+    parameter real gma_p1     = 11.85e-6  from [0:inf);
+    parameter real gma_p2     = 13.65e-6  from [0:inf);
+    parameter real gma_p3     = 15.27e-6  from [0:inf);
+    parameter real gma_p4     = 16.74e-6  from [0:inf);
+    parameter real gma_p5     = 18.11e-6  from [0:inf);
+    parameter real gma_p6     = 19.38e-6  from [0:inf);
+    parameter real gma_p7     = 20.57e-6  from [0:inf);
+    parameter real gma_p8     = 21.71e-6  from [0:inf);
+    parameter real gma_m0     = 9.661e-6  from [0:inf);
+    parameter real gma_m1     = 11.77e-6  from [0:inf);
+    parameter real gma_m2     = 13.57e-6  from [0:inf);
+    parameter real gma_m3     = 15.17e-6  from [0:inf);
+    parameter real gma_m4     = 16.63e-6  from [0:inf);
+    parameter real gma_m5     = 17.98e-6  from [0:inf);
+    parameter real gma_m6     = 19.23e-6  from [0:inf);
+    parameter real gma_m7     = 20.40e-6  from [0:inf);
+    parameter real gma_m8     = 21.50e-6  from [0:inf);
     parameter real vla        = 127.3e-3  from (0:inf);   // linear range, i = gm vl tanh(v/vl)
 
     // stage B at the code being run, stage C and the output mirror
@@ -42,7 +55,8 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
 
     // amplitude loop
     parameter real krect      = 1.021     from (0:inf);   // mean rectified current over mean |isense|
-    parameter real fpole      = 70.79e3   from (0:inf);   // ripple pole
+    parameter real fpole1     = 67.46e3   from (0:inf);   // ripple poles
+    parameter real fpole2     = 329.1e3   from (0:inf);
     parameter real kint       = 0.1021    from [0:inf);   // integral path's share of the rectified current
     parameter real kref       = 0.02167   from [0:inf);   // integrator reference per ampere of IREF
     parameter real cint       = 23.40e-12 from (0:inf);
@@ -69,7 +83,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real vos_q      = 0.0;
     parameter real rvmidf     = 1e6       from (0:inf);
     parameter real cvmidf     = 20e-12    from (0:inf);
-    parameter real ckick      = 0.3e-12   from [0:inf);
+    parameter real ckick      = 295.2e-15 from [0:inf);
     parameter real rkick      = 10e3      from (0:inf);   // kick switches' on resistance
     parameter real rkick_b    = 50e3      from (0:inf);   // spreads the kick step over 15 ns
 
@@ -77,9 +91,9 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     // Internal quantities
     // ------------------------------------------------------------------------
     real vdd, pd_on, kick_on, bias_on;
-    real iref_in, vz, vd, gma1, gma, gma_m, ia1, iint, ivi, vpre;
+    real iref_in, vz, vd, gma, gma_m, ia1, iint, ivi, vpre;
     real ia, ia_m, ib, iw, isense, irect_in, ifilt, iwin, target, ref, low, high;
-    real tpole, twin, csrc, csink;
+    real tpole1, tpole2, twin, csrc, csink;
 
     // smooth |v|, max(v, 0) and a logistic step, so that every branch stays continuous
     analog function real smooth_abs;
@@ -92,6 +106,29 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         input v, eps;
         real v, eps;
         smooth_pos = 0.5 * (v + sqrt(v * v + eps * eps));
+    endfunction
+
+    // gm from a table in steps of 0.2 uA of tail, straight past its ends
+    analog function real table9;
+        input tail, g0, g1, g2, g3, g4, g5, g6, g7, g8;
+        real tail, g0, g1, g2, g3, g4, g5, g6, g7, g8;
+        real position, lower, upper;
+        integer index;
+        begin
+            position = max(tail, 0) / 0.2e-6;
+            index = min(floor(position), 7);
+            case (index)
+                0: begin lower = g0; upper = g1; end
+                1: begin lower = g1; upper = g2; end
+                2: begin lower = g2; upper = g3; end
+                3: begin lower = g3; upper = g4; end
+                4: begin lower = g4; upper = g5; end
+                5: begin lower = g5; upper = g6; end
+                6: begin lower = g6; upper = g7; end
+                default: begin lower = g7; upper = g8; end
+            endcase
+            table9 = lower + (upper - lower) * (position - index);
+        end
     endfunction
 
     analog function real step;
@@ -147,12 +184,15 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(vout_q, vss) <+ (V(vout_q, vss) - V(x, vss) - vos_q) / rbuf;
 
         // ---------------------------------------------------------------- amplitude loop
-        // rectifier and its ripple pole, in microamperes on rect
-        tpole    = 1 / (2 * `M_PI * fpole);
+        // rectifier and its two ripple poles, in microamperes on rect and rect2
+        tpole1   = 1 / (2 * `M_PI * fpole1);
+        tpole2   = 1 / (2 * `M_PI * fpole2);
         irect_in = krect * smooth_abs(isense * 1e6, 1e-3);
-        I(rect, vss) <+ 1e-6 * tpole * ddt(V(rect, vss));
-        I(rect, vss) <+ 1e-6 * (V(rect, vss) - irect_in);
-        ifilt = max(V(rect, vss), 0) * 1e-6;
+        I(rect, vss)  <+ 1e-6 * tpole1 * ddt(V(rect, vss));
+        I(rect, vss)  <+ 1e-6 * (V(rect, vss) - irect_in);
+        I(rect2, vss) <+ 1e-6 * tpole2 * ddt(V(rect2, vss));
+        I(rect2, vss) <+ 1e-6 * (V(rect2, vss) - V(rect, vss));
+        ifilt = max(V(rect2, vss), 0) * 1e-6;
 
         // integrator, its sources saturating near the rails
         csrc  = 1 - exp(-smooth_pos(vdd - V(c, vss), 1e-3) / 0.1);
@@ -168,9 +208,10 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         ivi  = kvi * pow(smooth_pos(V(c, vss) - vvi, 1e-3), 2);
         iint = ivi / pow(1 + pow(ivi / iclamp, 4), 0.25);
         ia1  = smooth_pos(bias_on * (iint + iboost) - kprop * ifilt, 5e-9);
-        gma1 = ga1 * ia1 / (1 + ia1 / ga1_knee);
-        gma  = bias_on * gma0 + gma1;
-        gma_m = bias_on * gma0_m + ga1_m * ia1 / (1 + ia1 / ga1_knee_m);
+        gma   = bias_on * table9(ia1, gma_p0, gma_p1, gma_p2, gma_p3, gma_p4,
+                                 gma_p5, gma_p6, gma_p7, gma_p8);
+        gma_m = bias_on * table9(ia1, gma_m0, gma_m1, gma_m2, gma_m3, gma_m4,
+                                 gma_m5, gma_m6, gma_m7, gma_m8);
 
         // ---------------------------------------------------------------- stage A
         // senses VMID - x, drives -gmA v(x) into z and +gmA v(x) into x
@@ -185,7 +226,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         // state itself, which a 100 ns lag keeps from an algebraic loop.
         twin = 1 / (2 * `M_PI * fwin);
         I(win, vss) <+ 1e-6 * twin * ddt(V(win, vss));
-        I(win, vss) <+ 1e-6 * (V(win, vss) - V(rect, vss));
+        I(win, vss) <+ 1e-6 * (V(win, vss) - V(rect2, vss));
         iwin   = V(win, vss) * 1e-6;
         ref    = kwin * kref * iref_in;
         low    = (win_low - win_hyst * V(ok, vss)) * ref;

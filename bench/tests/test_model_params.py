@@ -1,0 +1,112 @@
+# =============================================================================
+# test_model_params.py : model parameter fits on known answers
+# =============================================================================
+
+import math
+
+import pytest
+
+import model_params
+from model_params import (STEPS, card, large_signal_range, need, odd_parts,
+                          ripple_poles, supply)
+
+
+def tanh_sweep(gm, linear_range, sign=1):
+    """Currents of i = gm vl tanh(v / vl) at the sweep's five inputs."""
+    low, high = STEPS
+    return [sign * gm * linear_range * math.tanh(volts / linear_range)
+            for volts in (-high, -low, 0.0, low, high)]
+
+
+# ---------------------------------------------------------------- large signal
+@pytest.mark.parametrize("linear_range", [0.05, 0.1, 0.127])
+def test_range_of_a_known_tanh(linear_range):
+    low, high = odd_parts(tanh_sweep(10e-6, linear_range))
+    found = large_signal_range(10e-6, low, high)
+    assert found == pytest.approx(linear_range, rel=0.03)
+
+
+def test_range_tells_a_factor_of_two():
+    narrow = large_signal_range(10e-6, *odd_parts(tanh_sweep(10e-6, 0.05)))
+    wide = large_signal_range(10e-6, *odd_parts(tanh_sweep(10e-6, 0.1)))
+    assert wide / narrow == pytest.approx(2, rel=0.05)
+
+
+def test_linear_stage_has_a_wide_range():
+    low, high = STEPS
+    sweep = [10e-6 * volts for volts in (-high, -low, 0.0, low, high)]
+    assert large_signal_range(10e-6, *odd_parts(sweep)) == 1.0
+
+
+# ---------------------------------------------------------------- sweep order
+def test_falling_sweep_with_its_sign():
+    rising = odd_parts(tanh_sweep(10e-6, 0.1))
+    falling = odd_parts(tanh_sweep(10e-6, 0.1, sign=-1), sign=-1)
+    assert falling == pytest.approx(rising)
+    assert min(falling) > 0
+
+
+def test_sweep_against_its_sign_is_refused():
+    with pytest.raises(ValueError):
+        odd_parts(tanh_sweep(10e-6, 0.1, sign=-1), sign=1)
+    with pytest.raises(ValueError):
+        odd_parts(list(reversed(tanh_sweep(10e-6, 0.1))))
+
+
+@pytest.mark.parametrize("sweep", [[0.0] * 5, [1e-7, 2e-7, 3e-7, 4e-7],
+                                   [1e-7, 2e-7, 2e-7, 4e-7, 5e-7]])
+def test_garbled_sweep_is_refused(sweep):
+    with pytest.raises(ValueError):
+        odd_parts(sweep)
+
+
+# ---------------------------------------------------------------- ripple poles
+def gain_and_lag(first, second, frequency):
+    gain = 1.0
+    lag = 0.0
+    for pole in (first, second):
+        gain /= math.hypot(1, frequency / pole)
+        lag += math.atan(frequency / pole)
+    return gain, lag
+
+
+@pytest.mark.parametrize("poles", [(60e3, 300e3), (300e3, 60e3), (150e3, 150e3)])
+def test_poles_of_a_known_filter(poles):
+    gain, lag = gain_and_lag(*poles, 200e3)
+    found = ripple_poles(gain, lag, 200e3)
+    assert sorted(found) == pytest.approx(sorted(poles), rel=1e-6)
+
+
+def test_gain_above_two_equal_poles_takes_them():
+    gain, lag = gain_and_lag(150e3, 150e3, 200e3)
+    first, second = ripple_poles(gain * 1.01, lag, 200e3)
+    assert first == pytest.approx(second)
+    assert first == pytest.approx(150e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, lag", [(0.0, 1.0), (1.2, 1.0), (0.3, -0.2),
+                                       (0.3, 3.3)])
+def test_no_low_pass_is_refused(gain, lag):
+    with pytest.raises(ValueError):
+        ripple_poles(gain, lag, 200e3)
+
+
+# ---------------------------------------------------------------- parsing
+def test_missing_figure_stops_the_bench():
+    with pytest.raises(SystemExit):
+        need({"c1": 1.0}, ["c1", "c2"], "blocks")
+
+
+def test_supply_from_the_header():
+    assert supply("* slow\n.param vdd=1.62\n.param vddd=1.62\n") == 1.62
+    with pytest.raises(SystemExit):
+        supply("* no supply here\n.param vddd=1.8\n")
+
+
+def test_card_holds_the_code():
+    params = {"c1": 20e-12, "codes": {0: {"gmb": 5e-6}, 43: {"gmb": 11e-6}}}
+    text = card(params, 43, "core43")
+    assert text.startswith(".model core43 quadsrc_core\n")
+    assert "gmb      = 1.1e-05" in text
+    assert "5e-06" not in text
+    assert model_params.DEFAULT_CODE == 43
