@@ -1045,8 +1045,8 @@ VMID and VMIDF the filtered VMID of stage A.
 
    C1 dv(z)/dt = iA(VMIDF - v(x))  - gz v(z)
    C2 dv(x)/dt = iB(v(z)) - iA-(VMIDF - v(x)) - (1/R + gx) v(x)
-   iA  = gmA  vlA tanh(v / vlA),  gmA  = gmA0  + gA1  I_A1 / (1 + I_A1 / Iknee)
-   iA- = gmA- vlA tanh(v / vlA),  gmA- = gmA0- + gA1- I_A1 / (1 + I_A1 / Iknee-)
+   iA  = gmA(I_A1)  vlA tanh(v / vlA)       gmA, gmA- from tables against I_A1
+   iA- = gmA-(I_A1) vlA tanh(v / vlA)
    iB  = gmB(code) vlB tanh(v(z) / vlB)
    IOUT = kout kw iB,   isense = ksense kw iB
 
@@ -1054,7 +1054,7 @@ The amplitude loop is written as follows.
 
 .. code-block:: text
 
-   tau_p di_f/dt = krect |isense| - i_f                    ripple pole
+   i_f = krect |isense| through two ripple poles, fp1 and fp2
    Cint dVc/dt   = kref IREF - kint i_f                    integrator
    I_int = kvi (Vc - vvi)^2, clamped at Iclamp             V-to-I
    I_A1  = max(I_int + Iboost - i_f, 0)                     proportional path
@@ -1079,28 +1079,33 @@ run's own folder. The block benches are listed below.
 
    * - parameters
      - block bench
-   * - C1, C2, R, gz, gx
+   * - C1, C2, R, gz, gx, ckick
      - the core's admittance at z and x at 100 kHz, plus the output
-       admittance of stages A and B, the input admittance of stages A and B
-       and of the buffer, and the DC servo's admittance at x
-   * - gmA0, gA1, Iknee and the same at z-, vlA
-     - stage A from the bias, its A1 tail set to 0 to 1.6 uA by an ideal
-       source, gm at z+ and z- at 100 kHz, and DC input steps of 30 and
-       60 mV at 0.6 uA for the large-signal range
+       admittance of stages A and B and the input admittance of stages A
+       and B and of the buffer. The kick capacitor is measured from kick_b
+       into z and taken out of C1, because the model draws it itself
+   * - gmA and gmA- at A1 tails of 0 to 1.6 uA in steps of 0.2 uA, vlA
+     - stage A from the bias, its A1 tail set by an ideal source, gm at z+
+       and z- at 100 kHz, and DC input steps of 30 and 60 mV at 0.6 uA for
+       the large-signal range
    * - gmB(code), vlB(code), kw(code)
      - the trim loop and stage B at each code, gm at x and w at 100 kHz and
        DC input steps of 30 and 60 mV
    * - kout, ksense
      - stage C closing on w, into the output mirror, IOUT and the sense leg
        held at VMID, at 100 kHz
-   * - kref, kint, krect, tau_p, Cint, kvi, vvi, Iclamp, Iboost, kpre
+   * - kref, kint, krect, fp1, fp2, Cint, kvi, vvi, Iclamp, Iboost, kpre
      - the amplitude loop with stage A's A1 slice as its load and its
-       integrator node held at 0.8 V: reference current, V-to-I sweep, AC
-       response to the sense current for the ripple pole, a 100 kHz sense
-       current of 0.31 uA peak for the rectifier's mean, and the kicked
+       integrator node held at 0.8 V: reference current, V-to-I sweep,
+       integrator capacitance, and a 100 kHz sense current of 0.31 uA peak
+       for the rectifier's mean and for the gain and phase of the A1 tail's
+       ripple at 200 kHz, which set the two ripple poles, and the kicked
        preset
    * - window ratios, kwin, bias lag, supply current, buffer resistance
      - design values of the schematic, not measured
+
+The DC servo's loading at x is left out. Held open-loop in a block bench it
+runs to a rail, and its 4 nS there is 2% of gx.
 
 The parameters at the three corners are as follows, from the model bench
 of the CI run of commit {commit}.
@@ -1117,12 +1122,19 @@ follows, from the same CI run.
 
 {compare_table}
 
-The model is lower than the transistors at tt and fast and higher at slow,
-where stage A's z- output gives up to 22% less gm than its z+ output at the
-higher A1 tails. The model therefore carries its own gm law for each
-output. The slow corner's remaining 1.2% is not explained. The excess phase
-of stages A and B at 100 kHz is below 0.2 deg there, and stage A's
-large-signal range is the same at both outputs, so neither accounts for it.
+The ripple of gmA at 200 kHz moves the frequency by up to 1%, so the model
+takes both its gain and its phase from the loop's own ripple. With a single
+ripple pole set from an AC response at one DC sense current, the model was
+0.5 to 1.3% off, and the pole alone moved its frequency at tt from 100.8 to
+102.0 kHz between 200 kHz and 1 MHz. Stage A's z- output gives up to 22%
+less gm than its z+ output at the slow corner at the higher A1 tails, so
+each output has its own table. The model remains {bias_note}.
+
+The shape of the model's curve sets the trim's first pick. At the fast
+corner the model's f(16)/f(43) was 0.38% below the transistors' in one
+review run, more than the 0.3% that the plan allots to the curve's shape,
+and the second reading of the trim bench then moves the pick to the code
+that the transistors want (section 7).
 
 The model leaves out the DC servo, the output DC offset current, the
 buffers' offset and dynamics (a follower with 200 ohm output resistance),
@@ -1192,8 +1204,9 @@ The following were run for this release.
   the project's own rows, with eight fixed-seed mismatch samples at tt, the
   model bench, the sequencer's bench and flow, and the three planted faults
   of this configuration: the bias start-up enable on the wrong phase of pd
-  (bias_start must catch it), C1 drawn at half its length (freq_trimmed
-  must catch it, with the model's C1 following it) and the sequencer's
+  (bias_start must catch it), C1 drawn at half its length, which moves the
+  model's frequency through its C1 and takes the fast corner beyond the
+  trim's reach (freq_trimmed must catch it), and the sequencer's
   settle count not restarted when amp_ok drops (sequencer_bench must catch
   it).
 * ``signoff run signoff/gm_a.toml``, the drawn gm_a's DRC (KLayout and
