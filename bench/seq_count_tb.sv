@@ -127,7 +127,7 @@ module seq_count_tb;
     // Counts rising edges from already until the output reaches level, and
     // stops there, so a change that comes early is seen at its own edge.
     task automatic reaches(int bit_index, logic level, int expected, string what,
-                         int already = 0);
+                           int already = 0);
         int         edge_index;
         logic [3:0] now;
 
@@ -240,7 +240,7 @@ module seq_count_tb;
         steady(WAITING, TIMEOUT_CLOCKS - SETTLE_CLOCKS, "in time: READY low, amp_ok low");
         amp_ok = 1'b1;
         reaches(READY_BIT, 1'b1, TIMEOUT_CLOCKS, "in time: READY after the kick's release",
-              TIMEOUT_CLOCKS - SETTLE_CLOCKS);
+                TIMEOUT_CLOCKS - SETTLE_CLOCKS);
         steady(SETTLED, 100, "in time: READY held, no FAULT");
 
         // one clock later, FAULT
@@ -249,7 +249,7 @@ module seq_count_tb;
         steady(WAITING, TIMEOUT_CLOCKS - SETTLE_CLOCKS + 1, "too late: READY low, amp_ok low");
         amp_ok = 1'b1;
         reaches(FAULT_BIT, 1'b1, TIMEOUT_CLOCKS, "too late: FAULT after the kick's release",
-              TIMEOUT_CLOCKS - SETTLE_CLOCKS + 1);
+                TIMEOUT_CLOCKS - SETTLE_CLOCKS + 1);
 
         $display("count_checks = %0d", checks);
         $display("count_failures = %0d", failures);

@@ -940,17 +940,81 @@ OFF, so the outputs are defined from the first instant of reset with or
 without a clock. In every whole-circuit run it runs in Verilator
 co-simulation on VDDD, with kit standard cells driving the level shifters.
 
-The bench seqbench checks the sequencer on its own. Its first
+The bench seqbench checks the sequencer in three parts, and prints the
+failed checks of the last two as one figure, seqbench.failures. The first
 part is a reset test in Icarus that starts every input and every flop
 unknown, holds RST_N or EN low with and without clock edges, and counts
-every output bit that is unknown or has the wrong value. Its second part
-runs the macro's model (the sequencer in co-simulation, both level shifters
-and the Verilog-A analog part at its typical defaults) through every
-sequence of this section, and counts the checks that fail. After the first
+every output bit that is unknown or has the wrong value
+(seqbench.reset_unknowns).
+
+The second part drives the RTL in Icarus (bench/seq_count_tb.sv) with a
+1 MHz clock. The inputs change on the falling edge and the outputs are
+read after every rising edge, so every count is exact. Each sequence
+starts with EN low for three clocks and checks the release of pd and kick
+on the way (3 and 32 clocks). READY must rise 66 clocks after amp_ok's
+last rise (64 clocks high, after its two-flop synchroniser), and not
+before. The sequences are given in the following table, with amp_ok as it
+is driven after the kick's release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sequence
+     - amp_ok
+     - checked
+   * - drop during the count
+     - high 30 clocks, low 5, then high
+     - READY 66 clocks after amp_ok returns
+   * - drop on the last count
+     - high 63 clocks, low 1, then high
+     - READY 66 clocks after amp_ok returns
+   * - drop one clock too late
+     - high 64 clocks, low 2, then high
+     - READY 66 clocks after the rise, its fall 3 clocks after the drop,
+       and READY again 66 clocks after amp_ok returns
+   * - amp_ok high before the kick's release
+     - high
+     - READY 64 clocks after the kick's release, held for 1000 clocks with
+       FAULT low
+   * - drops after READY
+     - low 1 clock, later low 23 clocks
+     - READY falls 3 clocks after each drop and rises 66 clocks after
+       amp_ok returns
+   * - EN low during the count
+     - high
+     - pd and kick asserted at once and released again 3 and 32 clocks
+       later, READY 64 clocks after the kick's release
+   * - amp_ok never settles
+     - high 60 clocks and low 2, 16 times, then low
+     - READY low, FAULT 1000 clocks after the kick's release and held
+   * - READY on the time-out's edge
+     - low 934 clocks, then high
+     - READY 1000 clocks after the kick's release, FAULT stays low
+   * - READY one clock later
+     - low 935 clocks, then high
+     - FAULT 1000 clocks after the kick's release
+
+A drop of amp_ok reaches the settle count two clocks after it starts, so
+a drop that starts 64 clocks after amp_ok rose no longer holds READY off.
+
+The third part runs the macro's model (the sequencer in co-simulation,
+both level shifters and the Verilog-A analog part) through every sequence
+of this section, and counts the checks that fail. The model's card
+(quadsrc_core_model) is made in each run by the block benches of the model
+(bench/model_params.py, section 10) at the default code 43, and is written
+into the run folder, so a change to the blocks of the amplitude loop
+reaches this bench. Under signoff the block benches run at tt with gm_a
+extracted and the other blocks from their schematics. Outside signoff
+(``make seqbench``) the script builds its header from the tt section of
+the kit's sky130.lib.spice and the kit's ngspice settings, and runs the
+block benches on the schematics in build/netlist, gm_a included. The
+window's ratios and kwin are design values in the model (section 10), so
+a change to the window itself does not reach this bench. After the first
 READY, IREF steps from 1 to 1.4 uA so that amp_ok leaves its window, and
 IREF is absent for the time-out. The clock counts that it checks are given
 in the following table. Counts that start at EN or amp_ok pass a two-flop
-synchroniser and have a tolerance, and counts between two outputs are exact.
+synchroniser and have a tolerance here, because amp_ok is an analog
+crossing, and counts between two outputs are exact.
 
 .. list-table::
    :header-rows: 1
@@ -977,12 +1041,21 @@ synchroniser and have a tolerance, and counts between two outputs are exact.
      - 0, within 100 ns
      - 0
 
-The bench also checks that pd and kick stay asserted while VDDD is absent,
-with IOUT below 0.5 uA, and that EN high does nothing while CLK is stopped.
-On commit 40560e6, ``signoff sim signoff/quadsrc.toml seqbench --corner tt``
-gave reset_unknowns 0 and failures 0 (49 checks, from the model) in 15 s.
-With the planted logic fault applied to a copy (the settle count not
-restarted when amp_ok drops), the same run gave failures 2.
+The model part also checks that pd and kick stay asserted while VDDD is
+absent, with IOUT below 0.5 uA, and that EN high does nothing while CLK is
+stopped.
+
+On commit ef25591, ``signoff sim signoff/quadsrc.toml seqbench --corner tt
+--out build/sim/seqbench`` gave reset_unknowns 0 and failures 0 (55
+clock-exact checks on the RTL and 49 checks on the model, whose card came
+from block benches with gm_a extracted) in 30 s of CPU time, of which 14 s
+were the block benches. ``make seqbench`` on the same commit gave the same
+counts. With the planted logic fault applied to a copy (the settle count
+not restarted when amp_ok drops), the same run gave failures 9, of which 8
+came from the clock-exact test. A copy in which the settle count ran on
+across drops of amp_ok and was cleared only when READY fell gave failures
+5, all from the clock-exact test, since its READY came 36 clocks after a
+5-clock drop instead of 66.
 
 The sequencer goes through the stock OpenROAD flow scripts on sky130hd by
 one short script, flow/seqflow.tcl (``make flow``, and the bench seqflow
@@ -1139,8 +1212,8 @@ that the transistors want (section 7).
 The model leaves out the DC servo, the output DC offset current, the
 buffers' offset and dynamics (a follower with 200 ohm output resistance),
 the supply current's dependence on anything but the bias, and all noise.
-The sequencer bench (section 9) runs the model at its typical defaults,
-which are the tt parameters above.
+The sequencer bench (section 9) takes the model's parameters from its own
+block benches at tt.
 
 11 Area
 =======

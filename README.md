@@ -151,9 +151,10 @@ crossings of process, supply, temperature and passives that the
 specification's ranges allow, from the configurations in signoff/crossings/).
 `make layout` draws gm_a into build/gds/gm_a.gds, and `make layout-png`
 renders doc/gm_a_layout.png from it. `make model` compiles the Verilog-A
-model with OpenVAF. `make seqbench` runs the sequencer's reset test in
-Icarus and its sequences on the model outside signoff, with the kit's
-typical models, and fails on any unknown output or failed check. `make flow`
+model with OpenVAF. `make seqbench` runs the sequencer's reset and
+clock-exact tests in Icarus and its sequences on the model outside signoff,
+with the kit's typical models and the model's parameters from the block
+schematics, and fails on any unknown output or failed check. `make flow`
 takes the sequencer through the stock OpenROAD flow on sky130hd into
 build/flow.
 
