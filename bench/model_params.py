@@ -29,6 +29,8 @@ SENSE_PEAK = 10e-6 / 32                # sense leg at 10 uA peak out
 VC_HOLD    = 0.8                       # integrator node while its currents are read
 VC_TOP     = 1.6                       # V-to-I sweep, below the lowest supply
 VC_STEP    = 0.05
+KWIN       = 10.0                      # window reference over the integrator's, by design
+WINDOW_SWEEP = (100e-9, 350e-9, 1e-9)  # DC sense current for the window
 RIPPLE_WINDOW = (40e-6, 120e-6)        # eight periods of the tone, after the ripple pole settles
 BITS       = CODE_MAX.bit_length()
 
@@ -253,6 +255,13 @@ def loop_deck():
               "let vpre = v(xgp.c)", 'echo "vpre = $&vpre"',
               f"dc vchs 0 {VC_TOP:g} {VC_STEP:g}",
               "let sweep = i(vmas)", 'echo "vi_sweep = $&sweep"',
+              # the window, a DC sense current swept up and then down, each
+              # point from the last, so that amp_ok keeps its state
+              f"dc iss {WINDOW_SWEEP[0]:g} {WINDOW_SWEEP[1]:g} {WINDOW_SWEEP[2]:g}",
+              "let ok_up = v(oks)", 'echo "ok_up = $&ok_up"',
+              "let a1_up = i(vmas)", 'echo "a1_up = $&a1_up"',
+              f"dc iss {WINDOW_SWEEP[1]:g} {WINDOW_SWEEP[0]:g} {-WINDOW_SWEEP[2]:g}",
+              "let ok_down = v(oks)", 'echo "ok_down = $&ok_down"',
               "ac lin 1 1k 1k",
               "let cint_y = imag(i(vchs))", 'echo "cint_y = $&cint_y"',
               "tran 50n 120u 0 50n",
@@ -281,6 +290,45 @@ def large_signal_range(gm, low, high):
     if g3 >= 0:
         return 1.0
     return math.sqrt(-gm / (3 * g3))
+
+
+def window(ok_up, a1_up, ok_down, ref, vdd, centre):
+    """The window's ratios from amp_ok on a DC sense current swept up
+    (rise at the low edge, fall at the widened high edge) and down (rise at
+    the high edge, fall at the widened low edge). centre is where the
+    integrator settles, in the same units, which the window must hold."""
+    start, stop, step = WINDOW_SWEEP
+    count = round((stop - start) / step) + 1
+    if any(values is None or len(values) != count for values in (ok_up, a1_up, ok_down)):
+        raise ValueError("window sweeps missing or short")
+    currents = [start + step * index for index in range(count)]
+
+    def crossings(levels, points):
+        high = [level > vdd / 2 for level in levels]
+        return [(points[index - 1] + points[index]) / 2
+                for index in range(1, len(high)) if high[index] != high[index - 1]]
+
+    up = crossings(ok_up, currents)
+    down = crossings(ok_down, list(reversed(currents)))
+    if len(up) != 2 or len(down) != 2:
+        raise ValueError(f"amp_ok toggles {len(up)} and {len(down)} times, not twice")
+    rise_low, fall_high = up
+    rise_high, fall_low = down
+    if not (fall_low < rise_low < rise_high < fall_high):
+        raise ValueError("window edges out of order")
+
+    # rectifier's DC gain over the sweep's first tenth, below the window
+    span = count // 10
+    gain = (a1_up[0] - a1_up[span]) / (currents[span] - currents[0])
+    if gain <= 0:
+        raise ValueError("the A1 tail does not fall with the sense current")
+    scale = gain / (KWIN * ref)
+    if not rise_low * scale < centre < rise_high * scale:
+        raise ValueError(f"the window {rise_low * scale:.3f} to {rise_high * scale:.3f}"
+                         f" does not hold the loop's settled level {centre:.3f}")
+    return {"kwin": KWIN,
+            "win_low": rise_low * scale, "win_high": rise_high * scale,
+            "win_hyst": ((rise_low - fall_low) + (fall_high - rise_high)) / 2 * scale}
 
 
 def ripple_poles(gain, lag, frequency):
@@ -421,6 +469,15 @@ def block_parameters(header_text, workdir, codes):
     params["iclamp"] = clamp
     params["iboost"] = boost
     params["kpre"] = kvi * max(vpre - params["vvi"], 0) ** 2 / 1e-6
+
+    # Window thresholds in rectified current over kwin kref IREF. The DC
+    # rectifier's gain is the A1 tail's slope below the window.
+    ok_up, a1_up, ok_down = (vector(loop, key) for key in ("ok_up", "a1_up", "ok_down"))
+    try:
+        params.update(window(ok_up, a1_up, ok_down, ref, supply(header_text),
+                             1 / (params["kint"] * KWIN)))
+    except ValueError as error:
+        sys.exit(f"loop: no window: {error}, see loop.log")
 
     name = "codes"
     log = ngspice(name, "trim loop and stage B at each code",

@@ -1008,8 +1008,8 @@ extracted and the other blocks from their schematics. Outside signoff
 (``make seqbench``) the script builds its header from the tt section of
 the kit's sky130.lib.spice and the kit's ngspice settings, and runs the
 block benches on the schematics in build/netlist, gm_a included. The
-window's ratios and kwin are design values in the model (section 10), so
-a change to the window itself does not reach this bench. After the first
+window's edges and hysteresis are measured as well, so a change to the
+window reaches this bench too. After the first
 READY, IREF steps from 1 to 1.4 uA so that amp_ok leaves its window, and
 IREF is absent for the time-out. The clock counts that it checks are given
 in the following table. Counts that start at EN or amp_ok pass a two-flop
@@ -1174,7 +1174,11 @@ run's own folder. The block benches are listed below.
        for the rectifier's mean and for the gain and phase of the A1 tail's
        ripple at 200 kHz, which set the two ripple poles, and the kicked
        preset
-   * - window ratios, kwin, bias lag, supply current, buffer resistance
+   * - win_low, win_high, win_hyst
+     - the same loop with a DC sense current swept up and then down, each
+       point from the last: the currents at which amp_ok rises and falls,
+       over the rectifier's DC gain, in units of kwin kref IREF
+   * - kwin, bias lag, supply current, buffer resistance
      - design values of the schematic, not measured
 
 The DC servo's loading at x is left out. Held open-loop in a block bench it

@@ -110,3 +110,53 @@ def test_card_holds_the_code():
     assert "gmb      = 1.1e-05" in text
     assert "5e-06" not in text
     assert model_params.DEFAULT_CODE == 43
+
+
+# ---------------------------------------------------------------- window
+def window_sweeps(low, high, hyst, ref=21.7e-9, gain=1.2, vdd=1.8):
+    """amp_ok and the A1 tail of a window with known edges, in rectified
+    current, on the bench's DC sense sweep up and then down."""
+    start, stop, step = model_params.WINDOW_SWEEP
+    count = round((stop - start) / step) + 1
+    currents = [start + step * index for index in range(count)]
+    scale = model_params.KWIN * ref / gain     # sense current per window unit
+    ok_up, ok = [], False
+    for current in currents:
+        ok = (low * scale < current < (high + hyst) * scale) if not ok \
+            else (current < (high + hyst) * scale)
+        ok_up.append(vdd if ok else 0.0)
+    ok_down, ok = [], False
+    for current in reversed(currents):
+        ok = (low * scale < current < high * scale) if not ok \
+            else (current > (low - hyst) * scale)
+        ok_down.append(vdd if ok else 0.0)
+    a1_up = [1e-6 - gain * current for current in currents]
+    return ok_up, a1_up, ok_down, ref, vdd, 0.98
+
+
+def test_window_of_known_edges():
+    found = model_params.window(*window_sweeps(0.9, 1.1, 0.05))
+    assert found["win_low"] == pytest.approx(0.9, abs=0.01)
+    assert found["win_high"] == pytest.approx(1.1, abs=0.01)
+    assert found["win_hyst"] == pytest.approx(0.05, abs=0.01)
+
+
+def test_window_tells_its_width():
+    narrow = model_params.window(*window_sweeps(0.95, 1.05, 0.05))
+    assert narrow["win_high"] - narrow["win_low"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_window_sweeps_swapped_or_short_are_refused():
+    ok_up, a1_up, ok_down, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+    with pytest.raises(ValueError):
+        model_params.window(ok_down, a1_up, ok_up, ref, vdd, centre)
+    with pytest.raises(ValueError):
+        model_params.window(ok_up[:-3], a1_up, ok_down, ref, vdd, centre)
+    with pytest.raises(ValueError):
+        model_params.window([0.0] * len(ok_up), a1_up, ok_down, ref, vdd, centre)
+
+
+def test_window_off_the_loop_level_is_refused():
+    ok_up, a1_up, ok_down, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
+    with pytest.raises(ValueError):
+        model_params.window(ok_up, a1_up, ok_down, ref, vdd, 1.2)
