@@ -231,7 +231,13 @@ def loop_deck():
              "vk1   k1     0  {vdd}",
              "vkb1  kb1    0  0"]
     sources = {"s": f"dc 0 sin(0 {SENSE_PEAK:g} 100k)", "p": "dc 0"}
-    for name in ("s", "p"):
+    # the window with amp_ok held low and held high, a DC sense current of
+    # 1 uA per volt of vsw into both
+    lines += ["vsw   sw     0  0"]
+    for name, level in (("w0", "0"), ("w1", "{vdd}")):
+        sources[name] = None
+        lines += [f"vok{name} ok{name} 0 {level}"]
+    for name in ("s", "p", "w0", "w1"):
         kick, kick_b = ("k1", "kb1") if name == "p" else ("k0", "kb0")
         lines += ["",
                   f"ir{name} 0 r{name} 1u",
@@ -243,9 +249,12 @@ def loop_deck():
                   f"vma{name} s1{name} a1{name} 0",
                   f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
                   f"x{name} vdda 0 agc",
-                  f"is{name} 0 is{name} {sources[name]}",
+                  f"is{name} 0 is{name} {sources[name]}" if sources[name]
+                  else f"gs{name} 0 is{name} sw 0 1e-6",
                   f"vx{name} x{name} vm 0"]
-    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1"]
+    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1",
+              f"vchw0 xgw0.c 0 dc {VC_HOLD:g}",
+              f"vchw1 xgw1.c 0 dc {VC_HOLD:g}"]
 
     start, stop = RIPPLE_WINDOW
     lines += ["", ".control", "set num_threads=1",
@@ -255,13 +264,13 @@ def loop_deck():
               "let vpre = v(xgp.c)", 'echo "vpre = $&vpre"',
               f"dc vchs 0 {VC_TOP:g} {VC_STEP:g}",
               "let sweep = i(vmas)", 'echo "vi_sweep = $&sweep"',
-              # the window, a DC sense current swept up and then down, each
-              # point from the last, so that amp_ok keeps its state
-              f"dc iss {WINDOW_SWEEP[0]:g} {WINDOW_SWEEP[1]:g} {WINDOW_SWEEP[2]:g}",
-              "let ok_up = v(oks)", 'echo "ok_up = $&ok_up"',
-              "let a1_up = i(vmas)", 'echo "a1_up = $&a1_up"',
-              f"dc iss {WINDOW_SWEEP[1]:g} {WINDOW_SWEEP[0]:g} {-WINDOW_SWEEP[2]:g}",
-              "let ok_down = v(oks)", 'echo "ok_down = $&ok_down"',
+              f"dc vsw {WINDOW_SWEEP[0] * 1e6:g} {WINDOW_SWEEP[1] * 1e6:g} "
+              f"{WINDOW_SWEEP[2] * 1e6:g}",
+              "let low0 = v(xgw0.kl)", 'echo "low0 = $&low0"',
+              "let high0 = v(xgw0.kh)", 'echo "high0 = $&high0"',
+              "let low1 = v(xgw1.kl)", 'echo "low1 = $&low1"',
+              "let high1 = v(xgw1.kh)", 'echo "high1 = $&high1"',
+              "let a1_sweep = i(vmaw0)", 'echo "a1_sweep = $&a1_sweep"',
               "ac lin 1 1k 1k",
               "let cint_y = imag(i(vchs))", 'echo "cint_y = $&cint_y"',
               "tran 50n 120u 0 50n",
@@ -292,43 +301,42 @@ def large_signal_range(gm, low, high):
     return math.sqrt(-gm / (3 * g3))
 
 
-def window(ok_up, a1_up, ok_down, ref, vdd, centre):
-    """The window's ratios from amp_ok on a DC sense current swept up
-    (rise at the low edge, fall at the widened high edge) and down (rise at
-    the high edge, fall at the widened low edge). centre is where the
-    integrator settles, in the same units, which the window must hold."""
+def window(sweeps, ref, vdd, centre):
+    """The window's edges and hysteresis from its two comparators on a DC
+    sense current, with amp_ok held low (low0, high0) and held high (low1,
+    high1). kl falls at the low edge and kh at the high edge. a1_sweep, the
+    A1 tail below the window, gives the rectifier's DC gain. centre is where
+    the integrator settles, in the window's units, which the window must
+    hold."""
     start, stop, step = WINDOW_SWEEP
     count = round((stop - start) / step) + 1
-    if any(values is None or len(values) != count for values in (ok_up, a1_up, ok_down)):
+    keys = ("low0", "high0", "low1", "high1", "a1_sweep")
+    if any(sweeps.get(key) is None or len(sweeps[key]) != count for key in keys):
         raise ValueError("window sweeps missing or short")
     currents = [start + step * index for index in range(count)]
 
-    def crossings(levels, points):
-        high = [level > vdd / 2 for level in levels]
-        return [(points[index - 1] + points[index]) / 2
-                for index in range(1, len(high)) if high[index] != high[index - 1]]
+    def falling_edge(levels):
+        edges = [(currents[index - 1] + currents[index]) / 2
+                 for index in range(1, count)
+                 if (levels[index - 1] > vdd / 2) != (levels[index] > vdd / 2)]
+        if len(edges) != 1 or levels[0] < vdd / 2:
+            raise ValueError("a comparator does not fall once across the sweep")
+        return edges[0]
 
-    up = crossings(ok_up, currents)
-    down = crossings(ok_down, list(reversed(currents)))
-    if len(up) != 2 or len(down) != 2:
-        raise ValueError(f"amp_ok toggles {len(up)} and {len(down)} times, not twice")
-    rise_low, fall_high = up
-    rise_high, fall_low = down
-    if not (fall_low < rise_low < rise_high < fall_high):
-        raise ValueError("window edges out of order")
-
-    # rectifier's DC gain over the sweep's first tenth, below the window
+    low0, high0, low1, high1 = (falling_edge(sweeps[key]) for key in keys[:4])
     span = count // 10
-    gain = (a1_up[0] - a1_up[span]) / (currents[span] - currents[0])
+    a1_sweep = sweeps["a1_sweep"]
+    gain = (a1_sweep[0] - a1_sweep[span]) / (currents[span] - currents[0])
     if gain <= 0:
         raise ValueError("the A1 tail does not fall with the sense current")
     scale = gain / (KWIN * ref)
-    if not rise_low * scale < centre < rise_high * scale:
-        raise ValueError(f"the window {rise_low * scale:.3f} to {rise_high * scale:.3f}"
-                         f" does not hold the loop's settled level {centre:.3f}")
+    if not low1 <= low0 < centre / scale < high0 <= high1:
+        raise ValueError(f"window edges {low1 * scale:.3f} {low0 * scale:.3f} "
+                         f"{high0 * scale:.3f} {high1 * scale:.3f} around the loop's "
+                         f"settled level {centre:.3f} out of order")
     return {"kwin": KWIN,
-            "win_low": rise_low * scale, "win_high": rise_high * scale,
-            "win_hyst": ((rise_low - fall_low) + (fall_high - rise_high)) / 2 * scale}
+            "win_low": low0 * scale, "win_high": high0 * scale,
+            "win_hyst": ((low0 - low1) + (high1 - high0)) / 2 * scale}
 
 
 def ripple_poles(gain, lag, frequency):
@@ -472,9 +480,10 @@ def block_parameters(header_text, workdir, codes):
 
     # Window thresholds in rectified current over kwin kref IREF. The DC
     # rectifier's gain is the A1 tail's slope below the window.
-    ok_up, a1_up, ok_down = (vector(loop, key) for key in ("ok_up", "a1_up", "ok_down"))
+    sweeps = {key: vector(loop, key) for key in ("low0", "high0", "low1", "high1",
+                                                 "a1_sweep")}
     try:
-        params.update(window(ok_up, a1_up, ok_down, ref, supply(header_text),
+        params.update(window(sweeps, ref, supply(header_text),
                              1 / (params["kint"] * KWIN)))
     except ValueError as error:
         sys.exit(f"loop: no window: {error}, see loop.log")

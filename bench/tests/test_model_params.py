@@ -114,24 +114,20 @@ def test_card_holds_the_code():
 
 # ---------------------------------------------------------------- window
 def window_sweeps(low, high, hyst, ref=21.7e-9, gain=1.2, vdd=1.8):
-    """amp_ok and the A1 tail of a window with known edges, in rectified
-    current, on the bench's DC sense sweep up and then down."""
+    """Both comparators of a window with known edges, in window units, with
+    amp_ok held low and held high, and the A1 tail, on the DC sense sweep."""
     start, stop, step = model_params.WINDOW_SWEEP
     count = round((stop - start) / step) + 1
     currents = [start + step * index for index in range(count)]
     scale = model_params.KWIN * ref / gain     # sense current per window unit
-    ok_up, ok = [], False
-    for current in currents:
-        ok = (low * scale < current < (high + hyst) * scale) if not ok \
-            else (current < (high + hyst) * scale)
-        ok_up.append(vdd if ok else 0.0)
-    ok_down, ok = [], False
-    for current in reversed(currents):
-        ok = (low * scale < current < high * scale) if not ok \
-            else (current > (low - hyst) * scale)
-        ok_down.append(vdd if ok else 0.0)
-    a1_up = [1e-6 - gain * current for current in currents]
-    return ok_up, a1_up, ok_down, ref, vdd, 0.98
+
+    def comparator(edge):
+        return [vdd if current < edge * scale else 0.0 for current in currents]
+
+    sweeps = {"low0": comparator(low), "high0": comparator(high),
+              "low1": comparator(low - hyst), "high1": comparator(high + hyst),
+              "a1_sweep": [1e-6 - gain * current for current in currents]}
+    return sweeps, ref, vdd, 0.98
 
 
 def test_window_of_known_edges():
@@ -146,17 +142,28 @@ def test_window_tells_its_width():
     assert narrow["win_high"] - narrow["win_low"] == pytest.approx(0.1, abs=0.01)
 
 
-def test_window_sweeps_swapped_or_short_are_refused():
-    ok_up, a1_up, ok_down, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+def test_window_with_swapped_states_is_refused():
+    sweeps, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+    swapped = dict(sweeps, low0=sweeps["low1"], low1=sweeps["low0"])
     with pytest.raises(ValueError):
-        model_params.window(ok_down, a1_up, ok_up, ref, vdd, centre)
+        model_params.window(swapped, ref, vdd, centre)
+    edges = dict(sweeps, low0=sweeps["high0"], high0=sweeps["low0"])
     with pytest.raises(ValueError):
-        model_params.window(ok_up[:-3], a1_up, ok_down, ref, vdd, centre)
+        model_params.window(edges, ref, vdd, centre)
+
+
+def test_window_sweeps_short_or_flat_are_refused():
+    sweeps, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window([0.0] * len(ok_up), a1_up, ok_down, ref, vdd, centre)
+        model_params.window(dict(sweeps, high0=sweeps["high0"][:-3]), ref, vdd, centre)
+    with pytest.raises(ValueError):
+        model_params.window(dict(sweeps, low1=[vdd] * len(sweeps["low1"])), ref, vdd,
+                            centre)
+    with pytest.raises(ValueError):
+        model_params.window(dict(sweeps, high1=None), ref, vdd, centre)
 
 
 def test_window_off_the_loop_level_is_refused():
-    ok_up, a1_up, ok_down, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
+    sweeps, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(ok_up, a1_up, ok_down, ref, vdd, 1.2)
+        model_params.window(sweeps, ref, vdd, 1.2)
