@@ -301,42 +301,37 @@ def large_signal_range(gm, low, high):
     return math.sqrt(-gm / (3 * g3))
 
 
-def window(sweeps, ref, vdd, centre):
+def window(sweeps, a1_zero, ref, vdd, centre):
     """The window's edges and hysteresis from its two comparators on a DC
     sense current, with amp_ok held low (low0, high0) and held high (low1,
-    high1). kl falls at the low edge and kh at the high edge. a1_sweep, the
-    A1 tail below the window, gives the rectifier's DC gain. centre is where
-    the integrator settles, in the window's units, which the window must
-    hold."""
+    high1). kl falls at the low edge and kh at the high edge. The edges are
+    read as the rectified current that the proportional path takes from
+    the A1 tail there (a1_zero, the tail with no sense current, less
+    a1_sweep), which is also what the comparators take, so the rectifier's
+    dead band does not enter. centre is where the integrator settles, in
+    the window's units, which the window must hold."""
     start, stop, step = WINDOW_SWEEP
     count = round((stop - start) / step) + 1
     keys = ("low0", "high0", "low1", "high1", "a1_sweep")
     if any(sweeps.get(key) is None or len(sweeps[key]) != count for key in keys):
         raise ValueError("window sweeps missing or short")
-    currents = [start + step * index for index in range(count)]
+    a1_sweep = sweeps["a1_sweep"]
 
     def falling_edge(levels):
-        edges = [(currents[index - 1] + currents[index]) / 2
-                 for index in range(1, count)
+        edges = [index for index in range(1, count)
                  if (levels[index - 1] > vdd / 2) != (levels[index] > vdd / 2)]
         if len(edges) != 1 or levels[0] < vdd / 2:
             raise ValueError("a comparator does not fall once across the sweep")
-        return edges[0]
+        index = edges[0]
+        return a1_zero - (a1_sweep[index - 1] + a1_sweep[index]) / 2
 
-    low0, high0, low1, high1 = (falling_edge(sweeps[key]) for key in keys[:4])
-    span = count // 10
-    a1_sweep = sweeps["a1_sweep"]
-    gain = (a1_sweep[0] - a1_sweep[span]) / (currents[span] - currents[0])
-    if gain <= 0:
-        raise ValueError("the A1 tail does not fall with the sense current")
-    scale = gain / (KWIN * ref)
-    if not low1 <= low0 < centre / scale < high0 <= high1:
-        raise ValueError(f"window edges {low1 * scale:.3f} {low0 * scale:.3f} "
-                         f"{high0 * scale:.3f} {high1 * scale:.3f} around the loop's "
-                         f"settled level {centre:.3f} out of order")
-    return {"kwin": KWIN,
-            "win_low": low0 * scale, "win_high": high0 * scale,
-            "win_hyst": ((low0 - low1) + (high1 - high0)) / 2 * scale}
+    low0, high0, low1, high1 = (falling_edge(sweeps[key]) / (KWIN * ref)
+                                for key in keys[:4])
+    if not 0 < low1 <= low0 < centre < high0 <= high1:
+        raise ValueError(f"window edges {low1:.3f} {low0:.3f} {high0:.3f} {high1:.3f}"
+                         f" around the loop's settled level {centre:.3f} out of order")
+    return {"kwin": KWIN, "win_low": low0, "win_high": high0,
+            "win_hyst": ((low0 - low1) + (high1 - high0)) / 2}
 
 
 def ripple_poles(gain, lag, frequency):
@@ -483,7 +478,7 @@ def block_parameters(header_text, workdir, codes):
     sweeps = {key: vector(loop, key) for key in ("low0", "high0", "low1", "high1",
                                                  "a1_sweep")}
     try:
-        params.update(window(sweeps, ref, supply(header_text),
+        params.update(window(sweeps, a1_mid, ref, supply(header_text),
                              1 / (params["kint"] * KWIN)))
     except ValueError as error:
         sys.exit(f"loop: no window: {error}, see loop.log")

@@ -127,7 +127,7 @@ def window_sweeps(low, high, hyst, ref=21.7e-9, gain=1.2, vdd=1.8):
     sweeps = {"low0": comparator(low), "high0": comparator(high),
               "low1": comparator(low - hyst), "high1": comparator(high + hyst),
               "a1_sweep": [1e-6 - gain * current for current in currents]}
-    return sweeps, ref, vdd, 0.98
+    return sweeps, 1e-6, ref, vdd, 0.98
 
 
 def test_window_of_known_edges():
@@ -143,27 +143,28 @@ def test_window_tells_its_width():
 
 
 def test_window_with_swapped_states_is_refused():
-    sweeps, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+    sweeps, a1_zero, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
     swapped = dict(sweeps, low0=sweeps["low1"], low1=sweeps["low0"])
     with pytest.raises(ValueError):
-        model_params.window(swapped, ref, vdd, centre)
+        model_params.window(swapped, a1_zero, ref, vdd, centre)
     edges = dict(sweeps, low0=sweeps["high0"], high0=sweeps["low0"])
     with pytest.raises(ValueError):
-        model_params.window(edges, ref, vdd, centre)
+        model_params.window(edges, a1_zero, ref, vdd, centre)
 
 
 def test_window_sweeps_short_or_flat_are_refused():
-    sweeps, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+    sweeps, a1_zero, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, high0=sweeps["high0"][:-3]), ref, vdd, centre)
-    with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, low1=[vdd] * len(sweeps["low1"])), ref, vdd,
+        model_params.window(dict(sweeps, high0=sweeps["high0"][:-3]), a1_zero, ref, vdd,
                             centre)
     with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, high1=None), ref, vdd, centre)
+        model_params.window(dict(sweeps, low1=[vdd] * len(sweeps["low1"])), a1_zero,
+                            ref, vdd, centre)
+    with pytest.raises(ValueError):
+        model_params.window(dict(sweeps, high1=None), a1_zero, ref, vdd, centre)
 
 
 def test_window_off_the_loop_level_is_refused():
-    sweeps, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
+    sweeps, a1_zero, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(sweeps, ref, vdd, 1.2)
+        model_params.window(sweeps, a1_zero, ref, vdd, 1.2)
