@@ -265,3 +265,103 @@ gm_a extracted, by ``signoff sim`` runs named in the datasheet.
        run, reading and confirmation, on 560 us runs that count eight
        periods from 400 us.
      - Trim and drift benches at every corner.
+
+5 Cases of the fourth review
+============================
+
+The fourth review read the Verilog-A model, its block benches, the trim
+bench on the model's curve, the sequencer's bench and flow and the planted
+faults, without a part in them. It reran single benches and decks of its
+own at the three corners and reported only what it could show. The cases
+below carry its figures, which come from the model and from the schematic
+with gm_a extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The model counted the kick capacitor at z twice: the core's
+       admittance at z already held its 0.295 pF, and the model drew it
+       again from its own kick_b node. Counted once, the model was 1.96%
+       off the transistors at slow (limit 2%).
+     - serious
+     - The block bench measures the kick capacitor from kick_b into z and
+       takes it out of C1.
+     - Row model_freq at every corner.
+   * - M2
+     - Stage A's fitted law against its A1 tail put the ratio of its z+ and
+       z- gm 1.34% high at 0.6 uA at slow, and the frequency follows that
+       ratio.
+     - moderate
+     - Stage A is a table of its measured gm at each output, at A1 tails of
+       0 to 1.6 uA in steps of 0.2 uA, interpolated.
+     - Row model_freq at every corner.
+   * - M3
+     - The sequencer bench never dropped amp_ok during a count. A sequencer
+       that counts high clocks cumulatively passed it with 0 failures.
+     - moderate
+     - A clock-exact Icarus test of the RTL (55 checks), whose failures add
+       to seqbench.failures, with drops of amp_ok during the count, on its
+       last clock and one clock too late, and the time-out's edge.
+     - Row sequencer_bench. The same mutant gave 5 failures, and the planted
+       logic fault 9.
+   * - M4
+     - The sequencer bench ran the model on defaults copied from one earlier
+       tt run, so a change to the amplitude loop never reached it.
+     - moderate
+     - The bench takes the model's card from its own block benches, window
+       edges included.
+     - Row sequencer_bench, whose run folder holds the card.
+   * - M5
+     - The make targets spectrum and sweep-model did not exist yet while the
+       README described them.
+     - moderate
+     - Both targets were built, run and recorded (datasheet, section 10).
+     - make spectrum and make sweep-model, recorded.
+   * - M6
+     - The planted fault of C1 at half its length is caught at the fast
+       corner by the reading at code 43 alone, because a uniform C1 cancels
+       from the curve's shape. The datasheet's words that the model's C1
+       follows it were untested.
+     - minor
+     - The datasheet says that the fault moves the model's frequency through
+       its C1 (the trim bench prints the model's frequency at code 43) and
+       that the reading lies beyond the trim's reach.
+     - fault_circuit_model, and the trim bench's model_default_khz.
+   * - M7
+     - The ripple pole was read from an AC response at one DC sense current,
+       where the other half of the class-B rectifier is off. The model gave
+       45 nA of A1 ripple at 200 kHz against the transistors' 36.8 nA, and
+       the ripple moves the frequency by up to 1%.
+     - minor
+     - Two ripple poles fitted to the gain and phase of the A1 tail's ripple
+       at 200 kHz under a 100 kHz sense current of 10 uA / 32 peak.
+     - Row model_freq at every corner.
+   * - M8
+     - The DC servo's admittance at x was read open-loop, with the servo at
+       a rail.
+     - minor
+     - Left out of gx (4 nS of 190 nS), as the datasheet says.
+     - None beyond model_freq.
+   * - M9
+     - At the fast corner the model curve's f(16)/f(43) was 0.38% below the
+       transistors', more than the 0.3% that the plan allots to the curve's
+       shape. The first pick missed by 0.44% where 0.06% was predicted.
+     - minor
+     - Recorded in the datasheet. The trim bench's second reading moves the
+       pick to code 15 (0.37%).
+     - Row freq_trimmed at fast.
+   * - M10
+     - The model's parameter fits had no tests, and a reversed or
+       sign-swapped DC sweep passed, as did an all-zero one.
+     - minor
+     - The sweep must rise with the sign of its gm. Tests of the large-signal
+       range, the sweep order, the ripple poles, the window and the parsing
+       on known answers and garbled inputs (bench/tests/test_model_params.py).
+     - make test.
