@@ -7,10 +7,11 @@ quadsrc design review
 
 The plan of the macro was reviewed before design work by hand analysis of
 worked cases, without simulation. A second review of the plan added three
-cases later, and a third review worked nine cases through the results of
-the first whole sign-off run. Each finding below names the failing case, its severity, the fix
-that was made or the reason for none, and the test or run that covers it.
-Where a run is not built yet, the finding stays open in signoff/pending.
+cases later, a third review worked nine cases through the results of the
+first whole sign-off run, and a fourth review broke the model, the trim on
+its curve, the sequencer's bench and flow and the planted faults. Each
+finding below names the failing case, its severity, the fix that was made
+or the reason for none, and the test or run that covers it.
 
 2 Findings of the first review
 ==============================
