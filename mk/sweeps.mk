@@ -12,10 +12,14 @@ sweeps: sweep-trim sweep-thd crossings
 # signoff sim exits 1 when a row misses at a swept code, as code 0 does at the
 # slow corner, so each corner's run goes on regardless (leading -)
 
-# untrimmed frequency against code at both extremes
+# Untrimmed frequency against code at every corner. signoff sim takes every
+# core unless told, so the codes run two at a time.
+SWEEP_JOBS := 2
+
 sweep-trim: all
-	-$(SIGNOFF_SIM) osc --corner slow --at code=$(SWEEP_CODES) --out $(BUILD)/sweep-trim/slow
-	-$(SIGNOFF_SIM) osc --corner fast --at code=$(SWEEP_CODES) --out $(BUILD)/sweep-trim/fast
+	-$(SIGNOFF_SIM) osc --corner tt --at code=$(SWEEP_CODES) -j $(SWEEP_JOBS) --out $(BUILD)/sweep-trim/tt
+	-$(SIGNOFF_SIM) osc --corner slow --at code=$(SWEEP_CODES) -j $(SWEEP_JOBS) --out $(BUILD)/sweep-trim/slow
+	-$(SIGNOFF_SIM) osc --corner fast --at code=$(SWEEP_CODES) -j $(SWEEP_JOBS) --out $(BUILD)/sweep-trim/fast
 
 # distortion at the ends of the trim range
 sweep-thd: all
