@@ -139,11 +139,18 @@ Two commands do all the set-up and work:
 signoff/pending.
 
 The sweeps that are too long for CI are make targets whose results are
-recorded in the datasheet: `make sweep-trim` (frequency against code at the
-slow and fast corners), `make sweep-thd` (THD at codes 0 and 63 at the slow
+recorded in the datasheet: `make sweep-trim` (frequency against code at tt,
+slow and fast), `make sweep-thd` (THD at codes 0 and 63 at the slow
 and fast corners) and `make crossings` (each block's shortest bench at the
 crossings of process, supply, temperature and passives that the
 specification's ranges allow, from the configurations in signoff/crossings/).
+The long records of the Verilog-A model come from
+signoff/records/quadsrc.toml at tt, slow and fast, each with the model's
+parameters from that run's block benches. `make spectrum` takes the IOUT
+spectrum over 200 periods at code 43 and draws doc/spectrum.png, and
+`make sweep-model` takes the model's frequency at all 64 codes and draws
+doc/freq_code.png against the transistor points of `make sweep-trim`,
+which must have run first. `make -j2` runs two corners at once.
 `make layout` draws gm_a into build/gds/gm_a.gds, and `make layout-png`
 renders doc/gm_a_layout.png from it. `make seqbench` runs the sequencer's
 reset test in Icarus and its sequences on the model outside signoff, with
@@ -197,7 +204,7 @@ The sources are arranged as follows.
 | rtl/ | the sequencer |
 | trim/ | the trim script and its tests |
 | layout/ | the Magic script of the drawn gm_a and its PNG renderer |
-| signoff/ | the sign-off configurations (quadsrc of kind models, gm_a of kind analog), the locked limits, the pending list, and the crossing corners for `make crossings` |
+| signoff/ | the sign-off configurations (quadsrc of kind models, gm_a of kind analog), the locked limits, the pending list, the crossing corners for `make crossings` and the model records for `make spectrum` and `make sweep-model` |
 | doc/ | datasheet, design review, design failures and plots |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults, patches that the sign-off applies to a copy |
