@@ -26,11 +26,19 @@ from wavemeasure import Periods, WaveError, fundamental, read_table  # noqa: E40
 PERIODS    = 200
 HIGHEST    = 10        # harmonics in the THD and the spectrum file
 PRINTED    = (2, 3, 4, 5)
-T_START    = 400e-6    # s, the osc bench's count start, past the slow corner's ringing
-T_HOLD     = 380e-6    # s, the electrode is precharged to the settled DC until here
-MAX_STEP   = 50e-9     # s
 LENGTH_PAD = 1.25      # on the estimated 200 periods
 ENDS       = 10        # periods at each end for the amplitude drift
+
+# The window starts at 1 ms, because at the slow corner IOUT's amplitude still
+# falls by 1% between 400 and 600 us. The electrode is precharged until T_HOLD.
+T_START    = 1e-3      # s
+T_HOLD     = 0.98e-3   # s
+
+# At 50 ns the solver's step pattern put lines at -95 dBc beside the
+# fundamental at tt. At 20 ns they fall below -120 dBc, and H3 and H5 move
+# by less than 0.1 dB.
+TIME_STEP  = 10e-9     # s
+MAX_STEP   = 20e-9     # s
 
 SWEEP_PRINTED = (0, DEFAULT_CODE, 63)
 
@@ -48,7 +56,7 @@ def spectrum_deck(header_text, params, t_stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "save i(viout)",
-        f"tran 20n {t_stop:.4g} 0 {MAX_STEP:g}",
+        f"tran {TIME_STEP:g} {t_stop:.4g} 0 {MAX_STEP:g}",
         "wrdata iout.dat i(viout)",
         ".endc",
         ".end",
