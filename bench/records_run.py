@@ -43,6 +43,11 @@ MAX_STEP   = 20e-9     # s
 SWEEP_PRINTED = (0, DEFAULT_CODE, 63)
 
 
+def show(name, value, digits=4):
+    # rounded first, so that a tiny negative value does not print as -0
+    print(f"{name} = {round(value, digits) + 0.0:.{digits}f}")
+
+
 def estimated_hz(params):
     """f = sqrt(gmA gmB / C1 C2) / 2 pi, with gmA at 1/R, only to size the run."""
     gmb = params["codes"][DEFAULT_CODE]["gmb"]
@@ -107,14 +112,14 @@ def spectrum(header_text, workdir):
         sys.exit(f"spectrum: {error}")
     write_spectrum(workdir / "spectrum.csv", phasors, periods)
 
-    print(f"freq_khz = {periods.frequency / 1e3:.4f}")
-    print(f"iout_peak_ua = {harmonics.base * 1e6:.4f}")
-    print(f"thd_pct = {harmonics.thd_pct():.4f}")
+    show("freq_khz", periods.frequency / 1e3)
+    show("iout_peak_ua", harmonics.base * 1e6)
+    show("thd_pct", harmonics.thd_pct())
     for k in PRINTED:
-        print(f"h{k}_dbc = {harmonics.dbc(k):.2f}")
-    print(f"spur_dbc = {harmonics.spur_dbc():.2f}")
-    print(f"iout_drift_pct = {(last - first) / first * 100:.4f}")
-    print(f"window_start_us = {periods.start * 1e6:.2f}")
+        show(f"h{k}_dbc", harmonics.dbc(k), 2)
+    show("spur_dbc", harmonics.spur_dbc(), 2)
+    show("iout_drift_pct", (last - first) / first * 100)
+    show("window_start_us", periods.start * 1e6, 2)
 
 
 # ---------------------------------------------------------------- code sweep
@@ -123,7 +128,7 @@ def sweep_model(header_text, workdir):
     (workdir / "freq_code.csv").write_text("code,freq_hz\n" + "".join(
         f"{code},{curve[code]:.6f}\n" for code in CODES))
     for code in SWEEP_PRINTED:
-        print(f"freq_code{code}_khz = {curve[code] / 1e3:.4f}")
+        show(f"freq_code{code}_khz", curve[code] / 1e3)
 
 
 def main():
