@@ -28,6 +28,10 @@ COUNT = OSC_DECK[OSC_DECK.index(".control"):]
 # The count at tt was the same to five digits with and without the clock.
 CLOCK_PULSES = 60
 
+# The curve counts 8 periods from 400 us, which fits in 560 us down to
+# 56 kHz. Longer records pass a later stop.
+CURVE_STOP = 560e-6
+
 
 # ---------------------------------------------------------------- decks
 def inline(path):
@@ -86,12 +90,13 @@ def frequency(name, header_text, code, workdir, model_card=None):
 
 
 # ---------------------------------------------------------------- model curve
-def curve_deck(params, codes):
+def curve_deck(params, codes, stop=CURVE_STOP):
     """The model alone at every code in one run, each in its own fixture.
 
     pd and kick come from sources with real edges, released as the
     sequencer releases them, and each copy's VOUT_I is counted as the osc
-    bench counts it."""
+    bench counts it. A copy whose count does not fit before stop prints
+    no frequency."""
     lines = [".param t_pd = 4u", ".param t_kick = 36u",
              "vdda vdda 0 {vdd}",
              "vpd  pds  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+5n} 0)",
@@ -112,30 +117,36 @@ def curve_deck(params, codes):
                   f"ci{code} i{code} 0 1p",
                   f"cq{code} q{code} 0 1p"]
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "tran 20n 560u 0 50n"]
+              f"tran 20n {stop:g} 0 50n"]
     for code in codes:
+        # A failed meas keeps the last copy's value, so both are cleared first
         lines += [f"let vi = v(i{code}) - v(m{code})",
-                  "meas tran vi_mean avg vi from=400u to=560u",
+                  f"meas tran vi_mean avg vi from=400u to={stop:g}",
                   "let vi = vi - vi_mean",
+                  "let t_first = 0",
+                  "let t_last = 0",
                   "meas tran t_first when vi=0 rise=1 td=400u",
                   "meas tran t_last when vi=0 rise=9 td=400u",
-                  "let f = 8 / (t_last - t_first)",
-                  f'echo "model_hz {code} = $&f"']
+                  "if t_last > t_first",
+                  "  let f = 8 / (t_last - t_first)",
+                  f'  echo "model_hz {code} = $&f"',
+                  "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def model_curve(header_text, workdir, codes=CODES):
+def model_curve(header_text, workdir, codes=CODES, stop=CURVE_STOP):
     """Model parameters from the block benches, then the model's frequency
     at each code. Returns the curve and the parameters."""
     params = block_parameters(header_text, workdir, list(codes))
     write_parameters(params, workdir)
     log = ngspice("curve", "model frequency at every code",
-                  header_text + "\n" + curve_deck(params, codes), workdir)
+                  header_text + "\n" + curve_deck(params, codes, stop), workdir)
     curve = {int(code): float(value) for code, value in re.findall(
         rf"^model_hz ([0-9]+) = {NUMBER}$", log, flags=re.MULTILINE)}
     if sorted(curve) != sorted(codes):
-        sys.exit("curve: no model frequency at some codes, see curve.log")
+        missing = sorted(set(codes) - set(curve))
+        sys.exit(f"curve: no model frequency at codes {missing}, see curve.log")
     return curve, params
 
 

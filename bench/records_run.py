@@ -40,14 +40,20 @@ T_HOLD     = 0.98e-3   # s
 TIME_STEP  = 10e-9     # s
 MAX_STEP   = 20e-9     # s
 
+# ---------------------------------------------------------------- code sweep
+# The slow corner runs at 52 kHz at code 0, below the 56 kHz whose 8 periods
+# from 400 us fit in the curve's usual 560 us. 640 us counts down to 38 kHz.
+SWEEP_STOP    = 640e-6    # s
 SWEEP_PRINTED = (0, DEFAULT_CODE, 63)
 
 
+# ---------------------------------------------------------------- figures
 def show(name, value, digits=4):
     # rounded first, so that a tiny negative value does not print as -0
     print(f"{name} = {round(value, digits) + 0.0:.{digits}f}")
 
 
+# ---------------------------------------------------------------- spectrum run
 def estimated_hz(params):
     """f = sqrt(gmA gmB / C1 C2) / 2 pi, with gmA at 1/R, only to size the run."""
     gmb = params["codes"][DEFAULT_CODE]["gmb"]
@@ -122,9 +128,9 @@ def spectrum(header_text, workdir):
     show("window_start_us", periods.start * 1e6, 2)
 
 
-# ---------------------------------------------------------------- code sweep
+# ---------------------------------------------------------------- code sweep run
 def sweep_model(header_text, workdir):
-    curve, _ = model_curve(header_text, workdir)
+    curve, _ = model_curve(header_text, workdir, stop=SWEEP_STOP)
     (workdir / "freq_code.csv").write_text("code,freq_hz\n" + "".join(
         f"{code},{curve[code]:.6f}\n" for code in CODES))
     for code in SWEEP_PRINTED:
