@@ -129,7 +129,7 @@ def plot_freq_code(build, out):
                   color=COLOURS[corner], markerfacecolor="none",
                   label=f"{corner}, transistors")
     axes.axhline(100, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlim(0, 63)
+    axes.set_xlim(-1, 64)
     axes.set_xlabel("trim code")
     axes.set_ylabel("untrimmed frequency (kHz)")
     axes.grid(True, alpha=0.3)
