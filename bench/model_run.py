@@ -28,6 +28,10 @@ COUNT = OSC_DECK[OSC_DECK.index(".control"):]
 # The count at tt was the same to five digits with and without the clock.
 CLOCK_PULSES = 60
 
+# The curve counts 8 periods from 400 us. The model is cheap, so it runs on
+# to 800 us, where the count fits down to 25 kHz.
+CURVE_STOP = 800e-6
+
 
 # ---------------------------------------------------------------- decks
 def inline(path):
@@ -86,12 +90,13 @@ def frequency(name, header_text, code, workdir, model_card=None):
 
 
 # ---------------------------------------------------------------- model curve
-def curve_deck(params, codes):
+def curve_deck(params, codes, stop=CURVE_STOP):
     """The model alone at every code in one run, each in its own fixture.
 
     pd and kick come from sources with real edges, released as the
     sequencer releases them, and each copy's VOUT_I is counted as the osc
-    bench counts it."""
+    bench counts it. A copy whose count does not fit before stop prints
+    no frequency."""
     lines = [".param t_pd = 4u", ".param t_kick = 36u",
              "vdda vdda 0 {vdd}",
              "vpd  pds  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+5n} 0)",
@@ -111,14 +116,13 @@ def curve_deck(params, codes):
                   f"rsh{code} e{code} m{code} 100k",
                   f"ci{code} i{code} 0 1p",
                   f"cq{code} q{code} 0 1p"]
-    # The model runs on to 800 us, so that the nine crossings fit down to
-    # 25 kHz. A failed measure keeps its old value, so both times are
-    # cleared before each code and a code without them prints nothing.
+    # A failed measure keeps its old value, so both times are cleared
+    # before each code and a code without them prints nothing.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "tran 20n 800u 0 50n"]
+              f"tran 20n {stop:g} 0 50n"]
     for code in codes:
         lines += [f"let vi = v(i{code}) - v(m{code})",
-                  "meas tran vi_mean avg vi from=400u to=800u",
+                  f"meas tran vi_mean avg vi from=400u to={stop:g}",
                   "let vi = vi - vi_mean",
                   "let t_first = 0", "let t_last = 0",
                   "meas tran t_first when vi=0 rise=1 td=400u",
@@ -131,17 +135,18 @@ def curve_deck(params, codes):
     return "\n".join(lines) + "\n"
 
 
-def model_curve(header_text, workdir, codes=CODES):
+def model_curve(header_text, workdir, codes=CODES, stop=CURVE_STOP):
     """Model parameters from the block benches, then the model's frequency
     at each code. Returns the curve and the parameters."""
     params = block_parameters(header_text, workdir, list(codes))
     write_parameters(params, workdir)
     log = ngspice("curve", "model frequency at every code",
-                  header_text + "\n" + curve_deck(params, codes), workdir)
+                  header_text + "\n" + curve_deck(params, codes, stop), workdir)
     curve = {int(code): float(value) for code, value in re.findall(
         rf"^model_hz ([0-9]+) = {NUMBER}$", log, flags=re.MULTILINE)}
     if sorted(curve) != sorted(codes):
-        sys.exit("curve: no model frequency at some codes, see curve.log")
+        missing = sorted(set(codes) - set(curve))
+        sys.exit(f"curve: no model frequency at codes {missing}, see curve.log")
     return curve, params
 
 
