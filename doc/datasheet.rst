@@ -873,6 +873,14 @@ same tail current, and IOUT carries only the scaled offset of stage C while
 they start. At power-down entry the same gate holds switch both halves off
 together.
 
+The wake-up at tt is shown below, from ``make main`` on commit c09330c
+(gm_a extracted, the other blocks schematic). EN rises at 2 us, pd falls
+on the third clock edge, kick falls 32 clocks later and the charge step
+starts the oscillation, and READY rises once amp_ok has been high for 64
+clocks.
+
+.. image:: wake_tt.png
+
 Start-up and power-down figures are as follows, on commit 4f90ff9, with
 gm_a extracted and every other block on its schematic, from
 ``signoff sim signoff/quadsrc.toml BENCH --corner CORNER``. Times are from
