@@ -1227,6 +1227,208 @@ the supply current's dependence on anything but the bias, and all noise.
 The sequencer bench (section 9) takes the model's parameters from its own
 block benches at tt.
 
+The records that are too long for CI run on the model, from the
+configuration signoff/records/quadsrc.toml, which CI does not run. Each run
+simulates the block benches at its corner first, as the model bench does.
+The figures below come from the model, by ``make spectrum`` and ``make
+sweep-model`` on commit c09330c at tt, slow and fast, and the transistor
+points from the osc bench (gm_a extracted, the other blocks schematic) by
+``make sweep-trim`` on the same commit.
+
+The spectrum bench runs the model wrapper in the bench fixture at code 43,
+with the electrode precharged until 980 us. IOUT is taken over exactly 200
+periods from its first rising crossing after 1 ms, so the frequency comes
+from the record itself and every harmonic falls on a bin. The bins are
+f/200 apart up to the 10th harmonic, each a trapezoid integral over the
+simulator's own time points (maximum step 20 ns), and the THD counts
+harmonics 2 to 10. The 200-period spectra of IOUT give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, model, code 43
+     - tt
+     - slow
+     - fast
+   * - frequency (kHz)
+     - 101.80
+     - 82.75
+     - 131.42
+   * - IOUT peak (uA)
+     - 9.989
+     - 10.08
+     - 9.905
+   * - THD (%)
+     - 0.453
+     - 1.187
+     - 0.208
+   * - H2 (dBc)
+     - -112.5
+     - -107.2
+     - -118.0
+   * - H3 (dBc)
+     - -46.89
+     - -38.53
+     - -53.63
+   * - H4 (dBc)
+     - -139.7
+     - -131.2
+     - -146.5
+   * - H5 (dBc)
+     - -72.88
+     - -63.32
+     - -81.34
+   * - largest bin off the harmonics (dBc)
+     - -123.2
+     - -108.0
+     - -116.7
+   * - fundamental, last 10 periods against first 10 (%)
+     - -0.0001
+     - -0.0003
+     - -0.0001
+
+.. image:: spectrum.png
+
+The model's harmonics are odd, since the only curvature in its signal path
+is the tanh of stages A and B, and H3 follows stage B's swing against its
+linear range. The output mirror is a constant gain in the model, so its own
+distortion (0.17 to 0.28% at the crossings, section 13) is not in these
+figures. The tone bench on the transistors gives 0.65, 1.10 and 0.63% at
+tt, slow and fast (section 6), against the model's 0.45, 1.19 and 0.21%.
+Two earlier settings of the bench were replaced: with the window from
+400 us the slow corner's amplitude still fell by 0.6% across it, and with a
+50 ns maximum step the solver put lines near -95 dBc.
+
+The sweep bench runs the model at all 64 codes in one run, each copy in its
+own fixture, counted as the osc bench counts VOUT_I, 8 periods from 400 us,
+in a run of 640 us. The transistor points are the osc bench's untrimmed
+frequency at nine codes, at each corner's own temperature and supply. The
+model and the transistors give the following frequencies (kHz), with the
+model's error against the transistors (%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt, model
+     - tt, transistors
+     - tt, error
+     - slow, model
+     - slow, transistors
+     - slow, error
+     - fast, model
+     - fast, transistors
+     - fast, error
+   * - 0
+     - 68.03
+     - 68.21
+     - -0.27
+     - 51.92
+     - 52.99
+     - -2.01
+     - 91.04
+     - 90.70
+     - +0.38
+   * - 8
+     - 72.29
+     - 72.38
+     - -0.13
+     - 56.03
+     - 56.77
+     - -1.29
+     - 96.02
+     - 95.65
+     - +0.39
+   * - 16
+     - 77.14
+     - 77.14
+     - -0.00
+     - 60.59
+     - 61.05
+     - -0.75
+     - 101.76
+     - 101.35
+     - +0.41
+   * - 24
+     - 82.78
+     - 82.68
+     - +0.11
+     - 65.74
+     - 65.96
+     - -0.33
+     - 108.50
+     - 108.03
+     - +0.43
+   * - 32
+     - 89.55
+     - 89.35
+     - +0.23
+     - 71.80
+     - 71.79
+     - +0.01
+     - 116.66
+     - 116.11
+     - +0.47
+   * - 43
+     - 101.64
+     - 101.23
+     - +0.40
+     - 82.44
+     - 82.06
+     - +0.46
+     - 131.30
+     - 130.57
+     - +0.56
+   * - 48
+     - 108.86
+     - 108.33
+     - +0.49
+     - 88.74
+     - 88.15
+     - +0.67
+     - 140.10
+     - 139.24
+     - +0.62
+   * - 56
+     - 124.05
+     - 123.21
+     - +0.68
+     - 101.91
+     - 100.84
+     - +1.06
+     - 158.63
+     - 157.41
+     - +0.77
+   * - 63
+     - 143.84
+     - 142.50
+     - +0.94
+     - 118.85
+     - 116.75
+     - +1.80
+     - 182.81
+     - 181.00
+     - +1.00
+
+.. image:: freq_code.png
+
+The largest errors are +0.94% at tt (code 63), -2.01% at slow (code 0) and
++1.00% at fast (code 63). The model bench's row, at code 43, holds the 2%
+of the specification at every corner, but the slow corner's code 0 lies
+just beyond it, because at slow the model's frequency rises 3.9% faster
+over the whole code range than the transistors'. The trim picks codes 42,
+56 and 15, where the model's local shape is within 0.3% (section 7). The
+sweep-trim runs report the row oscillates (60 to 150 kHz, written for the
+default code) as missed at slow codes 0 and 8 and at fast codes 56 and 63,
+and every swept code oscillated. The first sweep at slow failed, because
+the model's curve then ran to 560 us and a count that did not fit printed
+the previous copy's crossing time. A copy that cannot be counted now prints
+no frequency and the bench fails.
+
+The following were not run: a 200-period spectrum on the transistors,
+mismatch samples of either record, the crossings, and transistor points at
+codes other than the nine listed.
+
 11 Area
 =======
 
