@@ -1416,8 +1416,10 @@ The largest errors are +0.94% at tt (code 63), -2.01% at slow (code 0) and
 +1.00% at fast (code 63). The model bench's row, at code 43, holds the 2%
 of the specification at every corner, but the slow corner's code 0 lies
 just beyond it, because at slow the model's frequency rises 3.9% faster
-over the whole code range than the transistors'. The trim picks codes 42,
-56 and 15, where the model's local shape is within 0.3% (section 7). The
+over the whole code range than the transistors'. At 27 C and 1.8 V the
+trim's first picks land 0.05, 0.26 and 0.44% from the model's prediction
+at tt, slow and fast, and at fast the second reading moves the pick to
+code 15 (section 7). The
 sweep-trim runs report the row oscillates (60 to 150 kHz, written for the
 default code) as missed at slow codes 0 and 8 and at fast codes 56 and 63,
 and every swept code oscillated. The first sweep at slow failed, because
