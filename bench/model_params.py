@@ -91,8 +91,9 @@ def blocks_deck():
 
     Every stage runs from the kit's bias or trim loop, inputs and outputs
     at VMID. Admittances are read at 100 kHz and large-signal shapes from
-    DC steps of the input. Stage A's tail and stage B's code change by
-    alter between runs, which leaves the kit's models alone."""
+    DC steps of the input. Stage A's tail changes by alter between runs,
+    which leaves the kit's models alone. Stage B at each code has a deck of
+    its own."""
     low, high = STEPS
     lines = ["* ---------------------------------------------------------------- supplies",
              "vdda  vdda   0  {vdd}",
@@ -373,8 +374,8 @@ def vector(log, key):
 
 
 def block_parameters(header_text, workdir, codes):
-    """Runs both decks and returns the model's parameters, with stage B's
-    gm and range at each code under 'codes'."""
+    """Runs the blocks, loop and codes decks and returns the model's
+    parameters, with stage B's gm and range at each code under 'codes'."""
     name = "blocks"
     log = ngspice(name, "core, stages, mirror and buffer alone",
                   header_and_cells(header_text) + blocks_deck(), workdir)

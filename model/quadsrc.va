@@ -108,7 +108,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         smooth_pos = 0.5 * (v + sqrt(v * v + eps * eps));
     endfunction
 
-    // gm from a table in steps of 0.2 uA of tail, straight past its ends
+    // gm from a table in steps of 0.2 uA of tail, held below 0 and straight on past 1.6 uA
     analog function real table9;
         input tail, g0, g1, g2, g3, g4, g5, g6, g7, g8;
         real tail, g0, g1, g2, g3, g4, g5, g6, g7, g8;
