@@ -30,7 +30,11 @@ VC_HOLD    = 0.8                       # integrator node while its currents are 
 VC_TOP     = 1.6                       # V-to-I sweep, below the lowest supply
 VC_STEP    = 0.05
 KWIN       = 10.0                      # window reference over the integrator's, by design
-WINDOW_SWEEP = (100e-9, 350e-9, 1e-9)  # DC sense current for the window
+RAMP_START     = 100e-6               # s, ramps of the V-to-I and window deck
+RAMP_STEP_TIME = 50e-6                # s per VC_STEP of the integrator node
+RAMP_MAX_STEP  = 2e-6
+WINDOW_TOP     = 350e-9               # A, sense current at the ramp's end
+WINDOW_RATE    = 0.07e-9 / 1e-6       # A/s, slow against kl and kh's 20 us
 RIPPLE_WINDOW = (40e-6, 120e-6)        # eight periods of the tone, after the ripple pole settles
 BITS       = CODE_MAX.bit_length()
 
@@ -214,48 +218,49 @@ def codes_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- loop deck
-def loop_deck():
-    """Amplitude loop with stage A as its load, its integrator node held.
+# ---------------------------------------------------------------- loop decks
+# Under the HSPICE compatibility that the sign-off sets, ngspice solves every
+# point of a DC sweep from scratch, which took 4 minutes for the window and
+# lost its hysteresis. The V-to-I and the window are therefore read on slow
+# transient ramps, and the DC sweeps are kept to stage A and B's five points.
+def loop_instance(name, kick, kick_b, sense):
+    """The amplitude loop with its own bias and stage A's A1 slice as load,
+    the A1 tail read by vma{name}."""
+    return ["",
+            f"ir{name} 0 r{name} 1u",
+            f"xb{name} r{name} a0{name} m{name}2 m{name}3 ag{name} m{name}5 m{name}6 "
+            "pd pd_b vdda 0 bias",
+            f"xl{name} vm vm lz{name} lx{name} a0{name} a1{name} vdda 0 gm_a",
+            f"vlz{name} lz{name} vm 0",
+            f"vlx{name} lx{name} vm 0",
+            f"vma{name} s1{name} a1{name} 0",
+            f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
+            f"x{name} vdda 0 agc",
+            sense,
+            f"vx{name} x{name} vm 0"]
 
-    Instance s gives the reference, the V-to-I with its boost (DC sweep of
-    the held node), the integrator's capacitance, and in a transient of a
-    100 kHz sense current of 10 uA / 32 peak the rectifier's mean and its
-    ripple at 200 kHz in the A1 tail. Instance p is kicked and gives the
-    preset."""
-    lines = ["vdda  vdda   0  {vdd}",
-             "vm    vm     0  {vdd/2}",
-             "vpd   pd     0  0",
-             "vpdb  pd_b   0  {vdd}",
-             "vk0   k0     0  0",
-             "vkb0  kb0    0  {vdd}",
-             "vk1   k1     0  {vdd}",
-             "vkb1  kb1    0  0"]
-    sources = {"s": f"dc 0 sin(0 {SENSE_PEAK:g} 100k)", "p": "dc 0"}
-    # the window with amp_ok held low and held high, a DC sense current of
-    # 1 uA per volt of vsw into both
-    lines += ["vsw   sw     0  0"]
-    for name, level in (("w0", "0"), ("w1", "{vdd}")):
-        sources[name] = None
-        lines += [f"vok{name} ok{name} 0 {level}"]
-    for name in ("s", "p", "w0", "w1"):
-        kick, kick_b = ("k1", "kb1") if name == "p" else ("k0", "kb0")
-        lines += ["",
-                  f"ir{name} 0 r{name} 1u",
-                  f"xb{name} r{name} a0{name} m{name}2 m{name}3 ag{name} m{name}5 m{name}6 "
-                  "pd pd_b vdda 0 bias",
-                  f"xl{name} vm vm lz{name} lx{name} a0{name} a1{name} vdda 0 gm_a",
-                  f"vlz{name} lz{name} vm 0",
-                  f"vlx{name} lx{name} vm 0",
-                  f"vma{name} s1{name} a1{name} 0",
-                  f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
-                  f"x{name} vdda 0 agc",
-                  f"is{name} 0 is{name} {sources[name]}" if sources[name]
-                  else f"gs{name} 0 is{name} sw 0 1e-6",
-                  f"vx{name} x{name} vm 0"]
-    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1",
-              f"vchw0 xgw0.c 0 dc {VC_HOLD:g}",
-              f"vchw1 xgw1.c 0 dc {VC_HOLD:g}"]
+
+LOOP_SUPPLIES = ["vdda  vdda   0  {vdd}",
+                 "vm    vm     0  {vdd/2}",
+                 "vpd   pd     0  0",
+                 "vpdb  pd_b   0  {vdd}",
+                 "vk0   k0     0  0",
+                 "vkb0  kb0    0  {vdd}",
+                 "vk1   k1     0  {vdd}",
+                 "vkb1  kb1    0  0"]
+
+
+def loop_deck():
+    """Amplitude loop with its integrator node held.
+
+    Instance s gives the reference, the integrator's capacitance, and in a
+    transient of a 100 kHz sense current of 10 uA / 32 peak the rectifier's
+    mean and its ripple at 200 kHz in the A1 tail. Instance p is kicked and
+    gives the preset."""
+    lines = list(LOOP_SUPPLIES)
+    lines += loop_instance("s", "k0", "kb0", f"iss 0 iss dc 0 sin(0 {SENSE_PEAK:g} 100k)")
+    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1"]
+    lines += loop_instance("p", "k1", "kb1", "isp 0 isp dc 0")
 
     start, stop = RIPPLE_WINDOW
     lines += ["", ".control", "set num_threads=1",
@@ -263,15 +268,6 @@ def loop_deck():
               "let ref = i(vchs)", 'echo "ref = $&ref"',
               "let a1_mid = i(vmas)", 'echo "a1_mid = $&a1_mid"',
               "let vpre = v(xgp.c)", 'echo "vpre = $&vpre"',
-              f"dc vchs 0 {VC_TOP:g} {VC_STEP:g}",
-              "let sweep = i(vmas)", 'echo "vi_sweep = $&sweep"',
-              f"dc vsw {WINDOW_SWEEP[0] * 1e6:g} {WINDOW_SWEEP[1] * 1e6:g} "
-              f"{WINDOW_SWEEP[2] * 1e6:g}",
-              "let low0 = v(xgw0.kl)", 'echo "low0 = $&low0"',
-              "let high0 = v(xgw0.kh)", 'echo "high0 = $&high0"',
-              "let low1 = v(xgw1.kl)", 'echo "low1 = $&low1"',
-              "let high1 = v(xgw1.kh)", 'echo "high1 = $&high1"',
-              "let a1_sweep = i(vmaw0)", 'echo "a1_sweep = $&a1_sweep"',
               "ac lin 1 1k 1k",
               "let cint_y = imag(i(vchs))", 'echo "cint_y = $&cint_y"',
               "tran 50n 120u 0 50n",
@@ -284,6 +280,44 @@ def loop_deck():
               'echo "sine_c = $&sine_c"', 'echo "sine_a = $&sine_a"',
               'echo "ripple_ci = $&ripple_ci"', 'echo "ripple_si = $&ripple_si"',
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_deck(vdd):
+    """The V-to-I and the window on slow ramps.
+
+    Instance v has its integrator node ramped from 0 V, so its A1 tail is
+    the V-to-I plus the boost. Instances w0 and w1 hold amp_ok low and high
+    and take a DC sense current ramped from 0 (1 uA per volt of vsw), so
+    kl falls at the window's low edge and kh at its high edge."""
+    start, rate = RAMP_START, VC_STEP / RAMP_STEP_TIME
+    vi_end = start + VC_TOP / rate
+    sense_end = start + WINDOW_TOP / WINDOW_RATE
+    lines = list(LOOP_SUPPLIES)
+    lines += loop_instance("v", "k0", "kb0", "isv 0 isv dc 0")
+    lines += [f"vchv xgv.c 0 pwl(0 0 {start:g} 0 {vi_end:g} {VC_TOP:g})",
+              f"vsw sw 0 pwl(0 0 {start:g} 0 {sense_end:g} {WINDOW_TOP * 1e6:g})"]
+    for name, level in (("w0", "0"), ("w1", "{vdd}")):
+        lines += loop_instance(name, "k0", "kb0", f"gs{name} 0 is{name} sw 0 1e-6")
+        lines += [f"vok{name} ok{name} 0 {level}",
+                  f"vch{name} xg{name}.c 0 {VC_HOLD:g}"]
+
+    steps = round(VC_TOP / VC_STEP)
+    lines += ["", ".control", "set num_threads=1",
+              f"tran 1u {max(vi_end, sense_end):g} 0 {RAMP_MAX_STEP:g}"]
+    for index in range(steps + 1):
+        lines += [f"meas tran vi{index} find i(vmav) at={start + index * RAMP_STEP_TIME:g}",
+                  f'echo "vi{index} = $&vi{index}"']
+    for name in ("w0", "w1"):
+        suffix = name[1]
+        lines += [f"meas tran zero{suffix} find i(vma{name}) at={start / 2:g}",
+                  f'echo "zero{suffix} = $&zero{suffix}"']
+        for edge, node in (("low", "kl"), ("high", "kh")):
+            key = f"{edge}{suffix}"
+            lines += [f"meas tran {key} find i(vma{name}) when v(xg{name}.{node})={vdd / 2:g} "
+                      "fall=1",
+                      f'echo "{key} = $&{key}"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -302,32 +336,21 @@ def large_signal_range(gm, low, high):
     return math.sqrt(-gm / (3 * g3))
 
 
-def window(sweeps, a1_zero, ref, vdd, centre):
-    """The window's edges and hysteresis from its two comparators on a DC
-    sense current, with amp_ok held low (low0, high0) and held high (low1,
-    high1). kl falls at the low edge and kh at the high edge. The edges are
-    read as the rectified current that the proportional path takes from
-    the A1 tail there (a1_zero, the tail with no sense current, less
-    a1_sweep), which is also what the comparators take, so the rectifier's
-    dead band does not enter. centre is where the integrator settles, in
-    the window's units, which the window must hold."""
-    start, stop, step = WINDOW_SWEEP
-    count = round((stop - start) / step) + 1
-    keys = ("low0", "high0", "low1", "high1", "a1_sweep")
-    if any(sweeps.get(key) is None or len(sweeps[key]) != count for key in keys):
-        raise ValueError("window sweeps missing or short")
-    a1_sweep = sweeps["a1_sweep"]
-
-    def falling_edge(levels):
-        edges = [index for index in range(1, count)
-                 if (levels[index - 1] > vdd / 2) != (levels[index] > vdd / 2)]
-        if len(edges) != 1 or levels[0] < vdd / 2:
-            raise ValueError("a comparator does not fall once across the sweep")
-        index = edges[0]
-        return a1_zero - (a1_sweep[index - 1] + a1_sweep[index]) / 2
-
-    low0, high0, low1, high1 = (falling_edge(sweeps[key]) / (KWIN * ref)
-                                for key in keys[:4])
+def window(tails, ref, centre):
+    """The window's edges and hysteresis from its two comparators, with
+    amp_ok held low (low0, high0) and held high (low1, high1): the A1 tail
+    where kl falls (low edge) and where kh falls (high edge), against the
+    tail with no sense current (zero0, zero1). The difference is the
+    rectified current that the proportional path takes, which the
+    comparators take too, so the rectifier's dead band does not enter.
+    centre is where the integrator settles, in the window's units, which
+    the window must hold."""
+    edges = {}
+    for key in ("low0", "high0", "low1", "high1"):
+        if tails.get(key) is None or tails.get("zero" + key[-1]) is None:
+            raise ValueError(f"no window edge {key}")
+        edges[key] = (tails["zero" + key[-1]] - tails[key]) / (KWIN * ref)
+    low0, high0, low1, high1 = (edges[key] for key in ("low0", "high0", "low1", "high1"))
     if not 0 < low1 <= low0 < centre < high0 <= high1:
         raise ValueError(f"window edges {low1:.3f} {low0:.3f} {high0:.3f} {high1:.3f}"
                          f" around the loop's settled level {centre:.3f} out of order")
@@ -395,9 +418,14 @@ def block_parameters(header_text, workdir, codes):
     ref, a1_mid, vpre, cint_y, sine_c, sine_a, ripple_ci, ripple_si = need(
         loop_found, ["ref", "a1_mid", "vpre", "cint_y", "sine_c", "sine_a",
                      "ripple_ci", "ripple_si"], "loop")
-    sweep = vector(loop, "vi_sweep")
-    if not sweep:
-        sys.exit("loop: no V-to-I sweep, see loop.log")
+    ramp = ngspice("ramp", "V-to-I and window of the amplitude loop on slow ramps",
+                   header_and_cells(header_text) + ramp_deck(supply(header_text)),
+                   workdir)
+    ramp_found = figures(ramp, "ramp")
+    sweep = need(ramp_found, [f"vi{index}" for index in range(round(VC_TOP / VC_STEP) + 1)],
+                 "ramp")
+    tails = {key: ramp_found.get(key) for key in ("zero0", "zero1", "low0", "high0",
+                                                  "low1", "high1")}
 
     params = {}
 
@@ -464,7 +492,7 @@ def block_parameters(header_text, workdir, codes):
     points = [(volt, current - boost) for volt, current in zip(volts, sweep)
               if 0.1 * clamp < current - boost < 0.6 * clamp]
     if len(points) < 2 or clamp <= 0:
-        sys.exit("loop: the V-to-I has no square-law range, see loop.log")
+        sys.exit("ramp: the V-to-I has no square-law range, see ramp.log")
     (v1, i1), (v2, i2) = points[0], points[-1]
     root1, root2 = math.sqrt(i1), math.sqrt(i2)
     kvi = ((root2 - root1) / (v2 - v1)) ** 2
@@ -476,13 +504,10 @@ def block_parameters(header_text, workdir, codes):
 
     # Window thresholds in rectified current over kwin kref IREF. The DC
     # rectifier's gain is the A1 tail's slope below the window.
-    sweeps = {key: vector(loop, key) for key in ("low0", "high0", "low1", "high1",
-                                                 "a1_sweep")}
     try:
-        params.update(window(sweeps, a1_mid, ref, supply(header_text),
-                             1 / (params["kint"] * KWIN)))
+        params.update(window(tails, ref, 1 / (params["kint"] * KWIN)))
     except ValueError as error:
-        sys.exit(f"loop: no window: {error}, see loop.log")
+        sys.exit(f"ramp: no window: {error}, see ramp.log")
 
     name = "codes"
     log = ngspice(name, "trim loop and stage B at each code",

@@ -68,9 +68,9 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real kpre       = 0.4527    from [0:inf);   // preset V-to-I current per ampere of IREF
 
     // window comparator on the filtered rectified current
-    parameter real win_low    = 0.8922;
-    parameter real win_high   = 1.064;
-    parameter real win_hyst   = 0.0603;
+    parameter real win_low    = 0.9014;
+    parameter real win_high   = 1.075;
+    parameter real win_hyst   = 0.0573;
     parameter real kwin       = 10.0      from (0:inf);   // window reference over the integrator's
     parameter real fwin       = 10e3      from (0:inf);   // averaging of the window's inputs
 

@@ -113,58 +113,47 @@ def test_card_holds_the_code():
 
 
 # ---------------------------------------------------------------- window
-def window_sweeps(low, high, hyst, ref=21.7e-9, gain=1.2, vdd=1.8):
-    """Both comparators of a window with known edges, in window units, with
-    amp_ok held low and held high, and the A1 tail, on the DC sense sweep."""
-    start, stop, step = model_params.WINDOW_SWEEP
-    count = round((stop - start) / step) + 1
-    currents = [start + step * index for index in range(count)]
-    scale = model_params.KWIN * ref / gain     # sense current per window unit
-
-    def comparator(edge):
-        return [vdd if current < edge * scale else 0.0 for current in currents]
-
-    sweeps = {"low0": comparator(low), "high0": comparator(high),
-              "low1": comparator(low - hyst), "high1": comparator(high + hyst),
-              "a1_sweep": [1e-6 - gain * current for current in currents]}
-    return sweeps, 1e-6, ref, vdd, 0.98
+def window_tails(low, high, hyst, ref=21.7e-9, zero=0.6e-6):
+    """A1 tails at a window's known edges, in window units, with amp_ok held
+    low (0) and high (1)."""
+    unit = model_params.KWIN * ref
+    return {"zero0": zero, "zero1": zero,
+            "low0": zero - low * unit, "high0": zero - high * unit,
+            "low1": zero - (low - hyst) * unit, "high1": zero - (high + hyst) * unit}, ref
 
 
 def test_window_of_known_edges():
-    found = model_params.window(*window_sweeps(0.9, 1.1, 0.05))
-    assert found["win_low"] == pytest.approx(0.9, abs=0.01)
-    assert found["win_high"] == pytest.approx(1.1, abs=0.01)
-    assert found["win_hyst"] == pytest.approx(0.05, abs=0.01)
+    tails, ref = window_tails(0.9, 1.1, 0.05)
+    found = model_params.window(tails, ref, 0.98)
+    assert found["win_low"] == pytest.approx(0.9)
+    assert found["win_high"] == pytest.approx(1.1)
+    assert found["win_hyst"] == pytest.approx(0.05)
 
 
 def test_window_tells_its_width():
-    narrow = model_params.window(*window_sweeps(0.95, 1.05, 0.05))
-    assert narrow["win_high"] - narrow["win_low"] == pytest.approx(0.1, abs=0.01)
+    tails, ref = window_tails(0.95, 1.05, 0.05)
+    found = model_params.window(tails, ref, 0.98)
+    assert found["win_high"] - found["win_low"] == pytest.approx(0.1)
 
 
-def test_window_with_swapped_states_is_refused():
-    sweeps, a1_zero, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
-    swapped = dict(sweeps, low0=sweeps["low1"], low1=sweeps["low0"])
+def test_window_with_swapped_states_or_edges_is_refused():
+    tails, ref = window_tails(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(swapped, a1_zero, ref, vdd, centre)
-    edges = dict(sweeps, low0=sweeps["high0"], high0=sweeps["low0"])
+        model_params.window(dict(tails, low0=tails["low1"], low1=tails["low0"]), ref, 0.98)
     with pytest.raises(ValueError):
-        model_params.window(edges, a1_zero, ref, vdd, centre)
+        model_params.window(dict(tails, low0=tails["high0"], high0=tails["low0"]), ref,
+                            0.98)
 
 
-def test_window_sweeps_short_or_flat_are_refused():
-    sweeps, a1_zero, ref, vdd, centre = window_sweeps(0.9, 1.1, 0.05)
+def test_window_edge_missing_is_refused():
+    tails, ref = window_tails(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, high0=sweeps["high0"][:-3]), a1_zero, ref, vdd,
-                            centre)
+        model_params.window(dict(tails, high1=None), ref, 0.98)
     with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, low1=[vdd] * len(sweeps["low1"])), a1_zero,
-                            ref, vdd, centre)
-    with pytest.raises(ValueError):
-        model_params.window(dict(sweeps, high1=None), a1_zero, ref, vdd, centre)
+        model_params.window(dict(tails, zero0=None), ref, 0.98)
 
 
 def test_window_off_the_loop_level_is_refused():
-    sweeps, a1_zero, ref, vdd, _ = window_sweeps(0.9, 1.1, 0.05)
+    tails, ref = window_tails(0.9, 1.1, 0.05)
     with pytest.raises(ValueError):
-        model_params.window(sweeps, a1_zero, ref, vdd, 1.2)
+        model_params.window(tails, ref, 1.2)
