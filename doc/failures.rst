@@ -363,6 +363,26 @@ its cause and the fix that was made. All runs are on the schematic.
      - The constraints set a fanout limit of 10, and the script runs the
        check-type report first.
 
+   * - model bench
+     - The window's edges read at the fast corner put the loop's settled
+       level (0.946 of the window's reference) below the low edge (1.016),
+       which the transistors' READY contradicts. The edges were read as the
+       DC sense current times the rectifier's slope below the window, and
+       the rectifier's dead band offsets that product.
+     - The edges are read as the rectified current that the proportional
+       path takes at each edge, which the comparators take too. The fast
+       corner then gave 0.86 to 1.07 around 0.946.
+   * - model bench
+     - Under the sign-off the window's DC sweep lost its hysteresis (the
+       high edge read the same with amp_ok low and high), and the first CI
+       run spent 230 to 290 s of CPU time in each loop deck, 41.8 minutes in
+       all. The sign-off runs ngspice in HSPICE compatibility, in which every
+       point of a DC sweep is solved from scratch: 287 gmin-stepping runs a
+       deck, and no state carried from one point to the next.
+     - The window is read with amp_ok held low and held high, and both it
+       and the V-to-I on slow transient ramps in a deck of their own. The
+       loop decks take 5 and 9 s.
+
 2 Missed limits
 ===============
 
