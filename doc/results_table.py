@@ -18,6 +18,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 
+# benches whose figure does not come from the circuit's netlists alone
+NETLIST_OF = {"model":    "model, against gm_a extracted",
+              "seqbench": "RTL, and the model",
+              "seqflow":  "routed layout"}
+
 
 def load(config_path):
     config = tomllib.loads((ROOT / config_path).read_text())
@@ -42,6 +47,7 @@ def netlists(config):
         extracted = sorted(used & drawn)
         kinds[bench["name"]] = (" and ".join(extracted) + " extracted"
                                 if extracted else "schematic")
+    kinds.update(NETLIST_OF)
     return kinds
 
 
