@@ -30,10 +30,17 @@ Stage A takes VMID through a low-pass filter in the core, because the
 electrode current returns through VMID's source resistance and the voltage
 that it leaves there would otherwise turn the quadrature by 2.5 degrees.
 
-All figures in this datasheet come from ngspice simulations. Transconductor
-A (gm_a) is drawn and every whole-circuit run uses its extracted netlist,
-while the other blocks are simulated from their schematics. Each figure
-names the `signoff` run or make target that produced it.
+A Verilog-A model of the analog part (section 10) takes its parameters
+from block benches at each corner. It gives the trim its frequency-against-
+code curve, runs the sequencer's bench, and carries the records that are
+too long for the transistors.
+
+All figures in this datasheet come from ngspice simulations, except the
+sequencer's timing and layout figures, which come from OpenROAD.
+Transconductor A (gm_a) is drawn and every whole-circuit run uses its
+extracted netlist, while the other blocks are simulated from their
+schematics. Each figure names the `signoff` run or make target that
+produced it, and says whether it comes from the model.
 
 2 Pins
 ======
@@ -132,11 +139,14 @@ points run them at each corner.
 The table below gives every row of the specification, the project's own
 rows and the drawn gm_a's row, with the worst value at each corner over the
 row's supply and temperature points and over the eight fixed-seed mismatch
-samples at tt. The netlist column says whether a row ran with gm_a
-extracted (every whole-circuit bench) or on the schematic alone (the block
-benches). The values come from the CI run of commit f96825c (.ci/run on a
-clean clone, 2026-12-25), written by doc/results_table.py with --rst. Rows
-that are not built stand in signoff/pending.
+samples at tt. The netlist column says how each row was simulated: with
+gm_a extracted (every whole-circuit bench), on the schematic alone (the
+block benches), on the model against the transistors, on the RTL and the
+model, or on the routed layout of the sequencer. The values come from the
+CI run of commit aacb09a (.ci/run on a clean clone with an empty HOME,
+2026-12-25), written by doc/results_table.py with --rst. Every row is met,
+and signoff/pending is empty. The stretch row thd_stretch is missed at the
+slow corner (1.10% against 1%), which gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +166,9 @@ that are not built stand in signoff/pending.
      - at most 1.5
      - %
      - gm_a extracted
-     - 0.0156
-     - 0.7112
-     - 0.3738
+     - 0.0161
+     - 0.7118
+     - 0.374
      -
 
    * - freq_drift
@@ -166,9 +176,9 @@ that are not built stand in signoff/pending.
      - at most 10
      - %
      - gm_a extracted
-     - 2.82
-     - 3.166
-     - 2.343
+     - 2.457
+     - 3.423
+     - 1.648
      -
 
    * - phase
@@ -345,18 +355,18 @@ that are not built stand in signoff/pending.
      - model.freq_err_pct
      - at most 2
      - %
-     -
-     - not built
-     -
-     -
+     - model, against gm_a extracted
+     - 0.5532
+     - 0.8
+     - 0.6433
      -
 
    * - sequencer_bench
      - seqbench.failures
      - at most 0
      -
-     -
-     - not built
+     - RTL, and the model
+     - 0
      -
      -
      -
@@ -365,8 +375,8 @@ that are not built stand in signoff/pending.
      - seqbench.reset_unknowns
      - at most 0
      -
-     -
-     - not built
+     - RTL, and the model
+     - 0
      -
      -
      -
@@ -375,8 +385,8 @@ that are not built stand in signoff/pending.
      - seqflow.slack_ns
      - at least 0
      - ns
-     -
-     - not built
+     - routed layout
+     - 0.258
      -
      -
      -
@@ -385,8 +395,8 @@ that are not built stand in signoff/pending.
      - seqflow.violations
      - at most 0
      -
-     -
-     - not built
+     - routed layout
+     - 0
      -
      -
      -
@@ -407,8 +417,8 @@ that are not built stand in signoff/pending.
      - %
      - gm_a extracted
      - 1.2
-     - 2.774
-     - 0.7078
+     - 2.284
+     - 0.783
      -
 
    * - load_settled
@@ -486,9 +496,9 @@ that are not built stand in signoff/pending.
      - at least 3
      - %
      - gm_a extracted
-     - 42.52
-     - 14.74
-     - 11.84
+     - 43.27
+     - 15.64
+     - 12.57
      -
 
    * - gma_excess_phase
@@ -736,14 +746,20 @@ it. Where the script, given both readings, fits the curve's slope as well
 and moves the pick to a neighbour, the part is trimmed again and read once
 more. Every run uses the osc bench's count, 8 periods from 400 us on a run
 of 560 us, which agreed with a 700 us count within 0.01% at tt, slow and
-fast. The drift bench picks from the reading alone at 27 C and 1.8 V, then
-keeps that code and runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+fast. In these transistor runs CLK stops after 60 pulses, once the kick
+is released, because its edges took half of the CPU time and READY is not
+read. The count at tt was the same to five digits with the clock running.
+A part whose reading lies beyond the trim's reach is rejected by the
+script, and the bench then trims it to the nearer end code, so that the
+row is judged on the frequency that the best code gives. The drift bench
+picks from the reading alone at 27 C and 1.8 V, then keeps that code and
+runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
 
 The trim bench gives the following, with gm_a extracted and the rest on
-the schematic, from ``signoff sim signoff/quadsrc.toml trim --corner CORNER
---samples 0`` on commit ae13199. The half step is half of
-f(code+1)/f(code) - 1 on the curve at the final code, the best that a pick
-can be sure of.
+the schematic, from the CI run of commit aacb09a. The model's frequency at
+code 43 is the curve's own value before the reading scales it. The half
+step is half of f(code+1)/f(code) - 1 on the curve at the final code, the
+best that a pick can be sure of.
 
 .. list-table::
    :header-rows: 1
@@ -752,18 +768,22 @@ can be sure of.
      - tt
      - slow
      - fast
+   * - model at code 43 (kHz)
+     - 101.64
+     - 81.59
+     - 131.20
    * - reading at code 43 (kHz)
      - 101.23
      - 81.25
      - 130.58
    * - first pick, its predicted error (%)
-     - 42, -0.007
-     - 57, +0.88
-     - 15, -0.40
+     - 42, -0.031
+     - 56, -0.454
+     - 16, -0.003
    * - error read at the first pick (%)
      - 0.016
-     - 1.16
-     - 0.37
+     - 0.71
+     - 0.44
    * - final code
      - 42
      - 56
@@ -773,18 +793,17 @@ can be sure of.
      - 0.71
      - 0.37
    * - half of the local code step (%)
-     - 0.62
-     - 0.93
-     - 0.41
+     - 0.63
+     - 0.95
+     - 0.42
    * - trim room left (%)
-     - 42.5
-     - 14.7
-     - 11.8
+     - 43.3
+     - 15.6
+     - 12.6
 
-The drift bench (``signoff sim signoff/quadsrc.toml drift --corner CORNER
---samples 0`` on commit 4f90ff9) gives a worst error over supply and
-temperature of 2.82, 3.17 and 2.34% at tt, slow and fast (limit 10%), and
-1.20, 2.77 and 0.71% over temperature at 1.8 V (stretch limit 5%).
+The drift bench, in the same CI run, gives a worst error over supply and
+temperature of 2.46, 3.42 and 1.65% at tt, slow and fast (limit 10%), and
+1.20, 2.28 and 0.78% over temperature at 1.8 V (stretch limit 5%).
 
 The code sweep (``make sweep-trim`` on commit 4f90ff9, osc bench at each
 corner's own temperature and supply, gm_a extracted, with codes 0, 8 and 16
@@ -848,8 +867,9 @@ law scaled at code 43.
      - 175.18
 
 The law's pick would land about 1.8% high at the slow corner and 2% low at
-the fast one, which is why the trim bench takes its curve from the block
-run.
+the fast one, which is why the trim bench takes its curve from the model.
+Section 10 gives the model's curve against the transistors at every
+corner.
 
 8 Power-down and wake-up
 ========================
@@ -1081,7 +1101,8 @@ adds the detailed router's DRC errors, the kit's full KLayout DRC deck on
 the final GDS, antenna nets, and slew, capacitance and fanout violations
 at both corners. Results, logs and the GDS stay in the build folder.
 
-The routed sequencer gives the following, from {flow_run}.
+The routed sequencer gives the following, from the seqflow bench of the CI run of commit aacb09a (routed layout,
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1089,24 +1110,23 @@ The routed sequencer gives the following, from {flow_run}.
    * - figure
      - value
    * - worst slack, setup or hold, over both corners (ns)
-     - {slack} (fast hold, a removal check on the reset tree)
+     - 0.258 (fast hold, a removal check on the reset tree)
    * - slow corner, setup and hold slack (ns)
      - 9.364, 0.934
    * - fast corner, setup and hold slack (ns)
      - 9.802, 0.258
    * - violations: routing DRC, layout DRC, antenna, slew, capacitance and fanout
-     - {violations}
+     - 0, 0, 0, 0
    * - standard cells, with taps
      - 187 (25 flip-flops), and 274 fill cells
    * - cell area, die
      - 1526 um2 on a die of 60.2 um by 60.2 um (3625 um2)
    * - wall time
-     - 77 to 81 s on two threads
+     - 102 s on two threads
 
 The setup slacks are set by the 10 ns bound on the asynchronous inputs. The
-register-to-register setup slack is about 996 ns. The slow and fast corner
-figures come from the flow's own report of commit 88b8e23
-(``signoff sim signoff/quadsrc.toml seqflow --corner tt``).
+register-to-register setup slack is about 996 ns (flow report of commit
+88b8e23).
 
 10 Model
 ========
@@ -1193,9 +1213,87 @@ The DC servo's loading at x is left out. Held open-loop in a block bench it
 runs to a rail, and its 4 nS there is 2% of gx.
 
 The parameters at the three corners are as follows, from the model bench
-of the CI run of commit {commit}.
+of the CI run of commit aacb09a.
 
-{param_table}
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - C1, less the kick capacitor (pF)
+     - 19.445
+     - 21.708
+     - 17.289
+   * - C2 (pF)
+     - 19.627
+     - 21.893
+     - 17.473
+   * - kick capacitor (pF)
+     - 0.295
+     - 0.334
+     - 0.259
+   * - R (kohm)
+     - 73.56
+     - 79.33
+     - 67.04
+   * - gz, gx (nS)
+     - 88.0, 188.1
+     - 87.9, 178.1
+     - 102.1, 218.9
+   * - stage A gm at z+, A1 tail 0, 0.4 and 0.8 uA (uS)
+     - 9.73, 13.65, 16.74
+     - 8.92, 13.19, 16.83
+     - 12.06, 15.64, 18.46
+   * - stage A gm at z-, A1 tail 0, 0.4 and 0.8 uA (uS)
+     - 9.66, 13.57, 16.63
+     - 7.92, 12.11, 15.18
+     - 11.99, 15.57, 18.37
+   * - stage A linear range vlA (mV)
+     - 127.1
+     - 109.4
+     - 153.6
+   * - stage B gm at code 43 (uS)
+     - 10.916
+     - 9.388
+     - 12.723
+   * - stage B linear range vlB at code 43 (mV)
+     - 105.3
+     - 93.5
+     - 120.8
+   * - kout, ksense
+     - 31.41, 0.982
+     - 30.96, 0.967
+     - 31.59, 0.987
+   * - krect, kint
+     - 1.0213, 0.1021
+     - 0.9961, 0.0974
+     - 0.8663, 0.1057
+   * - integrator reference per uA of IREF (nA)
+     - 21.67
+     - 20.43
+     - 18.85
+   * - Cint (pF)
+     - 23.40
+     - 23.48
+     - 23.30
+   * - ripple poles (kHz)
+     - 67.5, 329.1
+     - 184.8, 184.8
+     - 61.5, 322.8
+   * - V-to-I kvi (uA/V2), vvi (V)
+     - 3.731, 0.519
+     - 4.023, 0.577
+     - 3.299, 0.452
+   * - Iclamp, Iboost (uA)
+     - 1.223, 0.156
+     - 0.857, 0.110
+     - 1.943, 0.211
+   * - window low and high edge, hysteresis
+     - 0.901, 1.075, 0.057
+     - 0.917, 1.092, 0.057
+     - 0.877, 1.084, 0.068
 
 The model bench runs the model wrapper and the transistors at the default
 code, in the same fixture, with the same frequency count (eight periods
@@ -1205,7 +1303,25 @@ edges do not take half of the CPU time. The count at tt was the same to
 five digits with the clock running and stopped. The results are as
 follows, from the same CI run.
 
-{compare_table}
+.. list-table::
+   :header-rows: 1
+
+   * - figure, default code 43
+     - tt
+     - slow
+     - fast
+   * - model (kHz)
+     - 101.79
+     - 82.71
+     - 131.41
+   * - transistors, gm_a extracted (kHz)
+     - 101.23
+     - 82.05
+     - 130.57
+   * - model.freq_err_pct (%, limit 2)
+     - 0.553
+     - 0.800
+     - 0.643
 
 The ripple of gmA at 200 kHz moves the frequency by up to 1%, so the model
 takes both its gain and its phase from the loop's own ripple. With a single
@@ -1213,7 +1329,8 @@ ripple pole set from an AC response at one DC sense current, the model was
 0.5 to 1.3% off, and the pole alone moved its frequency at tt from 100.8 to
 102.0 kHz between 200 kHz and 1 MHz. Stage A's z- output gives up to 22%
 less gm than its z+ output at the slow corner at the higher A1 tails, so
-each output has its own table. The model remains {bias_note}.
+each output has its own table. The model remains 0.55, 0.80 and 0.64% above the transistors at tt, slow
+and fast, a bias that none of the block benches accounts for.
 
 The shape of the model's curve sets the trim's first pick. At the fast
 corner the model's f(16)/f(43) was 0.38% below the transistors' in one
@@ -1446,7 +1563,7 @@ core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
 .. image:: gm_a_layout.png
 
 The rest of the macro is not drawn yet, so its area is estimated from its
-devices (doc/device_area.py, run after ``make all`` on commit {commit}).
+devices (doc/device_area.py, run after ``make all`` on commit aacb09a).
 The devices of the analog part take 0.036 mm2, of which 0.031 mm2 are
 capacitors (C1, C2, the loop's MOS capacitors and the quiet VMID's filter).
 The capacitor arrays are counted with 15% for spacing, and the other

@@ -46,22 +46,21 @@ the drawn gm_a's row, with the worst value at each corner over the row's
 supply and temperature points and over the eight fixed-seed mismatch
 samples at tt. The netlist column says how each row was simulated: every
 whole-circuit bench runs gm_a extracted from its layout (Magic,
-capacitance only) with the other blocks on their schematics, and the block
-benches run on schematics. The table was written by doc/results_table.py
-from the values.csv files of the CI run of commit f96825c (.ci/run on a
-clean clone with an empty HOME, 2026-12-25). In that run
-`signoff run signoff/gm_a.toml` ended SIGNOFF PASS, and
-`signoff run signoff/quadsrc.toml` ended SIGNOFF OPEN, which is not signed
-off: the five open rows are parts not built yet (the Verilog-A model and
-the sequencer's bench, reset test and flow), and they stand in
-signoff/pending with the two planted faults that wait for them. Every
-built row is met. The stretch row thd_stretch is missed at the slow corner
-(1.10% against 1%), which gates nothing.
+capacitance only) with the other blocks on their schematics, the block
+benches run on schematics, model_freq compares the Verilog-A model with
+the transistors, the sequencer's bench runs the RTL and the model, and its
+flow rows come from the routed layout. The table was written by
+doc/results_table.py from the values.csv files of the CI run of commit
+aacb09a (.ci/run on a clean clone with an empty HOME, 2026-12-25). In that
+run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
+both ended SIGNOFF PASS, with every row met, the four planted faults
+caught and signoff/pending empty. The stretch row thd_stretch is missed at
+the slow corner (1.10% against 1%), which gates nothing.
 
 | row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
 |---|---|---|---|---|---|---|---|---|
-| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.0156 | 0.7112 | 0.3738 |  |
-| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.82 | 3.166 | 2.343 |  |
+| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.0161 | 0.7118 | 0.374 |  |
+| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.457 | 3.423 | 1.648 |  |
 | phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.58 | 88.97 | 89.77 |  |
 | thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
 | iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.703 | 9.619 | 9.74 |  |
@@ -79,13 +78,13 @@ built row is met. The stretch row thd_stretch is missed at the slow corner
 | agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0676 | 6.184 | 3.69 |  |
 | buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.5 | 83.32 |  |
 | bias_start | biasstart.start_us | at most 50 | us | schematic | 1.246 | 6.855 | 1.275 |  |
-| model_freq | model.freq_err_pct | at most 2 | % |  | not built |  |  |  |
-| sequencer_bench | seqbench.failures | at most 0 |  |  | not built |  |  |  |
-| sequencer_reset | seqbench.reset_unknowns | at most 0 |  |  | not built |  |  |  |
-| sequencer_slack | seqflow.slack_ns | at least 0 | ns |  | not built |  |  |  |
-| sequencer_violations | seqflow.violations | at most 0 |  |  | not built |  |  |  |
+| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.5532 | 0.8 | 0.6433 |  |
+| sequencer_bench | seqbench.failures | at most 0 |  | RTL, and the model | 0 |  |  |  |
+| sequencer_reset | seqbench.reset_unknowns | at most 0 |  | RTL, and the model | 0 |  |  |  |
+| sequencer_slack | seqflow.slack_ns | at least 0 | ns | routed layout | 0.258 |  |  |  |
+| sequencer_violations | seqflow.violations | at most 0 |  | routed layout | 0 |  |  |  |
 | thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
-| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.2 | 2.774 | 0.7078 |  |
+| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.2 | 2.284 | 0.783 |  |
 | load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.1379 | 0.07372 | 0.04062 |  |
 | load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 2.424 | 1.601 | 0.3766 |  |
 | ready_steady | wake.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
@@ -93,8 +92,9 @@ built row is met. The stretch row thd_stretch is missed at the slow corner
 | iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 4.644 | 7.026 | 3.703 |  |
 | iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 2.266 | 6.679 | 4.199 |  |
 | gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 239.7 | 54.46 | 330 |  |
-| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 42.52 | 14.74 | 11.84 |  |
+| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 43.27 | 15.64 | 12.57 |  |
 | gma_excess_phase | gma.excess_phase_deg | -1 to 1 | deg | gm_a extracted | 0.2771 | 0.3366 | 0.2886 |  |
+
 
 Transconductor A measures 57.9 um by 31.8 um (gm_a.area_um2 = 1840 um2 in
 that run), with zero DRC errors in KLayout's and Magic's rules and an LVS
@@ -102,19 +102,33 @@ match.
 
 ![gm_a layout](doc/gm_a_layout.png)
 
-CI took 1466 s (24.4 minutes) of wall time on 8 cores in that run, of which
-the whole-circuit sign-off took 1434 s. The longest bench is agcstep, a
-1.2 ms whole-circuit transient, which took 212.6 s of CPU time at tt (211.7 s
-user and 0.9 s system, with its post-processing). The tone bench, 0.82 ms,
-took 144.0 s, or 123 s for 0.7 ms against an aim of 2 CPU minutes. Both were
-read from /usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH
---corner tt --samples 0 -j 1` on commit 4f90ff9 while other simulations
-ran, because signoff's own log gives no CPU time.
+CI took 1698 s (28.3 minutes) of wall time on 8 cores in that run: 1444 s
+for the whole-circuit sign-off, 210 s for the three planted faults of
+quadsrc (each reruns its row at every corner) and the rest for the build,
+the tests and gm_a's sign-off. A CI run before it, of commit 318264a, was
+green but took 2506 s, because the model's loop deck spent four minutes
+in DC sweeps under the sign-off's HSPICE compatibility (doc/failures.rst).
+The longest bench is agcstep, a 1.2 ms whole-circuit transient, which took
+212.6 s of CPU time at tt (211.7 s user and 0.9 s system, with its
+post-processing). The tone bench, 0.82 ms, took 144.0 s, or 123 s for
+0.7 ms against an aim of 2 CPU minutes. Both were read from /usr/bin/time
+around `signoff sim signoff/quadsrc.toml BENCH --corner tt --samples 0
+-j 1` on commit 4f90ff9 while other simulations ran, because signoff's own
+log gives no CPU time. The model bench took 80 s of ngspice CPU time at tt
+in the CI run (17.5 s of block benches, 2.5 s for the model and 59.6 s for
+the transistor run), read from the CPU times that its decks' logs record.
 
-The main job draws doc/tone_tt.png, the electrode current and both voltage
-outputs at tt (gm_a extracted, other blocks schematic, `make main`).
+The main job draws doc/tone_tt.png and doc/wake_tt.png, the electrode
+current and both voltage outputs at tt and the wake-up from power-down
+(gm_a extracted, other blocks schematic, `make main` on commit c09330c).
+The model's records draw doc/freq_code.png and doc/spectrum.png (datasheet,
+section 10).
 
 ![IOUT, VOUT_I and VOUT_Q at tt](doc/tone_tt.png)
+
+![wake-up at tt](doc/wake_tt.png)
+
+![frequency against code, model and transistors](doc/freq_code.png)
 
 ## 3 Set-up and use
 
