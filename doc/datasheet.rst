@@ -1333,10 +1333,10 @@ each output has its own table. The model remains 0.55, 0.80 and 0.64% above the 
 and fast, a bias that none of the block benches accounts for.
 
 The shape of the model's curve sets the trim's first pick. At the fast
-corner the model's f(16)/f(43) was 0.38% below the transistors' in one
-review run, more than the 0.3% that the plan allots to the curve's shape,
-and the second reading of the trim bench then moves the pick to the code
-that the transistors want (section 7).
+corner the first pick (code 16) read 0.44% from its prediction in the CI
+run, more than the 0.3% that the plan allots to the curve's shape, and the
+second reading of the trim bench then moved the pick to code 15, which the
+transistors want (section 7).
 
 The model leaves out the DC servo, the output DC offset current, the
 buffers' offset and dynamics (a follower with 200 ohm output resistance),
