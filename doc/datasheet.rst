@@ -1594,8 +1594,8 @@ pin ring, and is within the 0.08 mm2 that the plan allows.
 12 Verification status
 ======================
 
-Every figure in this datasheet comes from ngspice, at the three corners of
-the specification: tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, resistors and
+Every analog figure in this datasheet comes from ngspice, at the three
+corners of the specification: tt (27 C, 1.8 V), slow (ss, -20 C, 1.62 V, resistors and
 capacitors high) and fast (ff, 85 C, 1.98 V, low). Transconductor A is
 simulated from its extracted layout (Magic, capacitance only) in every
 whole-circuit run. The other blocks are simulated from their schematic
@@ -1606,8 +1606,8 @@ cells driving the level shifters.
 
 The following were run for this release.
 
-* ``signoff run signoff/quadsrc.toml``, every row of the specification and
-  the project's own rows, with eight fixed-seed mismatch samples at tt, the
+* ``signoff run signoff/quadsrc.toml`` in the CI run of commit aacb09a,
+  every row of the specification and the project's own rows, with eight fixed-seed mismatch samples at tt, the
   model bench, the sequencer's bench and flow, and the three planted faults
   of this configuration: the bias start-up enable on the wrong phase of pd
   (bias_start must catch it), C1 drawn at half its length, which moves the
@@ -1615,7 +1615,7 @@ The following were run for this release.
   trim's reach (freq_trimmed must catch it), and the sequencer's
   settle count not restarted when amp_ok drops (sequencer_bench must catch
   it).
-* ``signoff run signoff/gm_a.toml``, the drawn gm_a's DRC (KLayout and
+* ``signoff run signoff/gm_a.toml`` in the same CI run, the drawn gm_a's DRC (KLayout and
   Magic), LVS, extraction and its excess-phase row, and the planted layout
   fault (one finger's drain strapped to the wrong output, which LVS must
   catch).
