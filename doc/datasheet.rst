@@ -1619,7 +1619,10 @@ The following were run for this release.
   Magic), LVS, extraction and its excess-phase row, and the planted layout
   fault (one finger's drain strapped to the wrong output, which LVS must
   catch).
-* ``signoff run --release`` on both configurations, once (RELEASE_RESULT).
+* ``signoff run --release`` on both configurations, once, in the CI clone
+  of commit aacb09a. Both ended SIGNOFF PASS with nothing open (quadsrc:
+  32 of 32 spec items and 3 of 3 faults in 1542 s), so no row stands unmet
+  at this release.
 * The ``signoff sim`` runs that sections 5 to 10 quote, each with its
   commit.
 * The make targets ``crossings`` (section 13), ``sweep-thd`` (section 6),

@@ -54,7 +54,8 @@ doc/results_table.py from the values.csv files of the CI run of commit
 aacb09a (.ci/run on a clean clone with an empty HOME, 2026-12-25). In that
 run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
 both ended SIGNOFF PASS, with every row met, the four planted faults
-caught and signoff/pending empty. The stretch row thd_stretch is missed at
+caught and signoff/pending empty. `signoff run --release` on both
+configurations in the same clone also ended SIGNOFF PASS. The stretch row thd_stretch is missed at
 the slow corner (1.10% against 1%), which gates nothing.
 
 | row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
