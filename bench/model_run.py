@@ -34,20 +34,23 @@ CURVE_STOP = 800e-6
 
 
 # ---------------------------------------------------------------- decks
-def inline(path):
+def inline(path, workdir=None):
     """The text of a project file with its project includes inlined.
 
     The deck runs in the run folder, so project paths are made absolute,
-    and $ROOT and $PDK_ROOT are written out, as signoff does for a deck."""
+    and $ROOT, $PDK_ROOT and, given the run folder, $SIGNOFF_DIR are
+    written out, as signoff does for a deck."""
     text = path.read_text()
     text = text.replace("$ROOT", str(ROOT))
     text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if workdir is not None:
+        text = text.replace("$SIGNOFF_DIR", str(workdir))
 
     def include(match):
         target = Path(match.group(1))
         if target.is_absolute():
             return match.group(0)
-        return inline(ROOT / target)
+        return inline(ROOT / target, workdir)
 
     return re.sub(r"^\.include (\S+)$", include, text, flags=re.MULTILINE)
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "trim"))
 
 import seqbench_post  # noqa: E402
 from model_params import block_parameters, card  # noqa: E402
+from model_run import OSDI, inline, with_osdi  # noqa: E402
 from quadsrc_trim import DEFAULT_CODE  # noqa: E402
 from wavemeasure import WaveError  # noqa: E402
 
@@ -24,7 +25,6 @@ RTL        = ROOT / "rtl" / "sequencer.sv"
 RESET_TB   = ROOT / "bench" / "seq_reset_tb.sv"
 COUNT_TB   = ROOT / "bench" / "seq_count_tb.sv"
 DECK       = ROOT / "bench" / "seqbench.sp"
-OSDI       = ROOT / "build" / "model" / "quadsrc.osdi"
 NETLISTS   = ROOT / "build" / "netlist"
 KIT        = Path(PDK_ROOT) / "sky130A" / "libs.tech"
 KIT_LIB    = KIT / "combined" / "sky130.lib.spice"
@@ -113,22 +113,6 @@ def count_failures(workdir):
 # =============================================================================
 # Model bench in ngspice
 # =============================================================================
-def inline(path, workdir):
-    """A project file with its project includes inlined and paths written out."""
-    text = path.read_text()
-    text = text.replace("$ROOT", str(ROOT))
-    text = text.replace("$PDK_ROOT", PDK_ROOT)
-    text = text.replace("$SIGNOFF_DIR", str(workdir))
-
-    def include(match):
-        target = Path(match.group(1))
-        if target.is_absolute():
-            return match.group(0)
-        return inline(ROOT / target, workdir)
-
-    return re.sub(r"^\.include (\S+)$", include, text, flags=re.MULTILINE)
-
-
 def kit_typical():
     """The kit's tt section with its includes made absolute, because a .lib
     call makes ngspice read the whole library in every run."""
@@ -181,8 +165,7 @@ def model_deck(header_text, netlist, workdir):
     if not OSDI.is_file():
         raise RunError(f"{OSDI} is missing")
     title, body = inline(DECK, workdir).split("\n", 1)
-    body = body.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
-    return f"{title}\n{header_text}\n.include {netlist}\n{body}"
+    return f"{title}\n{header_text}\n.include {netlist}\n{with_osdi(body)}"
 
 
 def model_failures(workdir):
