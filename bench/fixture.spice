@@ -10,8 +10,9 @@ Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 
 * mid-supply return and bias reference
+.param rmid = 100
 Vmid  vmid_s 0 {vdd/2}
-Rmid  vmid_s vmid 100
+Rmid  vmid_s vmid {rmid}
 Iref  0 iref 1u
 Rref  iref 0 10meg
 Cref  iref 0 1p

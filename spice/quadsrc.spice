@@ -21,16 +21,21 @@ xls_t4   trim4  t4   t4_b   vddd vdda vss levelshift
 xls_t5   trim5  t5   t5_b   vddd vdda vss levelshift
 
 * ---------------------------------------------------------------- bias and trim
-xbias iref ibn_a0 ibn_c ibn_om ibn_agc ibn_buf1 ibn_buf2 pd pd_b vdda vss bias
+xbias iref ibn_a0 ibn_c ibn_om ibn_agc ibn_buf1 ibn_buf2 ibn_vref pd pd_b vdda vss bias
 xdac  ibn_b t0 t1 t2 t3 t4 t5 pd pd_b vdda vss trimdac
 
+* ---------------------------------------------------------------- quiet reference
+* Only the mirror's load and the electrode return through VMID. The
+* oscillator and the loop refer to VQ, VMID's filtered and buffered copy.
+xvref vmid vq kick pd_b ibn_vref vdda vss vref
+
 * ---------------------------------------------------------------- oscillator
-xvdga z x w om_n om_p vmid vmidf ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
-xcore z x vmid vmidf kick kick_b vss core
+xvdga z x w om_n om_p vq ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
+xcore z x vq kick kick_b vss core
 
 * ---------------------------------------------------------------- output and amplitude loop
 xmir om_n om_p iout isense ibn_om pd pd_b vdda vss outmirror
-xagc isense iref vmid ibn_agc ibn_a1 amp_ok kick kick_b x vdda vss agc
+xagc isense iref vq ibn_agc ibn_a1 amp_ok kick kick_b x vdda vss agc
 
 * ---------------------------------------------------------------- voltage outputs
 xbuf_i z vout_i vout_i ibn_buf1 vdda vss buffer

@@ -7,7 +7,7 @@ E {}
 T {agc: typed out by spice2sch.tcl from src/agc.cir} 0 -200 0 0 0.5 0.5 {}
 C {iopin.sym} -300 -100 0 0 {name=p_isense lab=isense}
 C {iopin.sym} -300 -60 0 0 {name=p_vref lab=vref}
-C {iopin.sym} -300 -20 0 0 {name=p_vmid lab=vmid}
+C {iopin.sym} -300 -20 0 0 {name=p_vq lab=vq}
 C {iopin.sym} -300 20 0 0 {name=p_ibn lab=ibn}
 C {iopin.sym} -300 60 0 0 {name=p_ibn_a1 lab=ibn_a1}
 C {iopin.sym} -300 100 0 0 {name=p_amp_ok lab=amp_ok}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1020 250 0 0 {name=l_XM5_B lab=vdda}
 T {preset 3.6 uA, 0.45 uA a replica, reached before the kick is released} 1060 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 250 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
 C {lab_pin.sym} 1520 220 0 0 {name=l_XM6_D lab=da}
-C {lab_pin.sym} 1480 250 0 0 {name=l_XM6_G lab=vmid}
+C {lab_pin.sym} 1480 250 0 0 {name=l_XM6_G lab=vq}
 C {lab_pin.sym} 1520 280 0 0 {name=l_XM6_S lab=ta}
 C {lab_pin.sym} 1520 250 0 0 {name=l_XM6_B lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=2 L=1 nf=1}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 1520 3750 0 0 {name=l_XM90_B lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=M91 model=nfet_01v8_lvt spiceprefix=X W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 20 3970 0 0 {name=l_XM91_D lab=s}
 C {lab_pin.sym} -20 4000 0 0 {name=l_XM91_G lab=kick}
-C {lab_pin.sym} 20 4030 0 0 {name=l_XM91_S lab=vmid}
+C {lab_pin.sym} 20 4030 0 0 {name=l_XM91_S lab=vq}
 C {lab_pin.sym} 20 4000 0 0 {name=l_XM91_B lab=vss}
 T {reset while kicked} 60 3980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=M92 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 520 4000 0 0 {name=l_XM92_B lab=vss}
 T {0.25 uA tail, the servo's range} 560 3980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 4000 0 0 {name=M93 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
 C {lab_pin.sym} 1020 3970 0 0 {name=l_XM93_D lab=sd}
-C {lab_pin.sym} 980 4000 0 0 {name=l_XM93_G lab=vmid}
+C {lab_pin.sym} 980 4000 0 0 {name=l_XM93_G lab=vq}
 C {lab_pin.sym} 1020 4030 0 0 {name=l_XM93_S lab=ts}
 C {lab_pin.sym} 1020 4000 0 0 {name=l_XM93_B lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 4000 0 0 {name=M94 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}

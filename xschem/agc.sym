@@ -17,9 +17,9 @@ T {isense} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=vref dir=inout}
 L 4 -100 30 -80 30 {}
 T {vref} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vmid dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=vq dir=inout}
 L 4 -100 50 -80 50 {}
-T {vmid} -75 44 0 0 0.2 0.2 {}
+T {vq} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=ibn dir=inout}
 L 4 -100 70 -80 70 {}
 T {ibn} -75 64 0 0 0.2 0.2 {}

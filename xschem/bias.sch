@@ -12,10 +12,11 @@ C {iopin.sym} -300 20 0 0 {name=p_ibn_om lab=ibn_om}
 C {iopin.sym} -300 60 0 0 {name=p_ibn_agc lab=ibn_agc}
 C {iopin.sym} -300 100 0 0 {name=p_ibn_buf1 lab=ibn_buf1}
 C {iopin.sym} -300 140 0 0 {name=p_ibn_buf2 lab=ibn_buf2}
-C {iopin.sym} -300 180 0 0 {name=p_pd lab=pd}
-C {iopin.sym} -300 220 0 0 {name=p_pd_b lab=pd_b}
-C {iopin.sym} -300 260 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -300 300 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -300 180 0 0 {name=p_ibn_vref lab=ibn_vref}
+C {iopin.sym} -300 220 0 0 {name=p_pd lab=pd}
+C {iopin.sym} -300 260 0 0 {name=p_pd_b lab=pd_b}
+C {iopin.sym} -300 300 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} -300 340 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l_XM1_D lab=gn}
 C {lab_pin.sym} -20 0 0 0 {name=l_XM1_G lab=gn}
@@ -139,53 +140,59 @@ C {lab_pin.sym} 520 1280 0 0 {name=l_XM20_D lab=ibn_buf2}
 C {lab_pin.sym} 480 1250 0 0 {name=l_XM20_G lab=pg}
 C {lab_pin.sym} 520 1220 0 0 {name=l_XM20_S lab=vdda}
 C {lab_pin.sym} 520 1250 0 0 {name=l_XM20_B lab=vdda}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1250 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=140}
-C {lab_pin.sym} 1000 1280 0 0 {name=l_XR3_M lab=pg}
-C {lab_pin.sym} 1000 1220 0 0 {name=l_XR3_P lab=r3}
-C {lab_pin.sym} 980 1250 0 0 {name=l_XR3_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1250 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=140}
-C {lab_pin.sym} 1500 1280 0 0 {name=l_XR4_M lab=r3}
-C {lab_pin.sym} 1500 1220 0 0 {name=l_XR4_P lab=pgc}
-C {lab_pin.sym} 1480 1250 0 0 {name=l_XR4_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1530 0 0 {name=l_XM23_D lab=vdda}
-C {lab_pin.sym} -20 1500 0 0 {name=l_XM23_G lab=pgc}
-C {lab_pin.sym} 20 1470 0 0 {name=l_XM23_S lab=vdda}
-C {lab_pin.sym} 20 1500 0 0 {name=l_XM23_B lab=vdda}
-T {MOS capacitors, 7 pF} 60 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1530 0 0 {name=l_XM24_D lab=vdda}
-C {lab_pin.sym} 480 1500 0 0 {name=l_XM24_G lab=pgc}
-C {lab_pin.sym} 520 1470 0 0 {name=l_XM24_S lab=vdda}
-C {lab_pin.sym} 520 1500 0 0 {name=l_XM24_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 1530 0 0 {name=l_XM25_D lab=pgc}
-C {lab_pin.sym} 980 1500 0 0 {name=l_XM25_G lab=pd_b}
-C {lab_pin.sym} 1020 1470 0 0 {name=l_XM25_S lab=vdda}
-C {lab_pin.sym} 1020 1500 0 0 {name=l_XM25_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=8 nf=5}
-C {lab_pin.sym} 1520 1470 0 0 {name=l_XM21_D lab=iref}
-C {lab_pin.sym} 1480 1500 0 0 {name=l_XM21_G lab=iref}
-C {lab_pin.sym} 1520 1530 0 0 {name=l_XM21_S lab=vss}
-C {lab_pin.sym} 1520 1500 0 0 {name=l_XM21_B lab=vss}
-T {five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop} 1560 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 20 1720 0 0 {name=l_XM22_D lab=iref}
-C {lab_pin.sym} -20 1750 0 0 {name=l_XM22_G lab=pd}
-C {lab_pin.sym} 20 1780 0 0 {name=l_XM22_S lab=vss}
-C {lab_pin.sym} 20 1750 0 0 {name=l_XM22_B lab=vss}
-C {capa.sym} 500 1750 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 500 1720 0 0 {name=l_Cw1_p lab=gn}
-C {lab_pin.sym} 500 1780 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 1000 1750 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 1000 1720 0 0 {name=l_Cw2_p lab=pg}
-C {lab_pin.sym} 1000 1780 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 1500 1750 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 1500 1720 0 0 {name=l_Cw3_p lab=iref}
-C {lab_pin.sym} 1500 1780 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 0 2000 0 0 {name=Cw4 value=5f}
-C {lab_pin.sym} 0 1970 0 0 {name=l_Cw4_p lab=s2}
-C {lab_pin.sym} 0 2030 0 0 {name=l_Cw4_m lab=vss}
-C {capa.sym} 500 2000 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 500 1970 0 0 {name=l_Cw5_p lab=pgc}
-C {lab_pin.sym} 500 2030 0 0 {name=l_Cw5_m lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1250 0 0 {name=M26 model=pfet_01v8 spiceprefix=X W=4 L=2 nf=1}
+C {lab_pin.sym} 1020 1280 0 0 {name=l_XM26_D lab=ibn_vref}
+C {lab_pin.sym} 980 1250 0 0 {name=l_XM26_G lab=pg}
+C {lab_pin.sym} 1020 1220 0 0 {name=l_XM26_S lab=vdda}
+C {lab_pin.sym} 1020 1250 0 0 {name=l_XM26_B lab=vdda}
+T {quiet reference} 1060 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1250 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=140}
+C {lab_pin.sym} 1500 1280 0 0 {name=l_XR3_M lab=pg}
+C {lab_pin.sym} 1500 1220 0 0 {name=l_XR3_P lab=r3}
+C {lab_pin.sym} 1480 1250 0 0 {name=l_XR3_B lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=140}
+C {lab_pin.sym} 0 1530 0 0 {name=l_XR4_M lab=r3}
+C {lab_pin.sym} 0 1470 0 0 {name=l_XR4_P lab=pgc}
+C {lab_pin.sym} -20 1500 0 0 {name=l_XR4_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 520 1530 0 0 {name=l_XM23_D lab=vdda}
+C {lab_pin.sym} 480 1500 0 0 {name=l_XM23_G lab=pgc}
+C {lab_pin.sym} 520 1470 0 0 {name=l_XM23_S lab=vdda}
+C {lab_pin.sym} 520 1500 0 0 {name=l_XM23_B lab=vdda}
+T {MOS capacitors, 7 pF} 560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1020 1530 0 0 {name=l_XM24_D lab=vdda}
+C {lab_pin.sym} 980 1500 0 0 {name=l_XM24_G lab=pgc}
+C {lab_pin.sym} 1020 1470 0 0 {name=l_XM24_S lab=vdda}
+C {lab_pin.sym} 1020 1500 0 0 {name=l_XM24_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 1530 0 0 {name=l_XM25_D lab=pgc}
+C {lab_pin.sym} 1480 1500 0 0 {name=l_XM25_G lab=pd_b}
+C {lab_pin.sym} 1520 1470 0 0 {name=l_XM25_S lab=vdda}
+C {lab_pin.sym} 1520 1500 0 0 {name=l_XM25_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=8 nf=5}
+C {lab_pin.sym} 20 1720 0 0 {name=l_XM21_D lab=iref}
+C {lab_pin.sym} -20 1750 0 0 {name=l_XM21_G lab=iref}
+C {lab_pin.sym} 20 1780 0 0 {name=l_XM21_S lab=vss}
+C {lab_pin.sym} 20 1750 0 0 {name=l_XM21_B lab=vss}
+T {five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop} 60 1730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} 520 1720 0 0 {name=l_XM22_D lab=iref}
+C {lab_pin.sym} 480 1750 0 0 {name=l_XM22_G lab=pd}
+C {lab_pin.sym} 520 1780 0 0 {name=l_XM22_S lab=vss}
+C {lab_pin.sym} 520 1750 0 0 {name=l_XM22_B lab=vss}
+C {capa.sym} 1000 1750 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 1000 1720 0 0 {name=l_Cw1_p lab=gn}
+C {lab_pin.sym} 1000 1780 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 1500 1750 0 0 {name=Cw2 value=20f}
+C {lab_pin.sym} 1500 1720 0 0 {name=l_Cw2_p lab=pg}
+C {lab_pin.sym} 1500 1780 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 0 2000 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 0 1970 0 0 {name=l_Cw3_p lab=iref}
+C {lab_pin.sym} 0 2030 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 500 2000 0 0 {name=Cw4 value=5f}
+C {lab_pin.sym} 500 1970 0 0 {name=l_Cw4_p lab=s2}
+C {lab_pin.sym} 500 2030 0 0 {name=l_Cw4_m lab=vss}
+C {capa.sym} 1000 2000 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 1000 1970 0 0 {name=l_Cw5_p lab=pgc}
+C {lab_pin.sym} 1000 2030 0 0 {name=l_Cw5_m lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 240 80 240 {}
-L 4 -80 -10 -80 240 {}
-L 4 80 -10 80 240 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -10 -80 260 {}
+L 4 80 -10 80 260 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=iref dir=inout}
 L 4 -100 10 -80 10 {}
 T {iref} -75 4 0 0 0.2 0.2 {}
@@ -32,17 +32,20 @@ T {ibn_buf1} -75 104 0 0 0.2 0.2 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=ibn_buf2 dir=inout}
 L 4 -100 130 -80 130 {}
 T {ibn_buf2} -75 124 0 0 0.2 0.2 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=pd dir=inout}
+B 5 -102.5 147.5 -97.5 152.5 {name=ibn_vref dir=inout}
 L 4 -100 150 -80 150 {}
-T {pd} -75 144 0 0 0.2 0.2 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=pd_b dir=inout}
+T {ibn_vref} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=pd dir=inout}
 L 4 -100 170 -80 170 {}
-T {pd_b} -75 164 0 0 0.2 0.2 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=vdda dir=inout}
+T {pd} -75 164 0 0 0.2 0.2 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=pd_b dir=inout}
 L 4 -100 190 -80 190 {}
-T {vdda} -75 184 0 0 0.2 0.2 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=vss dir=inout}
+T {pd_b} -75 184 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=vdda dir=inout}
 L 4 -100 210 -80 210 {}
-T {vss} -75 204 0 0 0.2 0.2 {}
+T {vdda} -75 204 0 0 0.2 0.2 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=vss dir=inout}
+L 4 -100 230 -80 230 {}
+T {vss} -75 224 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.3 0.3 {}
-T {@name} -60 245 0 0 0.3 0.3 {}
+T {@name} -60 265 0 0 0.3 0.3 {}

@@ -1,7 +1,7 @@
 * ============================================================================
 * agc.cir : amplitude loop, rectifier, PI control and window
 * ============================================================================
-.subckt agc isense vref vmid ibn ibn_a1 amp_ok kick kick_b x vdda vss
+.subckt agc isense vref vq ibn ibn_a1 amp_ok kick kick_b x vdda vss
 
 * bias, 1 uA in
 XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 uA units
@@ -14,8 +14,8 @@ XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.
 XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
 XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4         ; preset 3.6 uA, 0.45 uA a replica, reached before the kick is released
 
-* rectifier amplifier, holds isense at VMID
-XM6  da vmid ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
+* rectifier amplifier, holds isense at VQ
+XM6  da vq ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
 XM7  g isense ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1      ; inverting input
 XM8  da da vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
 XM9  g da vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1
@@ -80,7 +80,7 @@ XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 * DC servo: the mean of the positive half less the mean of the negative half
 * is the sense leg's DC, which the rectifier would read as amplitude. It is
 * integrated on s and fed back as a current into x, which moves the output
-* DC one for one. Held at VMID while kicked.
+* DC one for one. Held at VQ while kicked.
 XM83 s dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1            ; positive half over 20
 XM84 sm dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1          ; negative half over 20
 XM85 sm sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
@@ -89,9 +89,9 @@ XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, four M
 XM88 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM89 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM90 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM91 s kick vmid vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
+XM91 s kick vq vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
 XM92 ts ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA tail, the servo's range
-XM93 sd vmid ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
+XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
 XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1       ; sinks from x as s rises
 XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1

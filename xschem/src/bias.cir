@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.cir : constant-gm bias with start-up and power-down
 * ============================================================================
-.subckt bias iref ibn_a0 ibn_c ibn_om ibn_agc ibn_buf1 ibn_buf2 pd pd_b vdda vss
+.subckt bias iref ibn_a0 ibn_c ibn_om ibn_agc ibn_buf1 ibn_buf2 ibn_vref pd pd_b vdda vss
 
 * constant-gm core, I = n UT ln(K) / Rb
 XM1  gn gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1            ; unit, weak inversion at 1 uA
@@ -32,6 +32,7 @@ XM17 ibn_om pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1      ; mirror casc
 XM18 ibn_agc pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1     ; amplitude loop
 XM19 ibn_buf1 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1    ; buffers
 XM20 ibn_buf2 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM26 ibn_vref pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1     ; quiet reference
 
 * Stage C starts over about 10 us, after the mirror cascodes have settled.
 * Both halves of the output mirror then follow one rising tail current, so
