@@ -6,6 +6,7 @@ agcstep : amplitude-loop response to a 10% step of its reference
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
 .param t_step = 650u

@@ -1,8 +1,9 @@
 * ============================================================================
 * fixture.spice : quadsrc test fixture, sources and electrode load
 * ============================================================================
-* Decks set code, t_en and t_dis (EN edges), t_hold (end of the load precharge)
-* and clk_pulses (number of clock cycles before CLK stops).
+* Decks set code, t_en, t_dis and t_off (EN rises, falls, and rises again
+* t_off later), t_hold (end of the load precharge) and clk_pulses (number
+* of clock cycles before CLK stops).
 .include spice/quadsrc.spice
 
 * supplies
@@ -20,7 +21,8 @@ Cref  iref 0 1p
 * controller outputs, unit shapes scaled by VDDD so that they vanish with it
 Vclk  clk_u 0 pulse(0 1 0.5u 5n 5n 495n 1u {clk_pulses})
 Vrst  rst_u 0 pwl(0 0 1u 0 1.005u 1)
-Ven   en_u 0 pwl(0 0 {t_en} 0 {t_en+5n} 1 {t_dis} 1 {t_dis+5n} 0)
+Ven   en_u 0 pwl(0 0 {t_en} 0 {t_en+5n} 1 {t_dis} 1 {t_dis+5n} 0
++                {t_dis+t_off} 0 {t_dis+t_off+5n} 1)
 Bclk  clk_s 0 v = v(vddd)*v(clk_u)
 Brst  rst_s 0 v = v(vddd)*v(rst_u)
 Ben   en_s 0 v = v(vddd)*v(en_u)

@@ -79,7 +79,7 @@ def frequency(name, header_text, code, workdir, model_card=None):
     transistors or, given its card, from the model."""
     body = (header_and_cells(header_text)
             + f".param code = {code}\n"
-            + ".param t_en = 2u\n.param t_dis = 1\n.param t_hold = 30u\n"
+            + ".param t_en = 2u\n.param t_dis = 1\n.param t_off = 1\n.param t_hold = 30u\n"
             + f".param clk_pulses = {CLOCK_PULSES}\n"
             + (model_card or "")
             + fixture(model_card is not None) + "\n"

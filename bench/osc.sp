@@ -6,6 +6,7 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
 .include bench/fixture.spice

@@ -6,6 +6,7 @@ powerdown : analog supply current of quadsrc in power-down
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 300u
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 300
 

@@ -74,7 +74,7 @@ def spectrum_deck(header_text, params, t_stop):
         ""])
     return (header_and_cells(header_text)
             + f".param code = {DEFAULT_CODE}\n"
-            + f".param t_en = 2u\n.param t_dis = 1\n.param t_hold = {T_HOLD:g}\n"
+            + f".param t_en = 2u\n.param t_dis = 1\n.param t_off = 1\n.param t_hold = {T_HOLD:g}\n"
             + f".param clk_pulses = {CLOCK_PULSES}\n"
             + card(params, DEFAULT_CODE)
             + fixture(True) + "\n"

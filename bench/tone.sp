@@ -6,6 +6,7 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 550u
 .param clk_pulses = 1e6
 .include bench/fixture.spice

@@ -6,6 +6,7 @@ vmid : frequency and phase against the controller's VMID source
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 60
 .param t_count = 400u

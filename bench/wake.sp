@@ -6,6 +6,7 @@ wake : amplitude settling of quadsrc after power-down release
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
 

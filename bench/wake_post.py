@@ -17,65 +17,101 @@ KICK  = "v(xdut.kick)"
 READY = "v(ready)"
 VDDA  = "v(vdda)"
 
-FINAL_START = 0.65e-3    # s, amplitude taken as final from here
-TOLERANCE   = 0.10
+FINAL_SPAN = 100e-6      # s, amplitude taken as final over a wake-up's last 100 us
+TOLERANCE  = 0.10
 
 
-def ready_figures(table) -> dict[str, float]:
-    """READY and the release transient, for any wake-up run."""
+def wake_ups(table, level):
+    """(release, end) of each wake-up: pd falls, and rises again at EN's
+    fall or stays low to the end of the run."""
+    rising, falling = edges(table.time, table.column(PD), level)
+    if not falling:
+        raise WaveError(f"{table.source}: pd is never released")
+    spans = []
+    for released in falling:
+        ends = [t for t in rising if t > released]
+        spans.append((released, ends[0] if ends else table.time[-1]))
+    return spans
+
+
+def ready_figures(table, released, end, level) -> dict[str, float]:
+    """READY and the release transient of one wake-up."""
     time = table.time
-    supply = table.column(VDDA)[0]
-    released = falling_edge(time, table.column(PD), supply / 2)
 
     # READY rises once and stays
-    ready, ready_falls = edges(time, table.column(READY), supply / 2)
+    ready, ready_falls = edges(time, table.column(READY), level)
+    ready = [t for t in ready if released < t < end]
     if not ready:
-        raise WaveError("READY never rose")
-    falls = [t for t in ready_falls if t > ready[0]]
+        raise WaveError(f"READY never rose after the release at {released:g} s")
+    falls = [t for t in ready_falls if ready[0] < t < end]
 
     # IOUT while the bias and the mirror start, up to the kick's release
-    kicked = falling_edge(time, table.column(KICK), supply / 2, released)
+    kicked = falling_edge(time, table.column(KICK), level, released)
     peak = peak_abs(time, table.column(IOUT), released, kicked)
 
     return {
-        "released":             released,
         "ready_us":             (ready[0] - released) * 1e6,
         "ready_falls":          len(falls),
         "iout_release_peak_ua": peak * 1e6,
     }
 
 
+def settling(table, released, end) -> tuple[float, float]:
+    """Time from release to the amplitude staying within 10% of final, and
+    the final amplitude over the wake-up's last FINAL_SPAN."""
+    time, iout = table.time, table.column(IOUT)
+    final_start = end - FINAL_SPAN
+    if final_start <= released:
+        raise WaveError(f"wake-up from {released:g} to {end:g} s is shorter "
+                        f"than the final span")
+    period = 1 / whole_periods(time, iout, final_start, end).frequency
+
+    slices = envelope(time, iout, released, end, period)
+    final_slices = [a for stop, a in slices if stop - period >= final_start]
+    if not final_slices:
+        raise WaveError("no slice inside the final window")
+    final = sum(final_slices) / len(final_slices)
+
+    # settled from the end of the last slice outside the band
+    settled = released
+    for stop, amplitude in slices:
+        if abs(amplitude - final) > TOLERANCE * final:
+            settled = stop
+    return settled - released, final
+
+
 def figures(path, ready_only=False) -> dict[str, float]:
     table = read_table(path)
-    time = table.time
-    iout = table.column(IOUT)
-    ready = ready_figures(table)
-    released = ready.pop("released")
+    level = table.column(VDDA)[0] / 2
+    spans = wake_ups(table, level)
+    if len(spans) > 2:
+        raise WaveError(f"{table.source}: {len(spans)} wake-ups, at most two")
 
-    if ready_only:
-        values = ready
-    else:
-        periods = whole_periods(time, iout, FINAL_START, time[-1])
-        period = 1 / periods.frequency
-
-        slices = envelope(time, iout, released, time[-1], period)
-        final_slices = [a for end, a in slices if end - period >= FINAL_START]
-        if not final_slices:
-            raise WaveError("no slice inside the final window")
-        final = sum(final_slices) / len(final_slices)
-
-        # Settled from the end of the last slice outside the band
-        settled = released
-        for end, amplitude in slices:
-            if abs(amplitude - final) > TOLERANCE * final:
-                settled = end
-
+    released, end = spans[0]
+    values = ready_figures(table, released, end, level)
+    if not ready_only:
+        settle, final = settling(table, released, end)
         values = {
-            "settle_us":       (settled - released) * 1e6,
-            "ready_margin_us": ready["ready_us"] - (settled - released) * 1e6,
+            "settle_us":       settle * 1e6,
+            "ready_margin_us": values["ready_us"] - settle * 1e6,
             "final_peak_ua":   final * 1e6,
-            **ready,
+            **values,
+            "iout_wake_peak_ua": peak_abs(table.time, table.column(IOUT),
+                                          released, table.time[-1]) * 1e6,
         }
+
+        # restart after a short power-down, where the run holds one
+        if len(spans) == 2:
+            released, end = spans[1]
+            restart = ready_figures(table, released, end, level)
+            settle, final = settling(table, released, end)
+            values |= {
+                "settle_restart_us":     settle * 1e6,
+                "ready_restart_us":      restart["ready_us"],
+                "final_restart_peak_ua": final * 1e6,
+                "iout_restart_peak_ua":  peak_abs(
+                    table.time, table.column(IOUT), released, end) * 1e6,
+            }
 
     for name, value in values.items():
         if not math.isfinite(value):

@@ -9,6 +9,7 @@ wakeslow : READY while the amplitude creeps toward the window's edge
 .param code = trim_default
 .param t_en = 2u
 .param t_dis = 1
+.param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
 .param t_ramp = 400u

@@ -12,7 +12,13 @@ XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 u
 * preset current from IREF, not the bias, so it does not fall at the slow corner
 XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.2 uA units of the IREF diode
 XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
-XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4         ; preset 3.6 uA, 0.45 uA a replica, reached before the kick is released
+XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=8        ; 7.2 uA from IREF into the preset replicas
+
+* The loop's steady integral current falls from the slow to the fast corner
+* as the bias, which sets stage A0, rises. The preset follows it as IREF
+* less a share of the bias, so that the kick starts the loop at its settled
+* state at every corner.
+XM111 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=12       ; three bias units out of the replicas
 
 * rectifier amplifier, holds isense at VQ
 XM6  da vq ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
@@ -37,6 +43,15 @@ XM18 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XM19 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XM20 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XM21 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+
+* While kicked, 0.25 uA into each diode holds the ripple poles a little
+* above their settled level. Left empty, their MOS capacitors took 40 us to charge after
+* the kick, and with no proportional sink meanwhile the amplitude overshot.
+* From above, each diode discharges to its level within a few us.
+XM107 q7 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1          ; one 0.25 uA unit
+XM108 dn kick_b q7 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XM109 q8 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM110 dn2 kick_b q8 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 
 * reference, 0.2 IREF in ten PMOS units of 20 nA
 XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; one unit of the IREF diode, 0.2 uA
@@ -74,8 +89,8 @@ XM77 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
 XM78 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
 XM79 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
 XM80 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM36 c kick vpre vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XM36 c kick vpre vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1    ; LVT and wide, so that the integrator's current leaves no drop at ss, -20 C
+XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
 
 * DC servo: the mean of the positive half less the mean of the negative half
 * is the sense leg's DC, which the rectifier would read as amplitude. It is
@@ -141,6 +156,8 @@ Cw7 sm vss 2f
 Cw8 sd vss 2f
 Cw9 kl3 vss 2f
 Cw12 kl1 vss 2f
+Cw13 q7 vss 2f
+Cw14 q8 vss 2f
 Cw10 kh2 vss 2f
 Cw11 okb vss 2f
 .ends
