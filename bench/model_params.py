@@ -18,6 +18,7 @@ from quadsrc_trim import CODE_MAX, DEFAULT_CODE  # noqa: E402
 
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 OMEGA  = 2 * math.pi * 100e3          # admittances are read at the tone
+FILTER_FREQ = 1e3                      # Hz, VQ's filter, near its first pole
 
 # the loop's currents at which stage A is measured, and the one for its
 # output admittance and large-signal shape
@@ -91,13 +92,15 @@ def header_and_cells(header_text):
 
 # ---------------------------------------------------------------- blocks deck
 def blocks_deck():
-    """Core, stages A, B and C, output mirror and buffer, each on its own.
+    """Core, stages A, B and C, output mirror, buffer and quiet reference,
+    each on its own.
 
     Every stage runs from the kit's bias or trim loop, inputs and outputs
     at VMID. Admittances are read at 100 kHz and large-signal shapes from
     DC steps of the input. Stage A's tail changes by alter between runs,
     which leaves the kit's models alone. Stage B at each code has a deck of
-    its own."""
+    its own. VQ's filter is read at FILTER_FREQ, from VMID's admittance
+    and VQ, and its output impedance at 100 kHz with VMID held."""
     low, high = STEPS
     lines = ["* ---------------------------------------------------------------- supplies",
              "vdda  vdda   0  {vdd}",
@@ -108,23 +111,23 @@ def blocks_deck():
              "vkb   kick_b 0  {vdd}",
              "",
              "* ---------------------------------------------------------------- core",
-             "xcz  cz1 cx1 vm cf1 kick kick_b 0 core",
+             "xcz  cz1 cx1 vm kick kick_b 0 core",
              "vcz  cz1 vm dc 0 ac 1",
              "vcx1 cx1 vm 0",
-             "xcx  cz2 cx2 vm cf2 kick kick_b 0 core",
+             "xcx  cz2 cx2 vm kick kick_b 0 core",
              "vcz2 cz2 vm 0",
              "vcx  cx2 vm dc 0 ac 1",
              "* the kick capacitor, from kick_b into z held at VMID",
-             "xck  cz3 cx3 vm cf3 kick kb3 0 core",
+             "xck  cz3 cx3 vm kick kb3 0 core",
              "vcz3 cz3 vm 0",
              "vcx3 cx3 vm 0",
              "vkb3 kb3 0 dc {vdd} ac 1",
              "",
              "* ---------------------------------------------------------------- bias",
              "* equal outputs of one bias: A0 of the three stage A instances, stage C,",
-             "* the mirror and the buffer",
+             "* the mirror, the buffer and the first quiet reference",
              "iref 0 ref 1u",
-             "xbias ref a0g cbias obias a0z fbias a0x pd pd_b vdda 0 bias",
+             "xbias ref a0g cbias obias a0z fbias a0x qfbias pd pd_b vdda 0 bias",
              "",
              "* ---------------------------------------------------------------- stage A",
              "* gm and input admittance, then the output admittance at z+ and at z-",
@@ -160,6 +163,15 @@ def blocks_deck():
               "xf   fin fout fout fbias vdda 0 buffer",
               "vfin fin vm dc 0 ac 1"]
 
+    lines += ["", "* ---------------------------------------------------------------- quiet reference",
+              "* the filter from VMID to VQ, then VQ's output impedance with VMID held",
+              "xqf  qin qf kick pd_b qfbias vdda 0 vref",
+              "vqin qin 0 dc {vdd/2} ac 1",
+              "irq  0 rq 1u",
+              "xbq  rq qn1 qn2 qn3 qn4 qn5 qn6 qobias pd pd_b vdda 0 bias",
+              "xqo  vm qo kick pd_b qobias vdda 0 vref",
+              "iqo  0 qo dc 0 ac 1"]
+
     probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))", "ckick": "imag(i(vcz3))",
               "gc1": "real(i(vcz))", "gc2": "real(i(vcx))",
               "aoz_g": "real(i(vzpz))", "aoz_c": "imag(i(vzpz))",
@@ -169,11 +181,18 @@ def blocks_deck():
               "bi_c": "imag(i(vzbi))",
               "c_w": "real(i(vwc))", "c_out": "real(i(viom))",
               "c_sense": "real(i(vism))",
-              "f_c": "imag(i(vfin))"}
+              "f_c": "imag(i(vfin))",
+              "q_zr": "real(v(qo))", "q_zi": "imag(v(qo))"}
 
     lines += ["", ".control", "set num_threads=1", "option itl2=400",
               "ac lin 1 100k 100k"]
     for key, expression in probes.items():
+        lines += [f"let p_{key} = {expression}", f'echo "{key} = $&p_{key}"']
+
+    filter_probes = {"q_hr": "real(v(qf))", "q_hi": "imag(v(qf))",
+                     "q_yr": "real(-i(vqin))", "q_yi": "imag(-i(vqin))"}
+    lines += [f"ac lin 1 {FILTER_FREQ:g} {FILTER_FREQ:g}"]
+    for key, expression in filter_probes.items():
         lines += [f"let p_{key} = {expression}", f'echo "{key} = $&p_{key}"']
 
     # stage A against its tail, then its large-signal steps at the nominal tail
@@ -229,7 +248,7 @@ def loop_instance(name, kick, kick_b, sense):
     return ["",
             f"ir{name} 0 r{name} 1u",
             f"xb{name} r{name} a0{name} m{name}2 m{name}3 ag{name} m{name}5 m{name}6 "
-            "pd pd_b vdda 0 bias",
+            f"m{name}7 pd pd_b vdda 0 bias",
             f"xl{name} vm vm lz{name} lx{name} a0{name} a1{name} vdda 0 gm_a",
             f"vlz{name} lz{name} vm 0",
             f"vlx{name} lx{name} vm 0",
@@ -375,6 +394,31 @@ def ripple_poles(gain, lag, frequency):
     return frequency / math.tan(first), frequency / math.tan(second)
 
 
+def ladder(transfer, admittance, frequency):
+    """Resistance and capacitance of each of three equal RC sections, from
+    the transfer to the last section and the admittance into the first,
+    both complex at frequency.
+
+    With t = s R C, the transfer is 1 / (1 + 6 t + 5 t^2 + t^3) and the
+    admittance s C (3 + 4 t + t^2) times the transfer. The imaginary part
+    of the inverse transfer, 6 u - u^3 with u = w R C, gives u, and the
+    admittance then gives C. A buffer gain of 0.999 after the last section
+    moves C by 0.1% and R by far less."""
+    omega = 2 * math.pi * frequency
+    lag = (1 / transfer).imag
+    if not 0 < lag < 5:
+        raise ValueError(f"inverse transfer {1 / transfer:.4g} is no RC ladder "
+                         f"below its peak phase at {frequency:g} Hz")
+    u = lag / 6
+    for _ in range(60):
+        u = (lag + u ** 3) / 6
+    t = 1j * u
+    capacitance = (admittance / (1j * omega * (3 + 4 * t + t * t) * transfer)).real
+    if capacitance <= 0:
+        raise ValueError(f"admittance {admittance:.4g} S holds no capacitance")
+    return u / (omega * capacitance), capacitance
+
+
 def odd_parts(values, sign=1):
     """Odd parts at the two steps, sweep points -60, -30, 0, 30, 60 mV.
 
@@ -404,7 +448,8 @@ def block_parameters(header_text, workdir, codes):
                   header_and_cells(header_text) + blocks_deck(), workdir)
     found = figures(log, name)
     keys = ["c1", "c2", "ckick", "gc1", "gc2", "aoz_g", "aoz_c", "aox_g", "aox_c",
-            "ain_c", "bo_g", "bo_c", "bi_c", "c_w", "c_out", "c_sense", "f_c"]
+            "ain_c", "bo_g", "bo_c", "bi_c", "c_w", "c_out", "c_sense", "f_c",
+            "q_zr", "q_zi", "q_hr", "q_hi", "q_yr", "q_yi"]
     values = dict(zip(keys, need(found, keys, name)))
     a_zp = need(found, [f"a_zp{i}" for i in range(len(A1_TAILS))], name)
     a_zm = need(found, [f"a_zm{i}" for i in range(len(A1_TAILS))], name)
@@ -453,6 +498,19 @@ def block_parameters(header_text, workdir, codes):
     except ValueError as error:
         sys.exit(f"{name}: stage A steps: {error}, see {name}.log")
     params["vla"] = large_signal_range(gm_zp[A1_NOMINAL], low, high)
+
+    # VQ's filter sections, and the buffer's output impedance at the tone
+    try:
+        params["rvq"], params["cvq"] = ladder(complex(values["q_hr"], values["q_hi"]),
+                                              complex(values["q_yr"], values["q_yi"]),
+                                              FILTER_FREQ)
+    except ValueError as error:
+        sys.exit(f"{name}: VQ's filter: {error}, see {name}.log")
+    if values["q_zr"] <= 0 or values["q_zi"] < 0:
+        sys.exit(f"{name}: VQ's output impedance is no resistance and inductance, "
+                 f"see {name}.log")
+    params["rbuf_vq"] = values["q_zr"]
+    params["lbuf_vq"] = values["q_zi"] / OMEGA
 
     # stage C and the mirror, per ampere into w
     params["kout"] = abs(values["c_out"]) / abs(values["c_w"])

@@ -17,6 +17,7 @@ from model_params import (NUMBER, block_parameters, card,  # noqa: E402
 from quadsrc_trim import CODES, DEFAULT_CODE  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "quadsrc.osdi"
+FIXTURE = ROOT / "bench" / "fixture.spice"
 
 # ---------------------------------------------------------------- frequency count
 # the osc bench's own count, so that every frequency is measured alike
@@ -57,7 +58,7 @@ def inline(path, workdir=None):
 
 def fixture(model):
     """The bench fixture around the macro, or around its model."""
-    text = inline(ROOT / "bench" / "fixture.spice")
+    text = inline(FIXTURE)
     if model:
         text = text.replace(inline(ROOT / "spice" / "quadsrc.spice"),
                             inline(ROOT / "spice" / "quadsrc_model.spice"))
@@ -66,6 +67,15 @@ def fixture(model):
         if "quadsrc_model\n" not in text:
             sys.exit("fixture: no device under test to replace")
     return text
+
+
+def vmid_resistance():
+    """VMID's source resistance, the fixture's parameter rmid."""
+    match = re.search(r"^\.param rmid\s*=\s*(\S+)\s*$", FIXTURE.read_text(),
+                      flags=re.MULTILINE)
+    if not match:
+        sys.exit(f"{FIXTURE.name}: no .param rmid")
+    return match.group(1)
 
 
 def with_osdi(control):
@@ -101,6 +111,7 @@ def curve_deck(params, codes, stop=CURVE_STOP):
     bench counts it. A copy whose count does not fit before stop prints
     no frequency."""
     lines = [".param t_pd = 4u", ".param t_kick = 36u",
+             f".param rmid = {vmid_resistance()}",
              "vdda vdda 0 {vdd}",
              "vpd  pds  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+5n} 0)",
              "vk   ks   0 pwl(0 {vdd} {t_kick} {vdd} {t_kick+5n} 0)",
@@ -110,7 +121,7 @@ def curve_deck(params, codes, stop=CURVE_STOP):
         lines += ["",
                   card(params, code, f"core{code}").rstrip(),
                   f"vmid{code} ms{code} 0 {{vdd/2}}",
-                  f"rmid{code} ms{code} m{code} 100",
+                  f"rmid{code} ms{code} m{code} {{rmid}}",
                   f"iref{code} 0 r{code} 1u",
                   f"n{code} vdda 0 m{code} r{code} pd kick o{code} i{code} q{code} "
                   f"ok{code} core{code}",
@@ -177,6 +188,9 @@ def main():
     print(f"gmb_us = {params['codes'][DEFAULT_CODE]['gmb'] * 1e6:.4f}")
     print(f"gma_us_zero_tail = {params['gma_p0'] * 1e6:.4f}")
     print(f"kout = {params['kout']:.4f}")
+    print(f"vq_section_rc_us = {params['rvq'] * params['cvq'] * 1e6:.4f}")
+    print(f"vq_out_ohm = {params['rbuf_vq']:.2f}")
+    print(f"vq_out_mh = {params['lbuf_vq'] * 1e3:.4f}")
     print(f"ripple_pole1_khz = {params['fpole1'] / 1e3:.3f}")
     print(f"ripple_pole2_khz = {params['fpole2'] / 1e3:.3f}")
     print(f"model_freq_khz = {model / 1e3:.4f}")

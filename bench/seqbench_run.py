@@ -33,7 +33,7 @@ CARD       = "quadsrc_core_model.spice"
 
 # every block that the block benches use, as signoff lists them
 CELLS = ("gm_a", "gm_b", "gm_c", "bias", "trimdac", "core", "outmirror", "agc",
-         "buffer", "levelshift")
+         "buffer", "levelshift", "vref")
 
 # header of a run outside signoff, after the kit's tt section
 TYPICAL = """\

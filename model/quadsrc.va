@@ -9,18 +9,20 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     inout vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
     electrical vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
 
-    // oscillator nodes, filtered VMID, and the states of bias and loop
-    electrical z, x, vmidf, bias, rect, rect2, win, c, ok, kick_b;
+    // oscillator nodes, the quiet reference and its filter, and the states
+    // of bias and loop
+    electrical z, x, vq, fa, fb, fc, bias, rect, rect2, win, c, ok, kick_b;
+    branch (vq, vss) buffer;
 
     // ------------------------------------------------------------------------
     // Parameters, typical values from the block benches at tt
     // ------------------------------------------------------------------------
-    // passives at z and x, with every stage's loading
+    // passives at z and x, with every stage's loading, C1 and C2 to VSS
     parameter real c1         = 19.44e-12 from (0:inf);   // total at z, less the kick capacitor
     parameter real c2         = 19.63e-12 from (0:inf);   // total at x
     parameter real r          = 73.56e3   from (0:inf);
-    parameter real gz         = 87.95e-9  from [0:inf);   // conductance at z besides C1
-    parameter real gx         = 188.1e-9  from [0:inf);   // conductance at x besides R
+    parameter real gz         = 87.95e-9  from [0:inf);   // conductance at z to VQ besides C1
+    parameter real gx         = 188.1e-9  from [0:inf);   // conductance at x to VQ besides R
 
     // Stage A: gm at z+ and z- against the A1 tail from the loop, in steps of
     // 0.2 uA from 0 to 1.6 uA, slice A0's share included
@@ -81,8 +83,10 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real rbuf       = 200       from (0:inf);   // buffer output resistance
     parameter real vos_i      = 0.0;
     parameter real vos_q      = 0.0;
-    parameter real rvmidf     = 1e6       from (0:inf);
-    parameter real cvmidf     = 20e-12    from (0:inf);
+    parameter real rvq        = 905.4e3   from (0:inf);   // each of VQ's three filter sections
+    parameter real cvq        = 17.96e-12 from (0:inf);
+    parameter real rbuf_vq    = 226.6     from (0:inf);   // VQ's output impedance at the tone
+    parameter real lbuf_vq    = 1.039e-3  from [0:inf);
     parameter real ckick      = 295.2e-15 from [0:inf);
     parameter real rkick      = 10e3      from (0:inf);   // kick switches' on resistance
     parameter real rkick_b    = 50e3      from (0:inf);   // spreads the kick step over 15 ns
@@ -154,22 +158,38 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
 
         I(vdda, vss) <+ idd * bias_on;
 
-        // ---------------------------------------------------------------- passives
-        I(z, vmid) <+ c1 * ddt(V(z, vmid)) + gz * V(z, vmid);
-        I(x, vmid) <+ c2 * ddt(V(x, vmid)) + (1 / r + gx) * V(x, vmid);
+        // ---------------------------------------------------------------- quiet reference
+        // VMID through three RC sections, each held at VMID while kicked
+        I(vmid, fa) <+ V(vmid, fa) * (1 / rvq + kick_on / rkick);
+        I(fa, fb)   <+ V(fa, fb) / rvq;
+        I(fb, fc)   <+ V(fb, fc) / rvq;
+        I(fa, vss)  <+ cvq * ddt(V(fa, vss));
+        I(fb, vss)  <+ cvq * ddt(V(fb, vss));
+        I(fc, vss)  <+ cvq * ddt(V(fc, vss));
+        I(vmid, fb) <+ kick_on * V(vmid, fb) / rkick;
+        I(vmid, fc) <+ kick_on * V(vmid, fc) / rkick;
 
-        // kick: both integrators held at VMID, then a charge step into z
-        I(z, vmid) <+ kick_on * V(z, vmid) / rkick;
-        I(x, vmid) <+ kick_on * V(x, vmid) / rkick;
+        // Buffer, a follower of the last section. Its output impedance is
+        // mostly inductive at the tone (650 ohm against 190 ohm at DC, tt)
+        // and carries R's current, so it is kept as R and L: as a resistance
+        // the frequency came out 0.8% higher.
+        V(buffer)   <+ V(fc, vss) + rbuf_vq * I(buffer) + lbuf_vq * ddt(I(buffer));
+        I(vmid, vq) <+ kick_on * V(vmid, vq) / rkick;
+
+        // ---------------------------------------------------------------- passives
+        I(z, vss) <+ c1 * ddt(V(z, vss));
+        I(x, vss) <+ c2 * ddt(V(x, vss));
+        I(z, vq)  <+ gz * V(z, vq);
+        I(x, vq)  <+ (1 / r + gx) * V(x, vq);
+
+        // kick: both integrators held at VQ, then a charge step into z
+        I(z, vq) <+ kick_on * V(z, vq) / rkick;
+        I(x, vq) <+ kick_on * V(x, vq) / rkick;
         I(kick_b, vss) <+ (V(kick_b, vss) - vdd * (1 - kick_on)) / rkick_b;
         I(kick_b, z)   <+ ckick * ddt(V(kick_b, z));
 
-        // stage A's reference, VMID through a low-pass that is shorted while kicked
-        I(vmid, vmidf)  <+ V(vmid, vmidf) * (1 / rvmidf + kick_on / rkick);
-        I(vmidf, vss)   <+ cvmidf * ddt(V(vmidf, vss));
-
         // ---------------------------------------------------------------- stage B
-        vz = V(z, vmid);
+        vz = V(z, vq);
         ib = bias_on * gmb * vlb * tanh(vz / vlb);
         I(vss, x) <+ ib;
 
@@ -214,8 +234,8 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
                                  gma_m5, gma_m6, gma_m7, gma_m8);
 
         // ---------------------------------------------------------------- stage A
-        // senses VMID - x, drives -gmA v(x) into z and +gmA v(x) into x
-        vd   = V(vmidf, x);
+        // senses VQ - x, drives -gmA v(x) into z and +gmA v(x) into x
+        vd   = V(vq, x);
         ia   = gma * vla * tanh(vd / vla);
         ia_m = gma_m * vla * tanh(vd / vla);
         I(vss, z) <+ ia;

@@ -7,8 +7,8 @@ import math
 import pytest
 
 import model_params
-from model_params import (STEPS, card, large_signal_range, need, odd_parts,
-                          ripple_poles, supply)
+from model_params import (FILTER_FREQ, STEPS, card, ladder, large_signal_range,
+                          need, odd_parts, ripple_poles, supply)
 
 
 def tanh_sweep(gm, linear_range, sign=1):
@@ -89,6 +89,40 @@ def test_gain_above_two_equal_poles_takes_them():
 def test_no_low_pass_is_refused(gain, lag):
     with pytest.raises(ValueError):
         ripple_poles(gain, lag, 200e3)
+
+
+# ---------------------------------------------------------------- VQ's filter
+def ladder_response(resistance, capacitance, frequency, gain=1.0):
+    """Transfer to the last of three equal RC sections, through a buffer of
+    real gain, and the admittance into the first, by chain matrices."""
+    s = 2j * math.pi * frequency
+    a, b, c, d = 1, 0, 0, 1
+    for _ in range(3):
+        a, b, c, d = (a * (1 + s * resistance * capacitance) + b * s * capacitance,
+                      a * resistance + b,
+                      c * (1 + s * resistance * capacitance) + d * s * capacitance,
+                      c * resistance + d)
+    return gain / a, c / a
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(1e6, 20e-12), (906e3, 18e-12),
+                                                     (400e3, 10e-12), (2e6, 40e-12)])
+def test_sections_of_a_known_ladder(resistance, capacitance):
+    found = ladder(*ladder_response(resistance, capacitance, FILTER_FREQ), FILTER_FREQ)
+    assert found == pytest.approx((resistance, capacitance), rel=1e-6)
+
+
+def test_buffer_gain_barely_moves_the_sections():
+    transfer, admittance = ladder_response(1e6, 20e-12, FILTER_FREQ, gain=0.999)
+    found = ladder(transfer, admittance, FILTER_FREQ)
+    assert found == pytest.approx((1e6, 20e-12), rel=3e-3)
+
+
+@pytest.mark.parametrize("transfer, admittance", [(1.0 + 0.1j, 2e-7j), (1.0, 2e-7j),
+                                                  (0.7 - 0.5j, -2e-7j)])
+def test_no_ladder_is_refused(transfer, admittance):
+    with pytest.raises(ValueError):
+        ladder(transfer, admittance, FILTER_FREQ)
 
 
 # ---------------------------------------------------------------- parsing
