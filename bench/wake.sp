@@ -1,12 +1,12 @@
-wake : amplitude settling of quadsrc after power-down release
+wake : amplitude settling of quadsrc after power-down release, and restart
 * ============================================================================
-* wake.sp : EN rises, sequencer releases pd and kick, amplitude settles
+* wake.sp : EN rises, the amplitude settles, EN drops for 3 us and rises again
 * ============================================================================
 .include spice/trimcode.spice
 .param code = trim_default
 .param t_en = 2u
-.param t_dis = 1
-.param t_off = 1
+.param t_dis = 352u
+.param t_off = 3u
 .param t_hold = 30u
 .param clk_pulses = 1e6
 
@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(vdda)
-tran 20n 800u 0 50n
+tran 20n 760u 0 50n
 linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
 wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
 .endc

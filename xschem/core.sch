@@ -44,10 +44,10 @@ C {lab_pin.sym} 1000 280 0 0 {name=l_XR3_M lab=kick_b}
 C {lab_pin.sym} 1000 220 0 0 {name=l_XR3_P lab=kr}
 C {lab_pin.sym} 980 250 0 0 {name=l_XR3_B lab=vss}
 T {50 kohm, spreads the kick over 15 ns} 1060 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=9 L=9 MF=1}
 C {lab_pin.sym} 1500 220 0 0 {name=l_XC3_c0 lab=kr}
 C {lab_pin.sym} 1500 280 0 0 {name=l_XC3_c1 lab=z}
-T {about 0.21 pF, so the kick stays below the final amplitude at the fast corner} 1560 230 0 0 0.25 0.25 {}
+T {about 0.17 pF, so the kick stays below the final amplitude at the fast corner} 1560 230 0 0 0.25 0.25 {}
 C {capa.sym} 0 500 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 0 470 0 0 {name=l_Cw1_p lab=z}
 C {lab_pin.sym} 0 530 0 0 {name=l_Cw1_m lab=vss}

@@ -75,18 +75,36 @@ KICKED = 40e-6
 
 
 def wake_table(path, ready_at=300e-6, with_ready=True, ready_drops=(),
-               glitches=(), stop=800e-6):
-    """ready_drops: (fall, rise) pairs; glitches: (time, current) pulses."""
+               glitches=(), stop=800e-6, restart=None):
+    """ready_drops: (fall, rise) pairs; glitches: (time, current) pulses;
+    restart: (EN low, EN high) of a short power-down, after which the
+    amplitude ramps again as at the first release."""
     times = uniform_grid(stop, STEP)
-    released = 10e-6
+    releases = [10e-6]
+    if restart:
+        releases.append(restart[1] + 5e-6)
 
-    # amplitude ramps from 0 at release to 10 uA at 210 us, so it enters the
-    # 10% band at 190 us, 180 us after release
+    def since_release(t):
+        return t - max(r for r in releases if r <= t) if t >= releases[0] else None
+
+    def powered_down(t):
+        return t < releases[0] or (restart and restart[0] <= t < releases[1])
+
+    # amplitude ramps from 0 at release to 10 uA 200 us later, so it enters
+    # the 10% band 180 us after release
     def amplitude(t):
-        return 0.0 if t < released else min(10e-6, 10e-6 * (t - released) / 200e-6)
+        if powered_down(t):
+            return 0.0
+        return min(10e-6, 10e-6 * since_release(t) / 200e-6)
+
+    def kick(t):
+        return 1.8 if powered_down(t) or since_release(t) < KICKED - 10e-6 else 0.0
 
     def ready(t):
         if not with_ready or t < ready_at:
+            return 0.0
+        if restart and t >= restart[0] and since_release(t) is not None \
+                and (powered_down(t) or since_release(t) < ready_at - 10e-6):
             return 0.0
         return 0.0 if any(fall <= t < rise for fall, rise in ready_drops) else 1.8
 
@@ -95,8 +113,8 @@ def wake_table(path, ready_at=300e-6, with_ready=True, ready_drops=(),
         iout[round(at / STEP)] = current
 
     columns = [iout,
-               [1.8 if t < released else 0.0 for t in times],
-               [1.8 if t < KICKED else 0.0 for t in times],
+               [1.8 if powered_down(t) else 0.0 for t in times],
+               [kick(t) for t in times],
                [ready(t) for t in times],
                [1.8] * len(times)]
     write_table(path, ["time", "i(viout)", "v(xdut.pd)", "v(xdut.kick)",
@@ -132,9 +150,9 @@ def test_wake_release_peak_from_release_to_kick(tmp_path, first, second):
 
 
 def test_wake_ready_only_needs_no_final_window(tmp_path, capsys):
-    # ends before the final window, where the full set must fail
-    wake_table(tmp_path / "wake.dat", stop=500e-6,
-               ready_drops=[(400e-6, 420e-6)], glitches=[(20e-6, 7e-6)])
+    # shorter than the final span after release, where the full set must fail
+    wake_table(tmp_path / "wake.dat", stop=100e-6, ready_at=50e-6,
+               ready_drops=[(70e-6, 80e-6)], glitches=[(20e-6, 7e-6)])
     with pytest.raises(WaveError):
         wake_post.figures(tmp_path / "wake.dat")
     assert wake_post.main(["--ready-only", str(tmp_path / "wake.dat")]) == 0
@@ -142,8 +160,49 @@ def test_wake_ready_only_needs_no_final_window(tmp_path, capsys):
                    capsys.readouterr().out.splitlines())
     assert set(printed) == {"ready_us", "ready_falls", "iout_release_peak_ua"}
     assert float(printed["ready_falls"]) == 1
-    assert float(printed["ready_us"]) == pytest.approx(290, abs=0.1)
+    assert float(printed["ready_us"]) == pytest.approx(40, abs=0.1)
     assert float(printed["iout_release_peak_ua"]) == pytest.approx(7, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-15e-6, 13e-6), (13e-6, -15e-6)])
+def test_wake_peak_over_the_whole_run(tmp_path, first, second):
+    # one pulse after the kick, one near the end; the one before release
+    # does not count
+    wake_table(tmp_path / "wake.dat",
+               glitches=[(5e-6, 90e-6), (200e-6, first), (790e-6, second)])
+    values = wake_post.figures(tmp_path / "wake.dat")
+    assert values["iout_wake_peak_ua"] == pytest.approx(15, rel=1e-6)
+    assert "settle_restart_us" not in values
+
+
+def test_wake_restart_figures(tmp_path):
+    # EN low from 400 to 403 us: the second release is at 408 us, and the
+    # amplitude ramps again from 0
+    wake_table(tmp_path / "wake.dat", stop=900e-6, restart=(400e-6, 403e-6),
+               glitches=[(420e-6, -16e-6)])
+    values = wake_post.figures(tmp_path / "wake.dat")
+    assert values["settle_us"] == pytest.approx(180, abs=11)
+    assert values["ready_us"] == pytest.approx(290, abs=0.1)
+    assert values["ready_falls"] == 0
+    assert values["settle_restart_us"] == pytest.approx(180, abs=11)
+    assert values["ready_restart_us"] == pytest.approx(290, abs=0.1)
+    assert values["final_restart_peak_ua"] == pytest.approx(10, rel=1e-3)
+    assert values["iout_restart_peak_ua"] == pytest.approx(16, rel=1e-6)
+    assert values["iout_wake_peak_ua"] == pytest.approx(16, rel=1e-6)
+
+
+def test_wake_three_releases_fail(tmp_path):
+    wake_table(tmp_path / "wake.dat", stop=900e-6, restart=(400e-6, 403e-6))
+    path = tmp_path / "wake.dat"
+    lines = path.read_text().splitlines()
+    pd = lines[0].split().index("v(xdut.pd)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if 850e-6 <= float(row[0]) < 860e-6:
+            row[pd] = "1.8e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(WaveError, match="wake-ups"):
+        wake_post.figures(path)
 
 
 def test_wake_ready_only_without_ready_column_fails(tmp_path):

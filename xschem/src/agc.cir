@@ -95,15 +95,13 @@ XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
 * DC servo: the mean of the positive half less the mean of the negative half
 * is the sense leg's DC, which the rectifier would read as amplitude. It is
 * integrated on s and fed back as a current into x, which moves the output
-* DC one for one. Held at VQ while kicked.
+* DC one for one. Held at VQ while kicked. It is fast enough that the
+* output's offset has mostly gone by the time the amplitude is up.
 XM83 s dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1            ; positive half over 20
 XM84 sm dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1          ; negative half over 20
 XM85 sm sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM86 s sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
-XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, four MOS capacitors, about 2 kHz with the pair
-XM88 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM89 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM90 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, one MOS capacitor, about 8 kHz with the pair
 XM91 s kick vq vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
 XM92 ts ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA tail, the servo's range
 XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1

@@ -16,7 +16,7 @@ XR2  r1 vq vss sky130_fd_pr__res_high_po_0p35 L=36
 XM1  z kick vq vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1  ; LVT so that it conducts at VQ and 1.62 V
 XM2  x kick vq vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
 XR3  kick_b kr vss sky130_fd_pr__res_high_po_0p35 L=46                 ; 50 kohm, spreads the kick over 15 ns
-XC3  kr z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1                 ; about 0.21 pF, so the kick stays below the final amplitude at the fast corner
+XC3  kr z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1                   ; about 0.17 pF, so the kick stays below the final amplitude at the fast corner
 
 * wiring
 Cw1 z vss 10f
