@@ -9,7 +9,7 @@ agcstep : amplitude-loop response to a 10% step of its reference
 .param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
-.param t_step = 650u
+.param t_step = 400u
 
 .include bench/fixture.spice
 Istep 0 iref pwl(0 0 {t_step} 0 {t_step+1u} 0.1u)
@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(viout)
-tran 20n 1200u 0 50n
+tran 20n 950u 0 50n
 linearize i(viout)
 wrdata agcstep.dat i(viout)
 .endc

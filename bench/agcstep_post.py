@@ -12,9 +12,9 @@ from wavemeasure import WaveError, envelope, read_table, whole_periods
 
 IOUT = "i(viout)"
 
-STEP_AT     = 650e-6     # s, IREF step, as in agcstep.sp
-BEFORE      = 550e-6     # s, start of the settled window before the step
-FINAL_START = 1100e-6    # s, start of the settled window after it
+STEP_AT     = 400e-6     # s, IREF step, as in agcstep.sp
+BEFORE      = 300e-6     # s, start of the settled window before the step
+FINAL_START = 850e-6     # s, start of the settled window after it
 
 
 def figures(path) -> dict[str, float]:

@@ -5,7 +5,7 @@ powerdown : analog supply current of quadsrc in power-down
 .include spice/trimcode.spice
 .param code = trim_default
 .param t_en = 2u
-.param t_dis = 300u
+.param t_dis = 200u
 .param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 300
@@ -18,17 +18,17 @@ save v(vout_i) v(vmid) i(vdda) i(viout)
 
 * EN falls while oscillating, after the amplitude has settled at every
 * corner, and CLK stops at the same edge
-tran 20n 410u 0 50n
+tran 20n 310u 0 50n
 let vi = v(vout_i) - v(vmid)
-meas tran swing pp vi from=280u to=300u
-meas tran ien avg i(vdda) from=370u to=410u
+meas tran swing pp vi from=180u to=200u
+meas tran ien avg i(vdda) from=270u to=310u
 let ipd_en_na = -ien * 1e9
 let swing_before_mv = swing * 1e3
 echo "swing_before_mv = $&swing_before_mv"
 
 * IOUT from EN's fall (t_dis) to the end
 let iout_abs = abs(i(viout))
-meas tran entry_peak max iout_abs from=300u to=410u
+meas tran entry_peak max iout_abs from=200u to=310u
 let iout_entry_peak_ua = entry_peak * 1e6
 echo "iout_entry_peak_ua = $&iout_entry_peak_ua"
 

@@ -7,7 +7,7 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param t_en = 2u
 .param t_dis = 1
 .param t_off = 1
-.param t_hold = 550u
+.param t_hold = 350u
 .param clk_pulses = 1e6
 .include bench/fixture.spice
 
@@ -20,17 +20,17 @@ save v(vout_i) v(vout_q) v(vmid) v(el) v(pf3) i(viout) i(vdda)
 + @m.xdut.xagc.xm59.msky130_fd_pr__pfet_01v8[id] @m.xdut.xagc.xm32.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xagc.xm33.msky130_fd_pr__nfet_01v8[id] @m.xdut.xagc.xm34.msky130_fd_pr__nfet_01v8[id]
 
-tran 20n 820u 0 50n
+tran 20n 620u 0 50n
 
 * settled DC, from the fixture's filtered copy of the output current, so that
 * a part period of the tone does not enter it
-meas tran vload avg v(pf3) from=570u to=820u
+meas tran vload avg v(pf3) from=370u to=620u
 
 * load drift over the measurement
 let vel = v(el) - v(vmid)
-meas tran vel_start avg vel from=570u to=595u
-meas tran vel_end avg vel from=795u to=820u
-meas tran vel_hold find vel at=552u
+meas tran vel_start avg vel from=370u to=395u
+meas tran vel_end avg vel from=595u to=620u
+meas tran vel_hold find vel at=352u
 let load_dc_mv = vload * 1e3
 let load_error_mv = (vel_hold - vload) * 1e3
 echo "load_error_mv = $&load_error_mv"
@@ -41,7 +41,7 @@ echo "load_dc_mv = $&load_dc_mv"
 echo "load_drift_mv = $&load_drift_mv"
 
 * active current
-meas tran ivdda avg i(vdda) from=570u to=820u
+meas tran ivdda avg i(vdda) from=370u to=620u
 let iactive_ua = -ivdda * 1e6
 echo "iactive_ua = $&iactive_ua"
 

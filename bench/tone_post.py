@@ -11,7 +11,7 @@ from pathlib import Path
 from wavemeasure import (WaveError, fundamental, mean, phase_lag_deg,
                          read_table, ripple_pct, thd_pct, whole_periods)
 
-WINDOW_START = 0.57e-3   # s, after start-up, the DC servo and the precharge
+WINDOW_START = 0.37e-3   # s, after start-up, the DC servo and the precharge
 
 VOUT_I = "v(vout_i)"
 VOUT_Q = "v(vout_q)"

@@ -9,8 +9,6 @@ vmid : frequency and phase against the controller's VMID source
 .param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 60
-.param t_count = 400u
-.param t_stop = 560u
 .include bench/fixture.spice
 
 * Both outputs against VSS, as the tone bench takes their phase, through
@@ -42,19 +40,19 @@ let lag = vector(2)
 let run = 0
 while run < 2
   alter rmid = sources[run]
-  tran 20n 560u 0 50n
+  tran 20n 410u 0 50n
   let vi = v(vpi)
   let vq = v(vpq)
-  meas tran vi_mean avg vi from=400u to=560u
-  meas tran vq_mean avg vq from=400u to=560u
+  meas tran vi_mean avg vi from=250u to=410u
+  meas tran vq_mean avg vq from=250u to=410u
   let vi = vi - vi_mean
   let vq = vq - vq_mean
   let t_first = 0
   let t_last = 0
-  meas tran t_first when vi=0 rise=1 td=400u
-  meas tran t_last when vi=0 rise=9 td=400u
+  meas tran t_first when vi=0 rise=1 td=250u
+  meas tran t_last when vi=0 rise=9 td=250u
   if t_last <= t_first
-    echo "no oscillation between 400 us and 560 us"
+    echo "no oscillation between 250 us and 410 us"
     quit 1
   end
   let period = (t_last - t_first) / 8

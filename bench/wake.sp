@@ -16,9 +16,9 @@ wake : amplitude settling of quadsrc after power-down release, and restart
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(vdda)
+save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(en) v(vdda)
 tran 20n 760u 0 50n
-linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
-wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
+linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(en) v(vdda)
+wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(en) v(vdda)
 .endc
 .end

@@ -15,6 +15,7 @@ IOUT  = "i(viout)"
 PD    = "v(xdut.pd)"
 KICK  = "v(xdut.kick)"
 READY = "v(ready)"
+EN    = "v(en)"
 VDDA  = "v(vdda)"
 
 FINAL_SPAN = 100e-6      # s, amplitude taken as final over a wake-up's last 100 us
@@ -22,15 +23,19 @@ TOLERANCE  = 0.10
 
 
 def wake_ups(table, level):
-    """(release, end) of each wake-up: pd falls, and rises again at EN's
-    fall or stays low to the end of the run."""
-    rising, falling = edges(table.time, table.column(PD), level)
-    if not falling:
+    """(release, end) of each wake-up: pd falls, and the wake-up lasts until
+    EN falls or the run ends. READY falls with EN, before pd rises again
+    and about when EN crosses mid-supply, so the end is where EN starts to
+    fall."""
+    _, released = edges(table.time, table.column(PD), level)
+    if not released:
         raise WaveError(f"{table.source}: pd is never released")
+    enable = table.column(EN)
+    _, disabled = edges(table.time, enable, 0.9 * max(enable))
     spans = []
-    for released in falling:
-        ends = [t for t in rising if t > released]
-        spans.append((released, ends[0] if ends else table.time[-1]))
+    for start in released:
+        ends = [t for t in disabled if t > start]
+        spans.append((start, ends[0] if ends else table.time[-1]))
     return spans
 
 

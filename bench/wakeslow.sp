@@ -12,7 +12,7 @@ wakeslow : READY while the amplitude creeps toward the window's edge
 .param t_off = 1
 .param t_hold = 30u
 .param clk_pulses = 1e6
-.param t_ramp = 400u
+.param t_ramp = 250u
 .param t_rise = 200u
 
 .include bench/fixture.spice
@@ -22,9 +22,9 @@ Iramp 0 iref pwl(0 0 {t_ramp} 0 {t_ramp+t_rise} 0.25u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(vdda)
-tran 20n 750u 0 50n
-linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
-wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(vdda)
+save i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(fault) v(en) v(vdda)
+tran 20n 600u 0 50n
+linearize i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(en) v(vdda)
+wrdata wake.dat i(viout) v(xdut.pd) v(xdut.kick) v(ready) v(en) v(vdda)
 .endc
 .end

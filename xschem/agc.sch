@@ -51,12 +51,12 @@ C {lab_pin.sym} 520 280 0 0 {name=l_XM82_D lab=pp}
 C {lab_pin.sym} 480 250 0 0 {name=l_XM82_G lab=pp}
 C {lab_pin.sym} 520 220 0 0 {name=l_XM82_S lab=vdda}
 C {lab_pin.sym} 520 250 0 0 {name=l_XM82_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=16 L=2 nf=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=20 L=2 nf=10}
 C {lab_pin.sym} 1020 280 0 0 {name=l_XM5_D lab=vpre}
 C {lab_pin.sym} 980 250 0 0 {name=l_XM5_G lab=pp}
 C {lab_pin.sym} 1020 220 0 0 {name=l_XM5_S lab=vdda}
 C {lab_pin.sym} 1020 250 0 0 {name=l_XM5_B lab=vdda}
-T {7.2 uA from IREF into the preset replicas} 1060 230 0 0 0.25 0.25 {}
+T {9 uA from IREF into the preset replicas} 1060 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M111 model=nfet_01v8 spiceprefix=X W=12 L=2 nf=12}
 C {lab_pin.sym} 1520 220 0 0 {name=l_XM111_D lab=vpre}
 C {lab_pin.sym} 1480 250 0 0 {name=l_XM111_G lab=ibn}
@@ -292,297 +292,308 @@ C {lab_pin.sym} 520 2970 0 0 {name=l_XM33_D lab=ibn_a1}
 C {lab_pin.sym} 480 3000 0 0 {name=l_XM33_G lab=dn}
 C {lab_pin.sym} 520 3030 0 0 {name=l_XM33_S lab=vss}
 C {lab_pin.sym} 520 3000 0 0 {name=l_XM33_B lab=vss}
-T {|i|, so a startup overshoot is pulled back at once} 560 2980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
-C {lab_pin.sym} 1020 2970 0 0 {name=l_XM34_D lab=ibn_a1}
-C {lab_pin.sym} 980 3000 0 0 {name=l_XM34_G lab=dn2}
-C {lab_pin.sym} 1020 3030 0 0 {name=l_XM34_S lab=vss}
-C {lab_pin.sym} 1020 3000 0 0 {name=l_XM34_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 1520 2970 0 0 {name=l_XM35_D lab=vpre}
-C {lab_pin.sym} 1480 3000 0 0 {name=l_XM35_G lab=vpre}
-C {lab_pin.sym} 1520 3030 0 0 {name=l_XM35_S lab=vss}
-C {lab_pin.sym} 1520 3000 0 0 {name=l_XM35_B lab=vss}
-T {eight replicas of the V-to-I device} 1560 2980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3250 0 0 {name=M64 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 20 3220 0 0 {name=l_XM64_D lab=vpre}
-C {lab_pin.sym} -20 3250 0 0 {name=l_XM64_G lab=vpre}
-C {lab_pin.sym} 20 3280 0 0 {name=l_XM64_S lab=vss}
-C {lab_pin.sym} 20 3250 0 0 {name=l_XM64_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M65 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 520 3220 0 0 {name=l_XM65_D lab=vpre}
-C {lab_pin.sym} 480 3250 0 0 {name=l_XM65_G lab=vpre}
-C {lab_pin.sym} 520 3280 0 0 {name=l_XM65_S lab=vss}
-C {lab_pin.sym} 520 3250 0 0 {name=l_XM65_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M66 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 1020 3220 0 0 {name=l_XM66_D lab=vpre}
-C {lab_pin.sym} 980 3250 0 0 {name=l_XM66_G lab=vpre}
-C {lab_pin.sym} 1020 3280 0 0 {name=l_XM66_S lab=vss}
-C {lab_pin.sym} 1020 3250 0 0 {name=l_XM66_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M77 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 1520 3220 0 0 {name=l_XM77_D lab=vpre}
-C {lab_pin.sym} 1480 3250 0 0 {name=l_XM77_G lab=vpre}
-C {lab_pin.sym} 1520 3280 0 0 {name=l_XM77_S lab=vss}
-C {lab_pin.sym} 1520 3250 0 0 {name=l_XM77_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M78 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 20 3470 0 0 {name=l_XM78_D lab=vpre}
-C {lab_pin.sym} -20 3500 0 0 {name=l_XM78_G lab=vpre}
-C {lab_pin.sym} 20 3530 0 0 {name=l_XM78_S lab=vss}
-C {lab_pin.sym} 20 3500 0 0 {name=l_XM78_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M79 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 520 3470 0 0 {name=l_XM79_D lab=vpre}
-C {lab_pin.sym} 480 3500 0 0 {name=l_XM79_G lab=vpre}
-C {lab_pin.sym} 520 3530 0 0 {name=l_XM79_S lab=vss}
-C {lab_pin.sym} 520 3500 0 0 {name=l_XM79_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M80 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
-C {lab_pin.sym} 1020 3470 0 0 {name=l_XM80_D lab=vpre}
-C {lab_pin.sym} 980 3500 0 0 {name=l_XM80_G lab=vpre}
-C {lab_pin.sym} 1020 3530 0 0 {name=l_XM80_S lab=vss}
-C {lab_pin.sym} 1020 3500 0 0 {name=l_XM80_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3500 0 0 {name=M36 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
-C {lab_pin.sym} 1520 3470 0 0 {name=l_XM36_D lab=c}
-C {lab_pin.sym} 1480 3500 0 0 {name=l_XM36_G lab=kick}
-C {lab_pin.sym} 1520 3530 0 0 {name=l_XM36_S lab=vpre}
-C {lab_pin.sym} 1520 3500 0 0 {name=l_XM36_B lab=vss}
-T {LVT and wide, so that the integrator's current leaves no drop at ss, -20 C} 1560 3480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3750 0 0 {name=M37 model=pfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
-C {lab_pin.sym} 20 3780 0 0 {name=l_XM37_D lab=c}
-C {lab_pin.sym} -20 3750 0 0 {name=l_XM37_G lab=kick_b}
-C {lab_pin.sym} 20 3720 0 0 {name=l_XM37_S lab=vpre}
-C {lab_pin.sym} 20 3750 0 0 {name=l_XM37_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3750 0 0 {name=M83 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
-C {lab_pin.sym} 520 3720 0 0 {name=l_XM83_D lab=s}
-C {lab_pin.sym} 480 3750 0 0 {name=l_XM83_G lab=dn}
-C {lab_pin.sym} 520 3780 0 0 {name=l_XM83_S lab=vss}
-C {lab_pin.sym} 520 3750 0 0 {name=l_XM83_B lab=vss}
-T {positive half over 20} 560 3730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3750 0 0 {name=M84 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
-C {lab_pin.sym} 1020 3720 0 0 {name=l_XM84_D lab=sm}
-C {lab_pin.sym} 980 3750 0 0 {name=l_XM84_G lab=dn2}
-C {lab_pin.sym} 1020 3780 0 0 {name=l_XM84_S lab=vss}
-C {lab_pin.sym} 1020 3750 0 0 {name=l_XM84_B lab=vss}
-T {negative half over 20} 1060 3730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3750 0 0 {name=M85 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 1520 3780 0 0 {name=l_XM85_D lab=sm}
-C {lab_pin.sym} 1480 3750 0 0 {name=l_XM85_G lab=sm}
-C {lab_pin.sym} 1520 3720 0 0 {name=l_XM85_S lab=vdda}
-C {lab_pin.sym} 1520 3750 0 0 {name=l_XM85_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=M86 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 20 4030 0 0 {name=l_XM86_D lab=s}
-C {lab_pin.sym} -20 4000 0 0 {name=l_XM86_G lab=sm}
-C {lab_pin.sym} 20 3970 0 0 {name=l_XM86_S lab=vdda}
-C {lab_pin.sym} 20 4000 0 0 {name=l_XM86_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 4000 0 0 {name=M87 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 3970 0 0 {name=l_XM87_D lab=vss}
-C {lab_pin.sym} 480 4000 0 0 {name=l_XM87_G lab=s}
-C {lab_pin.sym} 520 4030 0 0 {name=l_XM87_S lab=vss}
-C {lab_pin.sym} 520 4000 0 0 {name=l_XM87_B lab=vss}
-T {Cs, one MOS capacitor, about 8 kHz with the pair} 560 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 4000 0 0 {name=M91 model=nfet_01v8_lvt spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 3970 0 0 {name=l_XM91_D lab=s}
-C {lab_pin.sym} 980 4000 0 0 {name=l_XM91_G lab=kick}
-C {lab_pin.sym} 1020 4030 0 0 {name=l_XM91_S lab=vq}
-C {lab_pin.sym} 1020 4000 0 0 {name=l_XM91_B lab=vss}
-T {reset while kicked} 1060 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=M92 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
-C {lab_pin.sym} 1520 3970 0 0 {name=l_XM92_D lab=ts}
-C {lab_pin.sym} 1480 4000 0 0 {name=l_XM92_G lab=ibn}
-C {lab_pin.sym} 1520 4030 0 0 {name=l_XM92_S lab=vss}
-C {lab_pin.sym} 1520 4000 0 0 {name=l_XM92_B lab=vss}
-T {0.25 uA tail, the servo's range} 1560 3980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4250 0 0 {name=M93 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
-C {lab_pin.sym} 20 4220 0 0 {name=l_XM93_D lab=sd}
-C {lab_pin.sym} -20 4250 0 0 {name=l_XM93_G lab=vq}
-C {lab_pin.sym} 20 4280 0 0 {name=l_XM93_S lab=ts}
-C {lab_pin.sym} 20 4250 0 0 {name=l_XM93_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 4250 0 0 {name=M94 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
-C {lab_pin.sym} 520 4220 0 0 {name=l_XM94_D lab=x}
-C {lab_pin.sym} 480 4250 0 0 {name=l_XM94_G lab=s}
-C {lab_pin.sym} 520 4280 0 0 {name=l_XM94_S lab=ts}
-C {lab_pin.sym} 520 4250 0 0 {name=l_XM94_B lab=vss}
-T {sinks from x as s rises} 560 4230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4250 0 0 {name=M95 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
-C {lab_pin.sym} 1020 4280 0 0 {name=l_XM95_D lab=sd}
-C {lab_pin.sym} 980 4250 0 0 {name=l_XM95_G lab=sd}
-C {lab_pin.sym} 1020 4220 0 0 {name=l_XM95_S lab=vdda}
-C {lab_pin.sym} 1020 4250 0 0 {name=l_XM95_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 4250 0 0 {name=M96 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
-C {lab_pin.sym} 1520 4280 0 0 {name=l_XM96_D lab=x}
-C {lab_pin.sym} 1480 4250 0 0 {name=l_XM96_G lab=sd}
-C {lab_pin.sym} 1520 4220 0 0 {name=l_XM96_S lab=vdda}
-C {lab_pin.sym} 1520 4250 0 0 {name=l_XM96_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=36.8 L=4 nf=8}
-C {lab_pin.sym} 20 4530 0 0 {name=l_XM38_D lab=kl}
-C {lab_pin.sym} -20 4500 0 0 {name=l_XM38_G lab=pr}
-C {lab_pin.sym} 20 4470 0 0 {name=l_XM38_S lab=vdda}
-C {lab_pin.sym} 20 4500 0 0 {name=l_XM38_B lab=vdda}
-T {0.8} 60 4480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=M97 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 520 4530 0 0 {name=l_XM97_D lab=kl1}
-C {lab_pin.sym} 480 4500 0 0 {name=l_XM97_G lab=pr}
-C {lab_pin.sym} 520 4470 0 0 {name=l_XM97_S lab=vdda}
-C {lab_pin.sym} 520 4500 0 0 {name=l_XM97_B lab=vdda}
-T {0.05} 560 4480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 4500 0 0 {name=M98 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 1020 4530 0 0 {name=l_XM98_D lab=kl}
-C {lab_pin.sym} 980 4500 0 0 {name=l_XM98_G lab=pr}
-C {lab_pin.sym} 1020 4470 0 0 {name=l_XM98_S lab=kl1}
-C {lab_pin.sym} 1020 4500 0 0 {name=l_XM98_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 4500 0 0 {name=M99 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 1520 4530 0 0 {name=l_XM99_D lab=kl2}
-C {lab_pin.sym} 1480 4500 0 0 {name=l_XM99_G lab=pr}
-C {lab_pin.sym} 1520 4470 0 0 {name=l_XM99_S lab=vdda}
-C {lab_pin.sym} 1520 4500 0 0 {name=l_XM99_B lab=vdda}
-T {0.05 while amp_ok is low} 1560 4480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4750 0 0 {name=M100 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 20 4780 0 0 {name=l_XM100_D lab=kl3}
-C {lab_pin.sym} -20 4750 0 0 {name=l_XM100_G lab=pr}
-C {lab_pin.sym} 20 4720 0 0 {name=l_XM100_S lab=kl2}
-C {lab_pin.sym} 20 4750 0 0 {name=l_XM100_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 4750 0 0 {name=M101 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 520 4780 0 0 {name=l_XM101_D lab=kl}
-C {lab_pin.sym} 480 4750 0 0 {name=l_XM101_G lab=amp_ok}
-C {lab_pin.sym} 520 4720 0 0 {name=l_XM101_S lab=kl3}
-C {lab_pin.sym} 520 4750 0 0 {name=l_XM101_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 4750 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
-C {lab_pin.sym} 1020 4720 0 0 {name=l_XM39_D lab=kl}
-C {lab_pin.sym} 980 4750 0 0 {name=l_XM39_G lab=dn}
-C {lab_pin.sym} 1020 4780 0 0 {name=l_XM39_S lab=vss}
-C {lab_pin.sym} 1020 4750 0 0 {name=l_XM39_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 4750 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
-C {lab_pin.sym} 1520 4720 0 0 {name=l_XM40_D lab=kl}
-C {lab_pin.sym} 1480 4750 0 0 {name=l_XM40_G lab=dn2}
-C {lab_pin.sym} 1520 4780 0 0 {name=l_XM40_S lab=vss}
-C {lab_pin.sym} 1520 4750 0 0 {name=l_XM40_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50.6 L=4 nf=11}
-C {lab_pin.sym} 20 5030 0 0 {name=l_XM41_D lab=kh}
-C {lab_pin.sym} -20 5000 0 0 {name=l_XM41_G lab=pr}
-C {lab_pin.sym} 20 4970 0 0 {name=l_XM41_S lab=vdda}
-C {lab_pin.sym} 20 5000 0 0 {name=l_XM41_B lab=vdda}
-T {1.1} 60 4980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 5000 0 0 {name=M102 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 520 5030 0 0 {name=l_XM102_D lab=kh1}
-C {lab_pin.sym} 480 5000 0 0 {name=l_XM102_G lab=pr}
-C {lab_pin.sym} 520 4970 0 0 {name=l_XM102_S lab=vdda}
-C {lab_pin.sym} 520 5000 0 0 {name=l_XM102_B lab=vdda}
-T {0.05 while amp_ok is high} 560 4980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=M103 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
-C {lab_pin.sym} 1020 5030 0 0 {name=l_XM103_D lab=kh2}
-C {lab_pin.sym} 980 5000 0 0 {name=l_XM103_G lab=pr}
-C {lab_pin.sym} 1020 4970 0 0 {name=l_XM103_S lab=kh1}
-C {lab_pin.sym} 1020 5000 0 0 {name=l_XM103_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 5000 0 0 {name=M104 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 5030 0 0 {name=l_XM104_D lab=kh}
-C {lab_pin.sym} 1480 5000 0 0 {name=l_XM104_G lab=okb}
-C {lab_pin.sym} 1520 4970 0 0 {name=l_XM104_S lab=kh2}
-C {lab_pin.sym} 1520 5000 0 0 {name=l_XM104_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5250 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
-C {lab_pin.sym} 20 5220 0 0 {name=l_XM42_D lab=kh}
-C {lab_pin.sym} -20 5250 0 0 {name=l_XM42_G lab=dn}
-C {lab_pin.sym} 20 5280 0 0 {name=l_XM42_S lab=vss}
-C {lab_pin.sym} 20 5250 0 0 {name=l_XM42_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 5250 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
-C {lab_pin.sym} 520 5220 0 0 {name=l_XM43_D lab=kh}
-C {lab_pin.sym} 480 5250 0 0 {name=l_XM43_G lab=dn2}
-C {lab_pin.sym} 520 5280 0 0 {name=l_XM43_S lab=vss}
-C {lab_pin.sym} 520 5250 0 0 {name=l_XM43_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 5250 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 5220 0 0 {name=l_XM44_D lab=kl}
-C {lab_pin.sym} 980 5250 0 0 {name=l_XM44_G lab=kick}
-C {lab_pin.sym} 1020 5280 0 0 {name=l_XM44_S lab=vss}
-C {lab_pin.sym} 1020 5250 0 0 {name=l_XM44_B lab=vss}
-T {both low while kicked, so no gate sits mid-rail} 1060 5230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 5250 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 5220 0 0 {name=l_XM45_D lab=kh}
-C {lab_pin.sym} 1480 5250 0 0 {name=l_XM45_G lab=kick}
-C {lab_pin.sym} 1520 5280 0 0 {name=l_XM45_S lab=vss}
-C {lab_pin.sym} 1520 5250 0 0 {name=l_XM45_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5500 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 0 5470 0 0 {name=l_XC2_c0 lab=kl}
-C {lab_pin.sym} 0 5530 0 0 {name=l_XC2_c1 lab=vss}
-T {averages the ripple, 0.8 pF} 60 5480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 5500 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {lab_pin.sym} 500 5470 0 0 {name=l_XC3_c0 lab=kh}
-C {lab_pin.sym} 500 5530 0 0 {name=l_XC3_c1 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 5500 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 5530 0 0 {name=l_XM46_D lab=khb}
-C {lab_pin.sym} 980 5500 0 0 {name=l_XM46_G lab=kh}
-C {lab_pin.sym} 1020 5470 0 0 {name=l_XM46_S lab=vdda}
-C {lab_pin.sym} 1020 5500 0 0 {name=l_XM46_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 5500 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 5470 0 0 {name=l_XM47_D lab=khb}
-C {lab_pin.sym} 1480 5500 0 0 {name=l_XM47_G lab=kh}
-C {lab_pin.sym} 1520 5530 0 0 {name=l_XM47_S lab=vss}
-C {lab_pin.sym} 1520 5500 0 0 {name=l_XM47_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5750 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 20 5780 0 0 {name=l_XM48_D lab=nor1}
-C {lab_pin.sym} -20 5750 0 0 {name=l_XM48_G lab=kl}
-C {lab_pin.sym} 20 5720 0 0 {name=l_XM48_S lab=vdda}
-C {lab_pin.sym} 20 5750 0 0 {name=l_XM48_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 5750 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
-C {lab_pin.sym} 520 5780 0 0 {name=l_XM49_D lab=amp_ok}
-C {lab_pin.sym} 480 5750 0 0 {name=l_XM49_G lab=khb}
-C {lab_pin.sym} 520 5720 0 0 {name=l_XM49_S lab=nor1}
-C {lab_pin.sym} 520 5750 0 0 {name=l_XM49_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 5750 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1020 5720 0 0 {name=l_XM50_D lab=amp_ok}
-C {lab_pin.sym} 980 5750 0 0 {name=l_XM50_G lab=kl}
-C {lab_pin.sym} 1020 5780 0 0 {name=l_XM50_S lab=vss}
-C {lab_pin.sym} 1020 5750 0 0 {name=l_XM50_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 5750 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 1520 5720 0 0 {name=l_XM51_D lab=amp_ok}
-C {lab_pin.sym} 1480 5750 0 0 {name=l_XM51_G lab=khb}
-C {lab_pin.sym} 1520 5780 0 0 {name=l_XM51_S lab=vss}
-C {lab_pin.sym} 1520 5750 0 0 {name=l_XM51_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6000 0 0 {name=M105 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 20 6030 0 0 {name=l_XM105_D lab=okb}
-C {lab_pin.sym} -20 6000 0 0 {name=l_XM105_G lab=amp_ok}
-C {lab_pin.sym} 20 5970 0 0 {name=l_XM105_S lab=vdda}
-C {lab_pin.sym} 20 6000 0 0 {name=l_XM105_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 6000 0 0 {name=M106 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
-C {lab_pin.sym} 520 5970 0 0 {name=l_XM106_D lab=okb}
-C {lab_pin.sym} 480 6000 0 0 {name=l_XM106_G lab=amp_ok}
-C {lab_pin.sym} 520 6030 0 0 {name=l_XM106_S lab=vss}
-C {lab_pin.sym} 520 6000 0 0 {name=l_XM106_B lab=vss}
-C {capa.sym} 1000 6000 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1000 5970 0 0 {name=l_Cw1_p lab=isense}
-C {lab_pin.sym} 1000 6030 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 1500 6000 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 1500 5970 0 0 {name=l_Cw2_p lab=g}
-C {lab_pin.sym} 1500 6030 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 0 6250 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 0 6220 0 0 {name=l_Cw3_p lab=ibn_a1}
-C {lab_pin.sym} 0 6280 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 500 6250 0 0 {name=Cw4 value=10f}
-C {lab_pin.sym} 500 6220 0 0 {name=l_Cw4_p lab=amp_ok}
-C {lab_pin.sym} 500 6280 0 0 {name=l_Cw4_m lab=vss}
-C {capa.sym} 1000 6250 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1000 6220 0 0 {name=l_Cw5_p lab=pp}
-C {lab_pin.sym} 1000 6280 0 0 {name=l_Cw5_m lab=vss}
-C {capa.sym} 1500 6250 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1500 6220 0 0 {name=l_Cw6_p lab=s}
-C {lab_pin.sym} 1500 6280 0 0 {name=l_Cw6_m lab=vss}
-C {capa.sym} 0 6500 0 0 {name=Cw7 value=2f}
-C {lab_pin.sym} 0 6470 0 0 {name=l_Cw7_p lab=sm}
-C {lab_pin.sym} 0 6530 0 0 {name=l_Cw7_m lab=vss}
-C {capa.sym} 500 6500 0 0 {name=Cw8 value=2f}
-C {lab_pin.sym} 500 6470 0 0 {name=l_Cw8_p lab=sd}
-C {lab_pin.sym} 500 6530 0 0 {name=l_Cw8_m lab=vss}
-C {capa.sym} 1000 6500 0 0 {name=Cw9 value=2f}
-C {lab_pin.sym} 1000 6470 0 0 {name=l_Cw9_p lab=kl3}
-C {lab_pin.sym} 1000 6530 0 0 {name=l_Cw9_m lab=vss}
-C {capa.sym} 1500 6500 0 0 {name=Cw12 value=2f}
-C {lab_pin.sym} 1500 6470 0 0 {name=l_Cw12_p lab=kl1}
-C {lab_pin.sym} 1500 6530 0 0 {name=l_Cw12_m lab=vss}
-C {capa.sym} 0 6750 0 0 {name=Cw13 value=2f}
-C {lab_pin.sym} 0 6720 0 0 {name=l_Cw13_p lab=q7}
-C {lab_pin.sym} 0 6780 0 0 {name=l_Cw13_m lab=vss}
-C {capa.sym} 500 6750 0 0 {name=Cw14 value=2f}
-C {lab_pin.sym} 500 6720 0 0 {name=l_Cw14_p lab=q8}
-C {lab_pin.sym} 500 6780 0 0 {name=l_Cw14_m lab=vss}
-C {capa.sym} 1000 6750 0 0 {name=Cw10 value=2f}
-C {lab_pin.sym} 1000 6720 0 0 {name=l_Cw10_p lab=kh2}
-C {lab_pin.sym} 1000 6780 0 0 {name=l_Cw10_m lab=vss}
-C {capa.sym} 1500 6750 0 0 {name=Cw11 value=2f}
-C {lab_pin.sym} 1500 6720 0 0 {name=l_Cw11_p lab=okb}
-C {lab_pin.sym} 1500 6780 0 0 {name=l_Cw11_m lab=vss}
+T {2|i|, so a startup overshoot is pulled back at once} 560 2980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3000 0 0 {name=M112 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1020 2970 0 0 {name=l_XM112_D lab=ibn_a1}
+C {lab_pin.sym} 980 3000 0 0 {name=l_XM112_G lab=dn}
+C {lab_pin.sym} 1020 3030 0 0 {name=l_XM112_S lab=vss}
+C {lab_pin.sym} 1020 3000 0 0 {name=l_XM112_B lab=vss}
+T {twice the sense, so the preset's mismatch moves the start-up level half as far} 1060 2980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3000 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1520 2970 0 0 {name=l_XM34_D lab=ibn_a1}
+C {lab_pin.sym} 1480 3000 0 0 {name=l_XM34_G lab=dn2}
+C {lab_pin.sym} 1520 3030 0 0 {name=l_XM34_S lab=vss}
+C {lab_pin.sym} 1520 3000 0 0 {name=l_XM34_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3250 0 0 {name=M113 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 20 3220 0 0 {name=l_XM113_D lab=ibn_a1}
+C {lab_pin.sym} -20 3250 0 0 {name=l_XM113_G lab=dn2}
+C {lab_pin.sym} 20 3280 0 0 {name=l_XM113_S lab=vss}
+C {lab_pin.sym} 20 3250 0 0 {name=l_XM113_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 520 3220 0 0 {name=l_XM35_D lab=vpre}
+C {lab_pin.sym} 480 3250 0 0 {name=l_XM35_G lab=vpre}
+C {lab_pin.sym} 520 3280 0 0 {name=l_XM35_S lab=vss}
+C {lab_pin.sym} 520 3250 0 0 {name=l_XM35_B lab=vss}
+T {eight replicas of the V-to-I device} 560 3230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M64 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1020 3220 0 0 {name=l_XM64_D lab=vpre}
+C {lab_pin.sym} 980 3250 0 0 {name=l_XM64_G lab=vpre}
+C {lab_pin.sym} 1020 3280 0 0 {name=l_XM64_S lab=vss}
+C {lab_pin.sym} 1020 3250 0 0 {name=l_XM64_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M65 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1520 3220 0 0 {name=l_XM65_D lab=vpre}
+C {lab_pin.sym} 1480 3250 0 0 {name=l_XM65_G lab=vpre}
+C {lab_pin.sym} 1520 3280 0 0 {name=l_XM65_S lab=vss}
+C {lab_pin.sym} 1520 3250 0 0 {name=l_XM65_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M66 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 20 3470 0 0 {name=l_XM66_D lab=vpre}
+C {lab_pin.sym} -20 3500 0 0 {name=l_XM66_G lab=vpre}
+C {lab_pin.sym} 20 3530 0 0 {name=l_XM66_S lab=vss}
+C {lab_pin.sym} 20 3500 0 0 {name=l_XM66_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M77 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 520 3470 0 0 {name=l_XM77_D lab=vpre}
+C {lab_pin.sym} 480 3500 0 0 {name=l_XM77_G lab=vpre}
+C {lab_pin.sym} 520 3530 0 0 {name=l_XM77_S lab=vss}
+C {lab_pin.sym} 520 3500 0 0 {name=l_XM77_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M78 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1020 3470 0 0 {name=l_XM78_D lab=vpre}
+C {lab_pin.sym} 980 3500 0 0 {name=l_XM78_G lab=vpre}
+C {lab_pin.sym} 1020 3530 0 0 {name=l_XM78_S lab=vss}
+C {lab_pin.sym} 1020 3500 0 0 {name=l_XM78_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3500 0 0 {name=M79 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 1520 3470 0 0 {name=l_XM79_D lab=vpre}
+C {lab_pin.sym} 1480 3500 0 0 {name=l_XM79_G lab=vpre}
+C {lab_pin.sym} 1520 3530 0 0 {name=l_XM79_S lab=vss}
+C {lab_pin.sym} 1520 3500 0 0 {name=l_XM79_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M80 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {lab_pin.sym} 20 3720 0 0 {name=l_XM80_D lab=vpre}
+C {lab_pin.sym} -20 3750 0 0 {name=l_XM80_G lab=vpre}
+C {lab_pin.sym} 20 3780 0 0 {name=l_XM80_S lab=vss}
+C {lab_pin.sym} 20 3750 0 0 {name=l_XM80_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 3750 0 0 {name=M36 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
+C {lab_pin.sym} 520 3720 0 0 {name=l_XM36_D lab=c}
+C {lab_pin.sym} 480 3750 0 0 {name=l_XM36_G lab=kick}
+C {lab_pin.sym} 520 3780 0 0 {name=l_XM36_S lab=vpre}
+C {lab_pin.sym} 520 3750 0 0 {name=l_XM36_B lab=vss}
+T {LVT and wide, so that the integrator's current leaves no drop at ss, -20 C} 560 3730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 3750 0 0 {name=M37 model=pfet_01v8_lvt spiceprefix=X W=2 L=0.5 nf=1}
+C {lab_pin.sym} 1020 3780 0 0 {name=l_XM37_D lab=c}
+C {lab_pin.sym} 980 3750 0 0 {name=l_XM37_G lab=kick_b}
+C {lab_pin.sym} 1020 3720 0 0 {name=l_XM37_S lab=vpre}
+C {lab_pin.sym} 1020 3750 0 0 {name=l_XM37_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3750 0 0 {name=M83 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 1520 3720 0 0 {name=l_XM83_D lab=s}
+C {lab_pin.sym} 1480 3750 0 0 {name=l_XM83_G lab=dn}
+C {lab_pin.sym} 1520 3780 0 0 {name=l_XM83_S lab=vss}
+C {lab_pin.sym} 1520 3750 0 0 {name=l_XM83_B lab=vss}
+T {positive half over 20} 1560 3730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4000 0 0 {name=M84 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l_XM84_D lab=sm}
+C {lab_pin.sym} -20 4000 0 0 {name=l_XM84_G lab=dn2}
+C {lab_pin.sym} 20 4030 0 0 {name=l_XM84_S lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l_XM84_B lab=vss}
+T {negative half over 20} 60 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4000 0 0 {name=M85 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 520 4030 0 0 {name=l_XM85_D lab=sm}
+C {lab_pin.sym} 480 4000 0 0 {name=l_XM85_G lab=sm}
+C {lab_pin.sym} 520 3970 0 0 {name=l_XM85_S lab=vdda}
+C {lab_pin.sym} 520 4000 0 0 {name=l_XM85_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4000 0 0 {name=M86 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1020 4030 0 0 {name=l_XM86_D lab=s}
+C {lab_pin.sym} 980 4000 0 0 {name=l_XM86_G lab=sm}
+C {lab_pin.sym} 1020 3970 0 0 {name=l_XM86_S lab=vdda}
+C {lab_pin.sym} 1020 4000 0 0 {name=l_XM86_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 4000 0 0 {name=M87 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 3970 0 0 {name=l_XM87_D lab=vss}
+C {lab_pin.sym} 1480 4000 0 0 {name=l_XM87_G lab=s}
+C {lab_pin.sym} 1520 4030 0 0 {name=l_XM87_S lab=vss}
+C {lab_pin.sym} 1520 4000 0 0 {name=l_XM87_B lab=vss}
+T {Cs, one MOS capacitor, about 8 kHz with the pair} 1560 3980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4250 0 0 {name=M91 model=nfet_01v8_lvt spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 4220 0 0 {name=l_XM91_D lab=s}
+C {lab_pin.sym} -20 4250 0 0 {name=l_XM91_G lab=kick}
+C {lab_pin.sym} 20 4280 0 0 {name=l_XM91_S lab=vq}
+C {lab_pin.sym} 20 4250 0 0 {name=l_XM91_B lab=vss}
+T {reset while kicked} 60 4230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 4250 0 0 {name=M92 model=nfet_01v8 spiceprefix=X W=1 L=2 nf=1}
+C {lab_pin.sym} 520 4220 0 0 {name=l_XM92_D lab=ts}
+C {lab_pin.sym} 480 4250 0 0 {name=l_XM92_G lab=ibn}
+C {lab_pin.sym} 520 4280 0 0 {name=l_XM92_S lab=vss}
+C {lab_pin.sym} 520 4250 0 0 {name=l_XM92_B lab=vss}
+T {0.25 uA tail, the servo's range} 560 4230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 4250 0 0 {name=M93 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 1020 4220 0 0 {name=l_XM93_D lab=sd}
+C {lab_pin.sym} 980 4250 0 0 {name=l_XM93_G lab=vq}
+C {lab_pin.sym} 1020 4280 0 0 {name=l_XM93_S lab=ts}
+C {lab_pin.sym} 1020 4250 0 0 {name=l_XM93_B lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 4250 0 0 {name=M94 model=nfet_01v8_lvt spiceprefix=X W=1 L=4 nf=1}
+C {lab_pin.sym} 1520 4220 0 0 {name=l_XM94_D lab=x}
+C {lab_pin.sym} 1480 4250 0 0 {name=l_XM94_G lab=s}
+C {lab_pin.sym} 1520 4280 0 0 {name=l_XM94_S lab=ts}
+C {lab_pin.sym} 1520 4250 0 0 {name=l_XM94_B lab=vss}
+T {sinks from x as s rises} 1560 4230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4500 0 0 {name=M95 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
+C {lab_pin.sym} 20 4530 0 0 {name=l_XM95_D lab=sd}
+C {lab_pin.sym} -20 4500 0 0 {name=l_XM95_G lab=sd}
+C {lab_pin.sym} 20 4470 0 0 {name=l_XM95_S lab=vdda}
+C {lab_pin.sym} 20 4500 0 0 {name=l_XM95_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4500 0 0 {name=M96 model=pfet_01v8 spiceprefix=X W=2 L=4 nf=1}
+C {lab_pin.sym} 520 4530 0 0 {name=l_XM96_D lab=x}
+C {lab_pin.sym} 480 4500 0 0 {name=l_XM96_G lab=sd}
+C {lab_pin.sym} 520 4470 0 0 {name=l_XM96_S lab=vdda}
+C {lab_pin.sym} 520 4500 0 0 {name=l_XM96_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4500 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=36.8 L=4 nf=8}
+C {lab_pin.sym} 1020 4530 0 0 {name=l_XM38_D lab=kl}
+C {lab_pin.sym} 980 4500 0 0 {name=l_XM38_G lab=pr}
+C {lab_pin.sym} 1020 4470 0 0 {name=l_XM38_S lab=vdda}
+C {lab_pin.sym} 1020 4500 0 0 {name=l_XM38_B lab=vdda}
+T {0.8} 1060 4480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 4500 0 0 {name=M97 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 1520 4530 0 0 {name=l_XM97_D lab=kl1}
+C {lab_pin.sym} 1480 4500 0 0 {name=l_XM97_G lab=pr}
+C {lab_pin.sym} 1520 4470 0 0 {name=l_XM97_S lab=vdda}
+C {lab_pin.sym} 1520 4500 0 0 {name=l_XM97_B lab=vdda}
+T {0.05} 1560 4480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4750 0 0 {name=M98 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 20 4780 0 0 {name=l_XM98_D lab=kl}
+C {lab_pin.sym} -20 4750 0 0 {name=l_XM98_G lab=pr}
+C {lab_pin.sym} 20 4720 0 0 {name=l_XM98_S lab=kl1}
+C {lab_pin.sym} 20 4750 0 0 {name=l_XM98_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4750 0 0 {name=M99 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 520 4780 0 0 {name=l_XM99_D lab=kl2}
+C {lab_pin.sym} 480 4750 0 0 {name=l_XM99_G lab=pr}
+C {lab_pin.sym} 520 4720 0 0 {name=l_XM99_S lab=vdda}
+C {lab_pin.sym} 520 4750 0 0 {name=l_XM99_B lab=vdda}
+T {0.05 while amp_ok is low} 560 4730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4750 0 0 {name=M100 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 1020 4780 0 0 {name=l_XM100_D lab=kl3}
+C {lab_pin.sym} 980 4750 0 0 {name=l_XM100_G lab=pr}
+C {lab_pin.sym} 1020 4720 0 0 {name=l_XM100_S lab=kl2}
+C {lab_pin.sym} 1020 4750 0 0 {name=l_XM100_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 4750 0 0 {name=M101 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 1520 4780 0 0 {name=l_XM101_D lab=kl}
+C {lab_pin.sym} 1480 4750 0 0 {name=l_XM101_G lab=amp_ok}
+C {lab_pin.sym} 1520 4720 0 0 {name=l_XM101_S lab=kl3}
+C {lab_pin.sym} 1520 4750 0 0 {name=l_XM101_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5000 0 0 {name=M39 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 20 4970 0 0 {name=l_XM39_D lab=kl}
+C {lab_pin.sym} -20 5000 0 0 {name=l_XM39_G lab=dn}
+C {lab_pin.sym} 20 5030 0 0 {name=l_XM39_S lab=vss}
+C {lab_pin.sym} 20 5000 0 0 {name=l_XM39_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5000 0 0 {name=M40 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 520 4970 0 0 {name=l_XM40_D lab=kl}
+C {lab_pin.sym} 480 5000 0 0 {name=l_XM40_G lab=dn2}
+C {lab_pin.sym} 520 5030 0 0 {name=l_XM40_S lab=vss}
+C {lab_pin.sym} 520 5000 0 0 {name=l_XM40_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=M41 model=pfet_01v8 spiceprefix=X W=50.6 L=4 nf=11}
+C {lab_pin.sym} 1020 5030 0 0 {name=l_XM41_D lab=kh}
+C {lab_pin.sym} 980 5000 0 0 {name=l_XM41_G lab=pr}
+C {lab_pin.sym} 1020 4970 0 0 {name=l_XM41_S lab=vdda}
+C {lab_pin.sym} 1020 5000 0 0 {name=l_XM41_B lab=vdda}
+T {1.1} 1060 4980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 5000 0 0 {name=M102 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 1520 5030 0 0 {name=l_XM102_D lab=kh1}
+C {lab_pin.sym} 1480 5000 0 0 {name=l_XM102_G lab=pr}
+C {lab_pin.sym} 1520 4970 0 0 {name=l_XM102_S lab=vdda}
+C {lab_pin.sym} 1520 5000 0 0 {name=l_XM102_B lab=vdda}
+T {0.05 while amp_ok is high} 1560 4980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5250 0 0 {name=M103 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
+C {lab_pin.sym} 20 5280 0 0 {name=l_XM103_D lab=kh2}
+C {lab_pin.sym} -20 5250 0 0 {name=l_XM103_G lab=pr}
+C {lab_pin.sym} 20 5220 0 0 {name=l_XM103_S lab=kh1}
+C {lab_pin.sym} 20 5250 0 0 {name=l_XM103_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 5250 0 0 {name=M104 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 520 5280 0 0 {name=l_XM104_D lab=kh}
+C {lab_pin.sym} 480 5250 0 0 {name=l_XM104_G lab=okb}
+C {lab_pin.sym} 520 5220 0 0 {name=l_XM104_S lab=kh2}
+C {lab_pin.sym} 520 5250 0 0 {name=l_XM104_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 5250 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1020 5220 0 0 {name=l_XM42_D lab=kh}
+C {lab_pin.sym} 980 5250 0 0 {name=l_XM42_G lab=dn}
+C {lab_pin.sym} 1020 5280 0 0 {name=l_XM42_S lab=vss}
+C {lab_pin.sym} 1020 5250 0 0 {name=l_XM42_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 5250 0 0 {name=M43 model=nfet_01v8 spiceprefix=X W=20 L=4 nf=10}
+C {lab_pin.sym} 1520 5220 0 0 {name=l_XM43_D lab=kh}
+C {lab_pin.sym} 1480 5250 0 0 {name=l_XM43_G lab=dn2}
+C {lab_pin.sym} 1520 5280 0 0 {name=l_XM43_S lab=vss}
+C {lab_pin.sym} 1520 5250 0 0 {name=l_XM43_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5500 0 0 {name=M44 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 20 5470 0 0 {name=l_XM44_D lab=kl}
+C {lab_pin.sym} -20 5500 0 0 {name=l_XM44_G lab=kick}
+C {lab_pin.sym} 20 5530 0 0 {name=l_XM44_S lab=vss}
+C {lab_pin.sym} 20 5500 0 0 {name=l_XM44_B lab=vss}
+T {both low while kicked, so no gate sits mid-rail} 60 5480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5500 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 520 5470 0 0 {name=l_XM45_D lab=kh}
+C {lab_pin.sym} 480 5500 0 0 {name=l_XM45_G lab=kick}
+C {lab_pin.sym} 520 5530 0 0 {name=l_XM45_S lab=vss}
+C {lab_pin.sym} 520 5500 0 0 {name=l_XM45_B lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 5500 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 1000 5470 0 0 {name=l_XC2_c0 lab=kl}
+C {lab_pin.sym} 1000 5530 0 0 {name=l_XC2_c1 lab=vss}
+T {averages the ripple, 0.8 pF} 1060 5480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 5500 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {lab_pin.sym} 1500 5470 0 0 {name=l_XC3_c0 lab=kh}
+C {lab_pin.sym} 1500 5530 0 0 {name=l_XC3_c1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5750 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 5780 0 0 {name=l_XM46_D lab=khb}
+C {lab_pin.sym} -20 5750 0 0 {name=l_XM46_G lab=kh}
+C {lab_pin.sym} 20 5720 0 0 {name=l_XM46_S lab=vdda}
+C {lab_pin.sym} 20 5750 0 0 {name=l_XM46_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 500 5750 0 0 {name=M47 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 520 5720 0 0 {name=l_XM47_D lab=khb}
+C {lab_pin.sym} 480 5750 0 0 {name=l_XM47_G lab=kh}
+C {lab_pin.sym} 520 5780 0 0 {name=l_XM47_S lab=vss}
+C {lab_pin.sym} 520 5750 0 0 {name=l_XM47_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 5750 0 0 {name=M48 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 1020 5780 0 0 {name=l_XM48_D lab=nor1}
+C {lab_pin.sym} 980 5750 0 0 {name=l_XM48_G lab=kl}
+C {lab_pin.sym} 1020 5720 0 0 {name=l_XM48_S lab=vdda}
+C {lab_pin.sym} 1020 5750 0 0 {name=l_XM48_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 5750 0 0 {name=M49 model=pfet_01v8 spiceprefix=X W=0.84 L=1 nf=1}
+C {lab_pin.sym} 1520 5780 0 0 {name=l_XM49_D lab=amp_ok}
+C {lab_pin.sym} 1480 5750 0 0 {name=l_XM49_G lab=khb}
+C {lab_pin.sym} 1520 5720 0 0 {name=l_XM49_S lab=nor1}
+C {lab_pin.sym} 1520 5750 0 0 {name=l_XM49_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6000 0 0 {name=M50 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 20 5970 0 0 {name=l_XM50_D lab=amp_ok}
+C {lab_pin.sym} -20 6000 0 0 {name=l_XM50_G lab=kl}
+C {lab_pin.sym} 20 6030 0 0 {name=l_XM50_S lab=vss}
+C {lab_pin.sym} 20 6000 0 0 {name=l_XM50_B lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 6000 0 0 {name=M51 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 520 5970 0 0 {name=l_XM51_D lab=amp_ok}
+C {lab_pin.sym} 480 6000 0 0 {name=l_XM51_G lab=khb}
+C {lab_pin.sym} 520 6030 0 0 {name=l_XM51_S lab=vss}
+C {lab_pin.sym} 520 6000 0 0 {name=l_XM51_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 6000 0 0 {name=M105 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1020 6030 0 0 {name=l_XM105_D lab=okb}
+C {lab_pin.sym} 980 6000 0 0 {name=l_XM105_G lab=amp_ok}
+C {lab_pin.sym} 1020 5970 0 0 {name=l_XM105_S lab=vdda}
+C {lab_pin.sym} 1020 6000 0 0 {name=l_XM105_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 6000 0 0 {name=M106 model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1}
+C {lab_pin.sym} 1520 5970 0 0 {name=l_XM106_D lab=okb}
+C {lab_pin.sym} 1480 6000 0 0 {name=l_XM106_G lab=amp_ok}
+C {lab_pin.sym} 1520 6030 0 0 {name=l_XM106_S lab=vss}
+C {lab_pin.sym} 1520 6000 0 0 {name=l_XM106_B lab=vss}
+C {capa.sym} 0 6250 0 0 {name=Cw1 value=20f}
+C {lab_pin.sym} 0 6220 0 0 {name=l_Cw1_p lab=isense}
+C {lab_pin.sym} 0 6280 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 500 6250 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 500 6220 0 0 {name=l_Cw2_p lab=g}
+C {lab_pin.sym} 500 6280 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 1000 6250 0 0 {name=Cw3 value=10f}
+C {lab_pin.sym} 1000 6220 0 0 {name=l_Cw3_p lab=ibn_a1}
+C {lab_pin.sym} 1000 6280 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 1500 6250 0 0 {name=Cw4 value=10f}
+C {lab_pin.sym} 1500 6220 0 0 {name=l_Cw4_p lab=amp_ok}
+C {lab_pin.sym} 1500 6280 0 0 {name=l_Cw4_m lab=vss}
+C {capa.sym} 0 6500 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 0 6470 0 0 {name=l_Cw5_p lab=pp}
+C {lab_pin.sym} 0 6530 0 0 {name=l_Cw5_m lab=vss}
+C {capa.sym} 500 6500 0 0 {name=Cw6 value=5f}
+C {lab_pin.sym} 500 6470 0 0 {name=l_Cw6_p lab=s}
+C {lab_pin.sym} 500 6530 0 0 {name=l_Cw6_m lab=vss}
+C {capa.sym} 1000 6500 0 0 {name=Cw7 value=2f}
+C {lab_pin.sym} 1000 6470 0 0 {name=l_Cw7_p lab=sm}
+C {lab_pin.sym} 1000 6530 0 0 {name=l_Cw7_m lab=vss}
+C {capa.sym} 1500 6500 0 0 {name=Cw8 value=2f}
+C {lab_pin.sym} 1500 6470 0 0 {name=l_Cw8_p lab=sd}
+C {lab_pin.sym} 1500 6530 0 0 {name=l_Cw8_m lab=vss}
+C {capa.sym} 0 6750 0 0 {name=Cw9 value=2f}
+C {lab_pin.sym} 0 6720 0 0 {name=l_Cw9_p lab=kl3}
+C {lab_pin.sym} 0 6780 0 0 {name=l_Cw9_m lab=vss}
+C {capa.sym} 500 6750 0 0 {name=Cw12 value=2f}
+C {lab_pin.sym} 500 6720 0 0 {name=l_Cw12_p lab=kl1}
+C {lab_pin.sym} 500 6780 0 0 {name=l_Cw12_m lab=vss}
+C {capa.sym} 1000 6750 0 0 {name=Cw13 value=2f}
+C {lab_pin.sym} 1000 6720 0 0 {name=l_Cw13_p lab=q7}
+C {lab_pin.sym} 1000 6780 0 0 {name=l_Cw13_m lab=vss}
+C {capa.sym} 1500 6750 0 0 {name=Cw14 value=2f}
+C {lab_pin.sym} 1500 6720 0 0 {name=l_Cw14_p lab=q8}
+C {lab_pin.sym} 1500 6780 0 0 {name=l_Cw14_m lab=vss}
+C {capa.sym} 0 7000 0 0 {name=Cw10 value=2f}
+C {lab_pin.sym} 0 6970 0 0 {name=l_Cw10_p lab=kh2}
+C {lab_pin.sym} 0 7030 0 0 {name=l_Cw10_m lab=vss}
+C {capa.sym} 500 7000 0 0 {name=Cw11 value=2f}
+C {lab_pin.sym} 500 6970 0 0 {name=l_Cw11_p lab=okb}
+C {lab_pin.sym} 500 7030 0 0 {name=l_Cw11_m lab=vss}

@@ -152,47 +152,55 @@ C {lab_pin.sym} 1500 1220 0 0 {name=l_XR3_P lab=r3}
 C {lab_pin.sym} 1480 1250 0 0 {name=l_XR3_B lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=140}
 C {lab_pin.sym} 0 1530 0 0 {name=l_XR4_M lab=r3}
-C {lab_pin.sym} 0 1470 0 0 {name=l_XR4_P lab=pgc}
+C {lab_pin.sym} 0 1470 0 0 {name=l_XR4_P lab=r4}
 C {lab_pin.sym} -20 1500 0 0 {name=l_XR4_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1530 0 0 {name=l_XM23_D lab=vdda}
-C {lab_pin.sym} 480 1500 0 0 {name=l_XM23_G lab=pgc}
-C {lab_pin.sym} 520 1470 0 0 {name=l_XM23_S lab=vdda}
-C {lab_pin.sym} 520 1500 0 0 {name=l_XM23_B lab=vdda}
-T {MOS capacitors, 7 pF} 560 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1530 0 0 {name=l_XM24_D lab=vdda}
-C {lab_pin.sym} 980 1500 0 0 {name=l_XM24_G lab=pgc}
-C {lab_pin.sym} 1020 1470 0 0 {name=l_XM24_S lab=vdda}
-C {lab_pin.sym} 1020 1500 0 0 {name=l_XM24_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1520 1530 0 0 {name=l_XM25_D lab=pgc}
-C {lab_pin.sym} 1480 1500 0 0 {name=l_XM25_G lab=pd_b}
-C {lab_pin.sym} 1520 1470 0 0 {name=l_XM25_S lab=vdda}
-C {lab_pin.sym} 1520 1500 0 0 {name=l_XM25_B lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=8 nf=5}
-C {lab_pin.sym} 20 1720 0 0 {name=l_XM21_D lab=iref}
-C {lab_pin.sym} -20 1750 0 0 {name=l_XM21_G lab=iref}
-C {lab_pin.sym} 20 1780 0 0 {name=l_XM21_S lab=vss}
-C {lab_pin.sym} 20 1750 0 0 {name=l_XM21_B lab=vss}
-T {five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop} 60 1730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 520 1720 0 0 {name=l_XM22_D lab=iref}
-C {lab_pin.sym} 480 1750 0 0 {name=l_XM22_G lab=pd}
-C {lab_pin.sym} 520 1780 0 0 {name=l_XM22_S lab=vss}
-C {lab_pin.sym} 520 1750 0 0 {name=l_XM22_B lab=vss}
-C {capa.sym} 1000 1750 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 1000 1720 0 0 {name=l_Cw1_p lab=gn}
-C {lab_pin.sym} 1000 1780 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 1500 1750 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 1500 1720 0 0 {name=l_Cw2_p lab=pg}
-C {lab_pin.sym} 1500 1780 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 0 2000 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 0 1970 0 0 {name=l_Cw3_p lab=iref}
-C {lab_pin.sym} 0 2030 0 0 {name=l_Cw3_m lab=vss}
-C {capa.sym} 500 2000 0 0 {name=Cw4 value=5f}
-C {lab_pin.sym} 500 1970 0 0 {name=l_Cw4_p lab=s2}
-C {lab_pin.sym} 500 2030 0 0 {name=l_Cw4_m lab=vss}
-C {capa.sym} 1000 2000 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1000 1970 0 0 {name=l_Cw5_p lab=pgc}
-C {lab_pin.sym} 1000 2030 0 0 {name=l_Cw5_m lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1500 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=140}
+C {lab_pin.sym} 500 1530 0 0 {name=l_XR5_M lab=r4}
+C {lab_pin.sym} 500 1470 0 0 {name=l_XR5_P lab=r5}
+C {lab_pin.sym} 480 1500 0 0 {name=l_XR5_B lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1500 0 0 {name=R6 model=res_high_po_0p35 spiceprefix=X L=140}
+C {lab_pin.sym} 1000 1530 0 0 {name=l_XR6_M lab=r5}
+C {lab_pin.sym} 1000 1470 0 0 {name=l_XR6_P lab=pgc}
+C {lab_pin.sym} 980 1500 0 0 {name=l_XR6_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 1520 1530 0 0 {name=l_XM23_D lab=vdda}
+C {lab_pin.sym} 1480 1500 0 0 {name=l_XM23_G lab=pgc}
+C {lab_pin.sym} 1520 1470 0 0 {name=l_XM23_S lab=vdda}
+C {lab_pin.sym} 1520 1500 0 0 {name=l_XM23_B lab=vdda}
+T {MOS capacitors, 7 pF} 1560 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+C {lab_pin.sym} 20 1780 0 0 {name=l_XM24_D lab=vdda}
+C {lab_pin.sym} -20 1750 0 0 {name=l_XM24_G lab=pgc}
+C {lab_pin.sym} 20 1720 0 0 {name=l_XM24_S lab=vdda}
+C {lab_pin.sym} 20 1750 0 0 {name=l_XM24_B lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1750 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 520 1780 0 0 {name=l_XM25_D lab=pgc}
+C {lab_pin.sym} 480 1750 0 0 {name=l_XM25_G lab=pd_b}
+C {lab_pin.sym} 520 1720 0 0 {name=l_XM25_S lab=vdda}
+C {lab_pin.sym} 520 1750 0 0 {name=l_XM25_B lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=8 nf=5}
+C {lab_pin.sym} 1020 1720 0 0 {name=l_XM21_D lab=iref}
+C {lab_pin.sym} 980 1750 0 0 {name=l_XM21_G lab=iref}
+C {lab_pin.sym} 1020 1780 0 0 {name=l_XM21_S lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l_XM21_B lab=vss}
+T {five 0.2 uA units, W=4 L=8 each for matching, copied by the amplitude loop} 1060 1730 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} 1520 1720 0 0 {name=l_XM22_D lab=iref}
+C {lab_pin.sym} 1480 1750 0 0 {name=l_XM22_G lab=pd}
+C {lab_pin.sym} 1520 1780 0 0 {name=l_XM22_S lab=vss}
+C {lab_pin.sym} 1520 1750 0 0 {name=l_XM22_B lab=vss}
+C {capa.sym} 0 2000 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 0 1970 0 0 {name=l_Cw1_p lab=gn}
+C {lab_pin.sym} 0 2030 0 0 {name=l_Cw1_m lab=vss}
+C {capa.sym} 500 2000 0 0 {name=Cw2 value=20f}
+C {lab_pin.sym} 500 1970 0 0 {name=l_Cw2_p lab=pg}
+C {lab_pin.sym} 500 2030 0 0 {name=l_Cw2_m lab=vss}
+C {capa.sym} 1000 2000 0 0 {name=Cw3 value=20f}
+C {lab_pin.sym} 1000 1970 0 0 {name=l_Cw3_p lab=iref}
+C {lab_pin.sym} 1000 2030 0 0 {name=l_Cw3_m lab=vss}
+C {capa.sym} 1500 2000 0 0 {name=Cw4 value=5f}
+C {lab_pin.sym} 1500 1970 0 0 {name=l_Cw4_p lab=s2}
+C {lab_pin.sym} 1500 2030 0 0 {name=l_Cw4_m lab=vss}
+C {capa.sym} 0 2250 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 0 2220 0 0 {name=l_Cw5_p lab=pgc}
+C {lab_pin.sym} 0 2280 0 0 {name=l_Cw5_m lab=vss}

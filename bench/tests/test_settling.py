@@ -112,13 +112,18 @@ def wake_table(path, ready_at=300e-6, with_ready=True, ready_drops=(),
     for at, current in glitches:
         iout[round(at / STEP)] = current
 
+    # EN falls 1 us before pd rises, as the level shifter delays pd
+    def enabled(t):
+        return t >= 5e-6 and not (restart and restart[0] - 1e-6 <= t < restart[1])
+
     columns = [iout,
                [1.8 if powered_down(t) else 0.0 for t in times],
                [kick(t) for t in times],
                [ready(t) for t in times],
+               [1.8 if enabled(t) else 0.0 for t in times],
                [1.8] * len(times)]
     write_table(path, ["time", "i(viout)", "v(xdut.pd)", "v(xdut.kick)",
-                       "v(ready)", "v(vdda)"], [times, *columns])
+                       "v(ready)", "v(en)", "v(vdda)"], [times, *columns])
 
 
 def test_wake_settling_time(tmp_path):
@@ -207,8 +212,8 @@ def test_wake_three_releases_fail(tmp_path):
 
 def test_wake_ready_only_without_ready_column_fails(tmp_path):
     (tmp_path / "wake.dat").write_text(
-        "time i(viout) v(xdut.pd) v(xdut.kick) v(vdda)\n"
-        "0 0 1.8 1.8 1.8\n1e-6 0 0 0 1.8\n")
+        "time i(viout) v(xdut.pd) v(xdut.kick) v(en) v(vdda)\n"
+        "0 0 1.8 1.8 1.8 1.8\n1e-6 0 0 0 1.8 1.8\n")
     assert wake_post.main(["--ready-only", str(tmp_path / "wake.dat")]) == 1
 
 

@@ -12,7 +12,7 @@ XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 u
 * preset current from IREF, not the bias, so it does not fall at the slow corner
 XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.2 uA units of the IREF diode
 XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
-XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=2 nf=8        ; 7.2 uA from IREF into the preset replicas
+XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; 9 uA from IREF into the preset replicas
 
 * The loop's steady integral current falls from the slow to the fast corner
 * as the bias, which sets stage A0, rises. The preset follows it as IREF
@@ -77,8 +77,10 @@ XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal dr
 
 * proportional path into the A1 diode
 XM32 ibn_a1 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=3 nf=1      ; startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path
-XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10      ; |i|, so a startup overshoot is pulled back at once
+XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10      ; 2|i|, so a startup overshoot is pulled back at once
+XM112 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10     ; twice the sense, so the preset's mismatch moves the start-up level half as far
 XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
+XM113 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 
 * preset while kick is asserted
 XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; eight replicas of the V-to-I device

@@ -34,11 +34,13 @@ XM19 ibn_buf1 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1    ; buffers
 XM20 ibn_buf2 pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 XM26 ibn_vref pg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1     ; quiet reference
 
-* Stage C starts over about 10 us, after the mirror cascodes have settled.
+* Stage C starts over about 15 us, after the mirror cascodes have settled.
 * Both halves of the output mirror then follow one rising tail current, so
 * IOUT carries only the scaled offset while they come up.
 XR3  pg r3 vss sky130_fd_pr__res_high_po_0p35 L=140
-XR4  r3 pgc vss sky130_fd_pr__res_high_po_0p35 L=140
+XR4  r3 r4 vss sky130_fd_pr__res_high_po_0p35 L=140
+XR5  r4 r5 vss sky130_fd_pr__res_high_po_0p35 L=140
+XR6  r5 pgc vss sky130_fd_pr__res_high_po_0p35 L=140
 XM23 vdda pgc vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1     ; MOS capacitors, 7 pF
 XM24 vdda pgc vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
 XM25 pgc pd_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
