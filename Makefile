@@ -7,8 +7,8 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 BUILD    := build
-# gm_a is drawn by hand in xschem, with no typed source
-CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir))) gm_a
+# gm_a and vref are drawn by hand in xschem, with no typed source
+CELLS    := $(basename $(notdir $(wildcard xschem/src/*.cir))) gm_a vref
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists schematics test main venv clean

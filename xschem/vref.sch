@@ -4,302 +4,206 @@ K {}
 V {}
 S {}
 E {}
-T {vref: typed out by spice2sch.tcl from src/vref.cir} 0 -200 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -100 0 0 {name=p_vmid lab=vmid}
-C {iopin.sym} -300 -60 0 0 {name=p_vq lab=vq}
-C {iopin.sym} -300 -20 0 0 {name=p_kick lab=kick}
-C {iopin.sym} -300 20 0 0 {name=p_pd_b lab=pd_b}
-C {iopin.sym} -300 60 0 0 {name=p_ibn lab=ibn}
-C {iopin.sym} -300 100 0 0 {name=p_vdda lab=vdda}
-C {iopin.sym} -300 140 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 30 0 0 {name=l_XR1_M lab=vmid}
-C {lab_pin.sym} 0 -30 0 0 {name=l_XR1_P lab=a1}
-C {lab_pin.sym} -20 0 0 0 {name=l_XR1_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 0 0 0 {name=R2 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 30 0 0 {name=l_XR2_M lab=a1}
-C {lab_pin.sym} 500 -30 0 0 {name=l_XR2_P lab=a2}
-C {lab_pin.sym} 480 0 0 0 {name=l_XR2_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 30 0 0 {name=l_XR3_M lab=a2}
-C {lab_pin.sym} 1000 -30 0 0 {name=l_XR3_P lab=a3}
-C {lab_pin.sym} 980 0 0 0 {name=l_XR3_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 30 0 0 {name=l_XR4_M lab=a3}
-C {lab_pin.sym} 1500 -30 0 0 {name=l_XR4_P lab=a4}
-C {lab_pin.sym} 1480 0 0 0 {name=l_XR4_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=R5 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 280 0 0 {name=l_XR5_M lab=a4}
-C {lab_pin.sym} 0 220 0 0 {name=l_XR5_P lab=a5}
-C {lab_pin.sym} -20 250 0 0 {name=l_XR5_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 250 0 0 {name=R6 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 280 0 0 {name=l_XR6_M lab=a5}
-C {lab_pin.sym} 500 220 0 0 {name=l_XR6_P lab=a6}
-C {lab_pin.sym} 480 250 0 0 {name=l_XR6_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 250 0 0 {name=R7 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 280 0 0 {name=l_XR7_M lab=a6}
-C {lab_pin.sym} 1000 220 0 0 {name=l_XR7_P lab=a7}
-C {lab_pin.sym} 980 250 0 0 {name=l_XR7_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 250 0 0 {name=R8 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 280 0 0 {name=l_XR8_M lab=a7}
-C {lab_pin.sym} 1500 220 0 0 {name=l_XR8_P lab=a8}
-C {lab_pin.sym} 1480 250 0 0 {name=l_XR8_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=R9 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 530 0 0 {name=l_XR9_M lab=a8}
-C {lab_pin.sym} 0 470 0 0 {name=l_XR9_P lab=a9}
-C {lab_pin.sym} -20 500 0 0 {name=l_XR9_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 500 0 0 {name=R10 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 530 0 0 {name=l_XR10_M lab=a9}
-C {lab_pin.sym} 500 470 0 0 {name=l_XR10_P lab=fa}
-C {lab_pin.sym} 480 500 0 0 {name=l_XR10_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 500 0 0 {name=R11 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 530 0 0 {name=l_XR11_M lab=fa}
-C {lab_pin.sym} 1000 470 0 0 {name=l_XR11_P lab=b1}
-C {lab_pin.sym} 980 500 0 0 {name=l_XR11_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 500 0 0 {name=R12 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 530 0 0 {name=l_XR12_M lab=b1}
-C {lab_pin.sym} 1500 470 0 0 {name=l_XR12_P lab=b2}
-C {lab_pin.sym} 1480 500 0 0 {name=l_XR12_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 750 0 0 {name=R13 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 780 0 0 {name=l_XR13_M lab=b2}
-C {lab_pin.sym} 0 720 0 0 {name=l_XR13_P lab=b3}
-C {lab_pin.sym} -20 750 0 0 {name=l_XR13_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 750 0 0 {name=R14 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 780 0 0 {name=l_XR14_M lab=b3}
-C {lab_pin.sym} 500 720 0 0 {name=l_XR14_P lab=b4}
-C {lab_pin.sym} 480 750 0 0 {name=l_XR14_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 750 0 0 {name=R15 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 780 0 0 {name=l_XR15_M lab=b4}
-C {lab_pin.sym} 1000 720 0 0 {name=l_XR15_P lab=b5}
-C {lab_pin.sym} 980 750 0 0 {name=l_XR15_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 750 0 0 {name=R16 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 780 0 0 {name=l_XR16_M lab=b5}
-C {lab_pin.sym} 1500 720 0 0 {name=l_XR16_P lab=b6}
-C {lab_pin.sym} 1480 750 0 0 {name=l_XR16_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R17 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 1030 0 0 {name=l_XR17_M lab=b6}
-C {lab_pin.sym} 0 970 0 0 {name=l_XR17_P lab=b7}
-C {lab_pin.sym} -20 1000 0 0 {name=l_XR17_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1000 0 0 {name=R18 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 1030 0 0 {name=l_XR18_M lab=b7}
-C {lab_pin.sym} 500 970 0 0 {name=l_XR18_P lab=b8}
-C {lab_pin.sym} 480 1000 0 0 {name=l_XR18_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1000 0 0 {name=R19 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 1030 0 0 {name=l_XR19_M lab=b8}
-C {lab_pin.sym} 1000 970 0 0 {name=l_XR19_P lab=b9}
-C {lab_pin.sym} 980 1000 0 0 {name=l_XR19_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1000 0 0 {name=R20 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 1030 0 0 {name=l_XR20_M lab=b9}
-C {lab_pin.sym} 1500 970 0 0 {name=l_XR20_P lab=fb}
-C {lab_pin.sym} 1480 1000 0 0 {name=l_XR20_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1250 0 0 {name=R21 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 1280 0 0 {name=l_XR21_M lab=fb}
-C {lab_pin.sym} 0 1220 0 0 {name=l_XR21_P lab=c1}
-C {lab_pin.sym} -20 1250 0 0 {name=l_XR21_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1250 0 0 {name=R22 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 1280 0 0 {name=l_XR22_M lab=c1}
-C {lab_pin.sym} 500 1220 0 0 {name=l_XR22_P lab=c2}
-C {lab_pin.sym} 480 1250 0 0 {name=l_XR22_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1250 0 0 {name=R23 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 1280 0 0 {name=l_XR23_M lab=c2}
-C {lab_pin.sym} 1000 1220 0 0 {name=l_XR23_P lab=c3}
-C {lab_pin.sym} 980 1250 0 0 {name=l_XR23_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1250 0 0 {name=R24 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 1280 0 0 {name=l_XR24_M lab=c3}
-C {lab_pin.sym} 1500 1220 0 0 {name=l_XR24_P lab=c4}
-C {lab_pin.sym} 1480 1250 0 0 {name=l_XR24_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R25 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 1530 0 0 {name=l_XR25_M lab=c4}
-C {lab_pin.sym} 0 1470 0 0 {name=l_XR25_P lab=c5}
-C {lab_pin.sym} -20 1500 0 0 {name=l_XR25_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1500 0 0 {name=R26 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 1530 0 0 {name=l_XR26_M lab=c5}
-C {lab_pin.sym} 500 1470 0 0 {name=l_XR26_P lab=c6}
-C {lab_pin.sym} 480 1500 0 0 {name=l_XR26_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1500 0 0 {name=R27 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1000 1530 0 0 {name=l_XR27_M lab=c6}
-C {lab_pin.sym} 1000 1470 0 0 {name=l_XR27_P lab=c7}
-C {lab_pin.sym} 980 1500 0 0 {name=l_XR27_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1500 0 0 {name=R28 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 1500 1530 0 0 {name=l_XR28_M lab=c7}
-C {lab_pin.sym} 1500 1470 0 0 {name=l_XR28_P lab=c8}
-C {lab_pin.sym} 1480 1500 0 0 {name=l_XR28_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1750 0 0 {name=R29 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 0 1780 0 0 {name=l_XR29_M lab=c8}
-C {lab_pin.sym} 0 1720 0 0 {name=l_XR29_P lab=c9}
-C {lab_pin.sym} -20 1750 0 0 {name=l_XR29_B lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1750 0 0 {name=R30 model=res_high_po_0p35 spiceprefix=X L=90}
-C {lab_pin.sym} 500 1780 0 0 {name=l_XR30_M lab=c9}
-C {lab_pin.sym} 500 1720 0 0 {name=l_XR30_P lab=fc}
-C {lab_pin.sym} 480 1750 0 0 {name=l_XR30_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=M11 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1720 0 0 {name=l_XM11_D lab=vss}
-C {lab_pin.sym} 980 1750 0 0 {name=l_XM11_G lab=fa}
-C {lab_pin.sym} 1020 1780 0 0 {name=l_XM11_S lab=vss}
-C {lab_pin.sym} 1020 1750 0 0 {name=l_XM11_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M12 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1720 0 0 {name=l_XM12_D lab=vss}
-C {lab_pin.sym} 1480 1750 0 0 {name=l_XM12_G lab=fa}
-C {lab_pin.sym} 1520 1780 0 0 {name=l_XM12_S lab=vss}
-C {lab_pin.sym} 1520 1750 0 0 {name=l_XM12_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M13 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 1970 0 0 {name=l_XM13_D lab=vss}
-C {lab_pin.sym} -20 2000 0 0 {name=l_XM13_G lab=fa}
-C {lab_pin.sym} 20 2030 0 0 {name=l_XM13_S lab=vss}
-C {lab_pin.sym} 20 2000 0 0 {name=l_XM13_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 1970 0 0 {name=l_XM14_D lab=vss}
-C {lab_pin.sym} 480 2000 0 0 {name=l_XM14_G lab=fa}
-C {lab_pin.sym} 520 2030 0 0 {name=l_XM14_S lab=vss}
-C {lab_pin.sym} 520 2000 0 0 {name=l_XM14_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 1970 0 0 {name=l_XM15_D lab=vss}
-C {lab_pin.sym} 980 2000 0 0 {name=l_XM15_G lab=fa}
-C {lab_pin.sym} 1020 2030 0 0 {name=l_XM15_S lab=vss}
-C {lab_pin.sym} 1020 2000 0 0 {name=l_XM15_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M16 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 1970 0 0 {name=l_XM16_D lab=vss}
-C {lab_pin.sym} 1480 2000 0 0 {name=l_XM16_G lab=fa}
-C {lab_pin.sym} 1520 2030 0 0 {name=l_XM16_S lab=vss}
-C {lab_pin.sym} 1520 2000 0 0 {name=l_XM16_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=M21 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 2220 0 0 {name=l_XM21_D lab=vss}
-C {lab_pin.sym} -20 2250 0 0 {name=l_XM21_G lab=fb}
-C {lab_pin.sym} 20 2280 0 0 {name=l_XM21_S lab=vss}
-C {lab_pin.sym} 20 2250 0 0 {name=l_XM21_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=M22 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 2220 0 0 {name=l_XM22_D lab=vss}
-C {lab_pin.sym} 480 2250 0 0 {name=l_XM22_G lab=fb}
-C {lab_pin.sym} 520 2280 0 0 {name=l_XM22_S lab=vss}
-C {lab_pin.sym} 520 2250 0 0 {name=l_XM22_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M23 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 2220 0 0 {name=l_XM23_D lab=vss}
-C {lab_pin.sym} 980 2250 0 0 {name=l_XM23_G lab=fb}
-C {lab_pin.sym} 1020 2280 0 0 {name=l_XM23_S lab=vss}
-C {lab_pin.sym} 1020 2250 0 0 {name=l_XM23_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2250 0 0 {name=M24 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 2220 0 0 {name=l_XM24_D lab=vss}
-C {lab_pin.sym} 1480 2250 0 0 {name=l_XM24_G lab=fb}
-C {lab_pin.sym} 1520 2280 0 0 {name=l_XM24_S lab=vss}
-C {lab_pin.sym} 1520 2250 0 0 {name=l_XM24_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=M25 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 2470 0 0 {name=l_XM25_D lab=vss}
-C {lab_pin.sym} -20 2500 0 0 {name=l_XM25_G lab=fb}
-C {lab_pin.sym} 20 2530 0 0 {name=l_XM25_S lab=vss}
-C {lab_pin.sym} 20 2500 0 0 {name=l_XM25_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2500 0 0 {name=M26 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 2470 0 0 {name=l_XM26_D lab=vss}
-C {lab_pin.sym} 480 2500 0 0 {name=l_XM26_G lab=fb}
-C {lab_pin.sym} 520 2530 0 0 {name=l_XM26_S lab=vss}
-C {lab_pin.sym} 520 2500 0 0 {name=l_XM26_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=M31 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 2470 0 0 {name=l_XM31_D lab=vss}
-C {lab_pin.sym} 980 2500 0 0 {name=l_XM31_G lab=fc}
-C {lab_pin.sym} 1020 2530 0 0 {name=l_XM31_S lab=vss}
-C {lab_pin.sym} 1020 2500 0 0 {name=l_XM31_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M32 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 2470 0 0 {name=l_XM32_D lab=vss}
-C {lab_pin.sym} 1480 2500 0 0 {name=l_XM32_G lab=fc}
-C {lab_pin.sym} 1520 2530 0 0 {name=l_XM32_S lab=vss}
-C {lab_pin.sym} 1520 2500 0 0 {name=l_XM32_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2750 0 0 {name=M33 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 20 2720 0 0 {name=l_XM33_D lab=vss}
-C {lab_pin.sym} -20 2750 0 0 {name=l_XM33_G lab=fc}
-C {lab_pin.sym} 20 2780 0 0 {name=l_XM33_S lab=vss}
-C {lab_pin.sym} 20 2750 0 0 {name=l_XM33_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2750 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 520 2720 0 0 {name=l_XM34_D lab=vss}
-C {lab_pin.sym} 480 2750 0 0 {name=l_XM34_G lab=fc}
-C {lab_pin.sym} 520 2780 0 0 {name=l_XM34_S lab=vss}
-C {lab_pin.sym} 520 2750 0 0 {name=l_XM34_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2750 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1020 2720 0 0 {name=l_XM35_D lab=vss}
-C {lab_pin.sym} 980 2750 0 0 {name=l_XM35_G lab=fc}
-C {lab_pin.sym} 1020 2780 0 0 {name=l_XM35_S lab=vss}
-C {lab_pin.sym} 1020 2750 0 0 {name=l_XM35_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2750 0 0 {name=M36 model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
-C {lab_pin.sym} 1520 2720 0 0 {name=l_XM36_D lab=vss}
-C {lab_pin.sym} 1480 2750 0 0 {name=l_XM36_G lab=fc}
-C {lab_pin.sym} 1520 2780 0 0 {name=l_XM36_S lab=vss}
-C {lab_pin.sym} 1520 2750 0 0 {name=l_XM36_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=M41 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 20 2970 0 0 {name=l_XM41_D lab=fa}
-C {lab_pin.sym} -20 3000 0 0 {name=l_XM41_G lab=kick}
-C {lab_pin.sym} 20 3030 0 0 {name=l_XM41_S lab=vmid}
-C {lab_pin.sym} 20 3000 0 0 {name=l_XM41_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 3000 0 0 {name=M42 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 520 2970 0 0 {name=l_XM42_D lab=fb}
-C {lab_pin.sym} 480 3000 0 0 {name=l_XM42_G lab=kick}
-C {lab_pin.sym} 520 3030 0 0 {name=l_XM42_S lab=vmid}
-C {lab_pin.sym} 520 3000 0 0 {name=l_XM42_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3000 0 0 {name=M43 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 1020 2970 0 0 {name=l_XM43_D lab=fc}
-C {lab_pin.sym} 980 3000 0 0 {name=l_XM43_G lab=kick}
-C {lab_pin.sym} 1020 3030 0 0 {name=l_XM43_S lab=vmid}
-C {lab_pin.sym} 1020 3000 0 0 {name=l_XM43_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3000 0 0 {name=M44 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
-C {lab_pin.sym} 1520 2970 0 0 {name=l_XM44_D lab=vq}
-C {lab_pin.sym} 1480 3000 0 0 {name=l_XM44_G lab=kick}
-C {lab_pin.sym} 1520 3030 0 0 {name=l_XM44_S lab=vmid}
-C {lab_pin.sym} 1520 3000 0 0 {name=l_XM44_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3250 0 0 {name=M1 model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1}
-C {lab_pin.sym} 20 3220 0 0 {name=l_XM1_D lab=ibn}
-C {lab_pin.sym} -20 3250 0 0 {name=l_XM1_G lab=ibn}
-C {lab_pin.sym} 20 3280 0 0 {name=l_XM1_S lab=vss}
-C {lab_pin.sym} 20 3250 0 0 {name=l_XM1_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M2 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=2}
-C {lab_pin.sym} 520 3220 0 0 {name=l_XM2_D lab=tail}
-C {lab_pin.sym} 480 3250 0 0 {name=l_XM2_G lab=ibn}
-C {lab_pin.sym} 520 3280 0 0 {name=l_XM2_S lab=vss}
-C {lab_pin.sym} 520 3250 0 0 {name=l_XM2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M8 model=nfet_01v8 spiceprefix=X W=12 L=2 nf=6}
-C {lab_pin.sym} 1020 3220 0 0 {name=l_XM8_D lab=vq}
-C {lab_pin.sym} 980 3250 0 0 {name=l_XM8_G lab=ibn}
-C {lab_pin.sym} 1020 3280 0 0 {name=l_XM8_S lab=vss}
-C {lab_pin.sym} 1020 3250 0 0 {name=l_XM8_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3250 0 0 {name=M3 model=nfet_01v8_lvt spiceprefix=X W=10 L=1 nf=1}
-C {lab_pin.sym} 1520 3220 0 0 {name=l_XM3_D lab=d1}
-C {lab_pin.sym} 1480 3250 0 0 {name=l_XM3_G lab=vq}
-C {lab_pin.sym} 1520 3280 0 0 {name=l_XM3_S lab=tail}
-C {lab_pin.sym} 1520 3250 0 0 {name=l_XM3_B lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3500 0 0 {name=M4 model=nfet_01v8_lvt spiceprefix=X W=10 L=1 nf=1}
-C {lab_pin.sym} 20 3470 0 0 {name=l_XM4_D lab=o1}
-C {lab_pin.sym} -20 3500 0 0 {name=l_XM4_G lab=fc}
-C {lab_pin.sym} 20 3530 0 0 {name=l_XM4_S lab=tail}
-C {lab_pin.sym} 20 3500 0 0 {name=l_XM4_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3500 0 0 {name=M5 model=pfet_01v8 spiceprefix=X W=2 L=1 nf=1}
-C {lab_pin.sym} 520 3530 0 0 {name=l_XM5_D lab=d1}
-C {lab_pin.sym} 480 3500 0 0 {name=l_XM5_G lab=d1}
-C {lab_pin.sym} 520 3470 0 0 {name=l_XM5_S lab=vdda}
-C {lab_pin.sym} 520 3500 0 0 {name=l_XM5_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3500 0 0 {name=M6 model=pfet_01v8 spiceprefix=X W=2 L=1 nf=1}
-C {lab_pin.sym} 1020 3530 0 0 {name=l_XM6_D lab=o1}
-C {lab_pin.sym} 980 3500 0 0 {name=l_XM6_G lab=d1}
-C {lab_pin.sym} 1020 3470 0 0 {name=l_XM6_S lab=vdda}
-C {lab_pin.sym} 1020 3500 0 0 {name=l_XM6_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=M7 model=pfet_01v8 spiceprefix=X W=12 L=1 nf=6}
-C {lab_pin.sym} 1520 3530 0 0 {name=l_XM7_D lab=vq}
-C {lab_pin.sym} 1480 3500 0 0 {name=l_XM7_G lab=o1}
-C {lab_pin.sym} 1520 3470 0 0 {name=l_XM7_S lab=vdda}
-C {lab_pin.sym} 1520 3500 0 0 {name=l_XM7_B lab=vdda}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 3750 0 0 {name=R31 model=res_high_po_0p35 spiceprefix=X L=10}
-C {lab_pin.sym} 0 3780 0 0 {name=l_XR31_M lab=o1}
-C {lab_pin.sym} 0 3720 0 0 {name=l_XR31_P lab=cz}
-C {lab_pin.sym} -20 3750 0 0 {name=l_XR31_B lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3750 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
-C {lab_pin.sym} 500 3720 0 0 {name=l_XC1_c0 lab=cz}
-C {lab_pin.sym} 500 3780 0 0 {name=l_XC1_c1 lab=vq}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3750 0 0 {name=M9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
-C {lab_pin.sym} 1020 3780 0 0 {name=l_XM9_D lab=o1}
-C {lab_pin.sym} 980 3750 0 0 {name=l_XM9_G lab=pd_b}
-C {lab_pin.sym} 1020 3720 0 0 {name=l_XM9_S lab=vdda}
-C {lab_pin.sym} 1020 3750 0 0 {name=l_XM9_B lab=vdda}
-C {capa.sym} 1500 3750 0 0 {name=Cw1 value=50f}
-C {lab_pin.sym} 1500 3720 0 0 {name=l_Cw1_p lab=vq}
-C {lab_pin.sym} 1500 3780 0 0 {name=l_Cw1_m lab=vss}
-C {capa.sym} 0 4000 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 0 3970 0 0 {name=l_Cw2_p lab=o1}
-C {lab_pin.sym} 0 4030 0 0 {name=l_Cw2_m lab=vss}
-C {capa.sym} 500 4000 0 0 {name=Cw3 value=5f}
-C {lab_pin.sym} 500 3970 0 0 {name=l_Cw3_p lab=d1}
-C {lab_pin.sym} 500 4030 0 0 {name=l_Cw3_m lab=vss}
+T {vref: quiet reference VQ, VMID through a three-section RC low-pass and a buffer} -1500 -860 0 0 0.6 0.6 {}
+T {VQ follows the DC of VMID but not the 100 kHz that the electrode current leaves on VMID's source resistance.} -1500 -810 0 0 0.4 0.4 {}
+T {kick holds the filter and VQ at VMID from power-down until the oscillator is started.} -1500 -780 0 0 0.4 0.4 {}
+
+C {ipin.sym} -1480 -620 0 0 {name=p1 lab=vmid}
+C {opin.sym} -1400 -580 0 0 {name=p2 lab=vq}
+C {ipin.sym} -1480 -540 0 0 {name=p3 lab=kick}
+C {ipin.sym} -1480 -500 0 0 {name=p4 lab=pd_b}
+C {ipin.sym} -1480 -460 0 0 {name=p5 lab=ibn}
+C {iopin.sym} -1480 -420 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -1480 -380 0 0 {name=p7 lab=vss}
+
+T {filter} -1150 -700 0 0 0.5 0.5 {}
+
+N -1150 -450 -800 -450 {lab=vmid}
+N -800 -450 -400 -450 {lab=vmid}
+N -400 -450 0 -450 {lab=vmid}
+N 0 -450 150 -450 {lab=vmid}
+C {lab_pin.sym} -1150 -450 0 0 {name=l1 lab=vmid}
+T {LVT bypass switches, on while kick is high,
+so the filter starts at VMID} -1130 -530 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} -1000 -300 1 0 {name=R1[17:0] model=res_high_po_0p35 spiceprefix=X L=90 mult=1}
+C {lab_pin.sym} -1030 -300 0 0 {name=l2 lab=ra[17:1],vmid}
+C {lab_pin.sym} -970 -300 0 1 {name=l3 lab=fa,ra[17:1]}
+N -1000 -320 -1000 -350 {lab=vss}
+C {lab_pin.sym} -1000 -350 0 1 {name=l4 lab=vss}
+T {eighteen 90 um units a section,
+1.63 Mohm at tt} -1110 -260 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -820 -380 0 0 {name=MS1 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} -840 -380 0 0 {name=l5 lab=kick}
+C {lab_pin.sym} -800 -380 0 1 {name=l6 lab=vss}
+N -800 -450 -800 -410 {lab=vmid}
+N -800 -350 -800 -180 {lab=fa}
+C {lab_wire.sym} -800 -260 0 1 {name=l7 lab=fa}
+C {sky130_fd_pr/nfet_01v8.sym} -780 -180 0 0 {name=MC1[3:0] model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+N -760 -210 -760 -180 {lab=vss}
+N -760 -180 -760 -150 {lab=vss}
+N -760 -150 -760 -80 {lab=vss}
+T {four 3 pF MOS capacitors a section;
+46 dB at 50 kHz at the fast corner} -730 -230 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} -600 -300 1 0 {name=R2[17:0] model=res_high_po_0p35 spiceprefix=X L=90 mult=1}
+C {lab_pin.sym} -630 -300 0 0 {name=l8 lab=rb[17:1],fa}
+C {lab_pin.sym} -570 -300 0 1 {name=l9 lab=fb,rb[17:1]}
+N -600 -320 -600 -350 {lab=vss}
+C {lab_pin.sym} -600 -350 0 1 {name=l10 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -380 0 0 {name=MS2 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} -440 -380 0 0 {name=l11 lab=kick}
+C {lab_pin.sym} -400 -380 0 1 {name=l12 lab=vss}
+N -400 -450 -400 -410 {lab=vmid}
+N -400 -350 -400 -180 {lab=fb}
+C {lab_wire.sym} -400 -260 0 1 {name=l13 lab=fb}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -180 0 0 {name=MC2[3:0] model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+N -360 -210 -360 -180 {lab=vss}
+N -360 -180 -360 -150 {lab=vss}
+N -360 -150 -360 -80 {lab=vss}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 1 0 {name=R3[17:0] model=res_high_po_0p35 spiceprefix=X L=90 mult=1}
+C {lab_pin.sym} -230 -300 0 0 {name=l14 lab=rc[17:1],fb}
+C {lab_pin.sym} -170 -300 0 1 {name=l15 lab=fc,rc[17:1]}
+N -200 -320 -200 -350 {lab=vss}
+C {lab_pin.sym} -200 -350 0 1 {name=l16 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -380 0 0 {name=MS3 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} -40 -380 0 0 {name=l17 lab=kick}
+C {lab_pin.sym} 0 -380 0 1 {name=l18 lab=vss}
+N 0 -450 0 -410 {lab=vmid}
+N 0 -350 0 -180 {lab=fc}
+C {lab_wire.sym} 0 -260 0 1 {name=l19 lab=fc}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -180 0 0 {name=MC3[3:0] model=nfet_01v8 spiceprefix=X W=20 L=20 nf=1}
+N 40 -210 40 -180 {lab=vss}
+N 40 -180 40 -150 {lab=vss}
+N 40 -150 40 -80 {lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 130 -380 0 0 {name=MS4 model=nfet_01v8_lvt spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} 110 -380 0 0 {name=l20 lab=kick}
+C {lab_pin.sym} 150 -380 0 1 {name=l21 lab=vss}
+N 150 -450 150 -410 {lab=vmid}
+N 150 -350 150 -300 {lab=vq}
+C {lab_pin.sym} 150 -300 0 1 {name=l22 lab=vq}
+
+N -1150 -80 -760 -80 {lab=vss}
+N -760 -80 -360 -80 {lab=vss}
+N -360 -80 40 -80 {lab=vss}
+N 40 -80 580 -80 {lab=vss}
+N 580 -80 740 -80 {lab=vss}
+N 740 -80 1240 -80 {lab=vss}
+C {lab_pin.sym} -1150 -80 0 0 {name=l23 lab=vss}
+
+T {buffer, two stages with Miller compensation} 560 -700 0 0 0.5 0.5 {}
+
+N 640 -540 680 -540 {lab=vdda}
+N 680 -540 800 -540 {lab=vdda}
+N 800 -540 960 -540 {lab=vdda}
+N 960 -540 1240 -540 {lab=vdda}
+C {lab_pin.sym} 640 -540 0 0 {name=l24 lab=vdda}
+
+C {sky130_fd_pr/pfet_01v8.sym} 700 -460 0 1 {name=M5[1:0] model=pfet_01v8 spiceprefix=X W=4 L=2 nf=1}
+C {lab_pin.sym} 680 -460 0 0 {name=l25 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -460 0 0 {name=M6[1:0] model=pfet_01v8 spiceprefix=X W=4 L=2 nf=1}
+C {lab_pin.sym} 800 -460 0 1 {name=l26 lab=vdda}
+N 680 -490 680 -540 {lab=vdda}
+N 800 -490 800 -540 {lab=vdda}
+N 720 -460 740 -460 {lab=d1}
+N 740 -460 760 -460 {lab=d1}
+N 740 -460 740 -400 {lab=d1}
+N 740 -400 680 -400 {lab=d1}
+N 680 -430 680 -400 {lab=d1}
+N 680 -400 680 -330 {lab=d1}
+C {lab_wire.sym} 680 -370 0 0 {name=l27 lab=d1}
+T {mirror load, two units a side
+for matching} 440 -500 0 0 0.25 0.25 {}
+
+C {capa.sym} 620 -370 0 0 {name=Cw3 value=5f}
+N 620 -400 680 -400 {lab=d1}
+C {lab_pin.sym} 620 -340 0 0 {name=l28 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 660 -300 0 0 {name=M3 model=nfet_01v8 spiceprefix=X W=8 L=4 nf=1}
+C {lab_pin.sym} 640 -300 0 0 {name=l29 lab=vq}
+C {lab_pin.sym} 680 -300 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -300 0 1 {name=M4 model=nfet_01v8 spiceprefix=X W=8 L=4 nf=1}
+C {lab_pin.sym} 840 -300 0 1 {name=l31 lab=fc}
+C {lab_pin.sym} 800 -300 0 0 {name=l32 lab=vss}
+N 800 -430 800 -400 {lab=o1}
+N 800 -400 800 -330 {lab=o1}
+T {standard NMOS pair, which matches
+better than LVT; L=4 for gain} 860 -240 0 0 0.25 0.25 {}
+
+N 680 -270 680 -240 {lab=tail}
+N 680 -240 740 -240 {lab=tail}
+N 740 -240 800 -240 {lab=tail}
+N 800 -240 800 -270 {lab=tail}
+N 740 -240 740 -180 {lab=tail}
+C {lab_wire.sym} 740 -210 0 1 {name=l33 lab=tail}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 1 {name=M1 model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 580 -150 0 0 {name=l34 lab=vss}
+N 580 -180 580 -210 {lab=ibn}
+N 580 -210 580 -240 {lab=ibn}
+N 580 -210 640 -210 {lab=ibn}
+N 640 -210 640 -150 {lab=ibn}
+N 620 -150 640 -150 {lab=ibn}
+N 640 -150 700 -150 {lab=ibn}
+C {lab_pin.sym} 580 -240 0 0 {name=l35 lab=ibn}
+N 580 -120 580 -80 {lab=vss}
+T {1 uA from the bias} 440 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -150 0 0 {name=M2[1:0] model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 740 -150 0 1 {name=l36 lab=vss}
+N 740 -120 740 -80 {lab=vss}
+T {2 uA tail} 760 -120 0 0 0.25 0.25 {}
+
+N 800 -400 880 -400 {lab=o1}
+N 880 -400 960 -400 {lab=o1}
+N 960 -400 1000 -400 {lab=o1}
+N 1000 -400 1180 -400 {lab=o1}
+N 1180 -400 1180 -460 {lab=o1}
+N 1180 -460 1200 -460 {lab=o1}
+C {lab_wire.sym} 1100 -400 0 1 {name=l37 lab=o1}
+C {capa.sym} 880 -370 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 880 -340 0 1 {name=l38 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 940 -460 0 0 {name=M9 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1}
+C {lab_pin.sym} 920 -460 0 0 {name=l39 lab=pd_b}
+C {lab_pin.sym} 960 -460 0 1 {name=l40 lab=vdda}
+N 960 -490 960 -540 {lab=vdda}
+N 960 -430 960 -400 {lab=o1}
+T {o1 to VDDA in power-down,
+so that M7 is off} 860 -620 0 0 0.25 0.25 {}
+
+N 1000 -400 1000 -340 {lab=o1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1030 -340 1 0 {name=R4 model=res_high_po_0p35 spiceprefix=X L=70 mult=1}
+N 1030 -360 1030 -380 {lab=vss}
+C {lab_pin.sym} 1030 -380 0 1 {name=l41 lab=vss}
+N 1060 -340 1090 -340 {lab=cz}
+C {lab_wire.sym} 1075 -340 0 1 {name=l42 lab=cz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -340 3 0 {name=C1 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+N 1150 -340 1240 -340 {lab=vq}
+T {0.33 pF and 70 kohm: the zero sits
+near the output pole, 65 deg or more} 960 -300 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -460 0 0 {name=M7[15:0] model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1}
+C {lab_pin.sym} 1240 -460 0 1 {name=l43 lab=vdda}
+N 1240 -490 1240 -540 {lab=vdda}
+T {sixteen units near weak inversion;
+8 uA keeps |Zout| near 120 ohm} 1270 -520 0 0 0.25 0.25 {}
+
+N 1240 -430 1240 -340 {lab=vq}
+N 1240 -340 1240 -300 {lab=vq}
+N 1240 -300 1240 -180 {lab=vq}
+N 1240 -300 1320 -300 {lab=vq}
+N 1320 -300 1400 -300 {lab=vq}
+C {lab_pin.sym} 1400 -300 0 1 {name=l44 lab=vq}
+C {capa.sym} 1320 -270 0 0 {name=Cw1 value=50f}
+C {lab_pin.sym} 1320 -240 0 1 {name=l45 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -150 0 0 {name=M8[7:0] model=nfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {lab_pin.sym} 1200 -150 0 0 {name=l46 lab=ibn}
+C {lab_pin.sym} 1240 -150 0 1 {name=l47 lab=vss}
+N 1240 -120 1240 -80 {lab=vss}
+T {eight units of the 1 uA diode} 1270 -120 0 0 0.25 0.25 {}
