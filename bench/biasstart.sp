@@ -23,7 +23,7 @@ Vt3  t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 Vt4  t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 Vt5  t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
-xbias iref a0 c om agc buf1 buf2 pd pd_b vdda 0 bias
+xbias iref a0 c om agc buf1 buf2 vr pd pd_b vdda 0 bias
 xdac  b t0 t1 t2 t3 t4 t5 pd pd_b vdda 0 trimdac
 
 * next stages' input diodes
@@ -36,6 +36,7 @@ XMo  om om 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 XMg  agc agc 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4
 XMb1 buf1 buf1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 XMb2 buf2 buf2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XMvr vr vr 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 
 * Trapezoidal integration rings on the probed diode currents; gear does not
 .option method=gear

@@ -16,7 +16,7 @@ NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
 # leaf instances in the whole macro
 INSTANCES = {"gm_a": 1, "gm_b": 1, "gm_c": 1, "bias": 1, "trimdac": 1,
              "core": 1, "outmirror": 1, "agc": 1, "buffer": 2,
-             "levelshift": 8}
+             "levelshift": 8, "vref": 1}
 
 RES_WIDTH = 0.35     # um, res_high_po_0p35
 RES_HEADS = 1.5      # um2, both contact heads of one resistor
