@@ -189,11 +189,12 @@ C {lab_pin.sym} 980 1750 0 0 {name=l_XM22_G lab=vref}
 C {lab_pin.sym} 1020 1780 0 0 {name=l_XM22_S lab=vss}
 C {lab_pin.sym} 1020 1750 0 0 {name=l_XM22_B lab=vss}
 T {one unit of the IREF diode, 0.2 uA} 1060 1730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=40 L=4 nf=10}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=M23 model=pfet_01v8 spiceprefix=X W=42 L=4 nf=10}
 C {lab_pin.sym} 1520 1780 0 0 {name=l_XM23_D lab=pr}
 C {lab_pin.sym} 1480 1750 0 0 {name=l_XM23_G lab=pr}
 C {lab_pin.sym} 1520 1720 0 0 {name=l_XM23_S lab=vdda}
 C {lab_pin.sym} 1520 1750 0 0 {name=l_XM23_B lab=vdda}
+T {fingers 5% wider than the copies, so the output settles at 9.5 uA and its offset stays within the 12 uA rating} 1560 1730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=4.6 L=4 nf=1}
 C {lab_pin.sym} 20 2030 0 0 {name=l_XM24_D lab=c}
 C {lab_pin.sym} -20 2000 0 0 {name=l_XM24_G lab=pr}
@@ -252,18 +253,18 @@ C {lab_pin.sym} 1020 2470 0 0 {name=l_XM54_D lab=vss}
 C {lab_pin.sym} 980 2500 0 0 {name=l_XM54_G lab=c}
 C {lab_pin.sym} 1020 2530 0 0 {name=l_XM54_S lab=vss}
 C {lab_pin.sym} 1020 2500 0 0 {name=l_XM54_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M57 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2500 0 0 {name=M57 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 1520 2470 0 0 {name=l_XM57_D lab=pa}
 C {lab_pin.sym} 1480 2500 0 0 {name=l_XM57_G lab=c}
 C {lab_pin.sym} 1520 2530 0 0 {name=l_XM57_S lab=vss}
 C {lab_pin.sym} 1520 2500 0 0 {name=l_XM57_B lab=vss}
-T {V-to-I, long for about 3 uS} 1560 2480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2750 0 0 {name=M58 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+T {V-to-I, long for about 3 uS, large so that it matches its preset replicas} 1560 2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2750 0 0 {name=M58 model=pfet_01v8 spiceprefix=X W=4 L=4 nf=1}
 C {lab_pin.sym} 20 2780 0 0 {name=l_XM58_D lab=pa}
 C {lab_pin.sym} -20 2750 0 0 {name=l_XM58_G lab=pa}
 C {lab_pin.sym} 20 2720 0 0 {name=l_XM58_S lab=lima}
 C {lab_pin.sym} 20 2750 0 0 {name=l_XM58_B lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2750 0 0 {name=M59 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2750 0 0 {name=M59 model=pfet_01v8 spiceprefix=X W=4 L=4 nf=1}
 C {lab_pin.sym} 520 2780 0 0 {name=l_XM59_D lab=ibn_a1}
 C {lab_pin.sym} 480 2750 0 0 {name=l_XM59_G lab=pa}
 C {lab_pin.sym} 520 2720 0 0 {name=l_XM59_S lab=limb}
@@ -309,43 +310,43 @@ C {lab_pin.sym} 20 3220 0 0 {name=l_XM113_D lab=ibn_a1}
 C {lab_pin.sym} -20 3250 0 0 {name=l_XM113_G lab=dn2}
 C {lab_pin.sym} 20 3280 0 0 {name=l_XM113_S lab=vss}
 C {lab_pin.sym} 20 3250 0 0 {name=l_XM113_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3250 0 0 {name=M35 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 520 3220 0 0 {name=l_XM35_D lab=vpre}
 C {lab_pin.sym} 480 3250 0 0 {name=l_XM35_G lab=vpre}
 C {lab_pin.sym} 520 3280 0 0 {name=l_XM35_S lab=vss}
 C {lab_pin.sym} 520 3250 0 0 {name=l_XM35_B lab=vss}
 T {eight replicas of the V-to-I device} 560 3230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M64 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=M64 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 1020 3220 0 0 {name=l_XM64_D lab=vpre}
 C {lab_pin.sym} 980 3250 0 0 {name=l_XM64_G lab=vpre}
 C {lab_pin.sym} 1020 3280 0 0 {name=l_XM64_S lab=vss}
 C {lab_pin.sym} 1020 3250 0 0 {name=l_XM64_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M65 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3250 0 0 {name=M65 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 1520 3220 0 0 {name=l_XM65_D lab=vpre}
 C {lab_pin.sym} 1480 3250 0 0 {name=l_XM65_G lab=vpre}
 C {lab_pin.sym} 1520 3280 0 0 {name=l_XM65_S lab=vss}
 C {lab_pin.sym} 1520 3250 0 0 {name=l_XM65_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M66 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=M66 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 20 3470 0 0 {name=l_XM66_D lab=vpre}
 C {lab_pin.sym} -20 3500 0 0 {name=l_XM66_G lab=vpre}
 C {lab_pin.sym} 20 3530 0 0 {name=l_XM66_S lab=vss}
 C {lab_pin.sym} 20 3500 0 0 {name=l_XM66_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M77 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3500 0 0 {name=M77 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 520 3470 0 0 {name=l_XM77_D lab=vpre}
 C {lab_pin.sym} 480 3500 0 0 {name=l_XM77_G lab=vpre}
 C {lab_pin.sym} 520 3530 0 0 {name=l_XM77_S lab=vss}
 C {lab_pin.sym} 520 3500 0 0 {name=l_XM77_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M78 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3500 0 0 {name=M78 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 1020 3470 0 0 {name=l_XM78_D lab=vpre}
 C {lab_pin.sym} 980 3500 0 0 {name=l_XM78_G lab=vpre}
 C {lab_pin.sym} 1020 3530 0 0 {name=l_XM78_S lab=vss}
 C {lab_pin.sym} 1020 3500 0 0 {name=l_XM78_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3500 0 0 {name=M79 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3500 0 0 {name=M79 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 1520 3470 0 0 {name=l_XM79_D lab=vpre}
 C {lab_pin.sym} 1480 3500 0 0 {name=l_XM79_G lab=vpre}
 C {lab_pin.sym} 1520 3530 0 0 {name=l_XM79_S lab=vss}
 C {lab_pin.sym} 1520 3500 0 0 {name=l_XM79_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M80 model=nfet_01v8 spiceprefix=X W=0.42 L=10 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3750 0 0 {name=M80 model=nfet_01v8 spiceprefix=X W=0.84 L=20 nf=1}
 C {lab_pin.sym} 20 3720 0 0 {name=l_XM80_D lab=vpre}
 C {lab_pin.sym} -20 3750 0 0 {name=l_XM80_G lab=vpre}
 C {lab_pin.sym} 20 3780 0 0 {name=l_XM80_S lab=vss}

@@ -55,7 +55,7 @@ XM110 dn2 kick_b q8 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 
 * reference, 0.2 IREF in ten PMOS units of 20 nA
 XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; one unit of the IREF diode, 0.2 uA
-XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10
+XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=42 L=4 nf=10         ; fingers 5% wider than the copies, so the output settles at 9.5 uA and its offset stays within the 12 uA rating
 
 * integral path, error scaled 1:10
 XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1           ; 23 nA: the class-B rectifier reads about 13% low, so 10 uA peak needs a 15% larger reference
@@ -69,9 +69,9 @@ XM31 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM52 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM53 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM54 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1           ; V-to-I, long for about 3 uS
-XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
-XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1       ; integral share of the A1 tail
+XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1           ; V-to-I, long for about 3 uS, large so that it matches its preset replicas
+XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
+XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1       ; integral share of the A1 tail
 XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5         ; both legs clamped at 1.25 uA, so gmA reaches 1.1/R at ss, -20 C
 XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal drops keep the copy 1:1
 
@@ -83,14 +83,14 @@ XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM113 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 
 * preset while kick is asserted
-XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1    ; eight replicas of the V-to-I device
-XM64 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM65 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM66 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM77 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM78 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM79 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
-XM80 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1
+XM35 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1    ; eight replicas of the V-to-I device
+XM64 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM65 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM66 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM77 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM78 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM79 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
+XM80 vpre vpre vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1
 XM36 c kick vpre vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1    ; LVT and wide, so that the integrator's current leaves no drop at ss, -20 C
 XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
 
