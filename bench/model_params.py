@@ -3,6 +3,7 @@
 # model_params.py : model parameters from block benches at the corner
 # =============================================================================
 
+import cmath
 import math
 import os
 import re
@@ -27,7 +28,6 @@ A1_TAILS   = tuple(A1_STEP * index for index in range(9))
 A1_NOMINAL = 3                         # index into A1_TAILS
 STEPS      = (30e-3, 60e-3)            # DC input steps, both signs
 SENSE_PEAK = 10e-6 / 32                # sense leg at 10 uA peak out
-VC_HOLD    = 0.8                       # integrator node while its currents are read
 VC_TOP     = 1.6                       # V-to-I sweep, below the lowest supply
 VC_STEP    = 0.05
 KWIN       = 10.0                      # window reference over the integrator's, by design
@@ -37,6 +37,8 @@ RAMP_MAX_STEP  = 2e-6
 WINDOW_TOP     = 350e-9               # A, sense current at the ramp's end
 WINDOW_RATE    = 0.07e-9 / 1e-6       # A/s, slow against kl and kh's 20 us
 RIPPLE_WINDOW = (40e-6, 120e-6)        # eight periods of the tone, after the ripple pole settles
+SERVO_START   = 5e-6                   # s, kick released on the servo's instance
+DRY        = 0.1                       # least A1 tail, over its level with no sink, that reads true
 BITS       = CODE_MAX.bit_length()
 
 
@@ -270,16 +272,29 @@ LOOP_SUPPLIES = ["vdda  vdda   0  {vdd}",
 
 
 def loop_deck():
-    """Amplitude loop with its integrator node held.
+    """Amplitude loop with its integrator node held at the preset.
 
-    Instance s gives the reference, the integrator's capacitance, and in a
-    transient of a 100 kHz sense current of 10 uA / 32 peak the rectifier's
-    mean and its ripple at 200 kHz in the A1 tail. Instance p is kicked and
-    gives the preset."""
+    Instance p is kicked and gives the preset, the integrator's level at
+    which the kick starts the loop. Instance s, held there, gives the
+    reference, the integrator's capacitance, and in a transient of a
+    100 kHz sense current of 10 uA / 32 peak the rectifier's mean and its
+    ripple at 200 kHz in the A1 tail. Instance d takes the same sense
+    current once its kick is released and gives the DC servo's current
+    into x at the tone."""
+    sine = f"sin(0 {SENSE_PEAK:g} 100k)"
     lines = list(LOOP_SUPPLIES)
-    lines += loop_instance("s", "k0", "kb0", f"iss 0 iss dc 0 sin(0 {SENSE_PEAK:g} 100k)")
-    lines += [f"vchs xgs.c 0 dc {VC_HOLD:g} ac 1"]
+    lines += loop_instance("s", "k0", "kb0", f"iss 0 iss dc 0 {sine}")
+    lines += ["ehs  hs 0 xgp.c 0 1",
+              "vchs xgs.c hs dc 0 ac 1"]
     lines += loop_instance("p", "k1", "kb1", "isp 0 isp dc 0")
+
+    # The servo's node runs to a rail unless the kick first sets it at VQ.
+    held, free = SERVO_START, SERVO_START + 10e-9
+    lines += loop_instance("d", "kd", "kbd", f"isd 0 isd dc 0 {sine}")
+    lines += ["ehd  hd 0 xgp.c 0 1",
+              "vchd xgd.c hd 0",
+              f"vkd  kd  0 pwl(0 {{vdd}} {held:g} {{vdd}} {free:g} 0)",
+              f"vkbd kbd 0 pwl(0 0 {held:g} 0 {free:g} {{vdd}})"]
 
     start, stop = RIPPLE_WINDOW
     lines += ["", ".control", "set num_threads=1",
@@ -292,23 +307,31 @@ def loop_deck():
               "tran 50n 120u 0 50n",
               f"meas tran sine_c avg i(vchs) from={start:g} to={stop:g}",
               f"meas tran sine_a avg i(vmas) from={start:g} to={stop:g}",
+              f"meas tran sine_low min i(vmas) from={start:g} to={stop:g}",
               "let ripple_c = i(vmas) * cos(2 * pi * 200e3 * time)",
               "let ripple_s = i(vmas) * sin(2 * pi * 200e3 * time)",
               f"meas tran ripple_ci integ ripple_c from={start:g} to={stop:g}",
               f"meas tran ripple_si integ ripple_s from={start:g} to={stop:g}",
               'echo "sine_c = $&sine_c"', 'echo "sine_a = $&sine_a"',
+              'echo "sine_low = $&sine_low"',
               'echo "ripple_ci = $&ripple_ci"', 'echo "ripple_si = $&ripple_si"',
+              "let servo_c = i(vxd) * cos(2 * pi * 100e3 * time)",
+              "let servo_s = i(vxd) * sin(2 * pi * 100e3 * time)",
+              f"meas tran servo_ci integ servo_c from={start:g} to={stop:g}",
+              f"meas tran servo_si integ servo_s from={start:g} to={stop:g}",
+              'echo "servo_ci = $&servo_ci"', 'echo "servo_si = $&servo_si"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(vdd):
+def ramp_deck(vdd, hold):
     """The V-to-I and the window on slow ramps.
 
     Instance v has its integrator node ramped from 0 V, so its A1 tail is
     the V-to-I plus the boost. Instances w0 and w1 hold amp_ok low and high
-    and take a DC sense current ramped from 0 (1 uA per volt of vsw), so
-    kl falls at the window's low edge and kh at its high edge."""
+    and their integrator node at hold, and take a DC sense current ramped
+    from 0 (1 uA per volt of vsw), so kl falls at the window's low edge and
+    kh at its high edge."""
     start, rate = RAMP_START, VC_STEP / RAMP_STEP_TIME
     vi_end = start + VC_TOP / rate
     sense_end = start + WINDOW_TOP / WINDOW_RATE
@@ -319,7 +342,7 @@ def ramp_deck(vdd):
     for name, level in (("w0", "0"), ("w1", "{vdd}")):
         lines += loop_instance(name, "k0", "kb0", f"gs{name} 0 is{name} sw 0 1e-6")
         lines += [f"vok{name} ok{name} 0 {level}",
-                  f"vch{name} xg{name}.c 0 {VC_HOLD:g}"]
+                  f"vch{name} xg{name}.c 0 {hold:g}"]
 
     steps = round(VC_TOP / VC_STEP)
     lines += ["", ".control", "set num_threads=1",
@@ -368,6 +391,8 @@ def window(tails, ref, centre):
     for key in ("low0", "high0", "low1", "high1"):
         if tails.get(key) is None or tails.get("zero" + key[-1]) is None:
             raise ValueError(f"no window edge {key}")
+        if tails[key] < DRY * tails["zero" + key[-1]]:
+            raise ValueError(f"the A1 tail runs dry at window edge {key}")
         edges[key] = (tails["zero" + key[-1]] - tails[key]) / (KWIN * ref)
     low0, high0, low1, high1 = (edges[key] for key in ("low0", "high0", "low1", "high1"))
     if not 0 < low1 <= low0 < centre < high0 <= high1:
@@ -392,6 +417,26 @@ def ripple_poles(gain, lag, frequency):
         raise ValueError(f"ripple gain {gain:g} needs a pole above {frequency:g} Hz"
                          " with a lead")
     return frequency / math.tan(first), frequency / math.tan(second)
+
+
+def servo(transfer, poles, frequency):
+    """Gain ksrv (1/s) and own pole (Hz) of the DC servo from its transfer
+    at frequency, the current into x over the sense current, complex.
+
+    The model integrates the sense current through the two ripple poles,
+    since the servo reads the same two rectifier diodes, then through a
+    pole of its own: ksrv / (j w (1 + j f / pole)). What the ripple poles
+    and the integrator leave of the transfer's lag goes to that pole, and
+    a lead is refused."""
+    rest = transfer * 2j * math.pi * frequency
+    for pole in poles:
+        rest *= 1 + 1j * frequency / pole
+    sign = math.copysign(1, rest.real)
+    lag = -cmath.phase(sign * rest)
+    if not 0 < lag < math.pi / 2:
+        raise ValueError(f"servo transfer {transfer:.4g} leaves a phase of "
+                         f"{math.degrees(-lag):.1f} deg to its own pole")
+    return sign * abs(rest) / math.cos(lag), frequency / math.tan(lag)
 
 
 def ladder(transfer, admittance, frequency):
@@ -460,11 +505,16 @@ def block_parameters(header_text, workdir, codes):
     loop = ngspice("loop", "amplitude loop alone",
                    header_and_cells(header_text) + loop_deck(), workdir)
     loop_found = figures(loop, "loop")
-    ref, a1_mid, vpre, cint_y, sine_c, sine_a, ripple_ci, ripple_si = need(
-        loop_found, ["ref", "a1_mid", "vpre", "cint_y", "sine_c", "sine_a",
-                     "ripple_ci", "ripple_si"], "loop")
+    (ref, a1_mid, vpre, cint_y, sine_c, sine_a, sine_low, ripple_ci, ripple_si,
+     servo_ci, servo_si) = need(
+        loop_found, ["ref", "a1_mid", "vpre", "cint_y", "sine_c", "sine_a", "sine_low",
+                     "ripple_ci", "ripple_si", "servo_ci", "servo_si"], "loop")
+    if sine_low < DRY * sine_a:
+        sys.exit(f"loop: the A1 tail runs dry under the proportional sink "
+                 f"({sine_low * 1e9:.1f} nA at least, {sine_a * 1e9:.1f} nA mean), "
+                 "see loop.log")
     ramp = ngspice("ramp", "V-to-I and window of the amplitude loop on slow ramps",
-                   header_and_cells(header_text) + ramp_deck(supply(header_text)),
+                   header_and_cells(header_text) + ramp_deck(supply(header_text), vpre),
                    workdir)
     ramp_found = figures(ramp, "ramp")
     sweep = need(ramp_found, [f"vi{index}" for index in range(round(VC_TOP / VC_STEP) + 1)],
@@ -475,8 +525,9 @@ def block_parameters(header_text, workdir, codes):
     params = {}
 
     # Passives with every stage's loading at z and x. The model draws the
-    # kick capacitor itself, so C1 leaves it out. The DC servo at x is left
-    # out: open-loop it runs to a rail, and its 4 nS is 2% of gx.
+    # kick capacitor itself, so C1 leaves it out. The DC servo's output
+    # conductance at x, 4 nS, is 2% of gx and left out; its transfer from
+    # the sense current is read in the loop deck.
     params["ckick"] = abs(values["ckick"]) / OMEGA
     params["c1"] = (abs(values["c1"]) + abs(values["aoz_c"]) + abs(values["bi_c"])
                     + abs(values["f_c"])) / OMEGA - params["ckick"]
@@ -586,6 +637,21 @@ def block_parameters(header_text, workdir, codes):
         per_code[code] = {"gmb": abs(x), "vlb": large_signal_range(abs(x), low, high),
                           "kw": abs(w) / abs(x)}
     params["codes"] = per_code
+
+    # The DC servo's current into x at the tone, over the sense current.
+    # The sense current follows B's current into x with the sign of
+    # -c_sense b_w / (c_w b_x), stage C closing w, and the model's sense
+    # current follows it with a plus, so that sign goes into the servo.
+    signs = {math.copysign(1, -values["c_sense"] * w / (values["c_w"] * x))
+             for x, w in zip(b_x, b_w)}
+    if len(signs) != 1:
+        sys.exit(f"{name}: the sense current changes sign with the code, see {name}.log")
+    transfer = signs.pop() * complex(servo_si, servo_ci) * 2 / span / SENSE_PEAK
+    try:
+        params["ksrv"], params["fsrv"] = servo(transfer, (params["fpole1"],
+                                                          params["fpole2"]), 100e3)
+    except ValueError as error:
+        sys.exit(f"loop: no DC servo: {error}, see loop.log")
     return params
 
 

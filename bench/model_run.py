@@ -3,6 +3,7 @@
 # model_run.py : model against the transistors at the corner
 # =============================================================================
 
+import math
 import os
 import re
 import sys
@@ -193,6 +194,8 @@ def main():
     print(f"vq_out_mh = {params['lbuf_vq'] * 1e3:.4f}")
     print(f"ripple_pole1_khz = {params['fpole1'] / 1e3:.3f}")
     print(f"ripple_pole2_khz = {params['fpole2'] / 1e3:.3f}")
+    print(f"servo_unity_khz = {params['ksrv'] / (2 * math.pi) / 1e3:.4f}")
+    print(f"servo_pole_khz = {params['fsrv'] / 1e3:.1f}")
     print(f"model_freq_khz = {model / 1e3:.4f}")
     print(f"transistor_freq_khz = {transistors / 1e3:.4f}")
     print(f"freq_err_pct = {abs(model - transistors) / transistors * 100:.4f}")

@@ -26,9 +26,15 @@ trim DAC, so f follows 1/(R C) and the trim code. The electrode current is
 stage B's own output current, copied by a cascoded push-pull mirror with a
 gain of 32.
 
-Stage A takes VMID through a low-pass filter in the core, because the
-electrode current returns through VMID's source resistance and the voltage
-that it leaves there would otherwise turn the quadrature by 2.5 degrees.
+The oscillator returns to a quiet node, VQ, and not to VMID. The electrode
+current returns through VMID's source resistance, and the voltage that it
+leaves there moved the frequency by 4% between a stiff VMID and one of
+100 ohm. A leaf of its own, vref, copies VMID onto VQ through three RC
+sections (about 66 dB at 100 kHz at tt) and a buffer. C1 and C2 return to
+VSS, and VQ takes R, the kick switches, the reference inputs of stages A,
+B and C, the amplitude loop's references and the voltage buffers'
+reference. Only the mirror's load current and the electrode's return use
+the VMID pin, which may come from a source of 0 to 1 kohm.
 
 A Verilog-A model of the analog part (section 10) takes its parameters
 from block benches at each corner. It gives the trim its frequency-against-
@@ -65,7 +71,7 @@ The macro has the following pins.
      - common ground
    * - VMID
      - input
-     - mid-supply return, VDDA/2, source resistance 100 ohm (section 7)
+     - mid-supply return, VDDA/2, from a source of 0 to 1 kohm (section 6)
    * - IREF
      - input
      - 1 uA bias reference sourced into the pin, shunted to VSS in power-down
@@ -86,7 +92,7 @@ The macro has the following pins.
      - sine current into the electrode load
    * - VOUT_I
      - output
-     - buffered v(z+), about 25 mV peak around VMID, load 1 pF
+     - buffered v(z+), about 25 mV peak around VQ (VMID's DC), load 1 pF
    * - VOUT_Q
      - output
      - buffered v(x), lags VOUT_I by 90 degrees, load 1 pF
@@ -116,7 +122,7 @@ conditions of every testbench.
    * - temperature
      - -20 to 85 C
    * - VMID
-     - VDDA/2 from a source of at most 100 ohm
+     - VDDA/2 from a source of 0 to 1 kohm (bench: 100 ohm)
    * - IREF
      - 1 uA sourced into the pin (bench: 10 Mohm in parallel with 1 pF)
    * - CLK
@@ -517,22 +523,34 @@ slow corner (1.10% against 1%), which gates nothing.
 The amplitude loop holds the electrode current by moving the tail current
 of slice A1, and with it gmA, around the value that cancels R. A gain-1 copy
 of the output current (the sense leg) is rectified in full wave by a class-B
-stage held at VMID, filtered by MOS capacitors on the rectifier's diodes and
+stage held at VQ, filtered by MOS capacitors on the rectifier's diodes and
 compared with 0.2 IREF. The loop is of I-P form.
 
-* The integrator compares one tenth of the rectified current with 23 nA on
-  eight MOS capacitors, and a long NMOS turns its voltage into the integral
-  share of the A1 tail, clamped at 1.25 uA.
-* The proportional path subtracts the rectified current from a startup boost
-  of about 0.17 uA that comes from the bias, not from IREF. A step of IREF
-  therefore reaches only the integrator, and the reference step response
-  does not overshoot through the PI zero.
-* While kick is asserted the integrator is preset through a replica of its
-  V-to-I device, fed with 3.6 uA from IREF, so the preset does not fall with
-  the bias current at the slow corner.
-* The kick releases both integrating nodes from VMID and puts a charge step
-  of about 0.3 pF times VDDA on z+ through 50 kohm, so the oscillation starts
-  near its final swing.
+* The integrator compares four tenths of the rectified current with 92 nA
+  on sixteen MOS capacitors, and a long NMOS turns its voltage into the
+  integral share of the A1 tail, clamped at 1.25 uA. The reference and
+  the sinks are four units each, for matching against the window.
+* The proportional path subtracts twice the rectified current from a
+  startup boost of about 0.17 uA that comes from the bias, not from IREF.
+  A step of IREF therefore reaches only the integrator, and the reference
+  step response does not overshoot through the PI zero.
+* While kick is asserted the integrator is preset through replicas of its
+  V-to-I device, fed with 8.5 uA from IREF less three bias units. The
+  loop's settled integral current falls from the slow to the fast corner
+  as the bias rises, and the preset follows it, set 15% of the
+  proportional sink low, so that the amplitude starts a little below its
+  level and the integrator brings it up. A preset at the settled level
+  overshot in mismatch samples, because stage A0's mismatch moves the
+  settled integral current.
+* While kicked, 0.25 uA into each rectifier diode holds the ripple poles a
+  little above their settled level, so the proportional sink acts from the
+  first period after the release. The DC servo is held at VQ and the
+  window's filters are pulled low. Power-down asserts kick as well, so a
+  restart after a short power-down starts from the same states as a cold
+  start.
+* The kick releases both integrating nodes from VQ and puts a charge step
+  of about 0.17 pF times VDDA on z+ through 50 kohm, below the final swing
+  at every corner.
 * amp_ok rises when the filtered rectified current comes within 0.9 to 1.1
   of the reference, and falls only when it leaves 0.85 to 1.15. The 5% steps
   are switched in by amp_ok itself, so the slow creep of the amplitude while
@@ -698,12 +716,16 @@ against VMID through a DC block or a multiplier. A comparator that squares
 them would see their crossings move by up to 25 degrees. The phase figure
 is taken from the fundamentals, so the offsets do not enter it.
 
-VMID is expected from a source of 100 ohm or less. The electrode current
-returns through it, and the voltage that it leaves on VMID, 1 mV at 10 uA
-through 100 ohm, is in phase with z+. Stage A's quiet VMID keeps it out of
-the quadrature, but C1 still returns to VMID and sees 3 to 5% less swing,
-which raises the frequency by half of that. The trim curve counts this term
-for the bench's 100 ohm (section 7).
+VMID may come from a source of 0 to 1 kohm. The electrode current returns
+through it and leaves up to 10 mV on VMID at 1 kohm, in phase with the
+electrode current. The oscillator does not see it: C1 and C2 return to
+VSS, and VQ, which takes everything else that returned to VMID, is VMID
+through about 66 dB of filter at 100 kHz. The vmid bench counts the
+frequency with the clock stopped after the kick, from a VMID source of
+0 ohm and of 1 kohm, and row vmid_source holds the shift within 0.3%
+(section 12). The voltage outputs carry that VMID voltage against VMID, so
+a demodulator on a VMID of high source resistance should take them
+against VSS, or against a VMID of its own.
 
 The precharge error of the mismatch samples is larger than at the corners
 because their output DC offset reaches 1.7 uA, and the DC servo is still
@@ -733,9 +755,8 @@ corner, at 27 C and 1.8 V. It runs the block benches, writes the model's
 parameters for all 64 codes into its run folder, and runs the model alone
 at every code in one simulation, each copy in its own fixture, counting
 eight periods from 400 us of an 800 us run. The model carries stage B's
-large-signal range at each code and C1's return to VMID, through whose
-100 ohm source the electrode current flows, so the curve holds both terms
-that bend the frequency away from the DAC's law (section 6). The curve is
+large-signal range at each code and VQ's filter and buffer, so the curve
+holds the terms that bend the frequency away from the DAC's law. The curve is
 written in the trim script's curve format (code,freq_hz) and read by the
 script itself, which rejects a curve that does not rise with code.
 
@@ -744,9 +765,9 @@ reading. The trim script scales the curve to it and picks the code, and a
 second transistor run reads the picked code, as a tester would to confirm
 it. Where the script, given both readings, fits the curve's slope as well
 and moves the pick to a neighbour, the part is trimmed again and read once
-more. Every run uses the osc bench's count, 8 periods from 400 us on a run
-of 560 us, which agreed with a 700 us count within 0.01% at tt, slow and
-fast. In these transistor runs CLK stops after 60 pulses, once the kick
+more. Every run uses the osc bench's count, 8 periods from 250 us on a run
+of 410 us, after the amplitude has settled (within 10% by 155 us at most in
+the wake bench's corners and samples). In these transistor runs CLK stops after 60 pulses, once the kick
 is released, because its edges took half of the CPU time and READY is not
 read. The count at tt was the same to five digits with the clock running.
 A part whose reading lies beyond the trim's reach is rejected by the
@@ -901,63 +922,25 @@ clocks.
 
 .. image:: wake_tt.png
 
-Start-up and power-down figures are as follows, on commit 4f90ff9, with
-gm_a extracted and every other block on its schematic, from
-``signoff sim signoff/quadsrc.toml BENCH --corner CORNER``. Times are from
-the power-down release, which the sequencer makes on the third clock edge
-after EN rises at 2 us. The powerdown bench runs at the corner's own
-temperature and again at 85 C, and drops EN at 300 us, after the amplitude
+The wake bench runs one wake-up and a restart: EN rises at 2 us, falls
+at 420 us for 3 us and rises again, and the run ends at 830 us. Power-down
+asserts kick as well, and kick resets every state of the amplitude loop
+(integrator preset, ripple-pole diodes at their start level, the window's
+filters low, the DC servo at VQ), so the restart is the same wake-up
+again, however long EN was low. Each wake-up ends where EN starts to fall
+or at the run's end; its amplitude settles within 10% of its mean over its
+last 100 us.
+
+Start-up and power-down figures are as follows, from the CI run of commit
+TBD, with gm_a extracted and every other block on its schematic. Times
+are from the power-down release, which the sequencer makes on the third
+clock edge after EN rises. The powerdown bench runs at the corner's own
+temperature and again at 85 C, and drops EN at 200 us, after the amplitude
 has settled.
 
-.. list-table::
-   :header-rows: 1
+TBDTABLE
 
-   * - figure
-     - tt
-     - slow
-     - fast
-   * - bias start after power-down release (us)
-     - 1.25
-     - 6.86
-     - 1.27
-   * - amplitude within 10% of final (us)
-     - 217
-     - 255
-     - 99.6
-   * - READY (us)
-     - 360
-     - 365
-     - 187
-   * - largest IOUT from release to the kick's release (uA)
-     - 4.64
-     - 7.03
-     - 3.70
-   * - largest IOUT after EN falls (uA)
-     - 2.27
-     - 6.68
-     - 4.20
-   * - the same at 85 C (uA)
-     - 10.1
-     - 7.49
-     - 4.20
-   * - power-down VDDA current, EN low (nA)
-     - 12.6
-     - 9.88
-     - 
-   * - the same at 85 C (nA)
-     - 21.6
-     - 15.2
-     - 35.3
-   * - power-down VDDA current, VDDD absent, 85 C (nA)
-     - 3.49
-     - 2.79
-     - 5.40
-
-Over the eight mismatch samples at tt, the bias starts within 1.09 to
-5.45 us, the amplitude settles within 54.6 to 246 us, and the largest IOUT
-before the kick's release is 0.87 to 9.16 uA. The IOUT figure after EN
-falls includes the sine's own value at that edge, which reached 10.1 uA in
-the 85 C run at tt.
+TBDSAMPLES
 
 9 Sequencer logic
 =================
@@ -1139,16 +1122,25 @@ model has the pins of the macro. The model is continuous in time: its
 integrators, filters, the window comparator and the kick are internal
 capacitor nodes and smooth functions.
 
-The oscillator is written as follows, with v(z) and v(x) taken against
-VMID and VMIDF the filtered VMID of stage A.
+The quiet reference is written as VMID through three equal RC sections
+(rvq, cvq) to VSS, and a buffer of the last section whose output
+impedance at the tone is a resistance and an inductance (rbuf_vq,
+lbuf_vq), since it carries R's current:
 
 .. code-block:: text
 
-   C1 dv(z)/dt = iA(VMIDF - v(x))  - gz v(z)
-   C2 dv(x)/dt = iB(v(z)) - iA-(VMIDF - v(x)) - (1/R + gx) v(x)
+   VQ = v(fc) + rbuf_vq i_R + lbuf_vq di_R/dt
+
+The oscillator is written as follows, with v(z) and v(x) taken against
+VSS, C1 and C2 returning to VSS and the rest to VQ.
+
+.. code-block:: text
+
+   C1 dv(z)/dt = iA(VQ - v(x))  - gz (v(z) - VQ)
+   C2 dv(x)/dt = iB(v(z) - VQ) - iA-(VQ - v(x)) - (1/R + gx) (v(x) - VQ) - i_srv
    iA  = gmA(I_A1)  vlA tanh(v / vlA)       gmA, gmA- from tables against I_A1
    iA- = gmA-(I_A1) vlA tanh(v / vlA)
-   iB  = gmB(code) vlB tanh(v(z) / vlB)
+   iB  = gmB(code) vlB tanh(v / vlB)
    IOUT = kout kw iB,   isense = ksense kw iB
 
 The amplitude loop is written as follows.
@@ -1158,15 +1150,16 @@ The amplitude loop is written as follows.
    i_f = krect |isense| through two ripple poles, fp1 and fp2
    Cint dVc/dt   = kref IREF - kint i_f                    integrator
    I_int = kvi (Vc - vvi)^2, clamped at Iclamp             V-to-I
-   I_A1  = max(I_int + Iboost - i_f, 0)                     proportional path
+   I_A1  = max(I_int + Iboost - kprop i_f, 0)               proportional path
+   di_srv/dt = ksrv isense, through fp1, fp2 and fsrv      DC servo into x
    amp_ok = step(i_w - lo) step(hi - i_w)                   window, i_w filtered
-   lo, hi = (0.90, 1.10) kwin kref IREF, widened to (0.85, 1.15) by amp_ok
+   lo, hi = (win_low, win_high) kwin kref IREF, widened by win_hyst once amp_ok
 
-While kick is asserted, z and x are held at VMID, VMIDF follows VMID and Vc
-is preset to the voltage at which the V-to-I gives kpre IREF. At the kick's
-release a charge of 0.3 pF times VDDA enters z through 50 kohm. The bias
-comes up with a first-order lag of 5 us after pd falls, and every tail
-follows it.
+While kick is asserted, z, x and the filter's sections are held at VMID,
+the servo's current is held at zero and Vc is preset to the voltage at
+which the V-to-I gives kpre IREF. At the kick's release a charge of ckick
+times VDDA enters z through 50 kohm. The bias comes up with a first-order
+lag of 5 us after pd falls, and every tail follows it.
 
 Every parameter but the last group comes from block benches that the model
 bench (and the trim and drift benches) run through the corner's models at
@@ -1194,10 +1187,14 @@ run's own folder. The block benches are listed below.
        DC input steps of 30 and 60 mV
    * - kout, ksense
      - stage C closing on w, into the output mirror, IOUT and the sense leg
-       held at VMID, at 100 kHz
-   * - kref, kint, krect, fp1, fp2, Cint, kvi, vvi, Iclamp, Iboost, kpre
+       held at VQ, at 100 kHz
+   * - rvq, cvq, rbuf_vq, lbuf_vq
+     - vref alone: one fit of three equal sections from the transfer and
+       the input admittance at 1 kHz, and the output impedance at 100 kHz
+   * - kref, kint, krect, fp1, fp2, Cint, kvi, vvi, Iclamp, Iboost, kpre,
+       ksrv, fsrv
      - the amplitude loop with stage A's A1 slice as its load and its
-       integrator node held at 0.8 V: reference current, V-to-I sweep,
+       integrator node held at the preset: reference current, V-to-I sweep,
        integrator capacitance, and a 100 kHz sense current of 0.31 uA peak
        for the rectifier's mean and for the gain and phase of the A1 tail's
        ripple at 200 kHz, which set the two ripple poles, and the kicked
@@ -1209,8 +1206,13 @@ run's own folder. The block benches are listed below.
    * - kwin, bias lag, supply current, buffer resistance
      - design values of the schematic, not measured
 
-The DC servo's loading at x is left out. Held open-loop in a block bench it
-runs to a rail, and its 4 nS there is 2% of gx.
+The DC servo's output conductance at x, 4 nS, is 2% of gx and left out.
+Its transfer is read in the loop deck, where a third instance of the loop
+takes the same 100 kHz sense current once its kick is released, with its
+integrator node held at the preset: the current into x at the tone, over
+the sense current, gives ksrv and, after the two ripple poles, fsrv.
+Without the servo the model ran 6.3% above the transistors at tt,
+because the servo's current at the tone is in quadrature with x.
 
 The parameters at the three corners are as follows, from the model bench
 of the CI run of commit aacb09a.
@@ -1297,7 +1299,7 @@ of the CI run of commit aacb09a.
 
 The model bench runs the model wrapper and the transistors at the default
 code, in the same fixture, with the same frequency count (eight periods
-from 400 us), and prints the difference as model.freq_err_pct. CLK stops
+from 250 us), and prints the difference as model.freq_err_pct. CLK stops
 after 60 pulses in both runs, once the kick is released, so that the clock
 edges do not take half of the CPU time. The count at tt was the same to
 five digits with the clock running and stopped. The results are as

@@ -9,7 +9,9 @@ The plan of the macro was reviewed before design work by hand analysis of
 worked cases, without simulation. A second review of the plan added three
 cases later, a third review worked nine cases through the results of the
 first whole sign-off run, and a fourth review broke the model, the trim on
-its curve, the sequencer's bench and flow and the planted faults. Each
+its curve, the sequencer's bench and flow and the planted faults. The
+built first stage was then run against cases of an application, and the
+plan of the second stage was reviewed (section 6). Each
 finding below names the failing case, its severity, the fix that was made
 or the reason for none, and the test or run that covers it.
 
@@ -366,3 +368,82 @@ with gm_a extracted.
        range, the sweep order, the ripple poles, the window and the parsing
        on known answers and garbled inputs (bench/tests/test_model_params.py).
      - make test.
+
+6 Cases of the review of the built first stage and the second-stage plan
+========================================================================
+
+The built first stage was run against cases of an application that its
+benches did not hold, and the plan of the second stage was reviewed by hand
+before design work. Figures of the failing cases come from ngspice on commit
+7b230e6 at tt unless another corner is named, with gm_a extracted and the
+other blocks on their schematics. V4, P1 and P3 to P5 concern the second
+excitation frequency and the compliance monitor, which are not built yet,
+and are listed here when those parts are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The frequency followed the controller's VMID source: untrimmed,
+       96.94 kHz from 0 ohm, 101.23 kHz from 100 ohm, 110.11 kHz from
+       300 ohm, and no steady oscillation from 1 kohm. C1, C2 and R returned
+       to VMID, which carries the electrode's 10 uA, so a part trimmed on a
+       100 ohm tester ran 4.2% low on a stiff VMID.
+     - serious
+     - C1 and C2 return to VSS. A new leaf, vref, drives the quiet node VQ
+       from VMID through three RC sections (about 66 dB at 100 kHz) and a
+       buffer, and VQ takes R, the kick switches, the reference inputs of
+       stages A, B and C and the loop's references. Only the mirror's load
+       and the electrode return through VMID.
+     - Row vmid_source at every corner (vmid bench, VMID source of 0 and
+       1 kohm with the clock stopped), the own row vref_margin, and the
+       planted fault fault_vmid_return.
+   * - V2
+     - After the kick's release |IOUT| peaked at 14.0 uA (tt), 19.3 uA
+       (fast) and 17.7 uA (mismatch sample 5) against the 12 uA rating, and
+       the envelope then undershot to about 7.5 uA. The row iout_release
+       stopped at the kick's release.
+     - serious
+     - The loop now starts just below its settled state. The ripple-pole
+       diodes are held a little above their level while kicked, so the
+       proportional sink acts from the first period (left empty, they took
+       40 us to charge). The proportional sink is twice the sense current,
+       and the integrator's preset follows IREF less a share of the bias,
+       as the settled integral current does over the corners, set 15% of
+       the proportional sink low, so that the integrator brings the
+       amplitude up rather than down. The preset's V-to-I chain is four
+       times the area and the integral path four units, for matching, and
+       the output is set at about 9.2 uA, so that the mismatch of stage A0
+       leaves room under the rating. The kick is 0.17 pF, below the final
+       amplitude at the fast corner, and the DC servo is four times faster,
+       so the output offset has mostly gone when the amplitude is up.
+     - Rows iout_wake and iout_wake_mismatch (largest |IOUT| over the whole
+       wake run, restart included), ready_time and ready_time_mismatch.
+   * - V3
+     - After EN was low from 400 to 403 us the amplitude settled 394 us
+       after the release at slow, READY rose 447 us after EN, and |IOUT|
+       reached 12.14 uA at tt, because the loop's states kept what they had
+       held.
+     - moderate
+     - Power-down and kick reset every state of the loop: the integrator is
+       preset, the ripple-pole diodes are held at their start level, the
+       window's filters are pulled low and the DC servo is held at VQ.
+     - Row settle_restart at every corner, on the wake run's restart after
+       EN is low for 3 us, and iout_wake over that restart.
+   * - P2
+     - With C1 and C2 on VQ, a 6 uA output stage would give about 410 kHz
+       of bandwidth and 1.3 kohm at 100 kHz, and 0.8 mV on VQ from the
+       oscillator's own current.
+     - serious
+     - C1 and C2 return to VSS, so VQ carries only R's current. vref's
+       output impedance at 100 kHz is about 120 ohm, mostly inductive,
+       which the model holds. Its filter is three sections of
+       res_high_po and MOS capacitors.
+     - Row vmid_source, the vref bench's zout_100k_ohm and atten_100k_db,
+       and the area estimate in the datasheet.

@@ -383,6 +383,120 @@ its cause and the fix that was made. All runs are on the schematic.
        and the V-to-I on slow transient ramps in a deck of their own. The
        loop decks take 5 and 9 s.
 
+   * - vmid bench
+     - The first count took both outputs against VMID and read 24 deg of
+       phase shift at 1 kohm, while the frequency moved by 0.027%. With
+       1 kohm behind it VMID carries 10 mV of the electrode current, in
+       phase with VOUT_I.
+     - Both outputs are taken against VSS, as the tone bench takes them.
+       The datasheet says that a demodulator must not take them against a
+       VMID with a high source resistance.
+   * - vref
+     - The first cut gave 42.4 dB at 50 kHz at the fast corner, where a
+       res_high_po_0p35 unit of L=90 is 82.5 kohm, so each section was
+       14.9 us.
+     - 18 units and four MOS capacitors a section, 17.8 us at fast and
+       46.6 dB.
+   * - vref
+     - The first cut's output impedance was 730 to 820 ohm at 100 kHz. The
+       drain conductance of its L=1 pair set the first stage's gain.
+     - L=4 pair, an 8 uA output stage near weak inversion, 0.33 pF of
+       compensation with 70 kohm in series. About 120 ohm.
+   * - vref
+     - A PMOS load of W=1 L=0.5 units gave up to 24 mV of offset in eight
+       samples, and an LVT pair a sigma of 2.7 mV (the kit's LVT NMOS
+       matching is 5.5 mV um against 3.4 mV um).
+     - W=4 L=2 load units and a standard-threshold pair, sigma about 2 mV.
+   * - vref bench
+     - A parameter in braces inside .control is not evaluated, and a
+       parameter named ln collides with the ln() function.
+     - Literal times in the control block and other names.
+   * - agc
+     - After the kick the amplitude overshot to 14 uA at tt and 19 uA at
+       fast. The ripple-pole diodes started empty, and their MOS
+       capacitors took 40 us to charge, so the proportional sink was
+       missing while the envelope grew.
+     - The diodes take 0.25 uA each while kicked, which holds them a little
+       above their settled level. A first try with 0.5 uA starved the A1
+       tail for 10 us after the release and halved the amplitude.
+   * - agc
+     - At the slow corner the integrator reached only 0.37 of the 0.54 uA
+       that its preset replicas carried, because the standard-threshold
+       preset switches at mid-rail left 42 mV across them.
+     - LVT switches of W=2.
+   * - agc
+     - A preset from IREF alone was 10% high at tt and 40% high at fast
+       against the integral current that the loop settles at, while the
+       slow corner needed more. The settled integral current falls as the
+       bias, which sets stage A0, rises.
+     - The preset is IREF less a share of the bias through the same
+       replicas.
+   * - agc
+     - With the preset at the settled level, mismatch samples overshot by
+       up to 26%, because stage A0 carries 80% of gmA and its mismatch
+       moves the settled A1 tail by several times its own error.
+     - Twice the proportional sink and a preset 15% of it low, so the
+       amplitude starts below its level and the integrator brings it up.
+   * - agc
+     - The integrator's reference and sinks made as two units in series for
+       matching moved the settled amplitude up by 13%, because stacked
+       units in weak inversion do not carry the current of one.
+     - Four parallel units of the same length for the reference and the
+       sinks, with Cint four times as large.
+   * - core
+     - The 0.3 pF kick put 1.4 times the final amplitude on z+ at the fast
+       corner, where the kick scales with VDDA and the final amplitude
+       falls with gmB.
+     - A 0.17 pF kick, below the final amplitude at every corner.
+   * - bias
+     - In a mismatch sample IOUT reached 12.1 uA for 1 us when stage C's
+       tails came up after the power-down release.
+     - Stage C's tail reference starts through twice the resistance, over
+       about 15 us.
+   * - wake bench
+     - READY falls with EN, before pd rises again, and the first count took
+       that fall as a drop of READY while enabled.
+     - A wake-up ends where EN starts to fall.
+   * - model bench
+     - The blocks deck still had the old pin counts of core and bias and
+       failed in ngspice.
+     - New pins in the blocks deck and the loop instances.
+   * - model
+     - vref's output impedance is mostly inductive at the tone (about
+       1 mH with the first cut). Modelled as its resistance alone, the
+       model ran 0.8% high.
+     - Its resistance and inductance are read at 100 kHz and put in the
+       model through a branch.
+   * - model
+     - The filter's sections load one another, so they are not three
+       separate poles.
+     - One fit of three equal sections from the transfer and the input
+       admittance at 1 kHz.
+   * - biasstart bench
+     - The bench failed once bias gained the output for vref.
+     - The bench loads that output with a diode as the others.
+   * - model
+     - After the loop's changes for the wake-up the model ran 6.3% high at
+       tt (101.59 kHz against 95.53 kHz). The DC servo, four times faster
+       than before, feeds x a current in quadrature with the tone that
+       lowers the frequency, and the model left the servo out.
+     - The loop deck reads the servo's current into x against a sense
+       current at 100 kHz, and the model integrates the sense current
+       through the ripple poles and one pole of its own into x. The model
+       bench then gave 0.04, 0.49 and 0.45% at tt, slow and fast.
+   * - agc
+     - An integrator preset above the settled level, and a window that
+       read one unit of the integral path against its own units, left
+       mismatch sample 6 with READY never rising: its settled level lay
+       outside the window.
+     - The integral path is four units (reference and sinks) and Cint
+       sixteen MOS capacitors, so the integral rate holds.
+   * - tone bench test
+     - The synthetic tone of the bench's test settled at 0.4 ms, after the
+       window start moved to 0.37 ms, and the test failed on too few
+       crossings.
+     - The test's tone settles at 0.35 ms, before the window.
+
 2 Missed limits
 ===============
 
@@ -444,6 +558,35 @@ The third attempt at freq_trimmed gave the following, at 27 C and 1.8 V.
      - 42.5
      - 14.7
      - 11.8
+
+The wake-up rows of the second stage missed in these attempts before they
+were met, each a run of the wake bench at tt, slow and fast and over the
+eight samples (``signoff sim signoff/quadsrc.toml wake``, schematic). The
+figures are the largest |IOUT| over the wake run in the samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - row
+     - attempts
+     - what was tried
+   * - iout_wake_mismatch
+     - 6
+     - (1) Diodes precharged while kicked, a preset that tracks the
+       corners, a 0.17 pF kick: up to 12.36 uA.
+       (2) Twice the proportional sink and a slower start of stage C:
+       up to 13.09 uA. (3) The preset's V-to-I chain at four times the
+       area and the output at 9.5 uA: 11.91 uA, and READY failed in one
+       sample. (4) Back to one proportional sink: up to 13.08 uA.
+       (5) Twice the sink, the preset 15% of it low, the output at 9 uA:
+       up to 11.89 uA, with READY never rising in sample 6. (6) The
+       integral path in four units: met, 11.42 uA at most (sample 2),
+       settle 155 us and READY 348 us at most.
+   * - ready_time_mismatch
+     - 2
+     - Missed with attempts (3) and (5) above, where one sample's settled
+       level lay outside the window; met with attempt (6).
 
 On the circuit before the quiet VMID, the curve of the fundamental gm alone
 gave 0.083, 0.011 and 0.017% at tt, slow and fast, and the small-signal gm

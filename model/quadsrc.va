@@ -9,9 +9,10 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     inout vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
     electrical vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_ok;
 
-    // oscillator nodes, the quiet reference and its filter, and the states
-    // of bias and loop
+    // oscillator nodes, the quiet reference and its filter, the states of
+    // bias and loop, and the DC servo
     electrical z, x, vq, fa, fb, fc, bias, rect, rect2, win, c, ok, kick_b;
+    electrical srv1, srv2, srv3, srv;
     branch (vq, vss) buffer;
 
     // ------------------------------------------------------------------------
@@ -21,7 +22,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real c1         = 19.44e-12 from (0:inf);   // total at z, less the kick capacitor
     parameter real c2         = 19.63e-12 from (0:inf);   // total at x
     parameter real r          = 73.56e3   from (0:inf);
-    parameter real gz         = 87.95e-9  from [0:inf);   // conductance at z to VQ besides C1
+    parameter real gz         = 86.86e-9  from [0:inf);   // conductance at z to VQ besides C1
     parameter real gx         = 188.1e-9  from [0:inf);   // conductance at x to VQ besides R
 
     // Stage A: gm at z+ and z- against the A1 tail from the loop, in steps of
@@ -44,11 +45,11 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real gma_m6     = 19.23e-6  from [0:inf);
     parameter real gma_m7     = 20.40e-6  from [0:inf);
     parameter real gma_m8     = 21.50e-6  from [0:inf);
-    parameter real vla        = 127.3e-3  from (0:inf);   // linear range, i = gm vl tanh(v/vl)
+    parameter real vla        = 127.1e-3  from (0:inf);   // linear range, i = gm vl tanh(v/vl)
 
     // stage B at the code being run, stage C and the output mirror
     parameter real gmb        = 10.92e-6  from [0:inf);
-    parameter real vlb        = 105.5e-3  from (0:inf);
+    parameter real vlb        = 105.3e-3  from (0:inf);
     parameter real kw         = 1.007     from (0:inf);   // B's current into w over its current into x
     parameter real kout       = 31.41     from [0:inf);   // IOUT over the current into w
     parameter real ksense     = 0.9817    from [0:inf);   // sense leg over the current into w
@@ -56,23 +57,25 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real iout_dc    = 0.0;                      // output DC offset current
 
     // amplitude loop
-    parameter real krect      = 1.021     from (0:inf);   // mean rectified current over mean |isense|
-    parameter real fpole1     = 67.46e3   from (0:inf);   // ripple poles
-    parameter real fpole2     = 329.1e3   from (0:inf);
-    parameter real kint       = 0.1021    from [0:inf);   // integral path's share of the rectified current
-    parameter real kref       = 0.02167   from [0:inf);   // integrator reference per ampere of IREF
-    parameter real cint       = 23.40e-12 from (0:inf);
-    parameter real kvi        = 3.731e-6  from (0:inf);   // V-to-I, i = kvi (v - vvi)^2
-    parameter real vvi        = 0.519;
+    parameter real krect      = 2.053     from (0:inf);   // mean proportional sink over mean |isense|
+    parameter real fpole1     = 63.80e3   from (0:inf);   // ripple poles
+    parameter real fpole2     = 335.7e3   from (0:inf);
+    parameter real kint       = 0.05172   from [0:inf);   // integral path's share of the rectified current
+    parameter real kref       = 0.02117   from [0:inf);   // integrator reference per ampere of IREF
+    parameter real cint       = 24.21e-12 from (0:inf);
+    parameter real kvi        = 3.964e-6  from (0:inf);   // V-to-I, i = kvi (v - vvi)^2
+    parameter real vvi        = 0.527;
     parameter real iclamp     = 1.223e-6  from (0:inf);
-    parameter real iboost     = 155.9e-9  from [0:inf);   // bias share of the A1 tail
+    parameter real iboost     = 155.0e-9  from [0:inf);   // bias share of the A1 tail
     parameter real kprop      = 1.0       from [0:inf);   // proportional sink per rectified current
-    parameter real kpre       = 0.4527    from [0:inf);   // preset V-to-I current per ampere of IREF
+    parameter real kpre       = 0.7386    from [0:inf);   // preset V-to-I current per ampere of IREF
+    parameter real ksrv       = 22.01e3;                  // DC servo, current into x per sense charge
+    parameter real fsrv       = 1.790e6   from (0:inf);   // the servo's pole besides the ripple poles
 
     // window comparator on the filtered rectified current
-    parameter real win_low    = 0.9014;
-    parameter real win_high   = 1.075;
-    parameter real win_hyst   = 0.0573;
+    parameter real win_low    = 1.817;
+    parameter real win_high   = 2.165;
+    parameter real win_hyst   = 0.1152;
     parameter real kwin       = 10.0      from (0:inf);   // window reference over the integrator's
     parameter real fwin       = 10e3      from (0:inf);   // averaging of the window's inputs
 
@@ -83,11 +86,11 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real rbuf       = 200       from (0:inf);   // buffer output resistance
     parameter real vos_i      = 0.0;
     parameter real vos_q      = 0.0;
-    parameter real rvq        = 905.4e3   from (0:inf);   // each of VQ's three filter sections
-    parameter real cvq        = 17.96e-12 from (0:inf);
-    parameter real rbuf_vq    = 226.6     from (0:inf);   // VQ's output impedance at the tone
-    parameter real lbuf_vq    = 1.039e-3  from [0:inf);
-    parameter real ckick      = 295.2e-15 from [0:inf);
+    parameter real rvq        = 1.628e6   from (0:inf);   // each of VQ's three filter sections
+    parameter real cvq        = 12.02e-12 from (0:inf);
+    parameter real rbuf_vq    = 42.97     from (0:inf);   // VQ's output impedance at the tone
+    parameter real lbuf_vq    = 169.4e-6  from [0:inf);
+    parameter real ckick      = 167.4e-15 from [0:inf);
     parameter real rkick      = 10e3      from (0:inf);   // kick switches' on resistance
     parameter real rkick_b    = 50e3      from (0:inf);   // spreads the kick step over 15 ns
 
@@ -97,7 +100,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     real vdd, pd_on, kick_on, bias_on;
     real iref_in, vz, vd, gma, gma_m, ia1, iint, ivi, vpre;
     real ia, ia_m, ib, iw, isense, irect_in, ifilt, iwin, target, ref, low, high;
-    real tpole1, tpole2, twin, csrc, csink;
+    real tpole1, tpole2, tservo, tint, twin, csrc, csink;
 
     // smooth |v|, max(v, 0) and a logistic step, so that every branch stays continuous
     analog function real smooth_abs;
@@ -170,9 +173,8 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(vmid, fc) <+ kick_on * V(vmid, fc) / rkick;
 
         // Buffer, a follower of the last section. Its output impedance is
-        // mostly inductive at the tone (650 ohm against 190 ohm at DC, tt)
-        // and carries R's current, so it is kept as R and L: as a resistance
-        // the frequency came out 0.8% higher.
+        // mostly inductive at the tone (115 ohm, 43 ohm of it resistive, at
+        // tt) and carries R's current, so it is kept as R and L.
         V(buffer)   <+ V(fc, vss) + rbuf_vq * I(buffer) + lbuf_vq * ddt(I(buffer));
         I(vmid, vq) <+ kick_on * V(vmid, vq) / rkick;
 
@@ -213,6 +215,22 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(rect2, vss) <+ 1e-6 * tpole2 * ddt(V(rect2, vss));
         I(rect2, vss) <+ 1e-6 * (V(rect2, vss) - V(rect, vss));
         ifilt = max(V(rect2, vss), 0) * 1e-6;
+
+        // DC servo: the signed sense current through the same two poles
+        // and its own, integrated into x, and held at zero while kicked. A
+        // leak of 1 s keeps the integrator defined at DC.
+        tservo = 1 / (2 * `M_PI * fsrv);
+        tint   = 1 / max(abs(ksrv), 1);
+        I(srv1, vss) <+ 1e-6 * tpole1 * ddt(V(srv1, vss));
+        I(srv1, vss) <+ 1e-6 * (V(srv1, vss) - isense * 1e6);
+        I(srv2, vss) <+ 1e-6 * tpole2 * ddt(V(srv2, vss));
+        I(srv2, vss) <+ 1e-6 * (V(srv2, vss) - V(srv1, vss));
+        I(srv3, vss) <+ 1e-6 * tservo * ddt(V(srv3, vss));
+        I(srv3, vss) <+ 1e-6 * (V(srv3, vss) - V(srv2, vss));
+        I(srv, vss)  <+ 1e-6 * tint * (ddt(V(srv, vss)) + V(srv, vss));
+        I(srv, vss)  <+ -1e-6 * tint * ksrv * V(srv3, vss);
+        I(srv, vss)  <+ 1e-6 * tint * kick_on * V(srv, vss) / 100e-9;
+        I(vss, x)    <+ bias_on * 1e-6 * V(srv, vss);
 
         // integrator, its sources saturating near the rails
         csrc  = 1 - exp(-smooth_pos(vdd - V(c, vss), 1e-3) / 0.1);

@@ -8,7 +8,7 @@ import pytest
 
 import model_params
 from model_params import (FILTER_FREQ, STEPS, card, ladder, large_signal_range,
-                          need, odd_parts, ripple_poles, supply)
+                          need, odd_parts, ripple_poles, servo, supply)
 
 
 def tanh_sweep(gm, linear_range, sign=1):
@@ -89,6 +89,31 @@ def test_gain_above_two_equal_poles_takes_them():
 def test_no_low_pass_is_refused(gain, lag):
     with pytest.raises(ValueError):
         ripple_poles(gain, lag, 200e3)
+
+
+# ---------------------------------------------------------------- DC servo
+def servo_transfer(gain, pole, ripple, frequency):
+    """Current into x over the sense current of the model's servo."""
+    transfer = gain / (2j * math.pi * frequency) / (1 + 1j * frequency / pole)
+    for ripple_pole in ripple:
+        transfer /= 1 + 1j * frequency / ripple_pole
+    return transfer
+
+
+@pytest.mark.parametrize("gain, pole", [(22e3, 1.8e6), (15e3, 470e3), (-22e3, 1.8e6),
+                                        (40e3, 50e3)])
+def test_servo_of_a_known_loop(gain, pole):
+    ripple = (64e3, 336e3)
+    found = servo(servo_transfer(gain, pole, ripple, 100e3), ripple, 100e3)
+    assert found == pytest.approx((gain, pole), rel=1e-6)
+
+
+def test_servo_ahead_of_its_poles_is_refused():
+    ripple = (64e3, 336e3)
+    transfer = servo_transfer(22e3, 1.8e6, ripple, 100e3) * complex(math.cos(0.2),
+                                                                    math.sin(0.2))
+    with pytest.raises(ValueError):
+        servo(transfer, ripple, 100e3)
 
 
 # ---------------------------------------------------------------- VQ's filter
@@ -185,6 +210,12 @@ def test_window_edge_missing_is_refused():
         model_params.window(dict(tails, high1=None), ref, 0.98)
     with pytest.raises(ValueError):
         model_params.window(dict(tails, zero0=None), ref, 0.98)
+
+
+def test_window_read_on_a_dry_tail_is_refused():
+    tails, ref = window_tails(0.9, 1.1, 0.05, zero=0.25e-6)
+    with pytest.raises(ValueError):
+        model_params.window(tails, ref, 0.98)
 
 
 def test_window_off_the_loop_level_is_refused():

@@ -21,7 +21,7 @@ HEADER = ["time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia", "v(vmid)"]
 
 FREQUENCY = 112.5e3
 STOP      = 0.7e-3
-SETTLED   = 0.4e-3       # s, start-up ends here, before the window
+SETTLED   = 0.35e-3      # s, start-up ends here, before the window
 
 
 def run(root, directory=None, args=()):

@@ -12,12 +12,14 @@ XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 u
 * preset current from IREF, not the bias, so it does not fall at the slow corner
 XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.2 uA units of the IREF diode
 XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
-XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; 9 uA from IREF into the preset replicas
+XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=18.8 L=2 nf=10     ; 8.5 uA from IREF into the preset replicas
 
 * The loop's steady integral current falls from the slow to the fast corner
 * as the bias, which sets stage A0, rises. The preset follows it as IREF
-* less a share of the bias, so that the kick starts the loop at its settled
-* state at every corner.
+* less a share of the bias, set 15% of the proportional sink low, so that
+* the amplitude starts below its settled level and the integrator brings it
+* up. Stage A0's mismatch moves the settled integral current by more than
+* that, and a preset at the settled level overshot in some samples.
 XM111 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=12       ; three bias units out of the replicas
 
 * rectifier amplifier, holds isense at VQ
@@ -55,20 +57,30 @@ XM110 dn2 kick_b q8 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 
 * reference, 0.2 IREF in ten PMOS units of 20 nA
 XM22 pr vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; one unit of the IREF diode, 0.2 uA
-XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=42 L=4 nf=10         ; fingers 5% wider than the copies, so the output settles at 9.5 uA and its offset stays within the 12 uA rating
+XM23 pr pr vdda vdda sky130_fd_pr__pfet_01v8 W=44.4 L=4 nf=10       ; fingers 11% wider than the copies, so the output settles at 9 uA and its offset stays within the 12 uA rating
 
-* integral path, error scaled 1:10
-XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1           ; 23 nA: the class-B rectifier reads about 13% low, so 10 uA peak needs a 15% larger reference
-XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1             ; |i|/10
-XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
-XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, eight MOS capacitors, inverted above 0.6 V
+* Integral path, error scaled 4:10. The reference and the sinks are four
+* units each, because one unit's mismatch against the window's units moved
+* the settled level outside the window in some samples.
+XM24 c pr vdda vdda sky130_fd_pr__pfet_01v8 W=18.4 L=4 nf=4         ; four reference units, 92 nA
+XM25 c dn vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4             ; 4|i|/10
+XM26 c dn2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4
+XM27 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1          ; Cint, sixteen MOS capacitors, inverted above 0.6 V
 XM28 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM29 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM30 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM31 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM52 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM53 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
-XM54 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM123 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM124 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM125 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM126 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM127 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM128 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM129 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM130 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM131 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM132 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM133 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
+XM134 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1           ; V-to-I, long for about 3 uS, large so that it matches its preset replicas
 XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
 XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1       ; integral share of the A1 tail
@@ -78,7 +90,7 @@ XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal dr
 * proportional path into the A1 diode
 XM32 ibn_a1 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=3 nf=1      ; startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path
 XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10      ; 2|i|, so a startup overshoot is pulled back at once
-XM112 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10     ; twice the sense, so the preset's mismatch moves the start-up level half as far
+XM112 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10     ; twice the sense, so the preset's error moves the start-up level half as far
 XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 XM113 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 

@@ -18,26 +18,32 @@ transistor-level xschem schematic on the kit's devices. Transconductor A
 extracted netlist.
 
 ```
-           IREF   VMID                               VDDA (1.62-1.98 V)
+           IREF   VMID (source 0 to 1 kohm)                VDDA (1.62-1.98 V)
              |      |
   EN,CLK --> sequencer --pd,kick--> bias: constant-gm core + trim loop <-- TRIM[5:0]
-  RST_N      (VDDD)   level shift     |tails A0, B(code), C, out, buf, agc
-             |ready           VMID --8 kHz low-pass--> VMIDF
+  RST_N      (VDDD)   level shift     |tails A0, B(code), C, out, buf, agc, vref
+             |ready           VMID --vref: 3 RC sections + buffer--> VQ (quiet)
              |            +---------- VDGA -----------+
-             |            | A: p=VMIDF, n=x -> z+, z- |--z+--C1--VMID
-             |            | B: z+ -> x, w             |--x---R,C2--VMID (z- tied to x)
-             |            | C: w -> w, o              |
+             |            | A: p=VQ, n=x -> z+, z-    |--z+--C1--VSS
+             |            | B: z+ -> x, w (ref VQ)    |--x---C2--VSS, R--VQ
+             |            | C: w -> w, o  (ref VQ)    |     (z- tied to x)
              |            +---------------------------+
              |               |o                 |z+    |x
              |       push-pull mirror x32      buf    buf
              |         |IOUT      |sense x1     |      |
              |    electrode load  v            VOUT_I VOUT_Q
+             |    (returns to VMID)
              +<--amp_ok-- amplitude loop: rectifier, I-P integrator, DC servo --> gmA (slice A1)
 ```
 
-The electrode current returns through VMID's source resistance, so stage A
-takes its reference from a low-pass copy of VMID. Without it the voltage on
-VMID turned the quadrature by 2.5 degrees.
+The electrode current returns through VMID's source resistance, so the
+oscillator returns to a quiet node, VQ, instead: C1 and C2 go to VSS, and
+vref copies VMID onto VQ through about 66 dB of filter at 100 kHz for R,
+the kick switches, the stages' references and the loop's. Only the
+mirror's load current and the electrode's return use VMID. With the
+oscillator on VMID, the untrimmed frequency moved from 96.9 kHz on a stiff
+VMID to 101.2 kHz on 100 ohm ("quadsrc design review", section 6); on VQ the vmid
+bench holds the shift from 0 ohm to 1 kohm within 0.3%.
 
 ## 2 Results
 
