@@ -8,7 +8,10 @@ osc : untrimmed frequency of the whole quadsrc at the default code
 .param t_dis = 1
 .param t_off = 1
 .param t_hold = 30u
-.param clk_pulses = 1e6
+* CLK stops after 60 pulses, once the kick is released (36 us after EN):
+* this bench does not read READY, and the clock's edges took half of its
+* CPU time.
+.param clk_pulses = 60
 .include bench/fixture.spice
 
 .control

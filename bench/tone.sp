@@ -8,7 +8,10 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param t_dis = 1
 .param t_off = 1
 .param t_hold = 350u
-.param clk_pulses = 1e6
+* CLK stops after 60 pulses, once the kick is released (36 us after EN):
+* this bench does not read READY, and the clock's edges took half of its
+* CPU time.
+.param clk_pulses = 60
 .include bench/fixture.spice
 
 .control

@@ -1565,9 +1565,9 @@ core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
 .. image:: gm_a_layout.png
 
 The rest of the macro is not drawn yet, so its area is estimated from its
-devices (doc/device_area.py, run after ``make all`` on commit aacb09a).
-The devices of the analog part take 0.036 mm2, of which 0.031 mm2 are
-capacitors (C1, C2, the loop's MOS capacitors and the quiet VMID's filter).
+devices (doc/device_area.py, run after ``make all`` on commit 145e80c).
+The devices of the analog part take 0.043 mm2, of which 0.036 mm2 are
+capacitors (C1, C2, the loop's MOS capacitors and vref's filter).
 The capacitor arrays are counted with 15% for spacing, and the other
 transistors and resistors with gm_a's own ratio of drawn area to device
 area, 3.89 (1840 um2 drawn for 474 um2 of devices). The sequencer's routed
@@ -1583,15 +1583,15 @@ pin ring, and is within the 0.08 mm2 that the plan allows.
    * - gm_a, drawn
      - 1840
    * - devices of the analog part, sum of gate, capacitor and resistor areas
-     - 36346
+     - 43050
    * - capacitors among them
-     - 31128
+     - 35621
    * - analog part, estimated (capacitors x 1.15, the rest x 3.89)
-     - 56069
+     - 69825
    * - sequencer, routed die
      - 3625
    * - macro, estimated
-     - 59694
+     - 73450
 
 12 Verification status
 ======================

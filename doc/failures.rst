@@ -496,6 +496,22 @@ its cause and the fix that was made. All runs are on the schematic.
        window start moved to 0.37 ms, and the test failed on too few
        crossings.
      - The test's tone settles at 0.35 ms, before the window.
+   * - CI time
+     - The CI run of commit 145e80c on a clean clone passed both
+       configurations but took 1913 s of wall time and 211.5 CPU-minutes,
+       over the 30 minutes and 200 CPU-minutes allowed. The wake bench's
+       restart and the vmid and vref benches had been added, and the tone
+       and agcstep benches ran the 1 MHz clock through the whole run,
+       whose edges took about half of their CPU time.
+     - The osc, tone and agcstep benches, which do not read READY, stop
+       CLK after 60 pulses, once the kick is released, as the frequency
+       runs of the trim, drift and model benches already did. At tt the
+       tone bench's figures were the same to four digits (THD 0.7333%,
+       95.974 kHz, 71.70 uA), its CPU time fell from 125 to 63 s, and
+       agcstep's from 168 to 94 s (overshoot 0.056% before, 0.096% after).
+       Counting the osc bench's frequency from 160 us instead of 250 us
+       would have saved more, but read 0.39% low at the slow corner, where
+       the amplitude is still rising, so the count stays at 250 us.
 
 2 Missed limits
 ===============
