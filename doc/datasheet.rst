@@ -149,10 +149,11 @@ samples at tt. The netlist column says how each row was simulated: with
 gm_a extracted (every whole-circuit bench), on the schematic alone (the
 block benches), on the model against the transistors, on the RTL and the
 model, or on the routed layout of the sequencer. The values come from the
-CI run of commit aacb09a (.ci/run on a clean clone with an empty HOME,
-2026-12-25), written by doc/results_table.py with --rst. Every row is met,
-and signoff/pending is empty. The stretch row thd_stretch is missed at the
-slow corner (1.10% against 1%), which gates nothing.
+CI run of commit 3239504 (.ci/run on a clean clone with an empty HOME,
+2026-12-25), written by doc/results_table.py with --rst. Every row is met.
+signoff/pending holds only the second stage's rows, cells and faults that
+are not built yet. The stretch row thd_stretch is missed at the slow
+corner (1.13% against 1%), which gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +173,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 1.5
      - %
      - gm_a extracted
-     - 0.0161
-     - 0.7118
-     - 0.374
+     - 0.2041
+     - 0.6324
+     - 0.076
      -
 
    * - freq_drift
@@ -182,9 +183,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 10
      - %
      - gm_a extracted
-     - 2.457
-     - 3.423
-     - 1.648
+     - 3.05
+     - 5.33
+     - 2.511
      -
 
    * - phase
@@ -192,9 +193,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - 86 to 94
      - deg
      - gm_a extracted
-     - 89.58
-     - 88.97
-     - 89.77
+     - 89.27
+     - 87.98
+     - 89.75
      -
 
    * - thd
@@ -202,9 +203,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 3
      - %
      - gm_a extracted
-     - 0.6474
-     - 1.104
-     - 0.6308
+     - 0.7333
+     - 1.13
+     - 0.705
      -
 
    * - iout_peak
@@ -212,9 +213,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - 8 to 12
      - uA
      - gm_a extracted
-     - 9.703
-     - 9.619
-     - 9.74
+     - 9.228
+     - 8.97
+     - 9.369
      -
 
    * - settle
@@ -222,9 +223,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 400
      - us
      - gm_a extracted
-     - 217.3
-     - 255.2
-     - 99.57
+     - 72.94
+     - 77.75
+     - 88.83
      -
 
    * - ipd
@@ -234,7 +235,7 @@ slow corner (1.10% against 1%), which gates nothing.
      - gm_a extracted
      -
      -
-     - 35.29
+     - 36.66
      -
 
    * - iactive
@@ -242,7 +243,7 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 200
      - uA
      - gm_a extracted
-     - 56.02
+     - 71.7
      -
      -
      -
@@ -255,7 +256,7 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 9.104
+     - 8.738
 
    * - phase_mismatch
      - tone.phase_deg
@@ -265,7 +266,7 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 89.51
+     - 89.03
 
    * - thd_mismatch
      - tone.thd_pct
@@ -275,7 +276,7 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 2.026
+     - 2.037
 
    * - settle_mismatch
      - wake.settle_us
@@ -285,7 +286,7 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 245.6
+     - 155.2
 
    * - agc_overshoot_mismatch
      - agcstep.overshoot_pct
@@ -295,7 +296,7 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 3.192
+     - 0.6609
 
    * - bias_start_mismatch
      - biasstart.start_us
@@ -305,14 +306,14 @@ slow corner (1.10% against 1%), which gates nothing.
      -
      -
      -
-     - 5.449
+     - 8.358
 
    * - oscillates_tt
      - osc.freq_khz
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 101.2
+     - 95.97
      -
      -
      -
@@ -322,9 +323,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 101.2
-     - 82.06
-     - 130.6
+     - 95.97
+     - 77.17
+     - 123.9
      -
 
    * - agc_overshoot
@@ -332,9 +333,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 25
      - %
      - gm_a extracted
-     - 0.0676
-     - 6.184
-     - 3.69
+     - 0.0959
+     - 2.523
+     - 0.4463
      -
 
    * - buffer_margin
@@ -352,9 +353,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 50
      - us
      - schematic
-     - 1.246
-     - 6.855
-     - 1.275
+     - 1.251
+     - 10.29
+     - 1.265
      -
 
    * - model_freq
@@ -362,9 +363,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 2
      - %
      - model, against gm_a extracted
-     - 0.5532
-     - 0.8
-     - 0.6433
+     - 0.0394
+     - 0.4853
+     - 0.4521
      -
 
    * - sequencer_bench
@@ -412,9 +413,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 1
      - %
      - gm_a extracted
-     - 0.6474
-     - 1.104
-     - 0.6308
+     - 0.7333
+     - 1.13
+     - 0.705
      -
 
    * - freq_drift_temp_stretch (stretch)
@@ -422,9 +423,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 5
      - %
      - gm_a extracted
-     - 1.2
-     - 2.284
-     - 0.783
+     - 1.116
+     - 2.009
+     - 0.1526
      -
 
    * - load_settled
@@ -432,9 +433,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 5
      - mV
      - gm_a extracted
-     - 0.1379
-     - 0.07372
-     - 0.04062
+     - 0.06287
+     - 0.004274
+     - 0.0023
      -
 
    * - load_precharge
@@ -442,9 +443,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 5
      - mV
      - gm_a extracted
-     - 2.424
-     - 1.601
-     - 0.3766
+     - 0.06521
+     - 0.5534
+     - 0.2858
      -
 
    * - ready_steady
@@ -472,9 +473,9 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 12
      - uA
      - gm_a extracted
-     - 4.644
-     - 7.026
-     - 3.703
+     - 4.019
+     - 6.033
+     - 2.69
      -
 
    * - iout_entry
@@ -482,9 +483,69 @@ slow corner (1.10% against 1%), which gates nothing.
      - at most 12
      - uA
      - gm_a extracted
-     - 2.266
-     - 6.679
-     - 4.199
+     - 2.371
+     - 1.599
+     - 4.727
+     -
+
+   * - vmid_source
+     - vmid.freq_shift_pct
+     - at most 0.3
+     - %
+     - gm_a extracted
+     - 0.02124
+     - 0.01158
+     - 0.02462
+     -
+
+   * - iout_wake
+     - wake.iout_wake_peak_ua
+     - at most 12
+     - uA
+     - gm_a extracted
+     - 9.464
+     - 9.672
+     - 9.466
+     -
+
+   * - iout_wake_mismatch
+     - wake.iout_wake_peak_ua
+     - at most 12
+     - uA
+     - gm_a extracted
+     -
+     -
+     -
+     - 11.42
+
+   * - ready_time
+     - wake.ready_us
+     - at most 400
+     - us
+     - gm_a extracted
+     - 182
+     - 181
+     - 228
+     -
+
+   * - ready_time_mismatch
+     - wake.ready_us
+     - at most 400
+     - us
+     - gm_a extracted
+     -
+     -
+     -
+     - 348
+
+   * - settle_restart
+     - wake.settle_restart_us
+     - at most 400
+     - us
+     - gm_a extracted
+     - 72.94
+     - 77.75
+     - 88.83
      -
 
    * - gmb_tail_margin
@@ -497,14 +558,24 @@ slow corner (1.10% against 1%), which gates nothing.
      - 330
      -
 
+   * - vref_margin
+     - vref.pm_deg
+     - at least 60
+     - deg
+     - schematic
+     - 71.95
+     - 71.78
+     - 65.84
+     -
+
    * - trim_room
      - trim.trim_room_pct
      - at least 3
      - %
      - gm_a extracted
-     - 43.27
-     - 15.64
-     - 12.57
+     - 34.77
+     - 8.906
+     - 19.12
      -
 
    * - gma_excess_phase
@@ -562,10 +633,10 @@ starting. The PMOS tails of stage A are therefore copied through a replica of
 the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
-The loop's figures at the three corners are as follows, on commit 4f90ff9,
-with gm_a extracted and every other block on its schematic, from ``signoff
-sim signoff/quadsrc.toml BENCH --corner CORNER`` (the tt column with eight
-mismatch samples where the rows ask for them).
+The loop's figures at the three corners are as follows, from the CI run of
+commit 3239504, with gm_a extracted and every other block on its
+schematic (the tt column with eight mismatch samples where the rows ask
+for them).
 
 .. list-table::
    :header-rows: 1
@@ -575,25 +646,25 @@ mismatch samples where the rows ask for them).
      - slow
      - fast
    * - overshoot after a 10% IREF step (%)
-     - 0.0676
-     - 6.18
-     - 3.69
+     - 0.096
+     - 2.52
+     - 0.446
    * - overshoot over the mismatch samples (%)
-     - 0.0323 to 3.19
-     - 
-     - 
+     - 0.044 to 0.661
+     -
+     -
    * - amplitude change for the 10% step (%)
      - 10.3
-     - 10.4
-     - 10.6
+     - 10.2
+     - 11.0
    * - settling within 10% after power-down release (us)
-     - 217
-     - 255
-     - 99.6
+     - 72.9
+     - 77.8
+     - 88.8
    * - READY after power-down release (us)
-     - 360
-     - 365
-     - 187
+     - 182
+     - 181
+     - 228
    * - READY falling edges after its first rise (wake and wakeslow)
      - 0
      - 0
@@ -613,12 +684,12 @@ mismatch samples where the rows ask for them).
 The electrode current is stage B's output current copied by the push-pull
 mirror with a gain of 32. The mirror's units are L=2, so that the single
 sense unit matches the 32 output units. The figures below come from the
-tone bench at the default code (43), untrimmed, on commit 4f90ff9, with
-gm_a extracted and every other block on its schematic
-(``signoff sim signoff/quadsrc.toml tone --corner CORNER``). The output DC
-offset current is the mean of IOUT over whole periods, with the DC servo of
-the amplitude loop working. The gmA ripple is the ripple of the summed A0
-and A1 tail references. The voltage outputs are taken against VMID.
+tone bench at the default code (43), untrimmed, in the CI run of commit
+3239504, with gm_a extracted and every other block on its schematic. The
+output DC offset current is the mean of IOUT over whole periods, with the
+DC servo of the amplitude loop working. The gmA ripple is the ripple of
+the summed A0 and A1 tail references. The voltage outputs are taken
+against VMID.
 
 The output figures at the three corners are as follows.
 
@@ -630,53 +701,53 @@ The output figures at the three corners are as follows.
      - slow
      - fast
    * - frequency, untrimmed (kHz)
-     - 101.2
-     - 82.3
-     - 130.6
+     - 95.97
+     - 77.16
+     - 123.81
    * - IOUT peak (uA)
-     - 9.70
-     - 9.62
-     - 9.74
+     - 9.23
+     - 8.97
+     - 9.37
    * - THD (%)
-     - 0.647
-     - 1.10
-     - 0.631
+     - 0.733
+     - 1.13
+     - 0.705
    * - phase, VOUT_Q behind VOUT_I (deg)
-     - 89.58
-     - 88.97
-     - 89.77
+     - 89.27
+     - 87.98
+     - 89.75
    * - phase of IOUT against VOUT_I (deg)
-     - 5.53
-     - 5.31
-     - 5.93
+     - 5.40
+     - 5.07
+     - 5.85
    * - output DC offset current (uA)
-     - 0.042
-     - -0.052
-     - 0.129
+     - 0.046
+     - -0.049
+     - 0.126
    * - gmA ripple (%)
-     - 2.28
-     - 5.14
-     - 2.96
+     - 1.93
+     - 4.20
+     - 2.19
    * - VOUT_I peak, DC offset (mV)
-     - 28.4, 5.62
-     - 33.3, -0.55
-     - 24.3, 10.2
+     - 26.1, 5.84
+     - 30.1, -0.34
+     - 22.5, 10.5
    * - VOUT_Q peak, DC offset (mV)
-     - 25.2, 2.60
-     - 27.1, 0.23
-     - 22.3, 4.54
+     - 23.4, 2.84
+     - 24.6, 0.42
+     - 21.0, 4.87
    * - VDDA current, oscillating (uA)
-     - 56.0
-     - 42.8
-     - 81.4
+     - 71.7
+     - 55.4
+     - 103.1
    * - electrode precharge error (mV)
-     - -2.42
-     - 1.60
-     - -0.38
+     - 0.065
+     - -0.553
+     - 0.286
    * - electrode DC drift over the measurement (mV)
-     - 0.14
-     - 0.074
-     - 0.041
+     - 0.063
+     - 0.0043
+     - 0.0023
 
 The eight fixed-seed mismatch samples at tt give the following ranges.
 
@@ -687,33 +758,33 @@ The eight fixed-seed mismatch samples at tt give the following ranges.
      - lowest
      - highest
    * - IOUT peak (uA)
-     - 9.10
-     - 10.02
+     - 8.74
+     - 9.61
    * - phase, VOUT_Q behind VOUT_I (deg)
-     - 89.51
-     - 89.62
+     - 89.03
+     - 89.47
    * - THD (%)
-     - 0.33
-     - 2.03
+     - 0.318
+     - 2.04
    * - output DC offset current (uA)
-     - -1.66
-     - 0.92
+     - -1.17
+     - 1.49
    * - VOUT_I DC offset (mV)
-     - 3.3
-     - 10.1
+     - -2.23
+     - 11.53
    * - VOUT_Q DC offset (mV)
-     - -0.03
-     - 7.3
+     - 2.25
+     - 8.70
    * - electrode precharge error (mV)
-     - -18.1
-     - -0.44
+     - -15.05
+     - 0.52
 
 The voltage outputs carry DC offsets of several millivolts against VMID.
 About 1.5 mV of each is the buffers' systematic offset, and the rest at
 VOUT_I is the DC that the amplitude loop's servo sets at z+ to null the
 output mirror's offset. A demodulator must therefore take both outputs
-against VMID through a DC block or a multiplier. A comparator that squares
-them would see their crossings move by up to 25 degrees. The phase figure
+through a DC block or a multiplier. A comparator that squares them would
+see their crossings move by up to 25 degrees. The phase figure
 is taken from the fundamentals, so the offsets do not enter it.
 
 VMID may come from a source of 0 to 1 kohm. The electrode current returns
@@ -727,10 +798,55 @@ frequency with the clock stopped after the kick, from a VMID source of
 a demodulator on a VMID of high source resistance should take them
 against VSS, or against a VMID of its own.
 
+The vmid and vref benches give the following, from the CI run of commit
+3239504 (vmid with gm_a extracted and the rest schematic, vref on its
+schematic alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - frequency, VMID from 0 ohm, from 1 kohm (kHz)
+     - 95.966, 95.987
+     - 77.166, 77.175
+     - 123.86, 123.89
+   * - frequency shift, row vmid_source (%, limit 0.3)
+     - 0.021
+     - 0.012
+     - 0.025
+   * - phase shift, VOUT_Q behind VOUT_I (deg)
+     - 0.002
+     - 0.010
+     - 0.026
+   * - vref attenuation from VMID at 100 kHz, 50 kHz (dB)
+     - 65.7, 48.6
+     - 67.2, 50.1
+     - 63.5, 46.6
+   * - vref output impedance at 100 kHz (ohm)
+     - 122
+     - 115
+     - 133
+   * - vref offset, VQ against VMID (mV)
+     - 0.23
+     - 0.19
+     - 0.32
+   * - vref buffer phase margin, row vref_margin (deg)
+     - 72.0
+     - 71.8
+     - 65.8
+   * - vref supply current (uA)
+     - 9.47
+     - 9.27
+     - 9.63
+
 The precharge error of the mismatch samples is larger than at the corners
-because their output DC offset reaches 1.7 uA, and the DC servo is still
-settling when the tone bench releases the electrode. The drift over the
-measurement stays below 0.9 mV in every sample.
+because their output DC offset reaches 1.5 uA, which sets the electrode's
+DC (up to 148 mV across the 100 kohm shunt), and the DC servo is still
+moving it while the bench takes the mean that the precharge holds. The drift over the
+measurement stays below 0.74 mV in every sample.
 
 The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
 slow and fast corners (``make sweep-thd`` on commit 4f90ff9, gm_a
@@ -766,21 +882,23 @@ second transistor run reads the picked code, as a tester would to confirm
 it. Where the script, given both readings, fits the curve's slope as well
 and moves the pick to a neighbour, the part is trimmed again and read once
 more. Every run uses the osc bench's count, 8 periods from 250 us on a run
-of 410 us, after the amplitude has settled (within 10% by 155 us at most in
-the wake bench's corners and samples). In these transistor runs CLK stops after 60 pulses, once the kick
-is released, because its edges took half of the CPU time and READY is not
-read. The count at tt was the same to five digits with the clock running.
-A part whose reading lies beyond the trim's reach is rejected by the
-script, and the bench then trims it to the nearer end code, so that the
-row is judged on the frequency that the best code gives. The drift bench
-picks from the reading alone at 27 C and 1.8 V, then keeps that code and
-runs at -20 and 85 C with VDDA at 1.62 and 1.98 V.
+of 410 us, after the amplitude has settled (within 10% by 155 us at most
+in the wake bench's corners and samples). In these transistor runs CLK
+stops after 60 pulses, once the kick is released, because its edges took
+half of the CPU time and READY is not read. The count at tt was the same
+to five digits with the clock running. A part whose reading lies beyond
+the trim's reach is rejected by the script, and the bench then trims it to
+the nearer end code, so that the row is judged on the frequency that the
+best code gives. The drift bench picks from the reading alone at 27 C and
+1.8 V, then keeps that code and runs at -20 and 85 C with VDDA at 1.62 and
+1.98 V.
 
 The trim bench gives the following, with gm_a extracted and the rest on
-the schematic, from the CI run of commit aacb09a. The model's frequency at
+the schematic, from the CI run of commit 3239504. The model's frequency at
 code 43 is the curve's own value before the reading scales it. The half
 step is half of f(code+1)/f(code) - 1 on the curve at the final code, the
-best that a pick can be sure of.
+best that a pick can be sure of. At every corner the reading at the first
+pick confirmed it, so no second pick was made.
 
 .. list-table::
    :header-rows: 1
@@ -790,41 +908,36 @@ best that a pick can be sure of.
      - slow
      - fast
    * - model at code 43 (kHz)
-     - 101.64
-     - 81.59
-     - 131.20
+     - 95.83
+     - 76.64
+     - 123.88
    * - reading at code 43 (kHz)
-     - 101.23
-     - 81.25
-     - 130.58
-   * - first pick, its predicted error (%)
-     - 42, -0.031
-     - 56, -0.454
-     - 16, -0.003
-   * - error read at the first pick (%)
-     - 0.016
-     - 0.71
-     - 0.44
-   * - final code
-     - 42
-     - 56
-     - 15
-   * - error from 100 kHz at the final code (%)
-     - 0.016
-     - 0.71
-     - 0.37
+     - 95.97
+     - 76.96
+     - 123.72
+   * - pick, its predicted error (%)
+     - 46, -0.133
+     - 59, -0.286
+     - 22, -0.399
+   * - error from 100 kHz read at the pick (%)
+     - -0.204
+     - -0.632
+     - 0.076
    * - half of the local code step (%)
-     - 0.63
-     - 0.95
-     - 0.42
+     - 0.69
+     - 1.07
+     - 0.44
    * - trim room left (%)
-     - 43.3
-     - 15.6
-     - 12.6
+     - 34.8
+     - 8.9
+     - 19.1
 
 The drift bench, in the same CI run, gives a worst error over supply and
-temperature of 2.46, 3.42 and 1.65% at tt, slow and fast (limit 10%), and
-1.20, 2.28 and 0.78% over temperature at 1.8 V (stretch limit 5%).
+temperature of 3.05, 5.33 and 2.51% at tt, slow and fast (limit 10%), and
+1.12, 2.01 and 0.15% over temperature at 1.8 V (stretch limit 5%). The
+worst point at tt and slow is -20 C and 1.98 V (96.95 and 94.67 kHz),
+while -20 C and 1.62 V reads 98.05 and 100.66 kHz. The cause of that fall
+at the cold, high-supply point has not been analysed.
 
 The code sweep (``make sweep-trim`` on commit 4f90ff9, osc bench at each
 corner's own temperature and supply, gm_a extracted, with codes 0, 8 and 16
@@ -908,17 +1021,17 @@ asserted while VDDD is absent.
 
 In power-down both gate lines of the output mirror are held at their off
 rails. At release the mirror's cascode biases come up within about 1 us,
-while the bias feeds stage C through an RC of about 2 us from the core, so
-its tail rises over about 10 us. Both halves of the mirror then follow the
-same tail current, and IOUT carries only the scaled offset of stage C while
-they start. At power-down entry the same gate holds switch both halves off
-together.
+while the bias feeds stage C's tail reference through four res_high_po
+units and about 7 pF of MOS capacitors, so its tail rises over about 15
+us. Both halves of the mirror then follow the same tail current, and IOUT
+carries only the scaled offset of stage C while they start. At power-down
+entry the same gate holds switch both halves off together.
 
-The wake-up at tt is shown below, from ``make main`` on commit c09330c
+The wake-up at tt is shown below, from ``make main`` on commit 3239504
 (gm_a extracted, the other blocks schematic). EN rises at 2 us, pd falls
 on the third clock edge, kick falls 32 clocks later and the charge step
 starts the oscillation, and READY rises once amp_ok has been high for 64
-clocks.
+clocks. EN falls at 420 us for 3 us, and the restart repeats the wake-up.
 
 .. image:: wake_tt.png
 
@@ -932,15 +1045,67 @@ or at the run's end; its amplitude settles within 10% of its mean over its
 last 100 us.
 
 Start-up and power-down figures are as follows, from the CI run of commit
-TBD, with gm_a extracted and every other block on its schematic. Times
+3239504, with gm_a extracted and every other block on its schematic. Times
 are from the power-down release, which the sequencer makes on the third
 clock edge after EN rises. The powerdown bench runs at the corner's own
 temperature and again at 85 C, and drops EN at 200 us, after the amplitude
 has settled.
 
-TBDTABLE
+.. list-table::
+   :header-rows: 1
 
-TBDSAMPLES
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - bias start after power-down release (us)
+     - 1.25
+     - 10.3
+     - 1.26
+   * - amplitude within 10% of final (us)
+     - 72.9
+     - 77.8
+     - 88.8
+   * - READY (us)
+     - 182
+     - 181
+     - 228
+   * - largest IOUT from release to the kick's release (uA)
+     - 4.02
+     - 6.03
+     - 2.69
+   * - largest IOUT from release to the run's end, restart included (uA)
+     - 9.46
+     - 9.67
+     - 9.47
+   * - restart after EN low for 3 us: amplitude within 10% (us)
+     - 72.9
+     - 77.8
+     - 88.8
+   * - restart: READY (us)
+     - 182
+     - 181
+     - 228
+   * - largest IOUT after EN falls, powerdown bench (uA)
+     - 2.37
+     - 1.60
+     - 4.73
+   * - power-down VDDA current, EN low (nA)
+     - 13.8
+     - 10.9
+     - 36.7
+   * - power-down VDDA current, VDDD absent (nA)
+     - 2.70
+     - 2.26
+     - 5.88
+
+Over the eight mismatch samples at tt, the bias starts within 1.16 to
+8.36 us, the amplitude settles within 69.1 to 155.2 us, READY rises 124 to
+348 us after the release, the largest IOUT before the kick's release is
+1.77 to 8.72 uA, and the largest IOUT over the whole wake run is 9.27 to
+11.42 uA. The restart of each sample settles within 0.01 us of its cold
+start, and its READY within 3 us. The power-down current is specified at
+85 C at the fast corner, which is the fast corner's own temperature.
 
 9 Sequencer logic
 =================
@@ -1084,8 +1249,8 @@ adds the detailed router's DRC errors, the kit's full KLayout DRC deck on
 the final GDS, antenna nets, and slew, capacitance and fanout violations
 at both corners. Results, logs and the GDS stay in the build folder.
 
-The routed sequencer gives the following, from the seqflow bench of the CI run of commit aacb09a (routed layout,
-extracted).
+The routed sequencer gives the following, from the seqflow bench of the
+CI run of commit 3239504 (routed layout, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1105,7 +1270,7 @@ extracted).
    * - cell area, die
      - 1526 um2 on a die of 60.2 um by 60.2 um (3625 um2)
    * - wall time
-     - 102 s on two threads
+     - 97 s on two threads
 
 The setup slacks are set by the 10 ns bound on the asynchronous inputs. The
 register-to-register setup slack is about 996 ns (flow report of commit
@@ -1215,7 +1380,7 @@ Without the servo the model ran 6.3% above the transistors at tt,
 because the servo's current at the tone is in quadrature with x.
 
 The parameters at the three corners are as follows, from the model bench
-of the CI run of commit aacb09a.
+of the CI run of commit 3239504.
 
 .. list-table::
    :header-rows: 1
@@ -1233,17 +1398,17 @@ of the CI run of commit aacb09a.
      - 21.893
      - 17.473
    * - kick capacitor (pF)
-     - 0.295
-     - 0.334
-     - 0.259
+     - 0.167
+     - 0.191
+     - 0.146
    * - R (kohm)
      - 73.56
      - 79.33
      - 67.04
    * - gz, gx (nS)
-     - 88.0, 188.1
-     - 87.9, 178.1
-     - 102.1, 218.9
+     - 86.9, 188.1
+     - 86.4, 178.1
+     - 101.3, 218.9
    * - stage A gm at z+, A1 tail 0, 0.4 and 0.8 uA (uS)
      - 9.73, 13.65, 16.74
      - 8.92, 13.19, 16.83
@@ -1254,7 +1419,7 @@ of the CI run of commit aacb09a.
      - 11.99, 15.57, 18.37
    * - stage A linear range vlA (mV)
      - 127.1
-     - 109.4
+     - 109.3
      - 153.6
    * - stage B gm at code 43 (uS)
      - 10.916
@@ -1269,33 +1434,49 @@ of the CI run of commit aacb09a.
      - 30.96, 0.967
      - 31.59, 0.987
    * - krect, kint
-     - 1.0213, 0.1021
-     - 0.9961, 0.0974
-     - 0.8663, 0.1057
+     - 2.0508, 0.2067
+     - 2.0133, 0.2059
+     - 1.7265, 0.2069
    * - integrator reference per uA of IREF (nA)
-     - 21.67
-     - 20.43
-     - 18.85
+     - 82.56
+     - 79.17
+     - 70.38
    * - Cint (pF)
-     - 23.40
-     - 23.48
-     - 23.30
+     - 48.23
+     - 48.78
+     - 47.17
    * - ripple poles (kHz)
-     - 67.5, 329.1
-     - 184.8, 184.8
-     - 61.5, 322.8
+     - 62.4, 341.7
+     - 139.9, 233.7
+     - 56.5, 336.6
+   * - DC servo ksrv (1/ms), its pole fsrv (kHz)
+     - 22.14, 1836
+     - 14.71, 475
+     - 29.23, 2183
    * - V-to-I kvi (uA/V2), vvi (V)
-     - 3.731, 0.519
-     - 4.023, 0.577
-     - 3.299, 0.452
+     - 3.965, 0.527
+     - 4.650, 0.584
+     - 3.207, 0.458
+   * - preset kpre
+     - 0.685
+     - 0.760
+     - 0.487
    * - Iclamp, Iboost (uA)
-     - 1.223, 0.156
-     - 0.857, 0.110
-     - 1.943, 0.211
+     - 1.223, 0.155
+     - 0.856, 0.110
+     - 1.940, 0.174
    * - window low and high edge, hysteresis
-     - 0.901, 1.075, 0.057
-     - 0.917, 1.092, 0.057
-     - 0.877, 1.084, 0.068
+     - 0.454, 0.541, 0.029
+     - 0.462, 0.550, 0.029
+     - 0.438, 0.542, 0.034
+   * - VQ filter section rvq (Mohm), cvq (pF)
+     - 1.628, 12.02
+     - 1.755, 11.85
+     - 1.485, 12.09
+   * - VQ buffer rbuf_vq (ohm), lbuf_vq (uH)
+     - 43.0, 169.4
+     - 55.2, 263.4
+     - 32.2, 91.5
 
 The model bench runs the model wrapper and the transistors at the default
 code, in the same fixture, with the same frequency count (eight periods
@@ -1313,17 +1494,17 @@ follows, from the same CI run.
      - slow
      - fast
    * - model (kHz)
-     - 101.79
-     - 82.71
-     - 131.41
+     - 96.01
+     - 76.79
+     - 124.42
    * - transistors, gm_a extracted (kHz)
-     - 101.23
-     - 82.05
-     - 130.57
+     - 95.97
+     - 77.17
+     - 123.86
    * - model.freq_err_pct (%, limit 2)
-     - 0.553
-     - 0.800
-     - 0.643
+     - 0.039
+     - 0.485
+     - 0.452
 
 The ripple of gmA at 200 kHz moves the frequency by up to 1%, so the model
 takes both its gain and its phase from the loop's own ripple. With a single
@@ -1331,16 +1512,15 @@ ripple pole set from an AC response at one DC sense current, the model was
 0.5 to 1.3% off, and the pole alone moved its frequency at tt from 100.8 to
 102.0 kHz between 200 kHz and 1 MHz. Stage A's z- output gives up to 22%
 less gm than its z+ output at the slow corner at the higher A1 tails, so
-each output has its own table. The model remains 0.55, 0.80 and 0.64% above the transistors at tt, slow
-and fast, a bias that none of the block benches accounts for.
+each output has its own table. With the DC servo in the model, it lies
+0.04% above the transistors at tt, 0.49% below at slow and 0.45% above at
+fast.
 
-The shape of the model's curve sets the trim's first pick. At the fast
-corner the first pick (code 16) read 0.44% from its prediction in the CI
-run, more than the 0.3% that the plan allots to the curve's shape, and the
-second reading of the trim bench then moved the pick to code 15, which the
-transistors want (section 7).
+The shape of the model's curve sets the trim's first pick. In the CI run
+the reading at the first pick lay 0.07, 0.35 and 0.48% from its prediction
+at tt, slow and fast, and confirmed the pick at every corner (section 7).
 
-The model leaves out the DC servo, the output DC offset current, the
+The model leaves out the output DC offset current, the
 buffers' offset and dynamics (a follower with 200 ohm output resistance),
 the supply current's dependence on anything but the bias, and all noise.
 The sequencer bench (section 9) takes the model's parameters from its own
@@ -1608,27 +1788,22 @@ cells driving the level shifters.
 
 The following were run for this release.
 
-* ``signoff run signoff/quadsrc.toml`` in the CI run of commit aacb09a,
-  every row of the specification and the project's own rows, with eight fixed-seed mismatch samples at tt, the
-  model bench, the sequencer's bench and flow, and the three planted faults
-  of this configuration: the bias start-up enable on the wrong phase of pd
-  (bias_start must catch it), C1 drawn at half its length, which moves the
-  model's frequency through its C1 and takes the fast corner beyond the
-  trim's reach (freq_trimmed must catch it), and the sequencer's
-  settle count not restarted when amp_ok drops (sequencer_bench must catch
-  it).
-* ``signoff run signoff/gm_a.toml`` in the same CI run, the drawn gm_a's DRC (KLayout and
-  Magic), LVS, extraction and its excess-phase row, and the planted layout
-  fault (one finger's drain strapped to the wrong output, which LVS must
-  catch).
-* ``signoff run --release`` on both configurations, once, in the CI clone
-  of commit aacb09a. Both ended SIGNOFF PASS with nothing open (quadsrc:
-  32 of 32 spec items and 3 of 3 faults in 1542 s), so no row stands unmet
-  at this release.
-* The ``signoff sim`` runs that sections 5 to 10 quote, each with its
-  commit.
-* The make targets ``crossings`` (section 13), ``sweep-thd`` (section 6),
-  ``sweep-trim``, ``sweep-model`` and ``spectrum`` (section 10).
+* ``signoff run signoff/quadsrc.toml`` in the CI run of commit 3239504,
+  every row of the specification and the project's own rows, with eight
+  fixed-seed mismatch samples at tt, the model bench, the sequencer's
+  bench and flow, and the four planted faults of this configuration: the
+  bias start-up enable on the wrong phase of pd (bias_start must catch
+  it), C1 drawn at half its length, which moves the model's frequency
+  through its C1 and takes the fast corner beyond the trim's reach
+  (freq_trimmed must catch it), the sequencer's settle count not restarted
+  when amp_ok drops (sequencer_bench must catch it), and C1 returned to
+  VMID instead of VSS (vmid_source must catch it).
+* ``signoff run signoff/gm_a.toml`` in the same CI run, the drawn gm_a's
+  DRC (KLayout and Magic), LVS, extraction and its excess-phase row, and
+  the planted layout fault (one finger's drain strapped to the wrong
+  output, which LVS must catch).
+* The ``signoff sim`` runs and make targets that sections 5 to 13 quote,
+  each with its commit.
 
 The following were not run or not built.
 
@@ -1638,6 +1813,10 @@ The following were not run or not built.
 * The sequencer has no LVS of its routed layout, since the flow's own LVS
   fails as installed.
 * No noise analysis was run.
+* ``signoff run --release`` was not run on this commit. Its last run, on
+  commit aacb09a, was before the quiet reference.
+* The second stage's 50 kHz mode, compliance monitor and further drawn
+  cells are not built. Their rows and faults stand in signoff/pending.
 
 13 Crossings
 ============

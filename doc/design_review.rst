@@ -403,7 +403,9 @@ and are listed here when those parts are.
        and the electrode return through VMID.
      - Row vmid_source at every corner (vmid bench, VMID source of 0 and
        1 kohm with the clock stopped), the own row vref_margin, and the
-       planted fault fault_vmid_return.
+       planted fault fault_vmid_return. In the CI run of commit 3239504
+       the shift was 0.021, 0.012 and 0.025% at tt, slow and fast, and
+       the fault was caught.
    * - V2
      - After the kick's release |IOUT| peaked at 14.0 uA (tt), 19.3 uA
        (fast) and 17.7 uA (mismatch sample 5) against the 12 uA rating, and
@@ -424,7 +426,11 @@ and are listed here when those parts are.
        amplitude at the fast corner, and the DC servo is four times faster,
        so the output offset has mostly gone when the amplitude is up.
      - Rows iout_wake and iout_wake_mismatch (largest |IOUT| over the whole
-       wake run, restart included), ready_time and ready_time_mismatch.
+       wake run, restart included), ready_time and ready_time_mismatch. In
+       the CI run of commit 3239504, |IOUT| peaked at 9.46, 9.67 and
+       9.47 uA at tt, slow and fast and at 11.42 uA over the samples, and
+       READY came at most 228 us after the release at the corners and
+       348 us in the samples.
    * - V3
      - After EN was low from 400 to 403 us the amplitude settled 394 us
        after the release at slow, READY rose 447 us after EN, and |IOUT|
@@ -435,7 +441,9 @@ and are listed here when those parts are.
        preset, the ripple-pole diodes are held at their start level, the
        window's filters are pulled low and the DC servo is held at VQ.
      - Row settle_restart at every corner, on the wake run's restart after
-       EN is low for 3 us, and iout_wake over that restart.
+       EN is low for 3 us, and iout_wake over that restart. In the CI run
+       of commit 3239504 the restart settled in 72.9, 77.8 and 88.8 us at
+       tt, slow and fast, as the cold start did.
    * - P2
      - With C1 and C2 on VQ, a 6 uA output stage would give about 410 kHz
        of bandwidth and 1.3 kohm at 100 kHz, and 0.8 mV on VQ from the

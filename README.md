@@ -42,8 +42,10 @@ vref copies VMID onto VQ through about 66 dB of filter at 100 kHz for R,
 the kick switches, the stages' references and the loop's. Only the
 mirror's load current and the electrode's return use VMID. With the
 oscillator on VMID, the untrimmed frequency moved from 96.9 kHz on a stiff
-VMID to 101.2 kHz on 100 ohm ("quadsrc design review", section 6); on VQ the vmid
-bench holds the shift from 0 ohm to 1 kohm within 0.3%.
+VMID to 101.2 kHz on 100 ohm ("quadsrc design review", section 6). On VQ
+the vmid bench measures a shift of 0.012 to 0.025% between a VMID source
+of 0 ohm and one of 1 kohm over the corners (row vmid_source, at most
+0.3%).
 
 ## 2 Results
 
@@ -57,51 +59,66 @@ benches run on schematics, model_freq compares the Verilog-A model with
 the transistors, the sequencer's bench runs the RTL and the model, and its
 flow rows come from the routed layout. The table was written by
 doc/results_table.py from the values.csv files of the CI run of commit
-aacb09a (.ci/run on a clean clone with an empty HOME, 2026-12-25). In that
+3239504 (.ci/run on a clean clone with an empty HOME, 2026-12-25). In that
 run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
-both ended SIGNOFF PASS, with every row met, the four planted faults
-caught and signoff/pending empty. `signoff run --release` on both
-configurations in the same clone also ended SIGNOFF PASS. The stretch row thd_stretch is missed at
-the slow corner (1.10% against 1%), which gates nothing.
+both ended SIGNOFF PASS, with every row met and the five planted faults
+caught. signoff/pending holds only the second stage's rows, cells and
+faults that are not built yet (50 kHz mode, compliance monitor, further
+drawn cells), each printed by CI. The stretch row thd_stretch is missed at
+the slow corner (1.13% against 1%), which gates nothing.
 
 | row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
 |---|---|---|---|---|---|---|---|---|
-| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.0161 | 0.7118 | 0.374 |  |
-| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.457 | 3.423 | 1.648 |  |
-| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.58 | 88.97 | 89.77 |  |
-| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
-| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.703 | 9.619 | 9.74 |  |
-| settle | wake.settle_us | at most 400 | us | gm_a extracted | 217.3 | 255.2 | 99.57 |  |
-| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 35.29 |  |
-| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 56.02 |  |  |  |
-| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 9.104 |
-| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.51 |
-| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.026 |
-| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 245.6 |
-| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 3.192 |
-| bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 5.449 |
-| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 101.2 |  |  |  |
-| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 101.2 | 82.06 | 130.6 |  |
-| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0676 | 6.184 | 3.69 |  |
+| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.2041 | 0.6324 | 0.076 |  |
+| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 3.05 | 5.33 | 2.511 |  |
+| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.27 | 87.98 | 89.75 |  |
+| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.7333 | 1.13 | 0.705 |  |
+| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.228 | 8.97 | 9.369 |  |
+| settle | wake.settle_us | at most 400 | us | gm_a extracted | 72.94 | 77.75 | 88.83 |  |
+| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 36.66 |  |
+| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 71.7 |  |  |  |
+| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.738 |
+| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.03 |
+| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.037 |
+| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 155.2 |
+| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 0.6609 |
+| bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 8.358 |
+| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.97 |  |  |  |
+| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.97 | 77.17 | 123.9 |  |
+| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0959 | 2.523 | 0.4463 |  |
 | buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.5 | 83.32 |  |
-| bias_start | biasstart.start_us | at most 50 | us | schematic | 1.246 | 6.855 | 1.275 |  |
-| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.5532 | 0.8 | 0.6433 |  |
+| bias_start | biasstart.start_us | at most 50 | us | schematic | 1.251 | 10.29 | 1.265 |  |
+| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.0394 | 0.4853 | 0.4521 |  |
 | sequencer_bench | seqbench.failures | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_reset | seqbench.reset_unknowns | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_slack | seqflow.slack_ns | at least 0 | ns | routed layout | 0.258 |  |  |  |
 | sequencer_violations | seqflow.violations | at most 0 |  | routed layout | 0 |  |  |  |
-| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.6474 | 1.104 | 0.6308 |  |
-| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.2 | 2.284 | 0.783 |  |
-| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.1379 | 0.07372 | 0.04062 |  |
-| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 2.424 | 1.601 | 0.3766 |  |
+| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.7333 | 1.13 | 0.705 |  |
+| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.116 | 2.009 | 0.1526 |  |
+| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.06287 | 0.004274 | 0.0023 |  |
+| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 0.06521 | 0.5534 | 0.2858 |  |
 | ready_steady | wake.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
 | ready_steady_creep | wakeslow.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
-| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 4.644 | 7.026 | 3.703 |  |
-| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 2.266 | 6.679 | 4.199 |  |
+| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 4.019 | 6.033 | 2.69 |  |
+| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 2.371 | 1.599 | 4.727 |  |
+| vmid_source | vmid.freq_shift_pct | at most 0.3 | % | gm_a extracted | 0.02124 | 0.01158 | 0.02462 |  |
+| iout_wake | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.464 | 9.672 | 9.466 |  |
+| iout_wake_mismatch | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted |  |  |  | 11.42 |
+| ready_time | wake.ready_us | at most 400 | us | gm_a extracted | 182 | 181 | 228 |  |
+| ready_time_mismatch | wake.ready_us | at most 400 | us | gm_a extracted |  |  |  | 348 |
+| settle_restart | wake.settle_restart_us | at most 400 | us | gm_a extracted | 72.94 | 77.75 | 88.83 |  |
 | gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 239.7 | 54.46 | 330 |  |
-| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 43.27 | 15.64 | 12.57 |  |
+| vref_margin | vref.pm_deg | at least 60 | deg | schematic | 71.95 | 71.78 | 65.84 |  |
+| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 34.77 | 8.906 | 19.12 |  |
 | gma_excess_phase | gma.excess_phase_deg | -1 to 1 | deg | gm_a extracted | 0.2771 | 0.3366 | 0.2886 |  |
 
+The rows vmid_source, iout_wake, ready_time and settle_restart are new in
+this release. vmid_source counts the frequency with CLK stopped after the
+kick, from a VMID source of 0 ohm and of 1 kohm. iout_wake is the largest
+|IOUT| from the power-down release to the end of the wake run, which
+holds a restart after EN is low for 3 us. settle_restart is the restart's
+settling, which equals the cold start's within 0.01 us at every corner,
+because power-down and kick reset every state of the amplitude loop.
 
 Transconductor A measures 57.9 um by 31.8 um (gm_a.area_um2 = 1840 um2 in
 that run), with zero DRC errors in KLayout's and Magic's rules and an LVS
@@ -109,27 +126,56 @@ match.
 
 ![gm_a layout](doc/gm_a_layout.png)
 
-CI took 1698 s (28.3 minutes) of wall time on 8 cores in that run: 1444 s
-for the whole-circuit sign-off, 210 s for the three planted faults of
-quadsrc (each reruns its row at every corner) and the rest for the build,
-the tests and gm_a's sign-off. A CI run before it, of commit 318264a, was
-green but took 2506 s, because the model's loop deck spent four minutes
-in DC sweeps under the sign-off's HSPICE compatibility (doc/failures.rst).
-The longest bench is agcstep, a 1.2 ms whole-circuit transient, which took
-212.6 s of CPU time at tt (211.7 s user and 0.9 s system, with its
-post-processing). The tone bench, 0.82 ms, took 144.0 s, or 123 s for
-0.7 ms against an aim of 2 CPU minutes. Both were read from /usr/bin/time
-around `signoff sim signoff/quadsrc.toml BENCH --corner tt --samples 0
--j 1` on commit 4f90ff9 while other simulations ran, because signoff's own
-log gives no CPU time. The model bench took 80 s of ngspice CPU time at tt
-in the CI run (17.5 s of block benches, 2.5 s for the model and 59.6 s for
-the transistor run), read from the CPU times that its decks' logs record.
+CI took 1583 s (26.4 minutes) of wall time on 8 cores and 168.0 CPU
+minutes (165.7 user and 2.3 system, from the shell's `times` at the end of
+.ci/run) in that run: 1199 s for the whole-circuit rows, 316 s for the
+four planted faults of quadsrc (each reruns its row at every corner) and
+the rest for the build, the tests and gm_a's sign-off. On a 2-core machine
+that is about 85 minutes. The table below gives each bench's runs in CI
+(sign-off and planted faults), the simulated time of one run and the CPU
+time of one run at tt, read from /usr/bin/time around `signoff sim
+signoff/quadsrc.toml BENCH --corner tt --samples 0 -j 1` (user and
+system, with signoff's own work) on the sources of commit 3239504, with
+up to eight simulations running at once. The slow and fast corners take
+longer, and the sum of the last column, 147 minutes, is below the measured
+total for that reason and for the build.
+
+| bench | runs in CI | simulated time of one run (ms) | CPU at tt, one run (s) | runs x CPU at tt (min) |
+|---|---|---|---|---|
+| drift | 18 | 0.82 on transistors, 0.8 on the model | 145 | 43.4 |
+| wake | 11 | 0.83 | 165 | 30.3 |
+| agcstep | 11 | 0.95 | 94 | 17.2 |
+| trim | 6 | 0.82 to 1.23 on transistors, 0.8 on the model | 145 | 14.5 |
+| tone | 11 | 0.62 | 63 | 11.6 |
+| vmid | 6 | 0.82, two runs of 0.41 | 83 | 8.3 |
+| wakeslow | 3 | 0.60 | 104 | 5.2 |
+| powerdown | 4 | 0.41, runs of 0.31 and 0.10 | 68 | 4.6 |
+| model | 3 | 0.41 on transistors, 0.41 on the model | 90 | 4.5 |
+| osc | 3 | 0.41 | 50 | 2.5 |
+| seqbench | 2 | 2.4 on the model | 60 | 2.0 |
+| seqflow | 1 | none, OpenROAD flow | 107 | 1.8 |
+| biasstart | 14 | 0.10 | 4 | 0.9 |
+| trimdac | 3 | 0.06 | 7 | 0.3 |
+| vref | 3 | 0.06, and AC | 2 | 0.1 |
+| buffer | 3 | AC only | 1 | 0.1 |
+| gma | 3 | AC only | 2 | 0.1 |
+
+The model-based benches (trim, drift, model, seqbench) also run the
+block benches that give the model its parameters, about 58 s of ngspice
+CPU time at tt. The osc, tone, agcstep and vmid benches and the frequency
+runs of trim, drift and model stop CLK after 60 pulses, once the kick is
+released, because they do not read READY and the clock's edges took half
+of their CPU time. The tone bench's figures at tt were the same to four
+digits with the clock running. The wake benches keep the clock, which
+READY needs. The CI run of commit 145e80c, before the clock stopped in
+the tone and agcstep benches, took 1913 s and 211.5 CPU minutes
+("quadsrc design failures", section 1).
 
 The main job draws doc/tone_tt.png and doc/wake_tt.png, the electrode
 current and both voltage outputs at tt and the wake-up from power-down
-(gm_a extracted, other blocks schematic, `make main` on commit c09330c).
-The model's records draw doc/freq_code.png and doc/spectrum.png (datasheet,
-section 10).
+with its restart (gm_a extracted, other blocks schematic, `make main` on
+commit 3239504). The model's records draw doc/freq_code.png and
+doc/spectrum.png (datasheet, section 10).
 
 ![IOUT, VOUT_I and VOUT_Q at tt](doc/tone_tt.png)
 
