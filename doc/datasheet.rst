@@ -580,8 +580,8 @@ mismatch samples where the rows ask for them).
      - 3.69
    * - overshoot over the mismatch samples (%)
      - 0.0323 to 3.19
-     - 
-     - 
+     -
+     -
    * - amplitude change for the 10% step (%)
      - 10.3
      - 10.4
@@ -733,12 +733,15 @@ settling when the tone bench releases the electrode. The drift over the
 measurement stays below 0.9 mV in every sample.
 
 The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
-slow and fast corners (``make sweep-thd`` on commit 4f90ff9, gm_a
-extracted). Code 0 gives 5.41% THD at 53.1 kHz at the slow corner and 3.23%
-at 90.7 kHz at the fast corner, above the 3% limit, because stage B's swing
-is largest there (75 and 49 mV peak at VOUT_I). Code 63 gives 0.77% at
-117.8 kHz and 0.13% at 181 kHz. Neither code 0 is ever picked, since the
-trim needs code 56 or 57 at the slow corner and code 15 at the fast one.
+slow and fast corners (``make sweep-thd`` on commit 3239504, gm_a
+extracted, the other blocks schematic). Code 0 gives 4.63% THD at 49.6 kHz
+at the slow corner and 3.08% at 86.2 kHz at the fast corner, above the 3%
+limit, because stage B's swing is largest there (68 and 46 mV peak at
+VOUT_I). Code 63 gives 0.53% at 109.9 kHz and 0.22% at 169.5 kHz. IOUT
+stays between 8.79 and 9.37 uA peak at the four points. The code sweep of
+section 7 reaches 100 kHz near code 58 at the slow corner and code 21 at
+the fast one, so code 0 lies far from the codes that the trim needs. The
+trim bench was not rerun at the corners on this commit.
 
 7 Trim
 ======
@@ -826,12 +829,12 @@ The drift bench, in the same CI run, gives a worst error over supply and
 temperature of 2.46, 3.42 and 1.65% at tt, slow and fast (limit 10%), and
 1.20, 2.28 and 0.78% over temperature at 1.8 V (stretch limit 5%).
 
-The code sweep (``make sweep-trim`` on commit 4f90ff9, osc bench at each
-corner's own temperature and supply, gm_a extracted, with codes 0, 8 and 16
-at the slow corner read again on commit 3b337aa, whose count fits down to
-60 kHz) shows the frequency rising faster with code than the DAC's law,
-about as R_trim^-0.57. The table gives the measured frequency against the
-law scaled at code 43.
+The code sweep (``make sweep-trim`` on commit 3239504, osc bench at each
+corner's own temperature and supply, gm_a extracted, the other blocks
+schematic) shows the frequency rising faster with code than the DAC's law.
+A fit over the counted codes gives about R_trim^-0.62 at the slow corner,
+R_trim^-0.58 at tt and R_trim^-0.54 at the fast corner. The table gives
+the measured frequency against the law scaled at code 43.
 
 .. list-table::
    :header-rows: 1
@@ -842,55 +845,58 @@ law scaled at code 43.
      - fast, measured (kHz)
      - fast, law (kHz)
    * - 0
-     - 52.99
-     - 58.68
-     - 90.70
-     - 93.37
+     - no count
+     - 55.18
+     - 86.17
+     - 88.57
    * - 8
-     - 56.77
-     - 61.54
-     - 95.65
-     - 97.93
+     - 53.12
+     - 57.88
+     - 90.92
+     - 92.90
    * - 16
-     - 61.05
-     - 64.87
-     - 101.35
-     - 103.22
+     - 57.14
+     - 61.01
+     - 96.36
+     - 97.92
    * - 24
-     - 65.96
-     - 68.81
-     - 108.03
-     - 109.49
+     - 61.79
+     - 64.71
+     - 102.71
+     - 103.86
    * - 32
-     - 71.79
-     - 73.56
-     - 116.11
-     - 117.05
+     - 67.35
+     - 69.17
+     - 110.34
+     - 111.03
    * - 43
-     - 82.06
-     - 82.06
-     - 130.57
-     - 130.57
+     - 77.17
+     - 77.17
+     - 123.86
+     - 123.86
    * - 48
-     - 88.14
-     - 87.04
-     - 139.24
-     - 138.49
+     - 82.97
+     - 81.85
+     - 131.87
+     - 131.38
    * - 56
-     - 100.84
-     - 97.31
-     - 157.41
-     - 154.84
+     - 94.94
+     - 91.51
+     - 148.46
+     - 146.88
    * - 63
-     - 116.75
-     - 110.09
-     - 181.00
-     - 175.18
+     - 109.92
+     - 103.53
+     - 169.51
+     - 166.18
 
-The law's pick would land about 1.8% high at the slow corner and 2% low at
-the fast one, which is why the trim bench takes its curve from the model.
-Section 10 gives the model's curve against the transistors at every
-corner.
+Code 0 at the slow corner gave no count, because eight of its periods
+after the first crossing past 250 us do not fit in the osc bench's run of
+410 us, which in that run needed at least 50.4 kHz. The tone bench counts
+it at 49.6 kHz (section 6). The law's pick for 100 kHz would land about 6%
+high at the slow corner and 1.3% low at the fast one, which is why the trim
+bench takes its curve from the model. Section 10 gives the model's curve
+against the transistors at every corner.
 
 8 Power-down and wake-up
 ========================
@@ -1350,7 +1356,7 @@ The records that are too long for CI run on the model, from the
 configuration signoff/records/quadsrc.toml, which CI does not run. Each run
 simulates the block benches at its corner first, as the model bench does.
 The figures below come from the model, by ``make spectrum`` and ``make
-sweep-model`` on commit c09330c at tt, slow and fast, and the transistor
+sweep-model`` on commit 3239504 at tt, slow and fast, and the transistor
 points from the osc bench (gm_a extracted, the other blocks schematic) by
 ``make sweep-trim`` on the same commit.
 
@@ -1370,41 +1376,41 @@ harmonics 2 to 10. The 200-period spectra of IOUT give the following.
      - slow
      - fast
    * - frequency (kHz)
-     - 101.80
-     - 82.75
-     - 131.42
+     - 96.03
+     - 76.86
+     - 124.42
    * - IOUT peak (uA)
-     - 9.989
-     - 10.08
-     - 9.905
+     - 9.372
+     - 9.162
+     - 9.487
    * - THD (%)
-     - 0.453
-     - 1.187
-     - 0.208
+     - 0.710
+     - 2.001
+     - 0.288
    * - H2 (dBc)
-     - -112.5
-     - -107.2
-     - -118.0
+     - -140.3
+     - -135.2
+     - -144.3
    * - H3 (dBc)
-     - -46.89
-     - -38.53
-     - -53.63
+     - -42.99
+     - -33.99
+     - -50.83
    * - H4 (dBc)
-     - -139.7
-     - -131.2
-     - -146.5
+     - -175.4
+     - -161.4
+     - -168.4
    * - H5 (dBc)
-     - -72.88
-     - -63.32
-     - -81.34
+     - -66.83
+     - -57.77
+     - -73.72
    * - largest bin off the harmonics (dBc)
-     - -123.2
-     - -108.0
-     - -116.7
+     - -118.2
+     - -112.3
+     - -93.4
    * - fundamental, last 10 periods against first 10 (%)
+     - 0.0000
      - -0.0001
-     - -0.0003
-     - -0.0001
+     - 0.0008
 
 .. image:: spectrum.png
 
@@ -1412,11 +1418,13 @@ The model's harmonics are odd, since the only curvature in its signal path
 is the tanh of stages A and B, and H3 follows stage B's swing against its
 linear range. The output mirror is a constant gain in the model, so its own
 distortion (0.17 to 0.28% at the crossings, section 13) is not in these
-figures. The tone bench on the transistors gives 0.65, 1.10 and 0.63% at
-tt, slow and fast (section 6), against the model's 0.45, 1.19 and 0.21%.
-Two earlier settings of the bench were replaced: with the window from
-400 us the slow corner's amplitude still fell by 0.6% across it, and with a
-50 ns maximum step the solver put lines near -95 dBc.
+figures. The largest lines off the harmonics at the fast corner are a pair
+14.9 kHz either side of the fundamental (-93.4 and -97.2 dBc). At tt and
+slow every such line lies below -112 dBc. The tone bench was not rerun at
+code 43 on this commit, so the model's distortion is not compared here
+with the transistors'. Two earlier settings of the bench were replaced:
+with the window from 400 us the slow corner's amplitude still fell by 0.6%
+across it, and with a 50 ns maximum step the solver put lines near -95 dBc.
 
 The sweep bench runs the model at all 64 codes in one run, each copy in its
 own fixture, counted as the osc bench counts VOUT_I, 8 periods from 400 us,
@@ -1439,116 +1447,120 @@ model's error against the transistors (%).
      - fast, transistors
      - fast, error
    * - 0
-     - 68.03
-     - 68.21
-     - -0.27
-     - 51.92
-     - 52.99
-     - -2.01
-     - 91.04
-     - 90.70
-     - +0.38
-   * - 8
-     - 72.29
-     - 72.38
-     - -0.13
-     - 56.03
-     - 56.77
-     - -1.29
-     - 96.02
-     - 95.65
-     - +0.39
-   * - 16
-     - 77.14
-     - 77.14
-     - -0.00
-     - 60.59
-     - 61.05
-     - -0.75
-     - 101.76
-     - 101.35
-     - +0.41
-   * - 24
-     - 82.78
-     - 82.68
-     - +0.11
-     - 65.74
-     - 65.96
-     - -0.33
-     - 108.50
-     - 108.03
-     - +0.43
-   * - 32
-     - 89.55
-     - 89.35
-     - +0.23
-     - 71.80
-     - 71.79
+     - 63.92
+     - 64.39
+     - -0.74
+     - 49.24
+     - no count
+     -
+     - 86.19
+     - 86.17
      - +0.01
-     - 116.66
-     - 116.11
-     - +0.47
+   * - 8
+     - 67.96
+     - 68.41
+     - -0.66
+     - 52.74
+     - 53.12
+     - -0.71
+     - 90.95
+     - 90.92
+     - +0.03
+   * - 16
+     - 72.58
+     - 73.00
+     - -0.58
+     - 56.70
+     - 57.14
+     - -0.77
+     - 96.43
+     - 96.36
+     - +0.07
+   * - 24
+     - 77.95
+     - 78.34
+     - -0.49
+     - 61.28
+     - 61.79
+     - -0.83
+     - 102.84
+     - 102.71
+     - +0.12
+   * - 32
+     - 84.40
+     - 84.71
+     - -0.36
+     - 66.76
+     - 67.35
+     - -0.87
+     - 110.56
+     - 110.34
+     - +0.20
    * - 43
-     - 101.64
-     - 101.23
-     - +0.40
-     - 82.44
-     - 82.06
-     - +0.46
-     - 131.30
-     - 130.57
-     - +0.56
+     - 95.83
+     - 95.97
+     - -0.14
+     - 76.51
+     - 77.17
+     - -0.85
+     - 124.28
+     - 123.86
+     - +0.34
    * - 48
-     - 108.86
-     - 108.33
-     - +0.49
-     - 88.74
-     - 88.15
-     - +0.67
-     - 140.10
-     - 139.24
-     - +0.62
+     - 102.60
+     - 102.62
+     - -0.02
+     - 82.31
+     - 82.97
+     - -0.80
+     - 132.43
+     - 131.87
+     - +0.42
    * - 56
-     - 124.05
-     - 123.21
-     - +0.68
-     - 101.91
-     - 100.84
-     - +1.06
-     - 158.63
-     - 157.41
-     - +0.77
+     - 116.67
+     - 116.41
+     - +0.22
+     - 94.36
+     - 94.94
+     - -0.61
+     - 149.34
+     - 148.46
+     - +0.59
    * - 63
-     - 143.84
-     - 142.50
-     - +0.94
-     - 118.85
-     - 116.75
-     - +1.80
-     - 182.81
-     - 181.00
-     - +1.00
+     - 134.57
+     - 133.90
+     - +0.50
+     - 109.61
+     - 109.92
+     - -0.29
+     - 170.84
+     - 169.51
+     - +0.78
 
 .. image:: freq_code.png
 
-The largest errors are +0.94% at tt (code 63), -2.01% at slow (code 0) and
-+1.00% at fast (code 63). The model bench's row, at code 43, holds the 2%
-of the specification at every corner, but the slow corner's code 0 lies
-just beyond it, because at slow the model's frequency rises 3.9% faster
-over the whole code range than the transistors'. At 27 C and 1.8 V the
-trim's first picks land 0.05, 0.26 and 0.44% from the model's prediction
-at tt, slow and fast, and at fast the second reading moves the pick to
-code 15 (section 7). The
-sweep-trim runs report the row oscillates (60 to 150 kHz, written for the
-default code) as missed at slow codes 0 and 8 and at fast codes 56 and 63,
-and every swept code oscillated. The first sweep at slow failed, because
-the model's curve then ran to 560 us and a count that did not fit printed
-the previous copy's crossing time. A copy that cannot be counted now prints
-no frequency and the bench fails.
+Every counted point lies within 0.9% of the model. The largest errors are
+-0.74% at tt (code 0), -0.87% at slow (code 32) and +0.78% at fast
+(code 63). Over codes 8 to 63 the model's frequency rises 1.2, 0.4 and
+0.8% more than the transistors' at tt, slow and fast. At the slow
+corner the model sits 0.3 to 0.9% below the transistors over the whole
+range, and at code 0 it gives 49.24 kHz against the tone bench's 49.56 kHz
+(section 6). The trim and model benches were not rerun for these records,
+so the trim's picks are not restated here.
+
+The sweep-trim runs report the row oscillates (60 to 150 kHz, written for
+the default code) as met at every code at tt (64.39 to 133.90 kHz) and
+missed at fast code 63 (169.51 kHz). At the slow corner the row is not
+measured, because code 0 gave no count (section 7), and code 8 lies below
+it at 53.12 kHz. The first sweep-model run on this commit failed, since
+the records configuration did not give its benches the vref netlist that
+the model's block benches need. The plot takes each transistor point from
+its own osc run, because the slow corner's run records no row values once
+one code gives none.
 
 The following were not run: a 200-period spectrum on the transistors,
-mismatch samples of either record, the crossings, and transistor points at
-codes other than the nine listed.
+mismatch samples of either record, and transistor points at codes other
+than the nine listed.
 
 11 Area
 =======
@@ -1643,13 +1655,21 @@ The following were not run or not built.
 ============
 
 Each block's shortest bench was run once, outside CI, at the crossings that
-the specification's ranges allow (``make crossings`` on commit 4f90ff9,
+the specification's ranges allow (``make crossings`` on commit 3239504,
 gm_a extracted, the rest schematic). Slow and cold is the slow corner
-itself, which CI runs for every bench. The other crossings are fast and hot
-at low supply (ff, 85 C, 1.62 V, passives low), fast transistors with
-passives high (ff, 85 C, 1.98 V) and slow transistors with passives low
-(ss, -20 C, 1.62 V). The trim bench runs at 27 C and 1.8 V, so its fast and
+itself, which CI runs for every bench but the output mirror and the level
+shifter, so the target runs those two at the slow corner. The other
+crossings are fast and hot at low supply (ff, 85 C, 1.62 V, passives low),
+fast transistors with passives high (ff, 85 C, 1.98 V) and slow
+transistors with passives low (ss, -20 C, 1.62 V). The quiet reference's
+bench (vref) is among the crossing benches from this run on. The trim
+bench is not a crossing bench, and it was run apart at the two crossings
+that differ from the corners at 27 C and 1.8 V (``signoff sim
+signoff/crossings/quadsrc.toml trim --corner
+fast_passives_high,slow_passives_low`` on the same commit). Its fast and
 hot crossing is the fast corner's own run.
+
+The crossings give the following figures.
 
 .. list-table::
    :header-rows: 1
@@ -1658,26 +1678,42 @@ hot crossing is the fast corner's own run.
      - fast, hot, 1.62 V
      - fast, passives high
      - slow, passives low
-   * - untrimmed frequency (kHz)
-     - 126.8
-     - 73.8
-     - 108.6
+   * - untrimmed frequency at code 43 (kHz)
+     - 121.0
+     - 61.3
+     - 141.7
    * - trimmed error at 27 C, 1.8 V (%)
      - as the fast corner
-     - 0.985 (code 60)
-     - 0.039 (code 7)
+     - 0.82 (code 63)
+     - 0.21 (code 13)
    * - trim room at 27 C, 1.8 V (%)
      - as the fast corner
-     - 7.2
-     - 5.0
+     - 1.07
+     - 10.9
    * - bias start (us)
-     - 5.61
+     - 8.10
      - 1.46
-     - 5.96
+     - 8.53
    * - buffer phase margin (deg)
      - 83.4
      - 83.3
      - 83.5
+   * - quiet reference phase margin (deg)
+     - 65.6
+     - 78.3
+     - 63.3
+   * - quiet reference, VMID to VQ attenuation at 100 kHz (dB)
+     - 62.7
+     - 70.9
+     - 59.9
+   * - quiet reference output impedance at 100 kHz (ohm)
+     - 139
+     - 162
+     - 95.6
+   * - quiet reference, VQ less VMID at DC (mV)
+     - 0.41
+     - 0.23
+     - 0.25
    * - stage B tail margin at code 63 (mV)
      - 178
      - 360
@@ -1699,9 +1735,15 @@ hot crossing is the fast corner's own run.
      - 2.27
      - 3.36
 
-Every block works and every row that these benches carry is met at every
-crossing. The output mirror and the level shifter, which CI does not run,
-give the same figures at the slow corner as at slow with passives low. The
-closest figures are the stage B tail margin at slow with passives low and
-the trimmed error at fast with passives high, where the untrimmed
-frequency at 27 C (76.2 kHz) needs code 60 of 63.
+Every block works at every crossing, and every row that these benches
+carry is met but one. The trim room at fast with passives high is 1.07%,
+below the trim_room row's 3%, because the untrimmed frequency at 27 C
+(70.8 kHz) needs code 63, the end of the range. The trimmed error there
+is still within its row. The output mirror and the level shifter give the
+same figures at the slow corner as at slow with passives low. The other
+close figures are the untrimmed frequency at fast with passives high,
+1.3 kHz above the 60 kHz floor of the oscillates row, the stage B tail
+margin at slow with passives low, and the quiet reference's phase margin at
+slow with passives low, 3.3 degrees above its limit of 60 degrees. The
+untrimmed frequency spans 61.3 to 141.7 kHz over the crossings, against
+77.2 to 123.9 kHz over the corners (section 7).

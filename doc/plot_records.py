@@ -89,31 +89,28 @@ def model_curve(build, corner):
 
 
 def transistor_points(build, corner):
-    path = build / "sweep-trim" / corner / "spec" / "values.csv"
-    try:
-        rows = read_rows(path, ("row", "where", "value"))
-    except RecordMissing as error:
-        raise RecordMissing(f"no transistor points at {corner} ({error}): "
-                            "run make sweep-trim first") from None
+    """The osc bench's count at each swept code, from each run's own log.
+
+    signoff writes no values for a row once any run gives none, so one code
+    whose eight periods do not fit in the bench's window (code 0 at slow)
+    would take the whole corner away. A code with no count is left out.
+    """
+    runs = build / "sweep-trim" / corner / "spec" / "osc"
     points = {}
-    for row in rows:
-        if row["row"] != "oscillates":
-            continue
-        code = where_code(row["where"])
-        if code is not None and row["value"] not in ("", "nan"):
-            points[code] = float(row["value"]) * 1e3
+    for log in sorted(runs.glob(f"{corner}_code_*/run.log")):
+        code = round(float(log.parent.name[len(f"{corner}_code_"):]))
+        counts = [line.split("=", 1)[1] for line in log.read_text().splitlines()
+                  if line.startswith("freq_khz =")]
+        if counts:
+            points[code] = float(counts[-1]) * 1e3
+    if not points:
+        raise RecordMissing(f"no transistor points at {corner} in {runs}: "
+                            "run make sweep-trim first")
     missing = [code for code in SWEPT_CODES if code not in points]
     if missing:
-        raise RecordMissing(f"{path} has no osc frequency at codes "
-                            f"{', '.join(map(str, missing))}: run make sweep-trim")
+        print(f"plot_records: no osc count at {corner} code "
+              f"{', '.join(map(str, missing))}", file=sys.stderr)
     return sorted(points.items())
-
-
-def where_code(where):
-    for part in where.replace(",", " ").split():
-        if part.startswith("code="):
-            return round(float(part[len("code="):]))
-    return None
 
 
 def plot_freq_code(build, out):

@@ -31,7 +31,7 @@ sweep-thd: all
 # for every bench but the mirror and level shifter. A missed row does not
 # stop the others, and doc/datasheet.rst records the results.
 CROSSINGS       := fast_hot_low fast_passives_high slow_passives_low
-CROSSING_BENCH  := buffer biasstart trimdac outmirror levelshift osc
+CROSSING_BENCH  := buffer biasstart trimdac outmirror levelshift vref osc
 CROSSING_SIM    := signoff sim signoff/crossings/quadsrc.toml
 
 crossings: all
