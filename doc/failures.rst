@@ -496,6 +496,17 @@ its cause and the fix that was made. All runs are on the schematic.
        window start moved to 0.37 ms, and the test failed on too few
        crossings.
      - The test's tone settles at 0.35 ms, before the window.
+   * - crossings
+     - ``make crossings`` on commit 3239504 read 61.3 kHz untrimmed at the
+       fast, passives high crossing (ff, 85 C, 1.98 V, resistors and
+       capacitors high), against 73.8 kHz before the quiet reference, and
+       70.8 kHz at 27 C and 1.8 V, so the trim needs code 63 and leaves
+       1.07% of room, below the 3% of row trim_room. The move of C1 and C2
+       to VSS lowered the corners by 5 to 6%, which explains only part of
+       it. The drift bench's fall at -20 C and 1.98 V (94.67 kHz at slow)
+       may share the cause.
+     - Not fixed yet, and the cause is not analysed. It stands in
+       signoff/pending as crossing_trim_room.
    * - CI time
      - The CI run of commit 145e80c on a clean clone passed both
        configurations but took 1913 s of wall time and 211.5 CPU-minutes,
