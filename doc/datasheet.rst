@@ -1229,13 +1229,14 @@ The model part also checks that pd and kick stay asserted while VDDD is
 absent, with IOUT below 0.5 uA, and that EN high does nothing while CLK is
 stopped.
 
-On commit ef25591, ``signoff sim signoff/quadsrc.toml seqbench --corner tt
---out build/sim/seqbench`` gave reset_unknowns 0 and failures 0 (55
-clock-exact checks on the RTL and 49 checks on the model, whose card came
-from block benches with gm_a extracted) in 30 s of CPU time, of which 14 s
-were the block benches. ``make seqbench`` on the same commit gave the same
-counts. With the planted logic fault applied to a copy (the settle count
-not restarted when amp_ok drops), the same run gave failures 9, of which 8
+In the CI run of commit 3239504 the seqbench bench gave reset_unknowns 0
+and failures 0 (55 clock-exact checks on the RTL, and the checks on the
+model, whose card came from block benches with gm_a extracted), in about
+60 s of CPU time at tt, of which about 40 s were the block benches. On
+commit ef25591, before the quiet reference, ``make seqbench`` gave the
+same counts as the bench, with 49 checks on the model. With the planted logic fault applied to a copy (the settle count
+not restarted when amp_ok drops), the run on commit ef25591 gave failures
+9, of which 8
 came from the clock-exact test. A copy in which the settle count ran on
 across drops of amp_ok and was cleared only when READY fell gave failures
 5, all from the clock-exact test, since its READY came 36 clocks after a
