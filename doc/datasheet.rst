@@ -5,11 +5,11 @@ quadsrc datasheet
 1 Description
 =============
 
-quadsrc is a 100 kHz quadrature sine source for bioimpedance measurement
-on SKY130. It drives a sine current of 10 uA peak into a pair of skin
-electrodes and gives the controller's synchronous demodulator two buffered
-voltages, VOUT_I in phase with the electrode current and VOUT_Q lagging it
-by 90 degrees.
+quadsrc is a 100 kHz quadrature sine source for bioimpedance measurement on
+SKY130. It drives a sine current of about 9 uA peak (8 to 12 uA over
+corners and mismatch) into a pair of skin electrodes and gives the
+controller's synchronous demodulator two buffered voltages, VOUT_I in phase
+with the electrode current and VOUT_Q lagging it by 90 degrees.
 
 The oscillator is the single-VDGA dual-mode quadrature oscillator of
 "Single VDGA-Based Mixed-Mode Universal Filter and Dual-Mode Quadrature

@@ -1,14 +1,15 @@
 # quadsrc
 
-quadsrc is a SKY130 hard macro that drives a 100 kHz sine current of 10 uA
-peak into a pair of skin electrodes for bioimpedance measurement, and hands
-the controller's synchronous demodulator two voltages 90 degrees apart. Its
-oscillator is the single-VDGA dual-mode quadrature oscillator of "Single
-VDGA-Based Mixed-Mode Universal Filter and Dual-Mode Quadrature Oscillator"
-(Sensors, 2022), built from three Arbel-Goldminz transconductors. A
-constant-gm bias with a 6-bit resistor trim sets the frequency, an amplitude
-loop holds the output current, and a cascoded push-pull mirror copies it to
-the electrode. A SystemVerilog sequencer on its own supply wakes it up.
+quadsrc is a SKY130 hard macro that drives a 100 kHz sine current of about
+9 uA peak (8 to 12 uA over corners and mismatch) into a pair of skin
+electrodes for bioimpedance measurement, and hands the controller's
+synchronous demodulator two voltages 90 degrees apart. Its oscillator is
+the single-VDGA dual-mode quadrature oscillator of "Single VDGA-Based
+Mixed-Mode Universal Filter and Dual-Mode Quadrature Oscillator" (Sensors,
+2022), built from three Arbel-Goldminz transconductors. A constant-gm bias
+with a 6-bit resistor trim sets the frequency, an amplitude loop holds the
+output current, and a cascoded push-pull mirror copies it to the electrode.
+A SystemVerilog sequencer on its own supply wakes it up.
 
 ## 1 Block diagram
 
