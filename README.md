@@ -135,7 +135,10 @@ minutes (165.7 user and 2.3 system, from the shell's `times` at the end of
 .ci/run) in that run: 1199 s for the whole-circuit rows, 316 s for the
 four planted faults of quadsrc (each reruns its row at every corner) and
 the rest for the build, the tests and gm_a's sign-off. On a 2-core machine
-that is about 85 minutes. The table below gives each bench's runs in CI
+that is about 85 minutes. A later CI run, of commit 8ae856e (the same
+circuits and benches, with these documents), gave the same values.csv
+figures and ended SIGNOFF PASS on both configurations in 1614 s of wall
+time and 174.4 CPU minutes. The table below gives each bench's runs in CI
 (sign-off and planted faults), the simulated time of one run and the CPU
 time of one run at tt, read from /usr/bin/time around `signoff sim
 signoff/quadsrc.toml BENCH --corner tt --samples 0 -j 1` (user and
