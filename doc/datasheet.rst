@@ -628,6 +628,17 @@ compared with 0.2 IREF. The loop is of I-P form.
   are switched in by amp_ok itself, so the slow creep of the amplitude while
   the DC servo settles does not toggle amp_ok near an edge.
 
+The loop's range has a limit that no row judges yet. At -20 C and 1.98 V
+stage A0, whose tail comes from the bias and rises with the supply, gives
+more gmA than 1/R on its own, the integrator runs to its floor and the
+A1 tail cannot fall further. IOUT then runs at 22.8 uA peak with 5.2% THD
+at tt (tone bench at that point, commit 8ae856e, gm_a extracted) and at
+26.9 uA at slow, well above the 12 uA rating. A copy of the tone bench
+with more nodes saved, run to 300 us, gave the slow figure and held
+10.1 uA at tt with 27 C and 1.98 V and at fast with -20 C and 1.98 V. The fix, a
+smaller share of gmA from A0 or a bias without the supply dependence, is
+not built, and the point stands in signoff/pending.
+
 The rectifier sees the DC offset of the sense leg as well as the sine, so an
 offset comparable with the 0.2 uA reference would stop the loop from
 starting. The PMOS tails of stage A are therefore copied through a replica of
@@ -941,8 +952,9 @@ The drift bench, in the same CI run, gives a worst error over supply and
 temperature of 3.05, 5.33 and 2.51% at tt, slow and fast (limit 10%), and
 1.12, 2.01 and 0.15% over temperature at 1.8 V (stretch limit 5%). The
 worst point at tt and slow is -20 C and 1.98 V (96.95 and 94.67 kHz),
-while -20 C and 1.62 V reads 98.05 and 100.66 kHz. The cause of that fall
-at the cold, high-supply point has not been analysed.
+while -20 C and 1.62 V reads 98.05 and 100.66 kHz. At -20 C and 1.98 V
+the amplitude loop has lost control (section 5), and the frequency falls
+with the compression of the larger swing.
 
 The code sweep (``make sweep-trim`` on commit 3239504, osc bench at each
 corner's own temperature and supply, gm_a extracted, the other blocks
@@ -1922,8 +1934,10 @@ Every block works at every crossing, and every row that these benches
 carry is met but one. The trim room at fast with passives high is 1.07%,
 below the trim_room row's 3%, because the untrimmed frequency at 27 C
 (70.8 kHz) needs code 63, the end of the range. The trimmed error there
-is still within its row. The miss stands in signoff/pending, and its
-cause has not been analysed. The output mirror and the level shifter give the
+is still within its row. At that crossing the amplitude loop has lost
+control, as at -20 C and 1.98 V (section 5): IOUT runs at 33 uA peak with
+11% THD in the tone bench, and the frequency falls with the compression.
+The miss stands in signoff/pending. The output mirror and the level shifter give the
 same figures at the slow corner as at slow with passives low. The other
 close figures are the untrimmed frequency at fast with passives high,
 1.3 kHz above the 60 kHz floor of the oscillates row, the stage B tail

@@ -496,17 +496,27 @@ its cause and the fix that was made. All runs are on the schematic.
        window start moved to 0.37 ms, and the test failed on too few
        crossings.
      - The test's tone settles at 0.35 ms, before the window.
-   * - crossings
-     - ``make crossings`` on commit 3239504 read 61.3 kHz untrimmed at the
+   * - amplitude loop
+     - At -20 C and 1.98 V the amplitude loop loses control: IOUT runs at
+       22.8 uA peak with 5.2% THD at tt and 26.9 uA at slow, and at the
        fast, passives high crossing (ff, 85 C, 1.98 V, resistors and
-       capacitors high), against 73.8 kHz before the quiet reference, and
-       70.8 kHz at 27 C and 1.8 V, so the trim needs code 63 and leaves
-       1.07% of room, below the 3% of row trim_room. The move of C1 and C2
-       to VSS lowered the corners by 5 to 6%, which explains only part of
-       it. The drift bench's fall at -20 C and 1.98 V (94.67 kHz at slow)
-       may share the cause.
-     - Not fixed yet, and the cause is not analysed. It stands in
-       signoff/pending as crossing_trim_room.
+       capacitors high) at 33 uA with 11% THD. The drift bench reads only
+       the frequency, which falls with the tanh compression (94.67 kHz at
+       slow), and the amplitude rows are judged at the corners, so no row
+       failed. Runs of a copy of the tone bench with more saved nodes
+       (tt and slow at -20 C and 1.98 V, commit 8ae856e) show the
+       integrator at its floor (0.17 V at tt, 0.01 V at slow), so the A1
+       tail's integral share is zero, while the summed stage A tails have
+       risen with the supply (1.83 uA against 1.64 uA at 1.62 V): stage A0,
+       from the bias, gives more gmA than 1/R on its own. The rectifier
+       amplifier's output then runs into VDDA. The same runaway leaves the
+       crossing at 61.3 kHz untrimmed and 70.8 kHz at 27 C and 1.8 V, so
+       the trim needs code 63 and leaves 1.07% of room, below the 3% of
+       row trim_room.
+     - Not fixed yet. Stage A0's share of gmA must fall, so that the A1
+       tail keeps its range over supply and temperature, or the bias must
+       lose its supply dependence. Both stand in signoff/pending
+       (iout_supply_points and crossing_trim_room).
    * - CI time
      - The CI run of commit 145e80c on a clean clone passed both
        configurations but took 1913 s of wall time and 211.5 CPU-minutes,

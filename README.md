@@ -65,10 +65,14 @@ run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
 both ended SIGNOFF PASS, with every row met and the five planted faults
 caught. signoff/pending holds the second stage's rows, cells and faults
 that are not built yet (50 kHz mode, compliance monitor, further drawn
-cells), each printed by CI, and one figure outside CI: at the crossing of
-fast transistors, hot, high supply and high passives (`make crossings`),
-the trim leaves 1.07% of room against the 3% of row trim_room (datasheet,
-section 13). The stretch row thd_stretch is missed at the slow corner
+cells), each printed by CI, and two findings outside the rows' corners.
+At -20 C and 1.98 V the amplitude loop loses control, because stage A0
+alone then gives more gmA than 1/R: IOUT runs at 22.8 uA peak at tt and
+26.9 uA at slow, above the 12 uA rating (datasheet, section 5). The same
+runaway at the crossing of fast transistors, hot, high supply and high
+passives (`make crossings`) leaves the trim 1.07% of room against the 3%
+of row trim_room (datasheet, section 13). Neither is fixed in this
+release. The stretch row thd_stretch is missed at the slow corner
 (1.13% against 1%), which gates nothing.
 
 | row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
