@@ -517,6 +517,15 @@ its cause and the fix that was made. All runs are on the schematic.
        tail keeps its range over supply and temperature, or the bias must
        lose its supply dependence. Both stand in signoff/pending
        (iout_supply_points and crossing_trim_room).
+   * - records
+     - ``make sweep-model`` and ``make spectrum`` failed on commit 3239504
+       with an unknown subcircuit vref, because the records configuration
+       left vref out of its benches' cells. The freq_code plot then found
+       no transistor points at the slow corner, since code 0 there is too
+       slow to count in the osc bench's window and signoff then writes no
+       row values for that corner.
+     - vref in the records configuration's cell lists, and the plot reads
+       each osc run's own count and leaves out a code without one.
    * - CI time
      - The CI run of commit 145e80c on a clean clone passed both
        configurations but took 1913 s of wall time and 211.5 CPU-minutes,
