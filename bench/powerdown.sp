@@ -8,7 +8,8 @@ powerdown : analog supply current of quadsrc in power-down
 .param t_dis = 200u
 .param t_off = 1
 .param t_hold = 30u
-.param clk_pulses = 300
+* one pulse a microsecond, so CLK stops at EN's fall
+.param clk_pulses = {t_dis*1e6}
 
 .include bench/fixture.spice
 
