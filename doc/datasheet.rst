@@ -29,8 +29,9 @@ gain of 32.
 The oscillator returns to a quiet node, VQ, and not to VMID. The electrode
 current returns through VMID's source resistance, and the voltage that it
 leaves there moved the frequency by 4% between a stiff VMID and one of
-100 ohm. A leaf of its own, vref, copies VMID onto VQ through three RC
-sections (about 66 dB at 100 kHz at tt) and a buffer. C1 and C2 return to
+100 ohm (commit 7b230e6, gm_a extracted, "quadsrc design review", section
+6). A leaf of its own, vref, copies VMID onto VQ through three RC sections
+(about 66 dB at 100 kHz at tt, section 6) and a buffer. C1 and C2 return to
 VSS, and VQ takes R, the kick switches, the reference inputs of stages A,
 B and C, the amplitude loop's references and the voltage buffers'
 reference. Only the mirror's load current and the electrode's return use
@@ -149,7 +150,7 @@ samples at tt. The netlist column says how each row was simulated: with
 gm_a extracted (every whole-circuit bench), on the schematic alone (the
 block benches), on the model against the transistors, on the RTL and the
 model, or on the routed layout of the sequencer. The values come from the
-CI run of commit 3239504 (.ci/run on a clean clone with an empty HOME,
+CI run of commit 3cecd1e (.ci/run on a clean clone with an empty HOME,
 2026-12-25), written by doc/results_table.py with --rst. Every row is met.
 signoff/pending holds the second stage's rows, cells and faults that are
 not built yet, and the trim room at one crossing (section 13). The stretch
@@ -236,7 +237,7 @@ corner (1.13% against 1%), which gates nothing.
      - gm_a extracted
      -
      -
-     - 36.66
+     - 36.65
      -
 
    * - iactive
@@ -1816,7 +1817,10 @@ cells driving the level shifters.
 
 The following were run for this release.
 
-* ``signoff run signoff/quadsrc.toml`` in the CI run of commit 3239504,
+* ``signoff run signoff/quadsrc.toml`` in the CI runs of commit 3239504,
+  whose figures sections 5 to 10 quote, and of commit 3cecd1e, the final
+  one, whose figures section 4 gives and which differ only in the fifth
+  digit of the power-down current,
   every row of the specification and the project's own rows, with eight
   fixed-seed mismatch samples at tt, the model bench, the sequencer's
   bench and flow, and the four planted faults of this configuration: the
@@ -1826,7 +1830,7 @@ The following were run for this release.
   (freq_trimmed must catch it), the sequencer's settle count not restarted
   when amp_ok drops (sequencer_bench must catch it), and C1 returned to
   VMID instead of VSS (vmid_source must catch it).
-* ``signoff run signoff/gm_a.toml`` in the same CI run, the drawn gm_a's
+* ``signoff run signoff/gm_a.toml`` in the same CI runs, the drawn gm_a's
   DRC (KLayout and Magic), LVS, extraction and its excess-phase row, and
   the planted layout fault (one finger's drain strapped to the wrong
   output, which LVS must catch).

@@ -526,6 +526,15 @@ its cause and the fix that was made. All runs are on the schematic.
        row values for that corner.
      - vref in the records configuration's cell lists, and the plot reads
        each osc run's own count and leaves out a code without one.
+   * - powerdown bench
+     - When the bench was shortened, EN's fall moved from 300 to 200 us
+       while CLK still ran 300 pulses, so the clock ran 100 us into
+       power-down and through the window of the power-down current, against
+       the bench's own condition that CLK stops at EN's fall. The CI runs
+       of commits 3239504 and 8ae856e used it.
+     - The pulse count follows t_dis, one a microsecond. Rerun at tt, slow
+       and fast, the figures were the same to four digits (36.65 against
+       36.66 nA at fast and 85 C).
    * - CI time
      - The CI run of commit 145e80c on a clean clone passed both
        configurations but took 1913 s of wall time and 211.5 CPU-minutes,

@@ -39,14 +39,15 @@ extracted netlist.
 
 The electrode current returns through VMID's source resistance, so the
 oscillator returns to a quiet node, VQ, instead: C1 and C2 go to VSS, and
-vref copies VMID onto VQ through about 66 dB of filter at 100 kHz for R,
-the kick switches, the stages' references and the loop's. Only the
-mirror's load current and the electrode's return use VMID. With the
-oscillator on VMID, the untrimmed frequency moved from 96.9 kHz on a stiff
-VMID to 101.2 kHz on 100 ohm ("quadsrc design review", section 6). On VQ
-the vmid bench measures a shift of 0.012 to 0.025% between a VMID source
-of 0 ohm and one of 1 kohm over the corners (row vmid_source, at most
-0.3%).
+vref copies VMID onto VQ through about 66 dB of filter at 100 kHz (vref
+bench at tt, schematic, in the CI run of section 2) for R, the kick
+switches, the stages' references and the loop's. Only the mirror's load
+current and the electrode's return use VMID. With the oscillator on VMID,
+the untrimmed frequency moved from 96.9 kHz on a stiff VMID to 101.2 kHz
+on 100 ohm (commit 7b230e6, gm_a extracted, "quadsrc design review",
+section 6). On VQ the vmid bench measures a shift of 0.012 to 0.025%
+between a VMID source of 0 ohm and one of 1 kohm over the corners (row
+vmid_source, at most 0.3%, gm_a extracted, in the CI run of section 2).
 
 ## 2 Results
 
@@ -60,7 +61,8 @@ benches run on schematics, model_freq compares the Verilog-A model with
 the transistors, the sequencer's bench runs the RTL and the model, and its
 flow rows come from the routed layout. The table was written by
 doc/results_table.py from the values.csv files of the CI run of commit
-3239504 (.ci/run on a clean clone with an empty HOME, 2026-12-25). In that
+3cecd1e (.ci/run on a clean clone with an empty HOME, 2026-12-25), the
+final run of this release. In that
 run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
 both ended SIGNOFF PASS, with every row met and the five planted faults
 caught. signoff/pending holds the second stage's rows, cells and faults
@@ -83,7 +85,7 @@ release. The stretch row thd_stretch is missed at the slow corner
 | thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.7333 | 1.13 | 0.705 |  |
 | iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.228 | 8.97 | 9.369 |  |
 | settle | wake.settle_us | at most 400 | us | gm_a extracted | 72.94 | 77.75 | 88.83 |  |
-| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 36.66 |  |
+| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 36.65 |  |
 | iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 71.7 |  |  |  |
 | iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.738 |
 | phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.03 |
@@ -134,20 +136,22 @@ match.
 
 ![gm_a layout](doc/gm_a_layout.png)
 
-CI took 1583 s (26.4 minutes) of wall time on 8 cores and 168.0 CPU
-minutes (165.7 user and 2.3 system, from the shell's `times` at the end of
-.ci/run) in that run: 1199 s for the whole-circuit rows, 316 s for the
+CI took 1364 s (22.7 minutes) of wall time on 8 cores and 146.8 CPU
+minutes (144.8 user and 2.1 system, from the shell's `times` at the end of
+.ci/run) in that run: 1055 s for the whole-circuit rows, 251 s for the
 four planted faults of quadsrc (each reruns its row at every corner) and
 the rest for the build, the tests and gm_a's sign-off. On a 2-core machine
-that is about 85 minutes. A later CI run, of commit 8ae856e (the same
-circuits and benches, with these documents), gave the same values.csv
-figures and ended SIGNOFF PASS on both configurations in 1614 s of wall
-time and 174.4 CPU minutes. The table below gives each bench's runs in CI
+that is about 75 minutes. The earlier CI runs of commits 3239504 and
+8ae856e, whose benches differed only in the powerdown bench's clock
+("quadsrc design failures", section 1), gave the same values.csv figures
+but for the power-down current in its fifth digit, and took 1583 s with
+168.0 CPU minutes and 1614 s with 174.4 CPU minutes, on the same machine. The table below gives each bench's runs in CI
 (sign-off and planted faults), the simulated time of one run and the CPU
 time of one run at tt, read from /usr/bin/time around `signoff sim
 signoff/quadsrc.toml BENCH --corner tt --samples 0 -j 1` (user and
 system, with signoff's own work) on the sources of commit 3239504, with
-up to eight simulations running at once. The slow and fast corners take
+up to eight simulations running at once. The powerdown figure is from
+before its clock was stopped at EN's fall, which shortens the clocked part of the run. The slow and fast corners take
 longer, and the sum of the last column, 147 minutes, is below the measured
 total for that reason and for the build.
 
