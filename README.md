@@ -155,25 +155,18 @@ before its clock was stopped at EN's fall, which shortens the clocked part of th
 longer, and the sum of the last column, 147 minutes, is below the measured
 total for that reason and for the build.
 
-| bench | runs in CI | simulated time of one run (ms) | CPU at tt, one run (s) | runs x CPU at tt (min) |
-|---|---|---|---|---|
-| drift | 18 | 0.82 on transistors, 0.8 on the model | 145 | 43.4 |
-| wake | 11 | 0.83 | 165 | 30.3 |
-| agcstep | 11 | 0.95 | 94 | 17.2 |
-| trim | 6 | 0.82 to 1.23 on transistors, 0.8 on the model | 145 | 14.5 |
-| tone | 11 | 0.62 | 63 | 11.6 |
-| vmid | 6 | 0.82, two runs of 0.41 | 83 | 8.3 |
-| wakeslow | 3 | 0.60 | 104 | 5.2 |
-| powerdown | 4 | 0.41, runs of 0.31 and 0.10 | 68 | 4.6 |
-| model | 3 | 0.41 on transistors, 0.41 on the model | 90 | 4.5 |
-| osc | 3 | 0.41 | 50 | 2.5 |
-| seqbench | 2 | 2.4 on the model | 60 | 2.0 |
-| seqflow | 1 | none, OpenROAD flow | 107 | 1.8 |
-| biasstart | 14 | 0.10 | 4 | 0.9 |
-| trimdac | 3 | 0.06 | 7 | 0.3 |
-| vref | 3 | 0.06, and AC | 2 | 0.1 |
-| buffer | 3 | AC only | 1 | 0.1 |
-| gma | 3 | AC only | 2 | 0.1 |
+| bench | runs in CI | simulated time of one run (ms) | CPU at tt, one run
+(s) | runs x CPU at tt (min) | |---|---|---|---|---| | drift | 18 | 0.82
+on transistors, 0.8 on the model | 145 | 43.4 | | wake | 11 | 0.83 | 165 |
+30.3 | | agcstep | 11 | 0.95 | 94 | 17.2 | | trim | 6 | 0.82 to 1.23 on
+transistors, 0.8 on the model | 145 | 14.5 | | tone | 11 | 0.62 | 63 |
+11.6 | | vmid | 6 | 0.82, two runs of 0.41 | 83 | 8.3 | | wakeslow | 3 |
+0.60 | 104 | 5.2 | | powerdown | 4 | 0.41, runs of 0.31 and 0.10 | 68 |
+4.6 | | model | 3 | 0.41 on transistors, 0.41 on the model | 90 | 4.5 | |
+osc | 3 | 0.41 | 50 | 2.5 | | seqbench | 2 | 2.4 on the model | 60 | 2.0 |
+| seqflow | 1 | none, OpenROAD flow | 107 | 1.8 | | biasstart | 14 | 0.10
+| 4 | 0.9 | | trimdac | 3 | 0.06 | 7 | 0.3 | | vref | 3 | 0.06, and AC | 2
+| 0.1 | | buffer | 3 | AC only | 1 | 0.1 | | gma | 3 | AC only | 2 | 0.1 |
 
 The model-based benches (trim, drift, model, seqbench) also run the
 block benches that give the model its parameters, about 58 s of ngspice
