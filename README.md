@@ -145,15 +145,18 @@ that is about 75 minutes. The earlier CI runs of commits 3239504 and
 8ae856e, whose benches differed only in the powerdown bench's clock
 ("quadsrc design failures", section 1), gave the same values.csv figures
 but for the power-down current in its fifth digit, and took 1583 s with
-168.0 CPU minutes and 1614 s with 174.4 CPU minutes, on the same machine. The table below gives each bench's runs in CI
-(sign-off and planted faults), the simulated time of one run and the CPU
-time of one run at tt, read from /usr/bin/time around `signoff sim
-signoff/quadsrc.toml BENCH --corner tt --samples 0 -j 1` (user and
-system, with signoff's own work) on the sources of commit 3239504, with
-up to eight simulations running at once. The powerdown figure is from
-before its clock was stopped at EN's fall, which shortens the clocked part of the run. The slow and fast corners take
-longer, and the sum of the last column, 147 minutes, is below the measured
-total for that reason and for the build.
+168.0 CPU minutes and 1614 s with 174.4 CPU minutes, on the same machine.
+The table below gives each bench's runs in CI (sign-off and planted
+faults), the simulated time of one run and the CPU time of one run at tt,
+read from /usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH
+--corner tt --samples 0 -j 1` (user and system, with signoff's own work)
+on the sources of commit 3239504, with up to eight simulations running at
+once. The powerdown figure is from before its clock was stopped at EN's
+fall, which shortens the clocked part of the run. The sum of the last
+column is 147 minutes at tt's rates. The slow and fast corners take
+longer, while the figures of the table were measured with up to eight
+simulations at once, which can slow each, so the sum lies close to the final
+run's 146.8 CPU minutes only by the balance of the two.
 
 | bench | runs in CI | simulated time of one run (ms) | CPU at tt, one run
 (s) | runs x CPU at tt (min) | |---|---|---|---|---| | drift | 18 | 0.82
