@@ -16,12 +16,19 @@ Cref iref 0 1p
 Vpd  pd_s 0 pwl(0 {vddd} {t_rel} {vddd} {t_rel+5n} 0)
 Rpd  pd_s pd_d 50
 xls  pd_d pd pd_b vddd vdda 0 levelshift
-Vt0  t0 0 {vdd*(code - 2*floor(code/2))}
-Vt1  t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vt2  t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vt3  t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vt4  t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vt5  t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+* trim bits from level shifters on VDDA, so they follow it
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+Bt0  t0 0 v = v(vdda)*bit0
+Bt1  t1 0 v = v(vdda)*bit1
+Bt2  t2 0 v = v(vdda)*bit2
+Bt3  t3 0 v = v(vdda)*bit3
+Bt4  t4 0 v = v(vdda)*bit4
+Bt5  t5 0 v = v(vdda)*bit5
 
 xbias iref a0 c om agc buf1 buf2 vr pd pd_b vdda 0 bias
 xdac  b t0 t1 t2 t3 t4 t5 pd pd_b vdda 0 trimdac
@@ -64,5 +71,26 @@ let ib_ua = ib_final * 1e6
 echo "ia0_ua = $&ia0_ua"
 echo "ib_ua = $&ib_ua"
 echo "start_us = $&start_us"
+
+* A0 and B tails at both ends of the supply range, each from power-down
+alter vdda 1.62
+tran 10n 60u 0 20n
+meas tran ia0_low avg i(va0) from=50u to=60u
+meas tran ib_low avg i(vb) from=50u to=60u
+set ia0_low = "$&ia0_low"
+set ib_low = "$&ib_low"
+alter vdda 1.98
+tran 10n 60u 0 20n
+meas tran ia0_high avg i(va0) from=50u to=60u
+meas tran ib_high avg i(vb) from=50u to=60u
+let change_a0 = abs(ia0_high / $ia0_low - 1) * 100
+let change_b = abs(ib_high / $ib_low - 1) * 100
+echo "a0_supply_pct = $&change_a0"
+echo "b_supply_pct = $&change_b"
+let bias_supply_pct = change_a0
+if change_b > change_a0
+  let bias_supply_pct = change_b
+end
+echo "bias_supply_pct = $&bias_supply_pct"
 .endc
 .end
