@@ -7,7 +7,15 @@
 .include spice/quadsrc.spice
 
 * supplies
-Vdda  vdda 0 {vdd}
+* VDDA steps by dv_supply at t_supply and returns t_supply_hold later, with
+* 1 us edges. The defaults leave it flat. A deck that steps it sets these
+* after the include, because ngspice keeps the last .param of a name.
+.param t_supply      = 1
+.param dv_supply     = 0
+.param t_supply_hold = 80u
+Vdda  vdda 0 pwl(0 {vdd} {t_supply} {vdd} {t_supply+1u} {vdd+dv_supply}
++                {t_supply+1u+t_supply_hold} {vdd+dv_supply}
++                {t_supply+2u+t_supply_hold} {vdd})
 Vddd  vddd 0 {vddd}
 
 * mid-supply return and bias reference

@@ -1,6 +1,6 @@
-tone : quadrature phase, output THD, peak and active current of quadsrc
+tone : quadrature phase, output THD, peak, active current and supply step of quadsrc
 * ============================================================================
-* tone.sp : untrimmed tone at the default code, load precharged to its DC
+* tone.sp : untrimmed tone, load precharged, then a supply step
 * ============================================================================
 .include spice/trimcode.spice
 .param code = trim_default
@@ -14,16 +14,23 @@ tone : quadrature phase, output THD, peak and active current of quadsrc
 .param clk_pulses = 60
 .include bench/fixture.spice
 
+* VDDA steps up 30 mV once the tone is measured, and back 80 us later. The
+* loop's own overshoot peaks about 70 us after each edge, so the hold and
+* the 83 us after the return take it in.
+.param t_supply      = 625u
+.param dv_supply     = 30m
+.param t_supply_hold = 80u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout_i) v(vout_q) v(vmid) v(el) v(pf3) i(viout) i(vdda)
+save v(vout_i) v(vout_q) v(vmid) v(vdda) v(el) v(pf3) i(viout) i(vdda)
 + @m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xagc.xm59.msky130_fd_pr__pfet_01v8[id] @m.xdut.xagc.xm32.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xagc.xm33.msky130_fd_pr__nfet_01v8[id] @m.xdut.xagc.xm34.msky130_fd_pr__nfet_01v8[id]
 
-tran 20n 620u 0 50n
+tran 20n 790u 0 50n
 
 * settled DC, from the fixture's filtered copy of the output current, so that
 * a part period of the tone does not enter it
@@ -55,7 +62,7 @@ let ia0 = 1.2 * abs(@m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[id])
 let ia1 = abs(@m.xdut.xagc.xm59.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xagc.xm32.msky130_fd_pr__pfet_01v8[id])
 let ia1 = ia1 - abs(@m.xdut.xagc.xm33.msky130_fd_pr__nfet_01v8[id]) - abs(@m.xdut.xagc.xm34.msky130_fd_pr__nfet_01v8[id])
 let ia = ia0 + ia1
-linearize v(vout_i) v(vout_q) i(viout) ia v(vmid)
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid)
+linearize v(vout_i) v(vout_q) i(viout) ia v(vmid) v(vdda)
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid) v(vdda)
 .endc
 .end

@@ -3,6 +3,7 @@
 # trim_run.py : trim and drift benches on the whole circuit
 # =============================================================================
 
+import math
 import os
 import re
 import sys
@@ -12,12 +13,25 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "trim"))
 
-from model_run import frequency, model_curve  # noqa: E402
+import tone_post  # noqa: E402
+import wake_post  # noqa: E402
+from model_params import NUMBER, header_and_cells, ngspice  # noqa: E402
+from model_run import COUNT, fixture, frequency, model_curve  # noqa: E402
 from quadsrc_trim import (CODE_MAX, CODES, DEFAULT_CODE, Pick,  # noqa: E402
                           ReachError, TrimError, fitted, pick, read_curve,
                           read_records)
+from wavemeasure import WaveError, peak_abs, read_table  # noqa: E402
 
 TARGET_HZ = 100e3
+
+# The drift run wakes the part and holds its tone, as the product runs. CLK
+# stops once READY has risen, or after 450 pulses where READY has missed its
+# 400 us limit, because the clock's edges took 40% of the run's CPU time.
+DRIFT_CLOCK_PULSES = 450
+DRIFT_STOP         = 620e-6
+DRIFT_VECTORS      = ("v(vout_i)", "v(vout_q)", "i(viout)", "v(vmid)",
+                      "v(xdut.pd)", "v(xdut.kick)", "v(ready)", "v(en)",
+                      "v(vdda)")
 
 
 def header_at_27c(header):
@@ -86,6 +100,90 @@ def trim_code(header_text, workdir):
     return chosen.code, shape, reading
 
 
+# ---------------------------------------------------------------- drift run
+def osc_count():
+    """The osc bench's frequency count, the lines after its tran."""
+    lines = COUNT.splitlines()
+    tran = next(index for index, line in enumerate(lines)
+                if line.startswith("tran "))
+    return lines[tran + 1:lines.index(".endc")]
+
+
+def clock_until_ready(text):
+    """The fixture with CLK held low from its first low phase after READY
+    rises. seen charges only while CLK is low, so no pulse is cut short."""
+    gated = ("Bclk  clk_s 0 v = v(seen) < 0.5 ? v(vddd)*v(clk_u) : 0\n"
+             "Bseen 0 seen i = v(ready) > v(vddd)/2 && v(clk_u) < 0.5 ? "
+             "1e-5*(1.2 - v(seen)) : 0\n"
+             "Cseen seen 0 1p")
+    text, count = re.subn(r"^Bclk .*$", gated, text, flags=re.MULTILINE)
+    if count != 1:
+        sys.exit(f"fixture: {count} CLK sources, expected one")
+    return text
+
+
+def drift_deck(header_text, code):
+    """The trimmed part woken at the bench's own supply and temperature,
+    load precharged as in the tone bench, frequency counted as in the osc
+    bench."""
+    vectors = " ".join(DRIFT_VECTORS)
+    control = [".control", "set num_threads=1", "set wr_singlescale",
+               "set wr_vecnames", f"save {vectors} v(vfi)",
+               f"tran 20n {DRIFT_STOP * 1e6:g}u 0 50n", *osc_count(),
+               f"linearize {vectors}", f"wrdata drift.dat {vectors}",
+               ".endc", ".end"]
+    return (header_and_cells(header_text)
+            + f".param code = {code}\n"
+            + ".param t_en = 2u\n.param t_dis = 1\n.param t_off = 1\n"
+            + ".param t_hold = 350u\n"
+            + f".param clk_pulses = {DRIFT_CLOCK_PULSES}\n"
+            + clock_until_ready(fixture(False)) + "\n"
+            + "\n".join(control) + "\n")
+
+
+def drift_figures(path):
+    """Output current over the tone bench's window and the wake-up from
+    the power-down release. Where READY never rose, ready_us is left out
+    and the second value says so."""
+    table = read_table(path)
+    for name in DRIFT_VECTORS:
+        table.column(name)
+
+    values = tone_post.output_figures(table, tone_post.window_periods(table))
+
+    # wake-up
+    level = table.column(wake_post.VDDA)[0] / 2
+    spans = wake_post.wake_ups(table, level)
+    if len(spans) != 1:
+        raise WaveError(f"{table.source}: {len(spans)} wake-ups, expected one")
+    released, end = spans[0]
+    values["iout_wake_peak_ua"] = peak_abs(
+        table.time, table.column(wake_post.IOUT), released, end) * 1e6
+    rises, _ = wake_post.ready_rises(table, released, end, level)
+    if not rises:
+        return values, (f"no ready_us: READY never rose in the "
+                        f"{(end - released) * 1e6:.0f} us after the release")
+    values["ready_us"] = (rises[0] - released) * 1e6
+    return values, None
+
+
+def drift_run(header_text, code, workdir):
+    """Frequency and output figures of one drift run, and what is missing."""
+    log = ngspice("drift", f"quadsrc wake-up and tone at code {code}",
+                  drift_deck(header_text, code), workdir)
+    found = re.findall(rf"^freq_khz = {NUMBER}$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        sys.exit(f"drift: no frequency at code {code}, see drift.log")
+    try:
+        values, missing = drift_figures(workdir / "drift.dat")
+    except WaveError as error:
+        sys.exit(f"drift: {error}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"drift: {name} is {value}")
+    return float(found[0]) * 1e3, values, missing
+
+
 def half_step_pct(shape, code):
     """Half of the local code step, as good as a pick can be sure of."""
     lower = min(code, CODE_MAX - 1)
@@ -116,14 +214,20 @@ def main():
                                  workdir)
         print(f"final_code = {code}")
         print(f"half_step_pct = {half_step_pct(shape, code):.4f}")
+        values, missing = {}, None
     else:
         # trimmed at 27 C and 1.8 V from the reading alone, run at the
         # bench's own conditions
         code, shape, reading = trim_code(header_at_27c(header), workdir)
-        freq = frequency("drift", Path(header).read_text(), code, workdir)
+        freq, values, missing = drift_run(Path(header).read_text(), code,
+                                          workdir)
 
     print(f"freq_khz = {freq / 1e3:.4f}")
     print(f"freq_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
+    for name, value in values.items():
+        print(f"{name} = {tone_post.text(value)}")
+    if missing:
+        print(missing)
 
 
 if __name__ == "__main__":

@@ -39,16 +39,22 @@ def wake_ups(table, level):
     return spans
 
 
+def ready_rises(table, released, end, level) -> tuple[list, list]:
+    """READY's rising and falling edges within one wake-up."""
+    rising, falling = edges(table.time, table.column(READY), level)
+    return ([t for t in rising if released < t < end],
+            [t for t in falling if released < t < end])
+
+
 def ready_figures(table, released, end, level) -> dict[str, float]:
     """READY and the release transient of one wake-up."""
     time = table.time
 
     # READY rises once and stays
-    ready, ready_falls = edges(time, table.column(READY), level)
-    ready = [t for t in ready if released < t < end]
+    ready, ready_falls = ready_rises(table, released, end, level)
     if not ready:
         raise WaveError(f"READY never rose after the release at {released:g} s")
-    falls = [t for t in ready_falls if ready[0] < t < end]
+    falls = [t for t in ready_falls if t > ready[0]]
 
     # IOUT while the bias and the mirror start, up to the kick's release
     kicked = falling_edge(time, table.column(KICK), level, released)

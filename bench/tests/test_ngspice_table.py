@@ -11,7 +11,8 @@ import pytest
 
 from wavemeasure import phase_lag_deg, read_table, whole_periods
 
-HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia", "v(vmid)")
+HEADER = ("time", "v(vout_i)", "v(vout_q)", "i(viout)", "ia", "v(vmid)",
+          "v(vdda)")
 RC_LAG = math.degrees(math.atan(2 * math.pi * 100e3 * 1e3 * 1.591549e-9))
 
 
@@ -69,3 +70,4 @@ def test_rc_tone(rc_run, cases, root):
     assert values["vout_q_peak_mv"] == pytest.approx(25.0 / math.sqrt(2), abs=0.01)
     assert values["vout_i_offset_mv"] == pytest.approx(2.0, abs=0.01)
     assert values["vout_q_offset_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["line_step_pct"] == pytest.approx(6.0, abs=0.01)

@@ -3,8 +3,12 @@ rc tone for the waveform measurement tests
 * rc_tone.sp : resistor and capacitor tone with known figures
 * ============================================================================
 
-* in-phase output, 25 mV peak at 100 kHz around 0.9 V
-vi     vout_i  0       dc 0.9 sin(0.9 25m 100k 0 0 0)
+* supply, 30 mV up from 625 to 706 us with 1 us edges
+vdda   vdda    0       pwl(0 1.8 625u 1.8 626u 1.83 706u 1.83 707u 1.8)
+
+* in-phase output, 25 mV peak at 100 kHz around 0.9 V, 6% larger while
+* the supply is up
+bi     vout_i  0       v = 0.9 + 25m*(1 + 2*(v(vdda) - 1.8))*sin(2*pi*100k*time)
 
 * lagging output, one RC pole at 100 kHz gives 45 degrees
 rq     vout_i  vout_q  1k
@@ -29,6 +33,6 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 0.85m 0 20n
 let ia = i(via1)
-wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid)
+wrdata tone.dat v(vout_i) v(vout_q) i(viout) ia v(vmid) v(vdda)
 .endc
 .end
