@@ -16,11 +16,17 @@ CELL_FILE = HERE / "src" / "trimdac.cir"
 CODE_FILE = ROOT / "spice" / "trimcode.spice"
 
 # ---------------------------------------------------------------- sizes
-UNIT_L       = 8.2                  # um of res_high_po_0p35, about 9.4 kohm: 100 kHz at the default code at tt
+UNIT_L       = 7.9                  # um of res_high_po_0p35, about 8.8 kohm: 96 kHz at the default code at tt
 RATIO        = 4                    # K of the core
 DEGENERATION = 4                    # units under the unit device
 OUTPUT_UNITS = 8                    # output over core branch current
+BIAS_SERIES  = 2                    # PMOS units in series in the cascode bias diode
+BIAS_SINK    = 2                    # NMOS units sinking the cascode bias current
 SWITCH       = "W=8 L=0.15 nf=2"
+PMIRROR      = "W=2 L=8 nf=1"       # PMOS mirror unit
+PCASCODE     = "W=4 L=2 nf=1"       # PMOS cascode unit
+PBIAS        = "W=2 L=4.5 nf=1"     # unit of the cascode bias diode
+NSINK        = "W=1 L=2 nf=1"       # unit sinking the cascode bias current
 BITS         = CODE_MAX.bit_length()
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -83,9 +89,9 @@ def cell_text():
              "unit size, cascode gate one VGS above gn")
     cell.mos("pg", "gc", "kd", NLVT, "W=1 L=2 nf=1",
              "unit size, holds the K drains at gn against DIBL")
-    cell.mos("gc", "pg", "vp", PLVT, "W=2 L=4 nf=1",
-             "1:1, LVT for headroom at 1.62 V, L=4 to match")
-    cell.mos("pg", "pg", "vp", PLVT, "W=2 L=4 nf=1",
+    cell.mos("mc", "pg", "vp", PLVT, PMIRROR,
+             "1:1, LVT for headroom at 1.62 V, L=8 for VSG at 85 C")
+    cell.mos("mp", "pg", "vp", PLVT, PMIRROR,
              f"matches XM{RATIO + 4}")
 
     cell.title(f"DAC resistor, {FIXED_UNITS} fixed units")
@@ -127,12 +133,37 @@ def cell_text():
 
     cell.title("output into the stage B diode")
     for _ in range(OUTPUT_UNITS):
-        cell.mos("ibn_b", "pg", "vp", PLVT, "W=2 L=4 nf=1",
-                 f"{OUTPUT_UNITS} units give 1.36 uA at the default code")
+        cell.mos("mo", "pg", "vp", PLVT, PMIRROR,
+                 f"{OUTPUT_UNITS} units give 1.1 uA at the default code")
+
+    # Appended so that the devices above keep their names.
+    cell.title("PMOS cascodes")
+    cell.mos("gc", "pc", "mc", PLVT, PCASCODE,
+             "fixes XM8's Vds against VDDA")
+    cell.mos("pg", "pc", "mp", PLVT, PCASCODE,
+             "diode side, pg taken below it, wide for a low Vdsat")
+    for _ in range(OUTPUT_UNITS):
+        cell.mos("ibn_b", "pc", "mo", PLVT, PCASCODE,
+                 "one per output unit, same density as the core")
+
+    # XM9's VSG is shared by its own Vds and its cascode's, and is lowest
+    # at fast and 85 C, while XM8 and its cascode have least room between
+    # VDDA and gc at 1.62 V and -20 C. The bias diode's length puts the
+    # mirror's Vds between the two.
+    cell.title("cascode bias")
+    nets = ["vp"] + [f"pc{index}" for index in range(1, BIAS_SERIES)] + ["pc"]
+    for upper, lower in zip(nets, nets[1:]):
+        cell.mos(lower, "pc", upper, PLVT, PBIAS,
+                 f"{BIAS_SERIES} in series, L sets the mirror Vds")
+    for _ in range(BIAS_SINK):
+        cell.mos("pc", "gn", "vss", NLVT, NSINK,
+                 "unit size on gn")
+    cell.mos("pc", "pd", "vss", NFET, "W=0.42 L=0.5 nf=1",
+             "cascodes on in power-down, for the start-up")
 
     cell.title("wiring")
     loads = [("gn", "5f"), ("gc", "2f"), ("pg", "10f"), ("sk", "5f"), ("su", "2f"),
-             ("ibn_b", "10f")]
+             ("ibn_b", "10f"), ("pc", "10f"), ("mo", "5f")]
     for index, (net, value) in enumerate(loads, start=1):
         cell.lines.append(f"Cw{index} {net} vss {value}")
 
