@@ -551,13 +551,56 @@ its cause and the fix that was made. All runs are on the schematic.
        Counting the osc bench's frequency from 160 us instead of 250 us
        would have saved more, but read 0.39% low at the slow corner, where
        the amplitude is still rising, so the count stays at 250 us.
+   * - bias
+     - The first start-up that lets go (four long PMOS in series against a
+       sense device of eight core units) made the core take 14 to 20 us to
+       start, against 1.2 us before. Stage C's delay network, two resistors
+       and two MOS capacitors, hung on the core's PMOS gate line pg and held
+       it low while it charged.
+     - The delay network hangs on a replica diode of its own (pr), which
+       power-down pulls to VDDA. The biasstart bench then gave 1.1 to 1.4 us
+       at tt, slow and fast over -20, 27 and 85 C, and 1.1 to 1.7 us over
+       eight mismatch samples at tt.
+   * - trimdac
+     - The first cascoded trim DAC met the B tail's supply change (0.17 to
+       0.27%), but an operating-point sweep of codes 0, 43 and 63 found the
+       diode-side cascode in triode when hot (Vds - Vdsat down to -134 mV at
+       fast, 85 C). With pg taken at the cascode's drain, the mirror's own
+       Vds and the cascode's share one VSG, which falls to 0.30 V at fast
+       and 85 C.
+     - Mirror and output units at L=8 raise VSG by about 80 mV, the
+       cascodes are W=4 L=2 for a lower Vdsat, and the cascode bias diode
+       is two units of L=4.5. The least margin is then 66 mV (XM8, slow,
+       -20 C, 1.62 V, code 0) and 30 mV at the slow, passives low crossing.
+   * - trimdac
+     - With the cascodes the outputs lost the extra current that their
+       larger Vds had given. The B tail at 27 C and 1.8 V fell 4.1% at tt,
+       1.7% at slow and 6.0% at fast, and the trim room at the fast,
+       passives high crossing fell from 1.77 to 0.04%.
+     - The DAC's resistor unit is 7.9 um instead of 8.2 um (about
+       8.8 kohm), which brings the untrimmed frequency at tt back to
+       95.8 kHz and the crossing's room to 1.76%. The code law is the same.
+   * - bench fixture
+     - The supply step's time parameter was first named t_step in the
+       common fixture. The agcstep bench sets its own t_step before it
+       includes the fixture, and ngspice keeps the last .param of a name,
+       so the step of IREF would never have come.
+     - The fixture's parameters are t_supply, dv_supply and t_supply_hold.
+       agcstep at tt gave the figures of the previous commit again.
+   * - drift bench
+     - The first clock gate of the merged run, which stops CLK once READY
+       has risen, capped its latch node inside the source's condition, so
+       the source switched on and off around 1 V and the run took 104 s
+       instead of 97 s at tt.
+     - The latch node charges in proportion to 1.2 V less its voltage. The
+       clock then stopped about 0.5 us after READY, after a whole pulse.
 
 2 Missed limits
 ===============
 
-No limit is counted as missed after three attempts yet. Rows that are still
-unmet stand in signoff/pending with their best figure, and the attempts at
-every row that has missed are counted below.
+Row line_step is missed after four attempts and stands in signoff/pending
+with its best figure. Rows that are still unmet stand there with their best
+figure, and the attempts at every row that has missed are counted below.
 
 .. list-table::
    :header-rows: 1
@@ -646,3 +689,42 @@ figures are the largest |IOUT| over the wake run in the samples.
 On the circuit before the quiet VMID, the curve of the fundamental gm alone
 gave 0.083, 0.011 and 0.017% at tt, slow and fast, and the small-signal gm
 gave 1.44% at fast (section 1).
+
+The supply step was run on a copy of the tone bench with the same step,
++30 mV of VDDA for 80 us from 625 us (``signoff sim`` of that copy, schematic
+with gm_a extracted), and then on the tone bench itself. The figure is the
+largest change of the IOUT envelope from its level before the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - attempt
+     - tt (%)
+     - slow (%)
+     - fast (%)
+   * - (1) ripple capacitors PMOS to VDDA, as before
+     - 14.37
+     - 8.79
+     - not run
+   * - (2) ripple capacitors MIM to VSS
+     - 3.00
+     - 12.69
+     - not run
+   * - (3) as (2), with the loop's ratios in single-finger units
+     - 2.51
+     - 13.52
+     - 4.04
+   * - (4) as (3), with the cascoded trim DAC (tone bench)
+     - 2.23
+     - 11.26
+     - 4.15
+
+At slow, runs of the copy with the step applied to one block's supply at a
+time gave 10.12% from the VDGA's supply alone, 2.02% from the amplitude
+loop's, 0.54% from the bias's and 0.08% from the output mirror's. The step
+moves the gm of stages A to C, the oscillation's excess gain follows, and
+the envelope moves until the loop's integrator has caught up, which at slow
+takes about 60 us. Meeting 3% at slow needs transconductors whose gm does
+not follow VDDA.
+

@@ -3,24 +3,73 @@
 * ============================================================================
 .subckt agc isense vref vq ibn ibn_a1 amp_ok kick kick_b x vdda vss
 
+* The bias and preset mirrors are counts of equal single-finger units. The
+* kit scales its corner Vth shift with an instance's total width, and from
+* the 1 uA diode of four fingers a single unit copied 6 to 7% less at ss and
+* 6 to 7% more at ff than at tt.
+
 * bias, 1 uA in
-XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4          ; four 0.25 uA units
+XM1  ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1          ; four 0.25 uA units
+XM140 ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM141 ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM142 ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 XM2  ta ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1           ; rectifier amplifier tail, 0.25 uA
-XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=4           ; 1 uA into the PMOS bias diode
-XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4          ; four 0.25 uA PMOS units
+XM3  pb ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1           ; 1 uA into the PMOS bias diode
+XM143 pb ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM144 pb ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM145 pb ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM4  pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1          ; four 0.25 uA PMOS units
+XM146 pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM147 pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM148 pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 
 * preset current from IREF, not the bias, so it does not fall at the slow corner
-XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=72 L=8 nf=18        ; eighteen 0.2 uA units of the IREF diode
-XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4
-XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=18.8 L=2 nf=10     ; 8.5 uA from IREF into the preset replicas
+XM81 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1          ; seventeen 0.2 uA units of the IREF diode
+XM149 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM150 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM151 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM152 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM153 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM154 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM155 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM156 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM157 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM158 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM159 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM160 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM161 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM162 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM163 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM164 pp vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+XM82 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM165 pp pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM5  vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1        ; 3.4 uA times 5/2, 8.5 uA into the preset replicas
+XM166 vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM167 vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM168 vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XM169 vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 
 * The loop's steady integral current falls from the slow to the fast corner
 * as the bias, which sets stage A0, rises. The preset follows it as IREF
 * less a share of the bias, set 15% of the proportional sink low, so that
 * the amplitude starts below its settled level and the integrator brings it
 * up. Stage A0's mismatch moves the settled integral current by more than
-* that, and a preset at the settled level overshot in some samples.
-XM111 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=12       ; three bias units out of the replicas
+* that, and a preset at the settled level overshot in some samples. The
+* thirteenth unit lowers the preset by 31 nA of A1 tail, which took the
+* largest wake-up peak over the mismatch samples from 12.1 to 11.2 uA.
+XM111 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1        ; 3.25 uA of bias out of the replicas
+XM170 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM171 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM172 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM173 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM174 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM175 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM176 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM177 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM178 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM179 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM180 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+XM181 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 
 * rectifier amplifier, holds isense at VQ
 XM6  da vq ta vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
@@ -38,17 +87,16 @@ XM13 dn2 dp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10       ; folds the n
 XM14 dn dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10          ; ten NMOS units, ripple pole below
 XM15 dn2 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
 
-* ripple poles, about 25 kHz at the regulated level
-XM16 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1      ; MOS capacitor, inverted at 0.5 V
-XM17 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
-XM18 vdda dn vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
-XM19 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
-XM20 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
-XM21 vdda dn2 vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1
+* Ripple poles, about 25 kHz at the regulated level. The capacitors are MIM
+* to VSS. PMOS capacitors to VDDA coupled a 30 mV step of VDDA onto the
+* diodes and moved the amplitude by 14%.
+XC4  dn vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 MF=1               ; 8.3 pF, as the PMOS capacitors gave at tt
+XC5  dn2 vss sky130_fd_pr__cap_mim_m3_1 W=64 L=64 MF=1
 
 * While kicked, 0.25 uA into each diode holds the ripple poles a little
-* above their settled level. Left empty, their MOS capacitors took 40 us to charge after
-* the kick, and with no proportional sink meanwhile the amplitude overshot.
+* above their settled level. Left empty, their capacitors took 40 us to
+* charge after the kick, and with no proportional sink meanwhile the
+* amplitude overshot.
 * From above, each diode discharges to its level within a few us.
 XM107 q7 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1          ; one 0.25 uA unit
 XM108 dn kick_b q7 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
@@ -84,11 +132,25 @@ XM134 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1           ; V-to-I, long for about 3 uS, large so that it matches its preset replicas
 XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
 XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1       ; integral share of the A1 tail
-XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5         ; both legs clamped at 1.25 uA, so gmA reaches 1.1/R at ss, -20 C
-XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=2 nf=5          ; equal drops keep the copy 1:1
+XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1        ; both legs clamped at 1.5 uA, so gmA reaches 1.3/R at ss, -20 C, 1.62 V
+XM182 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM183 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM184 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM185 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM186 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1        ; equal drops keep the copy 1:1
+XM187 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM188 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM189 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM190 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM191 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 
-* proportional path into the A1 diode
-XM32 ibn_a1 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=3 nf=1      ; startup boost of about 0.17 uA from the bias, not IREF, so a step of IREF reaches only the integral path
+* Proportional path into the A1 diode. The startup boost of two thirds of a
+* unit comes from the bias, not IREF, so a step of IREF reaches only the
+* integral path.
+XM32 ibn_a1 pb n32 vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1       ; one unit in series with two, 0.17 uA
+XM192 n32 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM193 n32 pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM33 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10      ; 2|i|, so a startup overshoot is pulled back at once
 XM112 ibn_a1 dn vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10     ; twice the sense, so the preset's error moves the start-up level half as far
 XM34 ibn_a1 dn2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10
@@ -118,10 +180,10 @@ XM86 s sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, one MOS capacitor, about 8 kHz with the pair
 XM91 s kick vq vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
 XM92 ts ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA tail, the servo's range
-XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
-XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1       ; sinks from x as s rises
-XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
-XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
+XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1        ; large, because its offset flows into x from the kick's release until s takes it up
+XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1       ; sinks from x as s rises
+XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
+XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
 
 * Window with hysteresis. It is 0.9 to 1.1 of the integrator's reference
 * while amp_ok is low and widens to 0.85 to 1.15 once amp_ok is high, so a

@@ -5,7 +5,11 @@
 
 * bias
 XM0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ; unit finger, L=2 for mirror accuracy
-XM5 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=5 ; five units for 5 uA, Vdsat 0.1 V
+XM5 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ; five units for 5 uA, Vdsat 0.1 V
+XM6 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XM7 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XM8 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+XM9 tail ibn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 
 * input pair
 XM1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=4 ; weak inversion, gm/Id 23, L=2 for gain
