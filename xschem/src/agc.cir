@@ -5,7 +5,7 @@
 
 * The bias and preset mirrors are counts of equal single-finger units. The
 * kit scales its corner Vth shift with an instance's total width, and from
-* the 1 uA diode of four fingers a single unit copied 6 to 7% less at ss and
+* the 1 uA diode of four fingers a single unit copied 5 to 7% less at ss and
 * 6 to 7% more at ff than at tt.
 
 * bias, 1 uA in
@@ -55,8 +55,8 @@ XM169 vpre pp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
 * the amplitude starts below its settled level and the integrator brings it
 * up. Stage A0's mismatch moves the settled integral current by more than
 * that, and a preset at the settled level overshot in some samples. The
-* thirteenth unit lowers the preset by 31 nA of A1 tail, which took the
-* largest wake-up peak over the mismatch samples from 12.1 to 11.2 uA.
+* thirteenth unit lowers the preset by 31 nA of A1 tail, for room below
+* the 12 uA rating at the wake-up's first peak in the mismatch samples.
 XM111 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1        ; 3.25 uA of bias out of the replicas
 XM170 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
 XM171 vpre ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
