@@ -140,6 +140,53 @@ The three corners of verification are tt (27 C, 1.8 V), slow (ss, -20 C,
 resistors and capacitors low). Rows with their own supply and temperature
 points run them at each corner.
 
+The macro holds its current over the whole square of supply and
+temperature, not only at the corners. The table below gives, at each
+point of the square and each corner, the settled IOUT peak (uA), the
+output current's THD (%) and READY after the power-down release (us),
+from one merged wake-up and tone run per point at the code trimmed at
+27 C and 1.8 V (drift bench on commit a49f5bb, gm_a extracted, the other
+blocks schematic). The last column gives the largest |IOUT| over the
+wake-up at tt, slow and fast (uA), against the 12 uA rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - point
+     - tt
+     - slow
+     - fast
+     - wake-up peak
+   * - -20 C, 1.62 V
+     - 9.14 / 0.38 / 252
+     - 9.18 / 0.56 / 261
+     - 9.05 / 0.80 / 266
+     - 9.20 / 9.21 / 9.07
+   * - -20 C, 1.98 V
+     - 9.22 / 0.92 / 173
+     - 9.26 / 0.67 / 130
+     - 9.16 / 1.77 / 234
+     - 9.32 / 11.74 / 9.21
+   * - 85 C, 1.62 V
+     - 9.17 / 0.42 / 302
+     - 9.22 / 0.36 / 284
+     - 8.90 / 0.83 / 278
+     - 9.20 / 9.28 / 9.76
+   * - 85 C, 1.98 V
+     - 9.39 / 0.73 / 270
+     - 9.44 / 0.49 / 201
+     - 9.18 / 1.46 / 271
+     - 9.46 / 11.39 / 9.15
+
+A step of VDDA moves the amplitude until the loop has corrected the
+transconductors' gm. For a step of +30 mV with 1 us edges, held 80 us and
+returned, the IOUT envelope moves at most 2.23% from its settled level at
+tt, 11.3% at slow and 4.15% at fast (tone bench on commit a49f5bb). At
+slow the envelope stays between 8.3 and 10.4 uA through the step and its
+return, inside the 8 to 12 uA of the output rows. The specification asks
+for 3%, so the slow and fast corners miss it (section 12).
+
 4 Electrical characteristics
 ============================
 
@@ -150,12 +197,12 @@ samples at tt. The netlist column says how each row was simulated: with
 gm_a extracted (every whole-circuit bench), on the schematic alone (the
 block benches), on the model against the transistors, on the RTL and the
 model, or on the routed layout of the sequencer. The values come from the
-CI run of commit 3cecd1e (.ci/run on a clean clone with an empty HOME,
-2026-12-25), written by doc/results_table.py with --rst. Every row is met.
-signoff/pending holds the second stage's rows, cells and faults that are
-not built yet, and the trim room at one crossing (section 13). The stretch
-row thd_stretch is missed at the slow
-corner (1.13% against 1%), which gates nothing.
+CI run of commit 1aebffc (.ci/run on a clean clone with an empty HOME,
+2026-12-25), written by doc/results_table.py with --rst. Every row is met
+except line_step, the amplitude's response to a 30 mV step of VDDA, which
+is missed at slow and fast (section 3) and stands in signoff/pending.
+signoff/pending also holds the second stage's rows, cells and faults that
+are not built yet, and the trim room at one crossing (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +222,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 1.5
      - %
      - gm_a extracted
-     - 0.2041
-     - 0.6324
-     - 0.076
+     - 0.2628
+     - 0.297
+     - 0.4232
      -
 
    * - freq_drift
@@ -185,9 +232,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 10
      - %
      - gm_a extracted
-     - 3.05
-     - 5.33
-     - 2.511
+     - 2.207
+     - 4.224
+     - 1.904
      -
 
    * - phase
@@ -195,9 +242,9 @@ corner (1.13% against 1%), which gates nothing.
      - 86 to 94
      - deg
      - gm_a extracted
-     - 89.27
-     - 87.98
-     - 89.75
+     - 89.28
+     - 88.86
+     - 89.71
      -
 
    * - thd
@@ -205,9 +252,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 3
      - %
      - gm_a extracted
-     - 0.7333
-     - 1.13
-     - 0.705
+     - 0.6994
+     - 0.7255
+     - 0.6282
      -
 
    * - iout_peak
@@ -215,9 +262,9 @@ corner (1.13% against 1%), which gates nothing.
      - 8 to 12
      - uA
      - gm_a extracted
-     - 9.228
-     - 8.97
-     - 9.369
+     - 9.2
+     - 9.113
+     - 9.191
      -
 
    * - settle
@@ -225,9 +272,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 400
      - us
      - gm_a extracted
-     - 72.94
-     - 77.75
-     - 88.83
+     - 104.4
+     - 87.51
+     - 156
      -
 
    * - ipd
@@ -237,7 +284,7 @@ corner (1.13% against 1%), which gates nothing.
      - gm_a extracted
      -
      -
-     - 36.65
+     - 27.89
      -
 
    * - iactive
@@ -245,7 +292,7 @@ corner (1.13% against 1%), which gates nothing.
      - at most 200
      - uA
      - gm_a extracted
-     - 71.7
+     - 67.97
      -
      -
      -
@@ -258,7 +305,7 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 8.738
+     - 8.766
 
    * - phase_mismatch
      - tone.phase_deg
@@ -268,7 +315,7 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 89.03
+     - 89.23
 
    * - thd_mismatch
      - tone.thd_pct
@@ -278,7 +325,7 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 2.037
+     - 2.268
 
    * - settle_mismatch
      - wake.settle_us
@@ -288,7 +335,7 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 155.2
+     - 151.5
 
    * - agc_overshoot_mismatch
      - agcstep.overshoot_pct
@@ -298,7 +345,7 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 0.6609
+     - 0.0841
 
    * - bias_start_mismatch
      - biasstart.start_us
@@ -308,14 +355,14 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 8.358
+     - 4.455
 
    * - oscillates_tt
      - osc.freq_khz
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 95.97
+     - 95.82
      -
      -
      -
@@ -325,9 +372,9 @@ corner (1.13% against 1%), which gates nothing.
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 95.97
-     - 77.17
-     - 123.9
+     - 95.82
+     - 79.98
+     - 121.8
      -
 
    * - agc_overshoot
@@ -335,9 +382,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 25
      - %
      - gm_a extracted
-     - 0.0959
-     - 2.523
-     - 0.4463
+     - 0.0207
+     - 0.1173
+     - 0.0718
      -
 
    * - buffer_margin
@@ -346,8 +393,8 @@ corner (1.13% against 1%), which gates nothing.
      - deg
      - schematic
      - 83.36
-     - 83.5
-     - 83.32
+     - 83.56
+     - 83.27
      -
 
    * - bias_start
@@ -355,9 +402,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 50
      - us
      - schematic
-     - 1.251
-     - 10.29
-     - 1.265
+     - 3.592
+     - 3.501
+     - 3.66
      -
 
    * - model_freq
@@ -365,9 +412,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 2
      - %
      - model, against gm_a extracted
-     - 0.0394
-     - 0.4853
-     - 0.4521
+     - 0.0578
+     - 0.2579
+     - 0.4785
      -
 
    * - sequencer_bench
@@ -415,9 +462,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 1
      - %
      - gm_a extracted
-     - 0.7333
-     - 1.13
-     - 0.705
+     - 0.6994
+     - 0.7255
+     - 0.6282
      -
 
    * - freq_drift_temp_stretch (stretch)
@@ -425,9 +472,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 5
      - %
      - gm_a extracted
-     - 1.116
-     - 2.009
-     - 0.1526
+     - 1.648
+     - 1.781
+     - 1.014
      -
 
    * - load_settled
@@ -435,9 +482,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 5
      - mV
      - gm_a extracted
-     - 0.06287
-     - 0.004274
-     - 0.0023
+     - 0.06054
+     - 0.01775
+     - 0.01653
      -
 
    * - load_precharge
@@ -445,9 +492,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 5
      - mV
      - gm_a extracted
-     - 0.06521
-     - 0.5534
-     - 0.2858
+     - 0.05366
+     - 0.2002
+     - 0.3302
      -
 
    * - ready_steady
@@ -475,9 +522,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 12
      - uA
      - gm_a extracted
-     - 4.019
-     - 6.033
-     - 2.69
+     - 3.828
+     - 6.225
+     - 2.395
      -
 
    * - iout_entry
@@ -485,9 +532,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 12
      - uA
      - gm_a extracted
-     - 2.371
-     - 1.599
-     - 4.727
+     - 3.978
+     - 2.857
+     - 10.55
      -
 
    * - vmid_source
@@ -495,9 +542,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 0.3
      - %
      - gm_a extracted
-     - 0.02124
-     - 0.01158
-     - 0.02462
+     - 0.02168
+     - 0.007498
+     - 0.02422
      -
 
    * - iout_wake
@@ -505,9 +552,9 @@ corner (1.13% against 1%), which gates nothing.
      - at most 12
      - uA
      - gm_a extracted
-     - 9.464
-     - 9.672
-     - 9.466
+     - 9.197
+     - 9.182
+     - 9.265
      -
 
    * - iout_wake_mismatch
@@ -518,16 +565,16 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 11.42
+     - 11.3
 
    * - ready_time
      - wake.ready_us
      - at most 400
      - us
      - gm_a extracted
-     - 182
-     - 181
-     - 228
+     - 250
+     - 216
+     - 278
      -
 
    * - ready_time_mismatch
@@ -538,16 +585,16 @@ corner (1.13% against 1%), which gates nothing.
      -
      -
      -
-     - 348
+     - 273
 
    * - settle_restart
      - wake.settle_restart_us
      - at most 400
      - us
      - gm_a extracted
-     - 72.94
-     - 77.75
-     - 88.83
+     - 104.4
+     - 87.52
+     - 156
      -
 
    * - gmb_tail_margin
@@ -555,9 +602,9 @@ corner (1.13% against 1%), which gates nothing.
      - at least 0
      - mV
      - schematic
-     - 239.7
-     - 54.46
-     - 330
+     - 238.5
+     - 51.22
+     - 331.2
      -
 
    * - vref_margin
@@ -575,9 +622,99 @@ corner (1.13% against 1%), which gates nothing.
      - at least 3
      - %
      - gm_a extracted
-     - 34.77
-     - 8.906
-     - 19.12
+     - 35.62
+     - 10.18
+     - 21.72
+     -
+
+   * - bias_supply
+     - biasstart.bias_supply_pct
+     - at most 2
+     - %
+     - schematic
+     - 0.7671
+     - 0.8533
+     - 0.705
+     -
+
+   * - iout_points
+     - drift.iout_peak_ua
+     - 8 to 12
+     - uA
+     - gm_a extracted
+     - 9.14
+     - 9.181
+     - 8.901
+     -
+
+   * - thd_points
+     - drift.thd_pct
+     - at most 3
+     - %
+     - gm_a extracted
+     - 0.9166
+     - 0.669
+     - 1.766
+     -
+
+   * - iout_wake_points
+     - drift.iout_wake_peak_ua
+     - at most 12
+     - uA
+     - gm_a extracted
+     - 9.457
+     - 11.74
+     - 9.763
+     -
+
+   * - ready_points
+     - drift.ready_us
+     - at most 400
+     - us
+     - gm_a extracted
+     - 302
+     - 284
+     - 278
+     -
+
+   * - line_step
+     - tone.line_step_pct
+     - at most 3
+     - %
+     - gm_a extracted
+     - 2.234
+     - 11.26
+     - 4.152
+     -
+
+   * - a0_share
+     - gmrange.a0_r
+     - at most 0.9
+     -
+     - gm_a extracted
+     - 0.6849
+     - 0.7023
+     - 0.6648
+     -
+
+   * - a0_share_mismatch
+     - gmrange.a0_r
+     - at most 0.9
+     -
+     - gm_a extracted
+     -
+     -
+     -
+     - 0.7421
+
+   * - gm_range
+     - gmrange.range_r
+     - at least 1.3
+     -
+     - gm_a extracted
+     - 1.42
+     - 1.348
+     - 1.403
      -
 
    * - gma_excess_phase
@@ -596,19 +733,22 @@ corner (1.13% against 1%), which gates nothing.
 The amplitude loop holds the electrode current by moving the tail current
 of slice A1, and with it gmA, around the value that cancels R. A gain-1 copy
 of the output current (the sense leg) is rectified in full wave by a class-B
-stage held at VQ, filtered by MOS capacitors on the rectifier's diodes and
-compared with 0.2 IREF. The loop is of I-P form.
+stage held at VQ, filtered by MIM capacitors to VSS on the rectifier's
+diodes, so that a step of VDDA does not reach them, and compared with
+0.2 IREF. The loop is of I-P form.
 
 * The integrator compares four tenths of the rectified current with 92 nA
   on sixteen MOS capacitors, and a long NMOS turns its voltage into the
-  integral share of the A1 tail, clamped at 1.25 uA. The reference and
+  integral share of the A1 tail, clamped at 1.5 uA, so that gmA reaches
+1.35/R at the weakest point of the square. The reference and
   the sinks are four units each, for matching against the window.
 * The proportional path subtracts twice the rectified current from a
   startup boost of about 0.17 uA that comes from the bias, not from IREF.
   A step of IREF therefore reaches only the integrator, and the reference
   step response does not overshoot through the PI zero.
 * While kick is asserted the integrator is preset through replicas of its
-  V-to-I device, fed with 8.5 uA from IREF less three bias units. The
+  V-to-I device, fed with 8.5 uA from IREF less thirteen quarter units of
+the bias (3.25 uA). The
   loop's settled integral current falls from the slow to the fast corner
   as the bias rises, and the preset follows it, set 15% of the
   proportional sink low, so that the amplitude starts a little below its
@@ -629,16 +769,15 @@ compared with 0.2 IREF. The loop is of I-P form.
   are switched in by amp_ok itself, so the slow creep of the amplitude while
   the DC servo settles does not toggle amp_ok near an edge.
 
-The loop's range has a limit that no row judges yet. At -20 C and 1.98 V
-stage A0, whose tail comes from the bias and rises with the supply, gives
-more gmA than 1/R on its own, the integrator runs to its floor and the
-A1 tail cannot fall further. IOUT then runs at 22.8 uA peak with 5.2% THD
-at tt (tone bench at that point, commit 8ae856e, gm_a extracted) and at
-26.9 uA at slow, well above the 12 uA rating. A copy of the tone bench
-with more nodes saved, run to 300 us, gave the slow figure and held
-10.1 uA at tt with 27 C and 1.98 V and at fast with -20 C and 1.98 V. The fix, a
-smaller share of gmA from A0 or a bias without the supply dependence, is
-not built, and the point stands in signoff/pending.
+Stage A0, whose tail comes from the bias, gives 0.63 to 0.70 of 1/R on
+its own at the corners over the square and 27 C, and at most 0.74 over the
+mismatch samples (gmrange bench on commit a49f5bb, worst point slow, 85 C,
+1.98 V, and tt, -20 C, 1.98 V in sample 1), so the loop holds gmA from
+below everywhere. With the integrator at its clamp, stages A0 and A1 reach
+1.35/R at slow, -20 C, 1.62 V, the weakest point. Every current ratio of
+the loop is a count of equal single-finger units, except the rectifier's
+diodes and their copies, which are multi-finger against multi-finger of
+the same finger width.
 
 The rectifier sees the DC offset of the sense leg as well as the sine, so an
 offset comparable with the 0.2 uA reference would stop the loop from
@@ -1817,13 +1956,14 @@ cells driving the level shifters.
 
 The following were run for this release.
 
-* ``signoff run signoff/quadsrc.toml`` in the CI runs of commit 3239504,
-  whose figures sections 5 to 10 quote, and of commit 3cecd1e, the final
-  one, whose figures section 4 gives and which differ only in the fifth
-  digit of the power-down current,
-  every row of the specification and the project's own rows, with eight
-  fixed-seed mismatch samples at tt, the model bench, the sequencer's
-  bench and flow, and the four planted faults of this configuration: the
+* ``signoff run signoff/quadsrc.toml`` in the CI run of commit 1aebffc,
+  the final one, whose figures sections 3 and 4 give (it ended SIGNOFF
+  OPEN, with line_step pending), and in the earlier CI run of commit
+  3239504, whose figures sections 6 to 10 quote where no later run is
+  named: every row of the specification and the project's own rows, with
+  eight fixed-seed mismatch samples at tt, the model bench, the sequencer's
+  bench and flow, and the five planted faults of this configuration: the
+  bias start-up that never lets go (bias_supply must catch it), the
   bias start-up enable on the wrong phase of pd (bias_start must catch
   it), C1 drawn at half its length, which moves the model's frequency
   through its C1 and takes the fast corner beyond the trim's reach
@@ -1938,10 +2078,15 @@ Every block works at every crossing, and every row that these benches
 carry is met but one. The trim room at fast with passives high is 1.07%,
 below the trim_room row's 3%, because the untrimmed frequency at 27 C
 (70.8 kHz) needs code 63, the end of the range. The trimmed error there
-is still within its row. At that crossing the amplitude loop has lost
-control, as at -20 C and 1.98 V (section 5): IOUT runs at 33 uA peak with
-11% THD in the tone bench, and the frequency falls with the compression.
-The miss stands in signoff/pending. The output mirror and the level shifter give the
+is still within its row. At that crossing the amplitude loop had lost
+control, as at -20 C and 1.98 V before this release's bias: IOUT ran at
+33 uA peak with 11% THD in the tone bench, and the frequency fell with the
+compression. The table above is from that earlier run and was not repeated
+on this release as a whole. On the bias and trim DAC of commit 549bbde the
+crossings' trim, biasstart and trimdac benches gave a trim room of 1.76%
+and a trimmed error of 1.03% at fast with passives high, the B tail moving
+at most 0.39% from 1.62 to 1.98 V, and a stage B tail margin of 27.7 mV at
+slow with passives low. The miss stands in signoff/pending. The output mirror and the level shifter give the
 same figures at the slow corner as at slow with passives low. The other
 close figures are the untrimmed frequency at fast with passives high,
 1.3 kHz above the 60 kHz floor of the oscillates row, the stage B tail

@@ -11,7 +11,8 @@ cases later, a third review worked nine cases through the results of the
 first whole sign-off run, and a fourth review broke the model, the trim on
 its curve, the sequencer's bench and flow and the planted faults. The
 built first stage was then run against cases of an application, and the
-plan of the second stage was reviewed (section 6). Each
+plan of the second stage was reviewed (section 6), and the built second
+stage was run over the square of supply and temperature (section 7). Each
 finding below names the failing case, its severity, the fix that was made
 or the reason for none, and the test or run that covers it.
 
@@ -455,3 +456,107 @@ and are listed here when those parts are.
        res_high_po and MOS capacitors.
      - Row vmid_source, the vref bench's zout_100k_ohm and atten_100k_db,
        and the area estimate in the datasheet.
+
+7 Cases at the limits of supply and temperature
+===============================================
+
+The built second stage was run at the four points of the operating square
+(VDDA 1.62 and 1.98 V by -20 and 85 C) at tt, slow and fast, which the
+locked corners do not reach, and its leaf netlists were read for faults of
+the same kind. Figures of the failing cases come from ngspice on commit
+cb2c51a with gm_a extracted and the other blocks on their schematics. The
+cases R1 to R3 of this section are those of the netlist review and are not
+the first review's R1 to R3. Figures after the fix come from ngspice on
+commit a49f5bb (``signoff sim signoff/quadsrc.toml BENCH --corner
+tt,slow,fast``, with ``--at`` for the points named) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V5
+     - The bias's start-up never let go. Its inverter, a 0.42/8 PMOS
+       pull-up against a 2/1 NMOS on gn, could not pull su low at the
+       core's operating gn of 0.64 V, so the start-up device kept sinking
+       current from pg. Stage A0's tail was 0.900, 0.971 and 1.364 uA at
+       1.62, 1.8 and 1.98 V (tt, 27 C).
+     - serious
+     - The start-up senses the core with eight core units against four
+       long PMOS in series (0.2 to 0.5 uA), far below the core's current,
+       so it turns fully off once the core conducts. The core's mirror and
+       every output carry an LVT self-cascode, and stage C's start delay
+       hangs on a replica diode of its own. The A0 tail then moves 0.41 to
+       0.86% from 1.62 to 1.98 V over tt, slow and fast at -20, 27 and
+       85 C, and the core starts in 3.2 to 4.0 us.
+     - Row bias_supply at -20, 27 and 85 C at every corner (biasstart
+       bench), and the planted fault fault_bias_supply, which restores
+       the old start-up. On commit 34938c4 the fault gave 40.7, 65.7 and
+       20.6% at tt, slow and fast and was caught.
+   * - V6
+     - From V5, stage A0 alone exceeded 1/R at -20 C and 1.98 V: IOUT
+       23.1 uA peak with 5.2% THD at tt, 28.4 uA with 10.8% at slow, and
+       READY never rose there. The wake-up reached 15.0 uA at slow, 85 C,
+       1.98 V.
+     - serious
+     - V5's bias. At slow, -20 C, 1.98 V the wake-up still reached
+       12.86 uA, because the integrator's preset lay above its settled
+       level at the high supply. The preset now takes thirteen bias units
+       out of its IREF copy instead of twelve, and the DC servo's pair is
+       four times the area. Over the square the drift bench's merged runs
+       give IOUT 8.90 to 9.44 uA, THD at most 1.77%, |IOUT| over the
+       wake-up at most 11.74 uA (slow, -20 C, 1.98 V) and READY 130 to
+       302 us. gmA0 R is at most 0.70 at the corners' points (slow, 85 C,
+       1.98 V) and 0.74 over the mismatch samples, and the loop's range
+       reaches 1.35/R at its weakest point (slow, -20 C, 1.62 V).
+     - Rows iout_points, thd_points, iout_wake_points and ready_points at
+       the four points at every corner (drift bench), and a0_share,
+       a0_share_mismatch and gm_range (gmrange bench, ``signoff sim
+       signoff/quadsrc.toml gmrange --samples 8``).
+   * - R1
+     - The loop's ripple capacitors on dn and dn2 were PMOS devices to
+       VDDA. A 30 mV step of VDDA moved the IOUT envelope by 14.4% at tt.
+     - serious
+     - The ripple capacitors are MIM to VSS, 8.3 pF each, as the PMOS
+       devices gave at tt. The loop's own share of the step is then 0.35%
+       at tt and 1.36% at slow, from runs with the step on one block's
+       supply at a time. The envelope still moves 2.23, 11.26 and 4.15%
+       at tt, slow and fast, mostly through stage A's gm, which follows
+       VDDA where its headroom is least (9.8% from gm_a's supply alone at
+       slow). Not met.
+     - Row line_step at every corner, on the tail of the tone run. It
+       stands in signoff/pending with its best figure, and the attempts
+       are in "quadsrc design failures", section 2.
+   * - R2
+     - The trim DAC's core and outputs had no cascode. The B tail was
+       1.084, 1.103 and 1.120 uA at 1.62, 1.8 and 1.98 V (tt, 27 C).
+     - moderate
+     - Low-voltage PMOS cascodes on the DAC's core mirror and on each
+       output unit, the mirror units at L=8 for headroom when hot. The B
+       tail then moves 0.19 to 0.39% from 1.62 to 1.98 V over tt, slow and
+       fast at -20, 27 and 85 C. Stage B's gm still rises 3.3 to 4.9% over
+       the same supply range from gm_b itself (trimdac bench at the
+       square).
+     - Row bias_supply, which takes the B tail as well as A0's, and row
+       freq_drift.
+   * - R3
+     - In agc and buffer, ratios were drawn as wide multi-finger devices
+       against single units, so they moved with the corner, since the
+       kit scales its threshold shift with an instance's total width. A
+       single unit copied 5 to 7% less at ss and 6 to 7% more at ff from
+       agc's four-finger bias diode.
+     - moderate
+     - The bias, preset and clamp mirrors of agc and buffer's output
+       ratio are counts of equal single-finger instances, which hold
+       within 1% over the corners. The rectifier's diodes and their
+       copies stay multi-finger against multi-finger of the same finger
+       width, which moves about 1%. Splitting those as well took agc from
+       106 to 230 devices and its whole-circuit run 27% longer.
+     - Rows iout_peak, iout_points and iout_peak_mismatch. IOUT is 9.11 to
+       9.20 uA at the corners and 8.93 to 9.29 uA over the samples (tone
+       bench at tt with ``--samples 8``).

@@ -513,10 +513,14 @@ its cause and the fix that was made. All runs are on the schematic.
        crossing at 61.3 kHz untrimmed and 70.8 kHz at 27 C and 1.8 V, so
        the trim needs code 63 and leaves 1.07% of room, below the 3% of
        row trim_room.
-     - Not fixed yet. Stage A0's share of gmA must fall, so that the A1
-       tail keeps its range over supply and temperature, or the bias must
-       lose its supply dependence. Both stand in signoff/pending
-       (iout_supply_points and crossing_trim_room).
+     - The bias's start-up never let go, so stage A0's tail rose 44% from
+       1.8 to 1.98 V. With a start-up that turns off once the core
+       conducts, cascodes in the bias and the trim DAC and the loop's
+       changes below, the drift bench's merged runs on commit a49f5bb give
+       IOUT 8.90 to 9.44 uA and THD at most 1.77% over the square at every
+       corner, and gmA0 R at most 0.70 (gmrange bench, slow, 85 C,
+       1.98 V). The crossing's trim room is 1.76% (pending as
+       crossing_trim_room).
    * - records
      - ``make sweep-model`` and ``make spectrum`` failed on commit 3239504
        with an unknown subcircuit vref, because the records configuration
@@ -594,6 +598,34 @@ its cause and the fix that was made. All runs are on the schematic.
        instead of 97 s at tt.
      - The latch node charges in proportion to 1.2 V less its voltage. The
        clock then stopped about 0.5 us after READY, after a whole pulse.
+   * - agc
+     - After the bias's fix the wake-up at slow, -20 C, 1.98 V still
+       reached 12.86 uA (wake bench at that point), because the
+       integrator's preset lay above its settled level at the high supply.
+     - The preset takes thirteen bias units out of its IREF copy instead
+       of twelve, 31 nA less of A1 tail. The peak is then 11.40 uA there.
+   * - agc
+     - Once the loop's ratios were split into units, their mismatch draws
+       changed and wake sample 4 peaked at 12.14 uA. That sample carries
+       4.5 uA of output DC at the kick's release, and the DC servo's
+       offset current into x adds to it.
+     - The DC servo's pair at four times the area (11.81 uA), and the
+       thirteenth preset unit above. All eight samples then stay at or
+       below 11.22 uA.
+   * - gmrange bench
+     - The first bench read the loop's range on stage A's z+ output. At
+       slow, -20 C, 1.62 V that read 13% high and hid a range of 1.29/R
+       with the clamp at 1.25 uA.
+     - The bench reads the current that z- delivers into x, net of its
+       own output conductance, and the integrator's clamp is 1.5 uA
+       (six units a leg). The weakest point then gives 1.35/R.
+   * - agc
+     - The rectifier's diodes and their copies, split into single units,
+       took agc from 106 to 230 devices and its whole-circuit run from
+       69 to 87 s at tt. Stacks of wide units in series instead lowered
+       IOUT by 4.6%.
+     - Those ratios stay multi-finger against multi-finger of the same
+       finger width, which moves about 1% over the corners.
 
 2 Missed limits
 ===============

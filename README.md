@@ -61,126 +61,102 @@ benches run on schematics, model_freq compares the Verilog-A model with
 the transistors, the sequencer's bench runs the RTL and the model, and its
 flow rows come from the routed layout. The table was written by
 doc/results_table.py from the values.csv files of the CI run of commit
-3cecd1e (.ci/run on a clean clone with an empty HOME, 2026-12-25), the
-final run of this release. In that
-run `signoff run signoff/gm_a.toml` and `signoff run signoff/quadsrc.toml`
-both ended SIGNOFF PASS, with every row met and the five planted faults
-caught. signoff/pending holds the second stage's rows, cells and faults
-that are not built yet (50 kHz mode, compliance monitor, further drawn
-cells), each printed by CI, and two findings outside the rows' corners.
-At -20 C and 1.98 V the amplitude loop loses control, because stage A0
-alone then gives more gmA than 1/R: IOUT runs at 22.8 uA peak at tt and
-26.9 uA at slow, above the 12 uA rating (datasheet, section 5). The same
-runaway at the crossing of fast transistors, hot, high supply and high
-passives (`make crossings`) leaves the trim 1.07% of room against the 3%
-of row trim_room (datasheet, section 13). Neither is fixed in this
-release. The stretch row thd_stretch is missed at the slow corner
-(1.13% against 1%), which gates nothing.
+1aebffc (.ci/run on a clean clone with an empty HOME, 2026-12-25), the
+final run of this release. In that run `signoff run signoff/gm_a.toml`
+ended SIGNOFF PASS and `signoff run signoff/quadsrc.toml` ended SIGNOFF
+OPEN: every row is met except line_step, which stands in signoff/pending,
+and the five planted faults of quadsrc were caught. Only SIGNOFF PASS is
+signed off. signoff/pending also holds the second stage's rows, cells and
+faults that are not built yet (50 kHz mode, compliance monitor, further
+drawn cells) and one finding outside CI, each printed by CI.
+
+The rows bias_supply, line_step, iout_points, thd_points, iout_wake_points,
+ready_points, a0_share, a0_share_mismatch and gm_range are new in this
+release. They hold the amplitude over the whole square of supply (1.62 to
+1.98 V) and temperature (-20 to 85 C), where the previous release lost
+control of the loop at -20 C and 1.98 V (IOUT 22.8 uA at tt). The cause was
+the bias's start-up, which never let go and made stage A0's tail rise 44%
+from 1.8 to 1.98 V. The point rows take their figures from one merged
+wake-up and tone run per point in the drift bench, at the code trimmed at
+27 C and 1.8 V, and freq_drift's worst point is now 4.22% (slow, -20 C,
+1.62 V) against 5.33% before. line_step, the IOUT envelope's largest change
+for a 30 mV step of VDDA, is met at tt (2.23%) and missed at slow (11.26%)
+and fast (4.15%). The ripple capacitors of the loop now return to VSS, and
+the rest of the step reaches the amplitude through the transconductors'
+gm, mostly stage A's at slow ("quadsrc design failures", section 2).
 
 | row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
 |---|---|---|---|---|---|---|---|---|
-| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.2041 | 0.6324 | 0.076 |  |
-| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 3.05 | 5.33 | 2.511 |  |
-| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.27 | 87.98 | 89.75 |  |
-| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.7333 | 1.13 | 0.705 |  |
-| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.228 | 8.97 | 9.369 |  |
-| settle | wake.settle_us | at most 400 | us | gm_a extracted | 72.94 | 77.75 | 88.83 |  |
-| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 36.65 |  |
-| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 71.7 |  |  |  |
-| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.738 |
-| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.03 |
-| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.037 |
-| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 155.2 |
-| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 0.6609 |
-| bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 8.358 |
-| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.97 |  |  |  |
-| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.97 | 77.17 | 123.9 |  |
-| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0959 | 2.523 | 0.4463 |  |
-| buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.5 | 83.32 |  |
-| bias_start | biasstart.start_us | at most 50 | us | schematic | 1.251 | 10.29 | 1.265 |  |
-| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.0394 | 0.4853 | 0.4521 |  |
+| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.2628 | 0.297 | 0.4232 |  |
+| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.207 | 4.224 | 1.904 |  |
+| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.28 | 88.86 | 89.71 |  |
+| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.6994 | 0.7255 | 0.6282 |  |
+| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.2 | 9.113 | 9.191 |  |
+| settle | wake.settle_us | at most 400 | us | gm_a extracted | 104.4 | 87.51 | 156 |  |
+| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 27.89 |  |
+| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 67.97 |  |  |  |
+| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.766 |
+| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.23 |
+| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.268 |
+| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 151.5 |
+| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 0.0841 |
+| bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 4.455 |
+| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.82 |  |  |  |
+| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.82 | 79.98 | 121.8 |  |
+| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0207 | 0.1173 | 0.0718 |  |
+| buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.56 | 83.27 |  |
+| bias_start | biasstart.start_us | at most 50 | us | schematic | 3.592 | 3.501 | 3.66 |  |
+| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.0578 | 0.2579 | 0.4785 |  |
 | sequencer_bench | seqbench.failures | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_reset | seqbench.reset_unknowns | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_slack | seqflow.slack_ns | at least 0 | ns | routed layout | 0.258 |  |  |  |
 | sequencer_violations | seqflow.violations | at most 0 |  | routed layout | 0 |  |  |  |
-| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.7333 | 1.13 | 0.705 |  |
-| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.116 | 2.009 | 0.1526 |  |
-| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.06287 | 0.004274 | 0.0023 |  |
-| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 0.06521 | 0.5534 | 0.2858 |  |
+| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.6994 | 0.7255 | 0.6282 |  |
+| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.648 | 1.781 | 1.014 |  |
+| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.06054 | 0.01775 | 0.01653 |  |
+| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 0.05366 | 0.2002 | 0.3302 |  |
 | ready_steady | wake.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
 | ready_steady_creep | wakeslow.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
-| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 4.019 | 6.033 | 2.69 |  |
-| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 2.371 | 1.599 | 4.727 |  |
-| vmid_source | vmid.freq_shift_pct | at most 0.3 | % | gm_a extracted | 0.02124 | 0.01158 | 0.02462 |  |
-| iout_wake | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.464 | 9.672 | 9.466 |  |
-| iout_wake_mismatch | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted |  |  |  | 11.42 |
-| ready_time | wake.ready_us | at most 400 | us | gm_a extracted | 182 | 181 | 228 |  |
-| ready_time_mismatch | wake.ready_us | at most 400 | us | gm_a extracted |  |  |  | 348 |
-| settle_restart | wake.settle_restart_us | at most 400 | us | gm_a extracted | 72.94 | 77.75 | 88.83 |  |
-| gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 239.7 | 54.46 | 330 |  |
+| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 3.828 | 6.225 | 2.395 |  |
+| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 3.978 | 2.857 | 10.55 |  |
+| vmid_source | vmid.freq_shift_pct | at most 0.3 | % | gm_a extracted | 0.02168 | 0.007498 | 0.02422 |  |
+| iout_wake | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.197 | 9.182 | 9.265 |  |
+| iout_wake_mismatch | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted |  |  |  | 11.3 |
+| ready_time | wake.ready_us | at most 400 | us | gm_a extracted | 250 | 216 | 278 |  |
+| ready_time_mismatch | wake.ready_us | at most 400 | us | gm_a extracted |  |  |  | 273 |
+| settle_restart | wake.settle_restart_us | at most 400 | us | gm_a extracted | 104.4 | 87.52 | 156 |  |
+| gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 238.5 | 51.22 | 331.2 |  |
 | vref_margin | vref.pm_deg | at least 60 | deg | schematic | 71.95 | 71.78 | 65.84 |  |
-| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 34.77 | 8.906 | 19.12 |  |
+| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 35.62 | 10.18 | 21.72 |  |
+| bias_supply | biasstart.bias_supply_pct | at most 2 | % | schematic | 0.7671 | 0.8533 | 0.705 |  |
+| iout_points | drift.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.14 | 9.181 | 8.901 |  |
+| thd_points | drift.thd_pct | at most 3 | % | gm_a extracted | 0.9166 | 0.669 | 1.766 |  |
+| iout_wake_points | drift.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.457 | 11.74 | 9.763 |  |
+| ready_points | drift.ready_us | at most 400 | us | gm_a extracted | 302 | 284 | 278 |  |
+| line_step | tone.line_step_pct | at most 3 | % | gm_a extracted | 2.234 | 11.26 | 4.152 |  |
+| a0_share | gmrange.a0_r | at most 0.9 |  | gm_a extracted | 0.6849 | 0.7023 | 0.6648 |  |
+| a0_share_mismatch | gmrange.a0_r | at most 0.9 |  | gm_a extracted |  |  |  | 0.7421 |
+| gm_range | gmrange.range_r | at least 1.3 |  | gm_a extracted | 1.42 | 1.348 | 1.403 |  |
 | gma_excess_phase | gma.excess_phase_deg | -1 to 1 | deg | gm_a extracted | 0.2771 | 0.3366 | 0.2886 |  |
 
-The rows vmid_source, iout_wake, ready_time and settle_restart are new in
-this release. vmid_source counts the frequency with CLK stopped after the
-kick, from a VMID source of 0 ohm and of 1 kohm. iout_wake is the largest
-|IOUT| from the power-down release to the end of the wake run, which
-holds a restart after EN is low for 3 us. settle_restart is the restart's
-settling, which equals the cold start's within 0.01 us at every corner,
-because power-down and kick reset every state of the amplitude loop.
+Worst value at each corner over the row's supply and temperature points, from 1aebffc.
 
-Transconductor A measures 57.9 um by 31.8 um (gm_a.area_um2 = 1840 um2 in
-that run), with zero DRC errors in KLayout's and Magic's rules and an LVS
-match.
+Transconductor A measures 57.7 um by 31.6 um, with zero DRC errors in
+KLayout's and Magic's rules and an LVS match.
 
 ![gm_a layout](doc/gm_a_layout.png)
 
-CI took 1364 s (22.7 minutes) of wall time on 8 cores and 146.8 CPU
-minutes (144.8 user and 2.1 system, from the shell's `times` at the end of
-.ci/run) in that run: 1055 s for the whole-circuit rows, 251 s for the
-four planted faults of quadsrc (each reruns its row at every corner) and
-the rest for the build, the tests and gm_a's sign-off. On a 2-core machine
-that is about 75 minutes. The earlier CI runs of commits 3239504 and
-8ae856e, whose benches differed only in the powerdown bench's clock
-("quadsrc design failures", section 1), gave the same values.csv figures
-but for the power-down current in its fifth digit, and took 1583 s with
-168.0 CPU minutes and 1614 s with 174.4 CPU minutes, on the same machine.
-The table below gives each bench's runs in CI (sign-off and planted
-faults), the simulated time of one run and the CPU time of one run at tt,
-read from /usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH
---corner tt --samples 0 -j 1` (user and system, with signoff's own work)
-on the sources of commit 3239504, with up to eight simulations running at
-once. The powerdown figure is from before its clock was stopped at EN's
-fall, which shortens the clocked part of the run. The sum of the last
-column is 147 minutes at tt's rates. The slow and fast corners take
-longer, while the figures of the table were measured with up to eight
-simulations at once, which can slow each, so the sum lies close to the final
-run's 146.8 CPU minutes only by the balance of the two.
+CI took 1957 s (32.6 minutes) of wall time on 8 cores and 185.6 CPU
+minutes (183.0 user and 2.6 system, from the shell's `times` at the end of
+.ci/run) in that run: 1424 s for the whole-circuit rows, 473 s for the
+five planted faults of quadsrc (each reruns its row at every corner) and
+the rest for the build, the tests and gm_a's sign-off. The wall time is
+2.6 minutes over the 30 minutes allowed, and on a 2-core machine the run
+would take about 95 minutes. An earlier CI run of commit a49f5bb, whose
+benches were the same, took 2715 s and 219.5 CPU minutes while other
+simulations shared the machine.
 
-| bench | runs in CI | simulated time of one run (ms) | CPU at tt, one run
-(s) | runs x CPU at tt (min) | |---|---|---|---|---| | drift | 18 | 0.82
-on transistors, 0.8 on the model | 145 | 43.4 | | wake | 11 | 0.83 | 165 |
-30.3 | | agcstep | 11 | 0.95 | 94 | 17.2 | | trim | 6 | 0.82 to 1.23 on
-transistors, 0.8 on the model | 145 | 14.5 | | tone | 11 | 0.62 | 63 |
-11.6 | | vmid | 6 | 0.82, two runs of 0.41 | 83 | 8.3 | | wakeslow | 3 |
-0.60 | 104 | 5.2 | | powerdown | 4 | 0.41, runs of 0.31 and 0.10 | 68 |
-4.6 | | model | 3 | 0.41 on transistors, 0.41 on the model | 90 | 4.5 | |
-osc | 3 | 0.41 | 50 | 2.5 | | seqbench | 2 | 2.4 on the model | 60 | 2.0 |
-| seqflow | 1 | none, OpenROAD flow | 107 | 1.8 | | biasstart | 14 | 0.10
-| 4 | 0.9 | | trimdac | 3 | 0.06 | 7 | 0.3 | | vref | 3 | 0.06, and AC | 2
-| 0.1 | | buffer | 3 | AC only | 1 | 0.1 | | gma | 3 | AC only | 2 | 0.1 |
-
-The model-based benches (trim, drift, model, seqbench) also run the
-block benches that give the model its parameters, about 58 s of ngspice
-CPU time at tt. The osc, tone, agcstep and vmid benches and the frequency
-runs of trim, drift and model stop CLK after 60 pulses, once the kick is
-released, because they do not read READY and the clock's edges took half
-of their CPU time. The tone bench's figures at tt were the same to four
-digits with the clock running. The wake benches keep the clock, which
-READY needs. The CI run of commit 145e80c, before the clock stopped in
-the tone and agcstep benches, took 1913 s and 211.5 CPU minutes
-("quadsrc design failures", section 1).
+CPU_TABLE_PLACEHOLDER
 
 The main job draws doc/tone_tt.png and doc/wake_tt.png, the electrode
 current and both voltage outputs at tt and the wake-up from power-down
