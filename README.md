@@ -156,7 +156,37 @@ would take about 95 minutes. An earlier CI run of commit a49f5bb, whose
 benches were the same, took 2715 s and 219.5 CPU minutes while other
 simulations shared the machine.
 
-CPU_TABLE_PLACEHOLDER
+The table below gives each bench's runs in CI (sign-off and planted
+faults, counted in the run folders of the CI run of commit 1aebffc), the
+simulated time of one run and the CPU time of one run at tt, read from
+/usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH --corner tt
+--samples 0 -j 1` (user and system, with signoff's own work, divided by
+the runs of that call) on the sources of commit fef4107, whose circuits and
+benches are those of 1aebffc, with fifteen benches started at once on the
+8 cores. The drift figure is one call at 85 C and 1.98 V, which ran that
+point and its 1.8 V VDDD variant. The sequencer's bench and flow, the
+build, the tests and gm_a's sign-off are not in the table. The slow and
+fast corners take longer than tt, and the shared machine slowed each run,
+so the sum is an estimate beside the CI run's 185.6 CPU minutes.
+
+| bench | runs in CI | simulated time of one run (ms) | CPU of one run at tt (s) | runs x CPU at tt (min) |
+|---|---|---|---|---|
+| drift | 18 | 0.41 on transistors (reading) and 0.62 merged on transistors, with model runs | 185.2 | 55.6 |
+| wake | 11 | 0.83 | 151.4 | 27.8 |
+| agcstep | 11 | 0.95 | 84.7 | 15.5 |
+| trim | 6 | 0.82 to 1.23 on transistors, with model runs | 141.8 | 14.2 |
+| tone | 11 | 0.79 | 75.0 | 13.8 |
+| vmid | 6 | 0.82, two runs of 0.41 | 84.9 | 8.5 |
+| wakeslow | 3 | 0.60 | 109.6 | 5.5 |
+| model | 3 | 0.41 on transistors, 0.41 on the model | 92.0 | 4.6 |
+| powerdown | 4 | 0.31 and 0.10 | 62.4 | 4.2 |
+| biasstart | 32 | 0.10, then 0.06 at 1.62 V and at 1.98 V | 6.8 | 3.6 |
+| osc | 3 | 0.41 | 49.1 | 2.5 |
+| gmrange | 59 | DC, three points | 1.6 | 1.6 |
+| trimdac | 3 | 0.06 and an operating point | 9.6 | 0.5 |
+| buffer | 3 | AC | 0.8 | 0.0 |
+| vref | 3 | AC | 1.3 | 0.1 |
+| all of the above | | | | 157.8 |
 
 The main job draws doc/tone_tt.png and doc/wake_tt.png, the electrode
 current and both voltage outputs at tt and the wake-up from power-down
