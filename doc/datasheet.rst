@@ -2082,11 +2082,12 @@ is still within its row. At that crossing the amplitude loop had lost
 control, as at -20 C and 1.98 V before this release's bias: IOUT ran at
 33 uA peak with 11% THD in the tone bench, and the frequency fell with the
 compression. The table above is from that earlier run and was not repeated
-on this release as a whole. On the bias and trim DAC of commit 549bbde the
-crossings' trim, biasstart and trimdac benches gave a trim room of 1.76%
-and a trimmed error of 1.03% at fast with passives high, the B tail moving
-at most 0.39% from 1.62 to 1.98 V, and a stage B tail margin of 27.7 mV at
-slow with passives low. The miss stands in signoff/pending. The output mirror and the level shifter give the
+on this release as a whole. On commit 5f5eda5, ``make crossings`` met
+every row of its benches, with a stage B tail margin of 27.7 mV at slow
+with passives low, and the trim bench at fast with passives high read
+71.6 kHz untrimmed at 27 C and 1.8 V, picked code 62 and left a trim room
+of 2.15% with a trimmed error of 0.69%. The miss stands in
+signoff/pending. The output mirror and the level shifter give the
 same figures at the slow corner as at slow with passives low. The other
 close figures are the untrimmed frequency at fast with passives high,
 1.3 kHz above the 60 kHz floor of the oscillates row, the stage B tail

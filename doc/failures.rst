@@ -519,7 +519,8 @@ its cause and the fix that was made. All runs are on the schematic.
        changes below, the drift bench's merged runs on commit a49f5bb give
        IOUT 8.90 to 9.44 uA and THD at most 1.77% over the square at every
        corner, and gmA0 R at most 0.70 (gmrange bench, slow, 85 C,
-       1.98 V). The crossing's trim room is 1.76% (pending as
+       1.98 V). The crossing's trim room is 2.15% (``make crossings`` and
+       the trim bench at that crossing on commit 5f5eda5, pending as
        crossing_trim_room).
    * - records
      - ``make sweep-model`` and ``make spectrum`` failed on commit 3239504
