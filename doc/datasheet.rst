@@ -2081,8 +2081,8 @@ below the trim_room row's 3%, because the untrimmed frequency at 27 C
 is still within its row. At that crossing the amplitude loop had lost
 control, as at -20 C and 1.98 V before this release's bias: IOUT ran at
 33 uA peak with 11% THD in the tone bench, and the frequency fell with the
-compression. The table above is from that earlier run and was not repeated
-on this release as a whole. On commit 5f5eda5, ``make crossings`` met
+compression. The table above is from that earlier run and has not been
+rewritten from this release's run. On commit 5f5eda5, ``make crossings`` met
 every row of its benches, with a stage B tail margin of 27.7 mV at slow
 with passives low, and the trim bench at fast with passives high read
 71.6 kHz untrimmed at 27 C and 1.8 V, picked code 62 and left a trim room
