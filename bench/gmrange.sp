@@ -62,6 +62,42 @@ vr1  x1 rx1 0
 xr11 rx1 r11 0 sky130_fd_pr__res_high_po_0p35 L=36
 xr12 r11 vq 0 sky130_fd_pr__res_high_po_0p35 L=36
 
+* ---------------------------------------------------------------- clamp at the working amplitude
+* The sense leg carries the rectified mean of a 9 uA tone, 2/pi 9 uA / 32,
+* so the proportional sink takes its settled share of A1's tail. The
+* loop's reference comes from its own diode at 1.2 uA, which keeps the
+* integrator running to its top over that sense current.
+.param isense_dc = {2 / 3.14159265 * 9u / 32}
+iref2 0 iref2 1u
+rref2 iref2 0 10meg
+cref2 iref2 0 1p
+xbias2 iref2 a02 stc2 om2 agc2 bufa2 bufb2 ref2 pd pd_b vdda 0 bias
+va02 a02 ibn02 0
+xmc2  stc2 stc2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+xmo2  om2 om2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1
+xmb12 bufa2 bufa2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+xmb22 bufb2 bufb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+xmvr2 ref2 ref2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+
+iloop 0 loopref 1.2u
+xml1 loopref loopref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+xml2 loopref loopref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+xml3 loopref loopref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+xml4 loopref loopref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+xml5 loopref loopref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
+
+isense2 0 isense2 {isense_dc}
+xagc2 isense2 loopref vq agc2 a12 amp_ok2 kick kick_b vq vdda 0 agc
+va12 a12 ibn12 0
+
+vx2  xdrive x2 dc 0
+xa2  vq x2 zp2 zm2 ibn02 ibn12 vdda 0 gm_a
+vzp2 zp2 vq 0
+vzm2 x2 zm2 0
+vr2  x2 rx2 0
+xr21 rx2 r21 0 sky130_fd_pr__res_high_po_0p35 L=36
+xr22 r21 vq 0 sky130_fd_pr__res_high_po_0p35 L=36
+
 * ---------------------------------------------------------------- drive
 vn xdrive vq dc 0
 
@@ -78,6 +114,10 @@ let a0_r = gm0 * r0
 let range_r = gm1 * r1
 echo "a0_r = $&a0_r"
 echo "range_r = $&range_r"
+let gm2 = abs(i(vzm2)[2] - i(vzm2)[0]) / 2m
+let r2 = 2m / abs(i(vr2)[2] - i(vr2)[0])
+let range_sense_r = gm2 * r2
+echo "range_sense_r = $&range_sense_r"
 
 * z+ into a held node, for comparison
 let a0_zp_r = abs(i(vzp0)[2] - i(vzp0)[0]) / 2m * r0
@@ -94,5 +134,7 @@ echo "ia1_ua = $&ia1_ua"
 echo "r_kohm = $&r_kohm"
 echo "c_v = $&c_v"
 echo "clamp_drop_mv = $&clamp_drop_mv"
+let ia1_sense_ua = i(va12)[1] * 1e6
+echo "ia1_sense_ua = $&ia1_sense_ua"
 .endc
 .end

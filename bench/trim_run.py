@@ -192,8 +192,8 @@ def half_step_pct(shape, code):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("trim", "drift"):
-        sys.exit("usage: trim_run.py trim|drift")
+    if mode not in ("trim", "drift", "untrimmed"):
+        sys.exit("usage: trim_run.py trim|drift|untrimmed")
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
 
@@ -215,6 +215,10 @@ def main():
         print(f"final_code = {code}")
         print(f"half_step_pct = {half_step_pct(shape, code):.4f}")
         values, missing = {}, None
+    elif mode == "untrimmed":
+        # the drift run at the default code, as a part leaves the wafer
+        freq, values, missing = drift_run(Path(header).read_text(),
+                                          DEFAULT_CODE, workdir)
     else:
         # trimmed at 27 C and 1.8 V from the reading alone, run at the
         # bench's own conditions
@@ -223,7 +227,8 @@ def main():
                                           workdir)
 
     print(f"freq_khz = {freq / 1e3:.4f}")
-    print(f"freq_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
+    if mode != "untrimmed":
+        print(f"freq_err_pct = {abs(freq - TARGET_HZ) / TARGET_HZ * 100:.4f}")
     for name, value in values.items():
         print(f"{name} = {tone_post.text(value)}")
     if missing:
