@@ -110,20 +110,19 @@ def blocks_deck():
              "vpd   pd     0  0",
              "vpdb  pd_b   0  {vdd}",
              "vkick kick   0  0",
-             "vkb   kick_b 0  {vdd}",
              "",
              "* ---------------------------------------------------------------- core",
-             "xcz  cz1 cx1 vm kick kick_b 0 core",
+             "xcz  cz1 cx1 vm kick 0 core",
              "vcz  cz1 vm dc 0 ac 1",
              "vcx1 cx1 vm 0",
-             "xcx  cz2 cx2 vm kick kick_b 0 core",
+             "xcx  cz2 cx2 vm kick 0 core",
              "vcz2 cz2 vm 0",
              "vcx  cx2 vm dc 0 ac 1",
-             "* the kick capacitor, from kick_b into z held at VMID",
-             "xck  cz3 cx3 vm kick kb3 0 core",
+             "* the kick capacitor, from kick into x held at VMID",
+             "xck  cz3 cx3 vm kk3 0 core",
              "vcz3 cz3 vm 0",
              "vcx3 cx3 vm 0",
-             "vkb3 kb3 0 dc {vdd} ac 1",
+             "vkk3 kk3 0 dc 0 ac 1",
              "",
              "* ---------------------------------------------------------------- bias",
              "* equal outputs of one bias: A0 of the three stage A instances, stage C,",
@@ -174,7 +173,7 @@ def blocks_deck():
               "xqo  vm qo kick pd_b qobias vdda 0 vref",
               "iqo  0 qo dc 0 ac 1"]
 
-    probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))", "ckick": "imag(i(vcz3))",
+    probes = {"c1": "imag(i(vcz))", "c2": "imag(i(vcx))", "ckick": "imag(i(vcx3))",
               "gc1": "real(i(vcz))", "gc2": "real(i(vcx))",
               "aoz_g": "real(i(vzpz))", "aoz_c": "imag(i(vzpz))",
               "aox_g": "real(i(vzmx))", "aox_c": "imag(i(vzmx))",
@@ -256,9 +255,9 @@ def loop_instance(name, kick, kick_b, sense):
             f"vlx{name} lx{name} vm 0",
             f"vma{name} s1{name} a1{name} 0",
             f"xg{name} is{name} r{name} vm ag{name} s1{name} ok{name} {kick} {kick_b} "
-            f"x{name} vdda 0 agc",
+            f"w{name} vdda 0 agc",
             sense,
-            f"vx{name} x{name} vm 0"]
+            f"vw{name} w{name} vm 0"]
 
 
 LOOP_SUPPLIES = ["vdda  vdda   0  {vdd}",
@@ -280,7 +279,7 @@ def loop_deck():
     100 kHz sense current of 10 uA / 32 peak the rectifier's mean and its
     ripple at 200 kHz in the A1 tail. Instance d takes the same sense
     current once its kick is released and gives the DC servo's current
-    into x at the tone."""
+    into w at the tone."""
     sine = f"sin(0 {SENSE_PEAK:g} 100k)"
     lines = list(LOOP_SUPPLIES)
     lines += loop_instance("s", "k0", "kb0", f"iss 0 iss dc 0 {sine}")
@@ -315,8 +314,8 @@ def loop_deck():
               'echo "sine_c = $&sine_c"', 'echo "sine_a = $&sine_a"',
               'echo "sine_low = $&sine_low"',
               'echo "ripple_ci = $&ripple_ci"', 'echo "ripple_si = $&ripple_si"',
-              "let servo_c = i(vxd) * cos(2 * pi * 100e3 * time)",
-              "let servo_s = i(vxd) * sin(2 * pi * 100e3 * time)",
+              "let servo_c = i(vwd) * cos(2 * pi * 100e3 * time)",
+              "let servo_s = i(vwd) * sin(2 * pi * 100e3 * time)",
               f"meas tran servo_ci integ servo_c from={start:g} to={stop:g}",
               f"meas tran servo_si integ servo_s from={start:g} to={stop:g}",
               'echo "servo_ci = $&servo_ci"', 'echo "servo_si = $&servo_si"',
@@ -421,7 +420,7 @@ def ripple_poles(gain, lag, frequency):
 
 def servo(transfer, poles, frequency):
     """Gain ksrv (1/s) and own pole (Hz) of the DC servo from its transfer
-    at frequency, the current into x over the sense current, complex.
+    at frequency, the current into w over the sense current, complex.
 
     The model integrates the sense current through the two ripple poles,
     since the servo reads the same two rectifier diodes, then through a
@@ -525,14 +524,14 @@ def block_parameters(header_text, workdir, codes):
     params = {}
 
     # Passives with every stage's loading at z and x. The model draws the
-    # kick capacitor itself, so C1 leaves it out. The DC servo's output
-    # conductance at x, 4 nS, is 2% of gx and left out; its transfer from
-    # the sense current is read in the loop deck.
+    # kick capacitor itself, so C2 leaves it out. The DC servo's output
+    # conductance at w, a few nS against stage C's closing gm, is left out;
+    # its transfer from the sense current is read in the loop deck.
     params["ckick"] = abs(values["ckick"]) / OMEGA
     params["c1"] = (abs(values["c1"]) + abs(values["aoz_c"]) + abs(values["bi_c"])
-                    + abs(values["f_c"])) / OMEGA - params["ckick"]
+                    + abs(values["f_c"])) / OMEGA
     params["c2"] = (abs(values["c2"]) + abs(values["aox_c"]) + abs(values["ain_c"])
-                    + abs(values["bo_c"]) + abs(values["f_c"])) / OMEGA
+                    + abs(values["bo_c"]) + abs(values["f_c"])) / OMEGA - params["ckick"]
     params["r"] = 1 / abs(values["gc2"])
     params["gz"] = abs(values["gc1"]) + abs(values["aoz_g"])
     params["gx"] = abs(values["aox_g"]) + abs(values["bo_g"])
@@ -638,15 +637,18 @@ def block_parameters(header_text, workdir, codes):
                           "kw": abs(w) / abs(x)}
     params["codes"] = per_code
 
-    # The DC servo's current into x at the tone, over the sense current.
-    # The sense current follows B's current into x with the sign of
-    # -c_sense b_w / (c_w b_x), stage C closing w, and the model's sense
-    # current follows it with a plus, so that sign goes into the servo.
+    # The DC servo's current into w at the tone, over the sense current.
+    # The model's sense current follows B's current into x with a plus,
+    # and the circuit's with the sign of -c_sense b_w / (c_w b_x). A current
+    # into w moves the circuit's sense current with the sign of
+    # -c_sense / c_w, and the model takes the servo off iw, so the servo
+    # carries the sign of c_sense / c_w.
     signs = {math.copysign(1, -values["c_sense"] * w / (values["c_w"] * x))
              for x, w in zip(b_x, b_w)}
     if len(signs) != 1:
         sys.exit(f"{name}: the sense current changes sign with the code, see {name}.log")
-    transfer = signs.pop() * complex(servo_si, servo_ci) * 2 / span / SENSE_PEAK
+    transfer = (math.copysign(1, values["c_sense"] / values["c_w"])
+                * complex(servo_si, servo_ci) * 2 / span / SENSE_PEAK)
     try:
         params["ksrv"], params["fsrv"] = servo(transfer, (params["fpole1"],
                                                           params["fpole2"]), 100e3)

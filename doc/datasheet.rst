@@ -1463,11 +1463,12 @@ VSS, C1 and C2 returning to VSS and the rest to VQ.
 .. code-block:: text
 
    C1 dv(z)/dt = iA(VQ - v(x))  - gz (v(z) - VQ)
-   C2 dv(x)/dt = iB(v(z) - VQ) - iA-(VQ - v(x)) - (1/R + gx) (v(x) - VQ) - i_srv
+   C2 dv(x)/dt = iB(v(z) - VQ) - iA-(VQ - v(x)) - (1/R + gx) (v(x) - VQ)
    iA  = gmA(I_A1)  vlA tanh(v / vlA)       gmA, gmA- from tables against I_A1
    iA- = gmA-(I_A1) vlA tanh(v / vlA)
    iB  = gmB(code) vlB tanh(v / vlB)
-   IOUT = kout kw iB,   isense = ksense kw iB
+   i_w = kw iB - i_srv                      into w, B's current and the servo's
+   IOUT = kout i_w,   isense = ksense i_w
 
 The amplitude loop is written as follows.
 
@@ -1477,14 +1478,14 @@ The amplitude loop is written as follows.
    Cint dVc/dt   = kref IREF - kint i_f                    integrator
    I_int = kvi (Vc - vvi)^2, clamped at Iclamp             V-to-I
    I_A1  = max(I_int + Iboost - kprop i_f, 0)               proportional path
-   di_srv/dt = ksrv isense, through fp1, fp2 and fsrv      DC servo into x
+   di_srv/dt = ksrv isense, through fp1, fp2 and fsrv      DC servo into w
    amp_ok = step(i_w - lo) step(hi - i_w)                   window, i_w filtered
    lo, hi = (win_low, win_high) kwin kref IREF, widened by win_hyst once amp_ok
 
 While kick is asserted, z, x and the filter's sections are held at VMID,
 the servo's current is held at zero and Vc is preset to the voltage at
 which the V-to-I gives kpre IREF. At the kick's release a charge of ckick
-times VDDA enters z through 50 kohm. The bias comes up with a first-order
+times VDDA leaves x through 50 kohm. The bias comes up with a first-order
 lag of 5 us after pd falls, and every tail follows it.
 
 Every parameter but the last group comes from block benches that the model
@@ -1502,8 +1503,8 @@ run's own folder. The block benches are listed below.
    * - C1, C2, R, gz, gx, ckick
      - the core's admittance at z and x at 100 kHz, plus the output
        admittance of stages A and B and the input admittance of stages A
-       and B and of the buffer. The kick capacitor is measured from kick_b
-       into z and taken out of C1, because the model draws it itself
+       and B and of the buffer. The kick capacitor is measured from kick
+       into x and taken out of C2, because the model draws it itself
    * - gmA and gmA- at A1 tails of 0 to 1.6 uA in steps of 0.2 uA, vlA
      - stage A from the bias, its A1 tail set by an ideal source, gm at z+
        and z- at 100 kHz, and DC input steps of 30 and 60 mV at 0.6 uA for
@@ -1532,13 +1533,12 @@ run's own folder. The block benches are listed below.
    * - kwin, bias lag, supply current, buffer resistance
      - design values of the schematic, not measured
 
-The DC servo's output conductance at x, 4 nS, is 2% of gx and left out.
-Its transfer is read in the loop deck, where a third instance of the loop
-takes the same 100 kHz sense current once its kick is released, with its
-integrator node held at the preset: the current into x at the tone, over
-the sense current, gives ksrv and, after the two ripple poles, fsrv.
-Without the servo the model ran 6.3% above the transistors at tt,
-because the servo's current at the tone is in quadrature with x.
+The DC servo's output conductance at w, a few nS against stage C's
+closing gm, is left out. Its transfer is read in the loop deck, where a
+third instance of the loop takes the same 100 kHz sense current once its
+kick is released, with its integrator node held at the preset: the current
+into w at the tone, over the sense current, gives ksrv and, after the two
+ripple poles, fsrv.
 
 The parameters at the three corners are as follows, from the model bench
 of the CI run of commit 3239504.
@@ -1550,11 +1550,11 @@ of the CI run of commit 3239504.
      - tt
      - slow
      - fast
-   * - C1, less the kick capacitor (pF)
+   * - C1 (pF)
      - 19.445
      - 21.708
      - 17.289
-   * - C2 (pF)
+   * - C2, less the kick capacitor (pF)
      - 19.627
      - 21.893
      - 17.473

@@ -518,6 +518,18 @@ named.
        the four points at every corner (drift bench), and a0_share,
        a0_share_mismatch and gm_range (gmrange bench, ``signoff sim
        signoff/quadsrc.toml gmrange --samples 8``).
+   * - V7
+     - Over mismatch at slow, A1's 1.5 uA clamp left gmA short of range.
+       READY never rose in one sample (untrimmed bench, commit 68b38f5).
+     - serious
+     - Clamp 2.5 uA, window entry edge 0.85.
+     - Rows gm_range_sense_mismatch and ready_slow_mismatch.
+   * - V8
+     - THD reached 3.27% at slow, 1.98 V over mismatch, because the DC
+       servo held stage B's input off VQ (commit 68b38f5).
+     - serious
+     - The servo feeds w, stage C's closed node.
+     - Row thd_slow_mismatch.
    * - R1
      - The loop's ripple capacitors on dn and dn2 were PMOS devices to
        VDDA. A 30 mV step of VDDA moved the IOUT envelope by 14.4% at tt.

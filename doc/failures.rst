@@ -627,6 +627,40 @@ its cause and the fix that was made. All runs are on the schematic.
        IOUT by 4.6%.
      - Those ratios stay multi-finger against multi-finger of the same
        finger width, which moves about 1% over the corners.
+   * - agc
+     - Over mismatch at slow, -20 C, 1.62 V the loop ran out of range.
+       With the sense leg at a 9 uA tone's mean, the proportional sink
+       took its share of A1's tail and the 1.5 uA clamp left gmA at
+       1.197/R (1.045/R in the worst of 20 samples). Whole-circuit
+       samples settled low with READY never rising.
+     - The clamp is ten units a leg, 2.5 uA. gmrange's third section
+       then gives 1.426/R at slow, -20 C, 1.62 V and 1.295/R at least
+       over the 20 samples.
+   * - agc
+     - In one sample at slow, 1.62 V, IOUT settled at 8.7 uA but its
+       filtered level stayed outside the window's entry range of 0.9 to
+       1.1, so READY never rose.
+     - The entry edge is 0.85 and the held edge 0.8. READY then rose
+       114 to 213 us after the release in the three samples at slow at
+       1.62 and 1.98 V.
+   * - agc
+     - THD reached 3.27% at slow, 1.98 V in one sample, mostly HD2. The
+       DC servo fed x, so it nulled the output's offset by holding z, and
+       with it stage B's input, off VQ.
+     - The servo feeds w, stage C's closed node, which moves the output
+       DC alone. THD is then 2.29% at most over the three samples at
+       slow, where the stages' own offsets still hold z up to 11 mV from
+       VQ.
+   * - agc, vref, core
+     - With the servo on w the 30 mV step of VDDA moved the IOUT envelope
+       3.08% at tt. During the step's 1 us edge VQ rose 0.6 mV, because
+       the buffer's Miller capacitor had to be charged as o1 followed
+       VDDA, and kick_b coupled the step into z through the kick
+       capacitor. Both kicked the oscillator, by about 0.8 mV at x.
+     - vref's C2 on the mirror diode, equal to its Miller capacitor,
+       makes the mirror carry o1 with VDDA, and the kick capacitor is
+       driven from kick, which rests at VSS, into x, so z+ still swings
+       positive first. The step then gives 1.53% at tt.
 
 2 Missed limits
 ===============

@@ -106,7 +106,7 @@ def main():
     if len(args) < 2 or any("=" not in arg for arg in args[1:]):
         sys.exit(__doc__)
     header = ["row", "figure", "limit", "unit", "netlist", "tt", "slow",
-              "fast", "mismatch (8)"]
+              "fast", "mismatch"]
     if rst:
         print(".. list-table::")
         print("   :header-rows: 1")

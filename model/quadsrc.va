@@ -11,7 +11,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
 
     // oscillator nodes, the quiet reference and its filter, the states of
     // bias and loop, and the DC servo
-    electrical z, x, vq, fa, fb, fc, bias, rect, rect2, win, c, ok, kick_b;
+    electrical z, x, vq, fa, fb, fc, bias, rect, rect2, win, c, ok, kickc;
     electrical srv1, srv2, srv3, srv;
     branch (vq, vss) buffer;
 
@@ -19,8 +19,8 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     // Parameters, typical values from the block benches at tt
     // ------------------------------------------------------------------------
     // passives at z and x, with every stage's loading, C1 and C2 to VSS
-    parameter real c1         = 19.44e-12 from (0:inf);   // total at z, less the kick capacitor
-    parameter real c2         = 19.63e-12 from (0:inf);   // total at x
+    parameter real c1         = 19.44e-12 from (0:inf);   // total at z
+    parameter real c2         = 19.63e-12 from (0:inf);   // total at x, less the kick capacitor
     parameter real r          = 73.56e3   from (0:inf);
     parameter real gz         = 86.86e-9  from [0:inf);   // conductance at z to VQ besides C1
     parameter real gx         = 188.1e-9  from [0:inf);   // conductance at x to VQ besides R
@@ -69,7 +69,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real iboost     = 155.0e-9  from [0:inf);   // bias share of the A1 tail
     parameter real kprop      = 1.0       from [0:inf);   // proportional sink per rectified current
     parameter real kpre       = 0.7386    from [0:inf);   // preset V-to-I current per ampere of IREF
-    parameter real ksrv       = 22.01e3;                  // DC servo, current into x per sense charge
+    parameter real ksrv       = 22.01e3;                  // DC servo, current into w per sense charge
     parameter real fsrv       = 1.790e6   from (0:inf);   // the servo's pole besides the ripple poles
 
     // window comparator on the filtered rectified current
@@ -92,7 +92,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
     parameter real lbuf_vq    = 169.4e-6  from [0:inf);
     parameter real ckick      = 167.4e-15 from [0:inf);
     parameter real rkick      = 10e3      from (0:inf);   // kick switches' on resistance
-    parameter real rkick_b    = 50e3      from (0:inf);   // spreads the kick step over 15 ns
+    parameter real rkickc     = 50e3      from (0:inf);   // spreads the kick step over 15 ns
 
     // ------------------------------------------------------------------------
     // Internal quantities
@@ -184,19 +184,20 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(z, vq)  <+ gz * V(z, vq);
         I(x, vq)  <+ (1 / r + gx) * V(x, vq);
 
-        // kick: both integrators held at VQ, then a charge step into z
+        // kick: both integrators held at VQ, then a charge step from kick into x
         I(z, vq) <+ kick_on * V(z, vq) / rkick;
         I(x, vq) <+ kick_on * V(x, vq) / rkick;
-        I(kick_b, vss) <+ (V(kick_b, vss) - vdd * (1 - kick_on)) / rkick_b;
-        I(kick_b, z)   <+ ckick * ddt(V(kick_b, z));
+        I(kickc, vss) <+ (V(kickc, vss) - vdd * kick_on) / rkickc;
+        I(kickc, x)   <+ ckick * ddt(V(kickc, x));
 
         // ---------------------------------------------------------------- stage B
         vz = V(z, vq);
         ib = bias_on * gmb * vlb * tanh(vz / vlb);
         I(vss, x) <+ ib;
 
-        // stage C closes on w and copies B's current into w to the mirror
-        iw     = kw * ib;
+        // stage C closes on w and copies the current into w to the mirror,
+        // B's and the DC servo's
+        iw     = kw * ib - bias_on * 1e-6 * V(srv, vss);
         isense = ksense * iw;
         I(vss, iout) <+ kout * iw + bias_on * iout_dc;
         I(iout, vmid) <+ gout * V(iout, vmid);
@@ -217,7 +218,7 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         ifilt = max(V(rect2, vss), 0) * 1e-6;
 
         // DC servo: the signed sense current through the same two poles
-        // and its own, integrated into x, and held at zero while kicked. A
+        // and its own, integrated into w, and held at zero while kicked. A
         // leak of 1 s keeps the integrator defined at DC.
         tservo = 1 / (2 * `M_PI * fsrv);
         tint   = 1 / max(abs(ksrv), 1);
@@ -230,7 +231,6 @@ module quadsrc_core(vdda, vss, vmid, iref, pd, kick, iout, vout_i, vout_q, amp_o
         I(srv, vss)  <+ 1e-6 * tint * (ddt(V(srv, vss)) + V(srv, vss));
         I(srv, vss)  <+ -1e-6 * tint * ksrv * V(srv3, vss);
         I(srv, vss)  <+ 1e-6 * tint * kick_on * V(srv, vss) / 100e-9;
-        I(vss, x)    <+ bias_on * 1e-6 * V(srv, vss);
 
         // integrator, its sources saturating near the rails
         csrc  = 1 - exp(-smooth_pos(vdd - V(c, vss), 1e-3) / 0.1);

@@ -31,11 +31,11 @@ xvref vmid vq kick pd_b ibn_vref vdda vss vref
 
 * ---------------------------------------------------------------- oscillator
 xvdga z x w om_n om_p vq ibn_a0 ibn_a1 ibn_b ibn_c vdda vss vdga
-xcore z x vq kick kick_b vss core
+xcore z x vq kick vss core
 
 * ---------------------------------------------------------------- output and amplitude loop
 xmir om_n om_p iout isense ibn_om pd pd_b vdda vss outmirror
-xagc isense iref vq ibn_agc ibn_a1 amp_ok kick kick_b x vdda vss agc
+xagc isense iref vq ibn_agc ibn_a1 amp_ok kick kick_b w vdda vss agc
 
 * ---------------------------------------------------------------- voltage outputs
 xbuf_i z vout_i vout_i ibn_buf1 vdda vss buffer

@@ -35,9 +35,9 @@ T {kick} -75 124 0 0 0.2 0.2 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=kick_b dir=inout}
 L 4 -100 150 -80 150 {}
 T {kick_b} -75 144 0 0 0.2 0.2 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=x dir=inout}
+B 5 -102.5 167.5 -97.5 172.5 {name=w dir=inout}
 L 4 -100 170 -80 170 {}
-T {x} -75 164 0 0 0.2 0.2 {}
+T {w} -75 164 0 0 0.2 0.2 {}
 B 5 -102.5 187.5 -97.5 192.5 {name=vdda dir=inout}
 L 4 -100 190 -80 190 {}
 T {vdda} -75 184 0 0 0.2 0.2 {}

@@ -9,8 +9,7 @@ C {iopin.sym} -300 -100 0 0 {name=p_z lab=z}
 C {iopin.sym} -300 -60 0 0 {name=p_x lab=x}
 C {iopin.sym} -300 -20 0 0 {name=p_vq lab=vq}
 C {iopin.sym} -300 20 0 0 {name=p_kick lab=kick}
-C {iopin.sym} -300 60 0 0 {name=p_kick_b lab=kick_b}
-C {iopin.sym} -300 100 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -300 60 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=98 L=98 MF=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l_XC1_c0 lab=z}
 C {lab_pin.sym} 0 30 0 0 {name=l_XC1_c1 lab=vss}
@@ -40,13 +39,13 @@ C {lab_pin.sym} 480 250 0 0 {name=l_XM2_G lab=kick}
 C {lab_pin.sym} 520 280 0 0 {name=l_XM2_S lab=vq}
 C {lab_pin.sym} 520 250 0 0 {name=l_XM2_B lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 250 0 0 {name=R3 model=res_high_po_0p35 spiceprefix=X L=46}
-C {lab_pin.sym} 1000 280 0 0 {name=l_XR3_M lab=kick_b}
+C {lab_pin.sym} 1000 280 0 0 {name=l_XR3_M lab=kick}
 C {lab_pin.sym} 1000 220 0 0 {name=l_XR3_P lab=kr}
 C {lab_pin.sym} 980 250 0 0 {name=l_XR3_B lab=vss}
 T {50 kohm, spreads the kick over 15 ns} 1060 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=9 L=9 MF=1}
 C {lab_pin.sym} 1500 220 0 0 {name=l_XC3_c0 lab=kr}
-C {lab_pin.sym} 1500 280 0 0 {name=l_XC3_c1 lab=z}
+C {lab_pin.sym} 1500 280 0 0 {name=l_XC3_c1 lab=x}
 T {about 0.17 pF, so the kick stays below the final amplitude at the fast corner} 1560 230 0 0 0.25 0.25 {}
 C {capa.sym} 0 500 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 0 470 0 0 {name=l_Cw1_p lab=z}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -10 -80 140 {}
-L 4 80 -10 80 140 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -10 -80 120 {}
+L 4 80 -10 80 120 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=z dir=inout}
 L 4 -100 10 -80 10 {}
 T {z} -75 4 0 0 0.2 0.2 {}
@@ -23,11 +23,8 @@ T {vq} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=kick dir=inout}
 L 4 -100 70 -80 70 {}
 T {kick} -75 64 0 0 0.2 0.2 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=kick_b dir=inout}
+B 5 -102.5 87.5 -97.5 92.5 {name=vss dir=inout}
 L 4 -100 90 -80 90 {}
-T {kick_b} -75 84 0 0 0.2 0.2 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=vss dir=inout}
-L 4 -100 110 -80 110 {}
-T {vss} -75 104 0 0 0.2 0.2 {}
+T {vss} -75 84 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.3 0.3 {}
-T {@name} -60 145 0 0 0.3 0.3 {}
+T {@name} -60 125 0 0 0.3 0.3 {}

@@ -123,6 +123,12 @@ for matching} 440 -500 0 0 0.25 0.25 {}
 C {capa.sym} 620 -370 0 0 {name=Cw3 value=5f}
 N 620 -400 680 -400 {lab=d1}
 C {lab_pin.sym} 620 -340 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -370 0 0 {name=C2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+N 540 -400 620 -400 {lab=d1}
+C {lab_pin.sym} 540 -340 0 0 {name=l48 lab=vss}
+T {C2 equals C1. Its charging current
+through M5, copied by M6, carries o1
+with a VDDA step, so VQ holds} 300 -330 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 -300 0 0 {name=M3 model=nfet_01v8 spiceprefix=X W=8 L=4 nf=1}
 C {lab_pin.sym} 640 -300 0 0 {name=l29 lab=vq}

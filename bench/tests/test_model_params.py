@@ -93,7 +93,7 @@ def test_no_low_pass_is_refused(gain, lag):
 
 # ---------------------------------------------------------------- DC servo
 def servo_transfer(gain, pole, ripple, frequency):
-    """Current into x over the sense current of the model's servo."""
+    """Current into w over the sense current of the model's servo."""
     transfer = gain / (2j * math.pi * frequency) / (1 + 1j * frequency / pole)
     for ripple_pole in ripple:
         transfer /= 1 + 1j * frequency / ripple_pole

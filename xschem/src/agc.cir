@@ -1,7 +1,7 @@
 * ============================================================================
 * agc.cir : amplitude loop, rectifier, PI control and window
 * ============================================================================
-.subckt agc isense vref vq ibn ibn_a1 amp_ok kick kick_b x vdda vss
+.subckt agc isense vref vq ibn ibn_a1 amp_ok kick kick_b w vdda vss
 
 * The bias and preset mirrors are counts of equal single-finger units. The
 * kit scales its corner Vth shift with an instance's total width, and from
@@ -132,18 +132,26 @@ XM134 vss c vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1
 XM57 pa c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 nf=1           ; V-to-I, long for about 3 uS, large so that it matches its preset replicas
 XM58 pa pa lima vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
 XM59 ibn_a1 pa limb vdda sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1       ; integral share of the A1 tail
-XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1        ; both legs clamped at 1.5 uA, so gmA reaches 1.3/R at ss, -20 C, 1.62 V
+XM60 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1        ; both legs clamped at 2.5 uA, so gmA reaches 1.3/R at ss, -20 C, 1.62 V with the proportional sink at its share
 XM182 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM183 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM184 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM185 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM186 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM194 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM195 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM196 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM197 lima pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM61 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1        ; equal drops keep the copy 1:1
 XM187 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM188 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM189 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM190 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM191 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM198 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM199 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM200 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
+XM201 limb pb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 
 * Proportional path into the A1 diode. The startup boost of two thirds of a
 * unit comes from the bias, not IREF, so a step of IREF reaches only the
@@ -170,9 +178,11 @@ XM37 c kick_b vpre vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
 
 * DC servo: the mean of the positive half less the mean of the negative half
 * is the sense leg's DC, which the rectifier would read as amplitude. It is
-* integrated on s and fed back as a current into x, which moves the output
-* DC one for one. Held at VQ while kicked. It is fast enough that the
-* output's offset has mostly gone by the time the amplitude is up.
+* integrated on s and fed back as a current into w, stage C's closed node,
+* which moves the output DC and leaves z centred on VQ, so stage B works
+* about its own centre and adds no second harmonic. Held at VQ while
+* kicked. It is fast enough that the output's offset has mostly gone by the
+* time the amplitude is up.
 XM83 s dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1            ; positive half over 20
 XM84 sm dn2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1          ; negative half over 20
 XM85 sm sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
@@ -180,19 +190,18 @@ XM86 s sm vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XM87 vss s vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1           ; Cs, one MOS capacitor, about 8 kHz with the pair
 XM91 s kick vq vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1  ; reset while kicked
 XM92 ts ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1            ; 0.25 uA tail, the servo's range
-XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1        ; large, because its offset flows into x from the kick's release until s takes it up
-XM94 x s ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1       ; sinks from x as s rises
+XM93 sd vq ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1        ; large, because its offset flows into w from the kick's release until s takes it up
+XM94 w s ts vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1       ; sinks from w as s rises
 XM95 sd sd vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
-XM96 x sd vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
+XM96 w sd vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
 
-* Window with hysteresis. It is 0.9 to 1.1 of the integrator's reference
-* while amp_ok is low and widens to 0.85 to 1.15 once amp_ok is high, so a
+* Window with hysteresis. It is 0.85 to 1.1 of the integrator's reference
+* while amp_ok is low and widens to 0.8 to 1.15 once amp_ok is high, so a
 * ripple or slow drift at one edge cannot toggle amp_ok. Each 5% step is a
 * stacked pair of reference units, which halves a unit without changing its
-* finger width.
+* finger width. The low edge leaves room for the settled level's spread
+* under mismatch, so READY does not wait on a slow approach to the edge.
 XM38 kl pr vdda vdda sky130_fd_pr__pfet_01v8 W=36.8 L=4 nf=8       ; 0.8
-XM97 kl1 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1       ; 0.05
-XM98 kl pr kl1 vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1
 XM99 kl2 pr vdda vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1       ; 0.05 while amp_ok is low
 XM100 kl3 pr kl2 vdda sky130_fd_pr__pfet_01v8 W=4.6 L=4 nf=1
 XM101 kl amp_ok kl3 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
@@ -229,7 +238,6 @@ Cw6 s vss 5f
 Cw7 sm vss 2f
 Cw8 sd vss 2f
 Cw9 kl3 vss 2f
-Cw12 kl1 vss 2f
 Cw13 q7 vss 2f
 Cw14 q8 vss 2f
 Cw10 kh2 vss 2f
