@@ -8,8 +8,11 @@ quadsrc datasheet
 quadsrc is a 100 kHz quadrature sine source for bioimpedance measurement on
 SKY130. It drives a sine current of about 9 uA peak (8 to 12 uA over
 corners and mismatch) into a pair of skin electrodes and gives the
-controller's synchronous demodulator two buffered voltages, VOUT_I in phase
-with the electrode current and VOUT_Q lagging it by 90 degrees.
+controller's synchronous demodulator two buffered voltages, VOUT_I and
+VOUT_Q, which lags VOUT_I by 90 degrees. The electrode current lags VOUT_I
+by 5.1 to 7.1 degrees at the corners and by 4.7 to 6.8 degrees over the
+mismatch samples at tt (section 6), so a demodulator that takes VOUT_I as
+the current's phase must take that lag out of the body's phase angle.
 
 The oscillator is the single-VDGA dual-mode quadrature oscillator of
 "Single VDGA-Based Mixed-Mode Universal Filter and Dual-Mode Quadrature
@@ -81,7 +84,8 @@ The macro has the following pins.
      - 1 MHz clock on VDDD
    * - RST_N
      - input
-     - asynchronous sequencer reset, active low
+     - asynchronous sequencer reset, active low, held low (or EN low)
+       while VDDD comes up (section 9)
    * - EN
      - input
      - enable, low is power-down (asserted at once, released on CLK)
@@ -134,6 +138,10 @@ conditions of every testbench.
      - 1 pF each
    * - TRIM[5:0]
      - static while EN is high
+   * - EN
+     - raised only once VDDA is within 1.62 to 1.98 V (section 8)
+   * - RST_N or EN
+     - low while VDDD comes up (section 9)
 
 The three corners of verification are tt (27 C, 1.8 V), slow (ss, -20 C,
 1.62 V, resistors and capacitors high) and fast (ff, 85 C, 1.98 V,
@@ -144,9 +152,9 @@ The macro holds its current over the whole square of supply and
 temperature, not only at the corners. The table below gives, at each
 point of the square and each corner, the settled IOUT peak (uA), the
 output current's THD (%) and READY after the power-down release (us),
-from one merged wake-up and tone run per point at the code trimmed at
-27 C and 1.8 V (drift bench on commit a49f5bb, gm_a extracted, the other
-blocks schematic). The last column gives the largest |IOUT| over the
+from one wake-up and tone run per point at the code trimmed at 27 C and
+1.8 V (drift bench in the CI run of commit c4e9ffb, gm_a extracted, the
+other blocks schematic). The last column gives the largest |IOUT| over the
 wake-up at tt, slow and fast (uA), against the 12 uA rating.
 
 .. list-table::
@@ -159,50 +167,54 @@ wake-up at tt, slow and fast (uA), against the 12 uA rating.
      - fast
      - wake-up peak
    * - -20 C, 1.62 V
-     - 9.14 / 0.38 / 252
-     - 9.18 / 0.56 / 261
-     - 9.05 / 0.80 / 266
-     - 9.20 / 9.21 / 9.07
+     - 9.14 / 0.59 / 204
+     - 9.18 / 0.62 / 198
+     - 9.05 / 1.09 / 233
+     - 9.15 / 9.20 / 9.05
    * - -20 C, 1.98 V
-     - 9.22 / 0.92 / 173
-     - 9.26 / 0.67 / 130
-     - 9.16 / 1.77 / 234
-     - 9.32 / 11.74 / 9.21
+     - 9.22 / 0.75 / 111
+     - 9.26 / 0.61 / 119
+     - 9.16 / 1.37 / 207
+     - 9.56 / 11.50 / 9.26
    * - 85 C, 1.62 V
-     - 9.17 / 0.42 / 302
-     - 9.22 / 0.36 / 284
-     - 8.90 / 0.83 / 278
-     - 9.20 / 9.28 / 9.76
+     - 9.17 / 0.61 / 248
+     - 9.23 / 0.48 / 213
+     - 8.90 / 1.04 / 270
+     - 9.27 / 9.31 / 9.59
    * - 85 C, 1.98 V
-     - 9.39 / 0.73 / 270
-     - 9.44 / 0.49 / 201
-     - 9.18 / 1.46 / 271
-     - 9.46 / 11.39 / 9.15
+     - 9.39 / 0.67 / 220
+     - 9.44 / 0.51 / 160
+     - 9.18 / 1.17 / 254
+     - 9.57 / 10.09 / 9.37
 
 A step of VDDA moves the amplitude until the loop has corrected the
 transconductors' gm. For a step of +30 mV with 1 us edges, held 80 us and
-returned, the IOUT envelope moves at most 2.23% from its settled level at
-tt, 11.3% at slow and 4.15% at fast (tone bench on commit a49f5bb). At
-slow the envelope stays between 8.3 and 10.4 uA through the step and its
-return, inside the 8 to 12 uA of the output rows. The specification asks
-for 3%, so the slow and fast corners miss it (section 12).
+returned, the IOUT envelope moves at most 1.53% from its settled level at
+tt, 10.35% at slow and 2.36% at fast (tone bench in the same CI run). The
+specification asks for 3%, so the slow corner misses it (section 12). At
+slow the loop takes about 60 us to follow the gm of stages A to C, which
+moves with VDDA, and the envelope stays between 8.36 and 10.03 uA through
+the step and its return, inside the 8 to 12 uA of the output rows.
 
 4 Electrical characteristics
 ============================
 
 The table below gives every row of the specification, the project's own
 rows and the drawn gm_a's row, with the worst value at each corner over the
-row's supply and temperature points and over the eight fixed-seed mismatch
-samples at tt. The netlist column says how each row was simulated: with
-gm_a extracted (every whole-circuit bench), on the schematic alone (the
-block benches), on the model against the transistors, on the RTL and the
-model, or on the routed layout of the sequencer. The values come from the
-CI run of commit 1aebffc (.ci/run on a clean clone with an empty HOME,
-2026-12-25), written by doc/results_table.py with --rst. Every row is met
-except line_step, the amplitude's response to a 30 mV step of VDDA, which
-is missed at slow and fast (section 3) and stands in signoff/pending.
-signoff/pending also holds the second stage's rows, cells and faults that
-are not built yet, and the trim room at one crossing (section 13).
+row's supply and temperature points. The mismatch column gives the worst
+of the fixed-seed mismatch samples: eight at tt, three at slow at 1.62 and
+1.98 V for the untrimmed rows, and twenty at slow, -20 C, 1.62 V for
+gm_range_sense_mismatch. The netlist column says how each row was
+simulated: with gm_a extracted (every whole-circuit bench), on the
+schematic alone (the block benches), on the model against the transistors,
+on the RTL and the model, or on the routed layout of the sequencer. The
+values come from the CI run of commit c4e9ffb (.ci/run on a clean clone
+with an empty HOME, 2026-12-26), written by doc/results_table.py with
+--rst. Every row is met except line_step, the amplitude's response to a
+30 mV step of VDDA, which is missed at slow (section 3) and stands in
+signoff/pending. signoff/pending also holds the second stage's rows, cells
+and faults that are not built yet, and the trim room at one crossing
+(section 13).
 
 .. list-table::
    :header-rows: 1
@@ -215,16 +227,16 @@ are not built yet, and the trim room at one crossing (section 13).
      - tt
      - slow
      - fast
-     - mismatch (8)
+     - mismatch
 
    * - freq_trimmed
      - trim.freq_err_pct
      - at most 1.5
      - %
      - gm_a extracted
-     - 0.2628
-     - 0.297
-     - 0.4232
+     - 0.497
+     - 0.746
+     - 0.0156
      -
 
    * - freq_drift
@@ -232,9 +244,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 10
      - %
      - gm_a extracted
-     - 2.207
-     - 4.224
-     - 1.904
+     - 2.516
+     - 3.492
+     - 2.46
      -
 
    * - phase
@@ -242,9 +254,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - 86 to 94
      - deg
      - gm_a extracted
-     - 89.28
-     - 88.86
-     - 89.71
+     - 89.29
+     - 88.89
+     - 89.7
      -
 
    * - thd
@@ -252,9 +264,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 3
      - %
      - gm_a extracted
-     - 0.6994
-     - 0.7255
-     - 0.6282
+     - 0.7152
+     - 0.8945
+     - 0.6426
      -
 
    * - iout_peak
@@ -263,8 +275,8 @@ are not built yet, and the trim room at one crossing (section 13).
      - uA
      - gm_a extracted
      - 9.2
-     - 9.113
-     - 9.191
+     - 9.116
+     - 9.194
      -
 
    * - settle
@@ -272,9 +284,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 400
      - us
      - gm_a extracted
-     - 104.4
-     - 87.51
-     - 156
+     - 103.5
+     - 86.53
+     - 146.9
      -
 
    * - ipd
@@ -284,7 +296,7 @@ are not built yet, and the trim room at one crossing (section 13).
      - gm_a extracted
      -
      -
-     - 27.89
+     - 28.51
      -
 
    * - iactive
@@ -292,7 +304,7 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 200
      - uA
      - gm_a extracted
-     - 67.97
+     - 67.96
      -
      -
      -
@@ -305,7 +317,7 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 8.766
+     - 8.813
 
    * - phase_mismatch
      - tone.phase_deg
@@ -315,7 +327,7 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 89.23
+     - 89.25
 
    * - thd_mismatch
      - tone.thd_pct
@@ -325,7 +337,7 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 2.268
+     - 1.596
 
    * - settle_mismatch
      - wake.settle_us
@@ -335,7 +347,7 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 151.5
+     - 126.4
 
    * - agc_overshoot_mismatch
      - agcstep.overshoot_pct
@@ -345,7 +357,7 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 0.0841
+     - 0.1871
 
    * - bias_start_mismatch
      - biasstart.start_us
@@ -362,7 +374,7 @@ are not built yet, and the trim room at one crossing (section 13).
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 95.82
+     - 96.65
      -
      -
      -
@@ -372,9 +384,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - 60 to 150
      - kHz
      - gm_a extracted
-     - 95.82
-     - 79.98
-     - 121.8
+     - 96.65
+     - 80.89
+     - 122.5
      -
 
    * - agc_overshoot
@@ -382,9 +394,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 25
      - %
      - gm_a extracted
-     - 0.0207
-     - 0.1173
-     - 0.0718
+     - 0.0335
+     - 0.1652
+     - 0.0268
      -
 
    * - buffer_margin
@@ -412,9 +424,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 2
      - %
      - model, against gm_a extracted
-     - 0.0578
-     - 0.2579
-     - 0.4785
+     - 0.3608
+     - 0.1114
+     - 0.6636
      -
 
    * - sequencer_bench
@@ -462,9 +474,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 1
      - %
      - gm_a extracted
-     - 0.6994
-     - 0.7255
-     - 0.6282
+     - 0.7152
+     - 0.8945
+     - 0.6426
      -
 
    * - freq_drift_temp_stretch (stretch)
@@ -472,9 +484,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 5
      - %
      - gm_a extracted
-     - 1.648
-     - 1.781
-     - 1.014
+     - 1.629
+     - 3.054
+     - 1.511
      -
 
    * - load_settled
@@ -482,9 +494,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 5
      - mV
      - gm_a extracted
-     - 0.06054
-     - 0.01775
-     - 0.01653
+     - 0.004768
+     - 0.02341
+     - 0.01656
      -
 
    * - load_precharge
@@ -492,9 +504,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 5
      - mV
      - gm_a extracted
-     - 0.05366
-     - 0.2002
-     - 0.3302
+     - 0.08442
+     - 0.2689
+     - 0.2886
      -
 
    * - ready_steady
@@ -522,9 +534,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 12
      - uA
      - gm_a extracted
-     - 3.828
-     - 6.225
-     - 2.395
+     - 3.465
+     - 5.711
+     - 2.406
      -
 
    * - iout_entry
@@ -532,9 +544,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 12
      - uA
      - gm_a extracted
-     - 3.978
-     - 2.857
-     - 10.55
+     - 3.548
+     - 5.528
+     - 10.97
      -
 
    * - vmid_source
@@ -542,9 +554,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 0.3
      - %
      - gm_a extracted
-     - 0.02168
-     - 0.007498
-     - 0.02422
+     - 0.02344
+     - 0.008595
+     - 0.0216
      -
 
    * - iout_wake
@@ -552,9 +564,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 12
      - uA
      - gm_a extracted
-     - 9.197
-     - 9.182
-     - 9.265
+     - 9.293
+     - 9.165
+     - 9.371
      -
 
    * - iout_wake_mismatch
@@ -565,16 +577,16 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 11.3
+     - 10.61
 
    * - ready_time
      - wake.ready_us
      - at most 400
      - us
      - gm_a extracted
-     - 250
-     - 216
-     - 278
+     - 204
+     - 188
+     - 253
      -
 
    * - ready_time_mismatch
@@ -585,16 +597,16 @@ are not built yet, and the trim room at one crossing (section 13).
      -
      -
      -
-     - 273
+     - 232
 
    * - settle_restart
      - wake.settle_restart_us
      - at most 400
      - us
      - gm_a extracted
-     - 104.4
-     - 87.52
-     - 156
+     - 103.5
+     - 86.53
+     - 146.9
      -
 
    * - gmb_tail_margin
@@ -612,9 +624,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at least 60
      - deg
      - schematic
-     - 71.95
-     - 71.78
-     - 65.84
+     - 71.64
+     - 79.09
+     - 62.82
      -
 
    * - trim_room
@@ -622,9 +634,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at least 3
      - %
      - gm_a extracted
-     - 35.62
-     - 10.18
-     - 21.72
+     - 35.81
+     - 10.44
+     - 19.26
      -
 
    * - bias_supply
@@ -642,9 +654,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - 8 to 12
      - uA
      - gm_a extracted
-     - 9.14
-     - 9.181
-     - 8.901
+     - 9.137
+     - 9.179
+     - 8.898
      -
 
    * - thd_points
@@ -652,9 +664,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 3
      - %
      - gm_a extracted
-     - 0.9166
-     - 0.669
-     - 1.766
+     - 0.7495
+     - 0.6245
+     - 1.367
      -
 
    * - iout_wake_points
@@ -662,9 +674,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 12
      - uA
      - gm_a extracted
-     - 9.457
-     - 11.74
-     - 9.763
+     - 9.569
+     - 11.5
+     - 9.59
      -
 
    * - ready_points
@@ -672,9 +684,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 400
      - us
      - gm_a extracted
-     - 302
-     - 284
-     - 278
+     - 248
+     - 213
+     - 270
      -
 
    * - line_step
@@ -682,9 +694,9 @@ are not built yet, and the trim room at one crossing (section 13).
      - at most 3
      - %
      - gm_a extracted
-     - 2.234
-     - 11.26
-     - 4.152
+     - 1.528
+     - 10.35
+     - 2.363
      -
 
    * - a0_share
@@ -712,10 +724,60 @@ are not built yet, and the trim room at one crossing (section 13).
      - at least 1.3
      -
      - gm_a extracted
-     - 1.42
-     - 1.348
-     - 1.403
+     - 1.621
+     - 1.508
+     - 1.537
      -
+
+   * - gm_range_sense
+     - gmrange.range_sense_r
+     - at least 1.3
+     -
+     - gm_a extracted
+     - 1.516
+     - 1.426
+     - 1.456
+     -
+
+   * - gm_range_sense_mismatch
+     - gmrange.range_sense_r
+     - at least 1.2
+     -
+     - gm_a extracted
+     -
+     -
+     -
+     - 1.295
+
+   * - iout_peak_slow_mismatch
+     - untrimmed.iout_peak_ua
+     - 8 to 12
+     - uA
+     - gm_a extracted
+     -
+     -
+     -
+     - 8.692
+
+   * - ready_slow_mismatch
+     - untrimmed.ready_us
+     - at most 400
+     - us
+     - gm_a extracted
+     -
+     -
+     -
+     - 213
+
+   * - thd_slow_mismatch
+     - untrimmed.thd_pct
+     - at most 3
+     - %
+     - gm_a extracted
+     -
+     -
+     -
+     - 2.291
 
    * - gma_excess_phase
      - gma.excess_phase_deg
@@ -739,20 +801,20 @@ diodes, so that a step of VDDA does not reach them, and compared with
 
 * The integrator compares four tenths of the rectified current with 92 nA
   on sixteen MOS capacitors, and a long NMOS turns its voltage into the
-  integral share of the A1 tail, clamped at 1.5 uA, so that gmA reaches
-1.35/R at the weakest point of the square. The reference and
-  the sinks are four units each, for matching against the window.
+  integral share of the A1 tail, clamped at 2.5 uA, so that gmA passes
+  1.3/R at the weakest point of the square with the proportional sink
+  taking its share at the working amplitude. The reference and the sinks
+  are four units each, for matching against the window.
 * The proportional path subtracts twice the rectified current from a
   startup boost of about 0.17 uA that comes from the bias, not from IREF.
   A step of IREF therefore reaches only the integrator, and the reference
   step response does not overshoot through the PI zero.
 * While kick is asserted the integrator is preset through replicas of its
   V-to-I device, fed with 8.5 uA from IREF less thirteen quarter units of
-the bias (3.25 uA). The
-  loop's settled integral current falls from the slow to the fast corner
-  as the bias rises, and the preset follows it, set 15% of the
-  proportional sink low, so that the amplitude starts a little below its
-  level and the integrator brings it up. A preset at the settled level
+  the bias (3.25 uA). The loop's settled integral current falls from the
+  slow to the fast corner as the bias rises, and the preset follows it,
+  set 15% of the proportional sink low, so that the amplitude starts a
+  little below its level and the integrator brings it up. A preset at the settled level
   overshot in mismatch samples, because stage A0's mismatch moves the
   settled integral current.
 * While kicked, 0.25 uA into each rectifier diode holds the ripple poles a
@@ -761,23 +823,31 @@ the bias (3.25 uA). The
   window's filters are pulled low. Power-down asserts kick as well, so a
   restart after a short power-down starts from the same states as a cold
   start.
-* The kick releases both integrating nodes from VQ and puts a charge step
-  of about 0.17 pF times VDDA on z+ through 50 kohm, below the final swing
-  at every corner.
-* amp_ok rises when the filtered rectified current comes within 0.9 to 1.1
-  of the reference, and falls only when it leaves 0.85 to 1.15. The 5% steps
-  are switched in by amp_ok itself, so the slow creep of the amplitude while
-  the DC servo settles does not toggle amp_ok near an edge.
+* The kick releases both integrating nodes from VQ, and kick's falling
+  edge takes a charge step of about 0.17 pF times VDDA out of x through
+  50 kohm, below the final swing at every corner, so z+ swings positive
+  first. kick then rests at VSS, so a step of VDDA does not reach x.
+* The DC servo integrates the sense leg's DC and feeds it back as a
+  current into w, stage C's closed node. It moves the output's DC and
+  leaves z+ where the stages' own offsets put it.
+* amp_ok rises when the filtered rectified current comes within 0.85 to
+  1.1 of the reference, and falls only when it leaves 0.8 to 1.15. The 5%
+  steps are switched in by amp_ok itself, so the slow creep of the
+  amplitude while the DC servo settles does not toggle amp_ok near an
+  edge.
 
 Stage A0, whose tail comes from the bias, gives 0.63 to 0.70 of 1/R on
 its own at the corners over the square and 27 C, and at most 0.74 over the
-mismatch samples (gmrange bench on commit a49f5bb, worst point slow, 85 C,
-1.98 V, and tt, -20 C, 1.98 V in sample 1), so the loop holds gmA from
-below everywhere. With the integrator at its clamp, stages A0 and A1 reach
-1.35/R at slow, -20 C, 1.62 V, the weakest point. Every current ratio of
-the loop is a count of equal single-finger units, except the rectifier's
-diodes and their copies, which are multi-finger against multi-finger of
-the same finger width.
+mismatch samples (gmrange bench in the CI run of commit c4e9ffb, worst
+points slow, 85 C, 1.98 V and tt, -20 C, 1.98 V in sample 1), so the loop
+holds gmA from below everywhere. With the integrator at its clamp, stages
+A0 and A1 reach 1.51/R at the weakest point, slow, -20 C, 1.62 V. With the
+sense leg carrying the rectified mean of a 9 uA tone, so that the
+proportional sink takes its working share, they reach 1.43/R there, and
+1.29/R at least over 20 mismatch samples at that point. Every current
+ratio of the loop is a count of equal single-finger units, except the
+rectifier's diodes and their copies, which are multi-finger against
+multi-finger of the same finger width.
 
 The rectifier sees the DC offset of the sense leg as well as the sine, so an
 offset comparable with the 0.2 uA reference would stop the loop from
@@ -786,7 +856,7 @@ the PMOS pair, so that the reference device works at the tail's own drain
 voltage.
 
 The loop's figures at the three corners are as follows, from the CI run of
-commit 3239504, with gm_a extracted and every other block on its
+commit c4e9ffb, with gm_a extracted and every other block on its
 schematic (the tt column with eight mismatch samples where the rows ask
 for them).
 
@@ -798,37 +868,46 @@ for them).
      - slow
      - fast
    * - overshoot after a 10% IREF step (%)
-     - 0.096
-     - 2.52
-     - 0.446
+     - 0.034
+     - 0.165
+     - 0.027
    * - overshoot over the mismatch samples (%)
-     - 0.044 to 0.661
+     - 0.031 to 0.187
      -
      -
    * - amplitude change for the 10% step (%)
-     - 10.3
+     - 10.4
      - 10.2
-     - 11.0
+     - 10.7
    * - settling within 10% after power-down release (us)
-     - 72.9
-     - 77.8
-     - 88.8
+     - 103.5
+     - 86.5
+     - 146.9
    * - READY after power-down release (us)
-     - 182
-     - 181
-     - 228
+     - 204
+     - 188
+     - 253
    * - READY falling edges after its first rise (wake and wakeslow)
      - 0
      - 0
      - 0
    * - buffer unity-gain frequency (MHz)
      - 6.70
-     - 7.30
-     - 6.01
+     - 7.10
+     - 6.16
    * - buffer phase margin (deg)
      - 83.4
-     - 83.5
+     - 83.6
      - 83.3
+
+Over three mismatch samples at slow with VDDA at 1.62 and 1.98 V, untrimmed
+(untrimmed bench, in the same CI run), IOUT settles at 8.69 to 9.37 uA,
+READY rises 114 to 213 us after the release, THD is 1.09 to 2.29%, and the
+largest IOUT over the wake-up is 9.39 to 11.77 uA. The same bench at the fast
+corner, outside CI (``signoff sim signoff/quadsrc.toml untrimmed --corner
+fast --samples 3`` on the sources of commit c4e9ffb), gives 8.57 to
+9.19 uA, READY at 247 to 293 us, THD at most 1.18% and at most 11.36 uA
+over the wake-up.
 
 6 Output current
 ================
@@ -837,7 +916,7 @@ The electrode current is stage B's output current copied by the push-pull
 mirror with a gain of 32. The mirror's units are L=2, so that the single
 sense unit matches the 32 output units. The figures below come from the
 tone bench at the default code (43), untrimmed, in the CI run of commit
-3239504, with gm_a extracted and every other block on its schematic. The
+c4e9ffb, with gm_a extracted and every other block on its schematic. The
 output DC offset current is the mean of IOUT over whole periods, with the
 DC servo of the amplitude loop working. The gmA ripple is the ripple of
 the summed A0 and A1 tail references. The voltage outputs are taken
@@ -853,53 +932,53 @@ The output figures at the three corners are as follows.
      - slow
      - fast
    * - frequency, untrimmed (kHz)
-     - 95.97
-     - 77.16
-     - 123.81
+     - 96.63
+     - 80.90
+     - 122.49
    * - IOUT peak (uA)
-     - 9.23
-     - 8.97
-     - 9.37
+     - 9.20
+     - 9.12
+     - 9.19
    * - THD (%)
-     - 0.733
-     - 1.13
-     - 0.705
+     - 0.715
+     - 0.895
+     - 0.643
    * - phase, VOUT_Q behind VOUT_I (deg)
-     - 89.27
-     - 87.98
-     - 89.75
-   * - phase of IOUT against VOUT_I (deg)
-     - 5.40
-     - 5.07
-     - 5.85
+     - 89.29
+     - 88.89
+     - 89.70
+   * - phase of IOUT against VOUT_I, IOUT behind VOUT_I (deg)
+     - 5.80
+     - 5.10
+     - 7.12
    * - output DC offset current (uA)
      - 0.046
-     - -0.049
+     - -0.048
      - 0.126
    * - gmA ripple (%)
-     - 1.93
-     - 4.20
-     - 2.19
+     - 1.96
+     - 2.75
+     - 1.15
    * - VOUT_I peak, DC offset (mV)
-     - 26.1, 5.84
-     - 30.1, -0.34
-     - 22.5, 10.5
+     - 25.8, -0.86
+     - 29.2, -1.52
+     - 22.6, 0.18
    * - VOUT_Q peak, DC offset (mV)
-     - 23.4, 2.84
-     - 24.6, 0.42
-     - 21.0, 4.87
+     - 23.1, 3.02
+     - 24.3, 0.47
+     - 20.7, 5.46
    * - VDDA current, oscillating (uA)
-     - 71.7
-     - 55.4
-     - 103.1
+     - 68.0
+     - 55.9
+     - 85.8
    * - electrode precharge error (mV)
-     - 0.065
-     - -0.553
-     - 0.286
+     - -0.084
+     - -0.269
+     - -0.289
    * - electrode DC drift over the measurement (mV)
-     - 0.063
-     - 0.0043
-     - 0.0023
+     - 0.0048
+     - 0.023
+     - 0.017
 
 The eight fixed-seed mismatch samples at tt give the following ranges.
 
@@ -910,34 +989,38 @@ The eight fixed-seed mismatch samples at tt give the following ranges.
      - lowest
      - highest
    * - IOUT peak (uA)
-     - 8.74
-     - 9.61
+     - 8.81
+     - 9.56
    * - phase, VOUT_Q behind VOUT_I (deg)
-     - 89.03
-     - 89.47
+     - 89.25
+     - 89.34
+   * - phase of IOUT against VOUT_I, IOUT behind VOUT_I (deg)
+     - 4.70
+     - 6.75
    * - THD (%)
-     - 0.318
-     - 2.04
+     - 0.559
+     - 1.60
    * - output DC offset current (uA)
-     - -1.17
-     - 1.49
+     - -1.46
+     - 1.24
    * - VOUT_I DC offset (mV)
-     - -2.23
-     - 11.53
+     - -9.48
+     - 3.48
    * - VOUT_Q DC offset (mV)
-     - 2.25
-     - 8.70
+     - -2.60
+     - 9.76
    * - electrode precharge error (mV)
-     - -15.05
-     - 0.52
+     - -1.10
+     - 1.46
 
 The voltage outputs carry DC offsets of several millivolts against VMID.
-About 1.5 mV of each is the buffers' systematic offset, and the rest at
-VOUT_I is the DC that the amplitude loop's servo sets at z+ to null the
-output mirror's offset. A demodulator must therefore take both outputs
-through a DC block or a multiplier. A comparator that squares them would
-see their crossings move by up to 25 degrees. The phase figure
-is taken from the fundamentals, so the offsets do not enter it.
+About 1.5 mV of each is the buffers' systematic offset, and the rest is
+where the stages' own offsets hold z+ and x. The amplitude loop's DC servo
+nulls the output's offset at w and does not move z+. A demodulator must
+therefore take both outputs through a DC block or a multiplier. A
+comparator that squares them would see their crossings move by up to 25
+degrees. The phase figure is taken from the fundamentals, so the offsets
+do not enter it.
 
 VMID may come from a source of 0 to 1 kohm. The electrode current returns
 through it and leaves up to 10 mV on VMID at 1 kohm, in phase with the
@@ -951,7 +1034,7 @@ a demodulator on a VMID of high source resistance should take them
 against VSS, or against a VMID of its own.
 
 The vmid and vref benches give the following, from the CI run of commit
-3239504 (vmid with gm_a extracted and the rest schematic, vref on its
+c4e9ffb (vmid with gm_a extracted and the rest schematic, vref on its
 schematic alone).
 
 .. list-table::
@@ -962,17 +1045,17 @@ schematic alone).
      - slow
      - fast
    * - frequency, VMID from 0 ohm, from 1 kohm (kHz)
-     - 95.966, 95.987
-     - 77.166, 77.175
-     - 123.86, 123.89
+     - 96.641, 96.663
+     - 80.891, 80.898
+     - 122.50, 122.53
    * - frequency shift, row vmid_source (%, limit 0.3)
-     - 0.021
-     - 0.012
-     - 0.025
+     - 0.023
+     - 0.009
+     - 0.022
    * - phase shift, VOUT_Q behind VOUT_I (deg)
-     - 0.002
-     - 0.010
-     - 0.026
+     - 0.003
+     - 0.004
+     - 0.033
    * - vref attenuation from VMID at 100 kHz, 50 kHz (dB)
      - 65.7, 48.6
      - 67.2, 50.1
@@ -980,37 +1063,40 @@ schematic alone).
    * - vref output impedance at 100 kHz (ohm)
      - 122
      - 115
-     - 133
+     - 132
    * - vref offset, VQ against VMID (mV)
      - 0.23
      - 0.19
      - 0.32
    * - vref buffer phase margin, row vref_margin (deg)
-     - 72.0
-     - 71.8
-     - 65.8
+     - 71.6
+     - 79.1
+     - 62.8
    * - vref supply current (uA)
      - 9.47
      - 9.27
      - 9.63
 
-The precharge error of the mismatch samples is larger than at the corners
-because their output DC offset reaches 1.5 uA, which sets the electrode's
-DC (up to 148 mV across the 100 kohm shunt), and the DC servo is still
-moving it while the bench takes the mean that the precharge holds. The drift over the
-measurement stays below 0.74 mV in every sample.
+The tone bench with twelve mismatch samples at slow and VDDA at 1.98 V,
+outside CI (``signoff sim signoff/quadsrc.toml tone --corner slow --at
+vdd=1.98 --samples 12`` on the sources of commit c4e9ffb), gives THD of
+0.87 to 2.47% and VOUT_I DC offsets of -10.8 to 3.3 mV. The THD follows
+that offset, since z+ off VQ works stage B off its centre.
+
+The output DC offset of the mismatch samples, up to 1.5 uA, sets the
+electrode's DC (up to 146 mV across the 100 kohm shunt), and the tone
+bench's precharge holds it to within 1.5 mV. The drift over the
+measurement stays below 0.09 mV in every sample.
 
 The make target ``sweep-thd`` runs the tone bench at codes 0 and 63 at the
-slow and fast corners (``make sweep-thd`` on commit 3239504, gm_a
-extracted, the other blocks schematic). Code 0 gives 4.63% THD at 49.6 kHz
-at the slow corner and 3.08% at 86.2 kHz at the fast corner, above the 3%
-limit, because stage B's swing is largest there (68 and 46 mV peak at
-VOUT_I). Code 63 gives 0.53% at 109.9 kHz and 0.22% at 169.5 kHz. IOUT
-stays between 8.79 and 9.37 uA peak at the four points. The code sweep of
-section 7 reaches 100 kHz near code 58 at the slow corner and code 21 at
-the fast one, so code 0 lies far from the codes that the trim needs. The
-trim bench of the CI run of the same commit picked codes 46, 59 and 22 at
-tt, slow and fast (section 7).
+slow and fast corners (``make sweep-thd`` on the sources of commit c4e9ffb,
+gm_a extracted, the other blocks schematic). Code 0 gives 4.04% THD at
+52.7 kHz at the slow corner, above the 3% limit, and 2.08% at 85.1 kHz at
+the fast corner, because stage B's swing is largest there (65 and 46 mV
+peak at VOUT_I). Code 63 gives 0.60% at 114.1 kHz and 0.33% at
+168.4 kHz. IOUT stays between 8.96 and 9.21 uA peak at the four points.
+The trim bench of the CI run picked codes 46, 59 and 22 at tt, slow and
+fast (section 7), so code 0 lies far from the codes that the trim needs.
 
 7 Trim
 ======
@@ -1050,11 +1136,12 @@ best code gives. The drift bench picks from the reading alone at 27 C and
 1.98 V.
 
 The trim bench gives the following, with gm_a extracted and the rest on
-the schematic, from the CI run of commit 3239504. The model's frequency at
+the schematic, from the CI run of commit c4e9ffb. The model's frequency at
 code 43 is the curve's own value before the reading scales it. The half
 step is half of f(code+1)/f(code) - 1 on the curve at the final code, the
-best that a pick can be sure of. At every corner the reading at the first
-pick confirmed it, so no second pick was made.
+best that a pick can be sure of. At tt the reading at the first pick
+confirmed it. At slow and fast the script, given both readings, moved the
+pick by one code, and the part was read again there.
 
 .. list-table::
    :header-rows: 1
@@ -1064,44 +1151,47 @@ pick confirmed it, so no second pick was made.
      - slow
      - fast
    * - model at code 43 (kHz)
-     - 95.83
-     - 76.64
-     - 123.88
+     - 96.79
+     - 78.19
+     - 124.15
    * - reading at code 43 (kHz)
-     - 95.97
-     - 76.96
-     - 123.72
-   * - pick, its predicted error (%)
-     - 46, -0.133
-     - 59, -0.286
-     - 22, -0.399
-   * - error from 100 kHz read at the pick (%)
-     - -0.204
-     - -0.632
-     - 0.076
+     - 96.65
+     - 78.13
+     - 123.75
+   * - first pick, its predicted error (%)
+     - 46, 0.569
+     - 58, -0.854
+     - 23, 0.370
+   * - error from 100 kHz read at the first pick (%)
+     - 0.497
+     - -1.198
+     - 0.840
+   * - final code, error read there (%)
+     - 46, 0.497
+     - 59, 0.746
+     - 22, -0.016
    * - half of the local code step (%)
      - 0.69
-     - 1.07
+     - 1.06
      - 0.44
    * - trim room left (%)
-     - 34.8
-     - 8.9
-     - 19.1
+     - 35.8
+     - 10.4
+     - 19.3
 
 The drift bench, in the same CI run, gives a worst error over supply and
-temperature of 3.05, 5.33 and 2.51% at tt, slow and fast (limit 10%), and
-1.12, 2.01 and 0.15% over temperature at 1.8 V (stretch limit 5%). The
-worst point at tt and slow is -20 C and 1.98 V (96.95 and 94.67 kHz),
-while -20 C and 1.62 V reads 98.05 and 100.66 kHz. At -20 C and 1.98 V
-the amplitude loop has lost control (section 5), and the frequency falls
-with the compression of the larger swing.
+temperature of 2.52, 3.49 and 2.46% at tt, slow and fast (limit 10%), and
+1.63, 3.05 and 1.51% over temperature at 1.8 V (stretch limit 5%). The
+worst points are -20 C and 1.98 V at tt and fast (102.52 and 102.46 kHz)
+and 85 C and 1.62 V at slow (96.51 kHz).
 
-The code sweep (``make sweep-trim`` on commit 3239504, osc bench at each
-corner's own temperature and supply, gm_a extracted, the other blocks
-schematic) shows the frequency rising faster with code than the DAC's law.
-A fit over the counted codes gives about R_trim^-0.62 at the slow corner,
-R_trim^-0.58 at tt and R_trim^-0.54 at the fast corner. The table gives
-the measured frequency against the law scaled at code 43.
+The code sweep (the osc bench at each corner's own temperature and supply
+at the codes of ``make sweep-trim``, run with two codes at a time at each
+corner on the sources of commit c4e9ffb, gm_a extracted, the other blocks
+schematic) shows the frequency rising faster with code than the DAC's
+law. A fit over the counted codes gives about R_trim^-0.61 at the slow
+corner, R_trim^-0.58 at tt and R_trim^-0.54 at the fast corner. The table
+gives the measured frequency against the law scaled at code 43.
 
 .. list-table::
    :header-rows: 1
@@ -1113,57 +1203,57 @@ the measured frequency against the law scaled at code 43.
      - fast, law (kHz)
    * - 0
      - no count
-     - 55.18
-     - 86.17
-     - 88.57
+     - 57.85
+     - 85.16
+     - 87.60
    * - 8
-     - 53.12
-     - 57.88
-     - 90.92
-     - 92.90
+     - 56.31
+     - 60.67
+     - 89.82
+     - 91.88
    * - 16
-     - 57.14
-     - 61.01
-     - 96.36
-     - 97.92
+     - 60.44
+     - 63.95
+     - 95.18
+     - 96.85
    * - 24
-     - 61.79
-     - 64.71
-     - 102.71
-     - 103.86
+     - 65.20
+     - 67.83
+     - 101.46
+     - 102.72
    * - 32
-     - 67.35
-     - 69.17
-     - 110.34
-     - 111.03
+     - 70.88
+     - 72.51
+     - 109.03
+     - 109.82
    * - 43
-     - 77.17
-     - 77.17
-     - 123.86
-     - 123.86
+     - 80.89
+     - 80.89
+     - 122.51
+     - 122.51
    * - 48
-     - 82.97
-     - 81.85
-     - 131.87
-     - 131.38
+     - 86.79
+     - 85.80
+     - 130.52
+     - 129.94
    * - 56
-     - 94.94
-     - 91.51
-     - 148.46
-     - 146.88
+     - 98.95
+     - 95.93
+     - 147.16
+     - 145.27
    * - 63
-     - 109.92
-     - 103.53
-     - 169.51
-     - 166.18
+     - 114.16
+     - 108.53
+     - 168.34
+     - 164.36
 
 Code 0 at the slow corner gave no count, because eight of its periods
 after the first crossing past 250 us do not fit in the osc bench's run of
-410 us, which in that run needed at least 50.4 kHz. The tone bench counts
-it at 49.6 kHz (section 6). The law's pick for 100 kHz would land about 6%
-high at the slow corner and 1.3% low at the fast one, which is why the trim
-bench takes its curve from the model. Section 10 gives the model's curve
-against the transistors at every corner.
+410 us. The tone bench counts it at 52.7 kHz (section 6). The law's pick
+for 100 kHz would land about 5% high at the slow corner and 1.7% low at the
+fast one, which is why the trim bench takes its curve from the model.
+Section 10 gives the model's curve against the transistors at every
+corner.
 
 8 Power-down and wake-up
 ========================
@@ -1175,9 +1265,16 @@ sequencer releases pd on the third clock edge, since EN's release passes a
 two-flop synchroniser, counts 32 clocks while the bias starts, then releases
 kick. READY rises once amp_ok has been high for 64 consecutive clocks, and
 any drop of amp_ok restarts the count. FAULT rises
-if READY has not risen 1000 clocks after the kick; the oscillator keeps
+if READY has not risen 1000 clocks after the kick, and the oscillator keeps
 running. pd and kick reach VDDA through level shifters that hold both
 asserted while VDDD is absent.
+
+EN must rise only once VDDA is within its range. The trim DAC's loop is
+started by a one-shot at the power-down release, and a release while VDDA
+is still ramping leaves that loop at zero current. Stage B then has no
+tail, the oscillator does not start at tt or at slow, READY never rises,
+and FAULT follows 1000 clocks after the kick. Taking EN low and high again
+on a live VDDA starts the macro normally.
 
 In power-down both gate lines of the output mirror are held at their off
 rails. At release the mirror's cascode biases come up within about 1 us,
@@ -1187,8 +1284,8 @@ us. Both halves of the mirror then follow the same tail current, and IOUT
 carries only the scaled offset of stage C while they start. At power-down
 entry the same gate holds switch both halves off together.
 
-The wake-up at tt is shown below, from ``make main`` on commit 3239504
-(gm_a extracted, the other blocks schematic). EN rises at 2 us, pd falls
+The wake-up at tt is shown below, from ``make main`` on the sources of
+commit c4e9ffb (gm_a extracted, the other blocks schematic). EN rises at 2 us, pd falls
 on the third clock edge, kick falls 32 clocks later and the charge step
 starts the oscillation, and READY rises once amp_ok has been high for 64
 clocks. EN falls at 420 us for 3 us, and the restart repeats the wake-up.
@@ -1205,7 +1302,7 @@ or at the run's end; its amplitude settles within 10% of its mean over its
 last 100 us.
 
 Start-up and power-down figures are as follows, from the CI run of commit
-3239504, with gm_a extracted and every other block on its schematic. Times
+c4e9ffb, with gm_a extracted and every other block on its schematic. Times
 are from the power-down release, which the sequencer makes on the third
 clock edge after EN rises. The powerdown bench runs at the corner's own
 temperature and again at 85 C, and drops EN at 200 us, after the amplitude
@@ -1219,52 +1316,52 @@ has settled.
      - slow
      - fast
    * - bias start after power-down release (us)
-     - 1.25
-     - 10.3
-     - 1.26
+     - 3.59
+     - 3.50
+     - 3.66
    * - amplitude within 10% of final (us)
-     - 72.9
-     - 77.8
-     - 88.8
+     - 103.5
+     - 86.5
+     - 146.9
    * - READY (us)
-     - 182
-     - 181
-     - 228
+     - 204
+     - 188
+     - 253
    * - largest IOUT from release to the kick's release (uA)
-     - 4.02
-     - 6.03
-     - 2.69
+     - 3.47
+     - 5.71
+     - 2.41
    * - largest IOUT from release to the run's end, restart included (uA)
-     - 9.46
-     - 9.67
-     - 9.47
+     - 9.29
+     - 9.17
+     - 9.37
    * - restart after EN low for 3 us: amplitude within 10% (us)
-     - 72.9
-     - 77.8
-     - 88.8
+     - 103.5
+     - 86.5
+     - 146.9
    * - restart: READY (us)
-     - 182
-     - 181
-     - 228
+     - 204
+     - 193
+     - 252
    * - largest IOUT after EN falls, powerdown bench (uA)
-     - 2.37
-     - 1.60
-     - 4.73
+     - 3.55
+     - 5.53
+     - 10.97
    * - power-down VDDA current, EN low (nA)
-     - 13.8
-     - 10.9
-     - 36.7
+     - 7.83
+     - 6.81
+     - 28.5
    * - power-down VDDA current, VDDD absent (nA)
-     - 2.70
-     - 2.26
-     - 5.88
+     - 3.33
+     - 2.77
+     - 5.60
 
-Over the eight mismatch samples at tt, the bias starts within 1.16 to
-8.36 us, the amplitude settles within 69.1 to 155.2 us, READY rises 124 to
-348 us after the release, the largest IOUT before the kick's release is
-1.77 to 8.72 uA, and the largest IOUT over the whole wake run is 9.27 to
-11.42 uA. The restart of each sample settles within 0.01 us of its cold
-start, and its READY within 3 us. The power-down current is specified at
+Over the eight mismatch samples at tt, the bias starts within 3.12 to
+4.45 us, the amplitude settles within 104.3 to 126.4 us, READY rises 204 to
+232 us after the release, the largest IOUT before the kick's release is
+2.05 to 7.86 uA, and the largest IOUT over the whole wake run is 9.40 to
+10.61 uA. The restart of each sample settles within 0.01 us of its cold
+start, and its READY within 4 us. The power-down current is specified at
 85 C at the fast corner, which is the fast corner's own temperature.
 
 9 Sequencer logic
@@ -1275,6 +1372,11 @@ flop clears asynchronously on RST_N or EN low, and the all-zero state is
 OFF, so the outputs are defined from the first instant of reset with or
 without a clock. In every whole-circuit run it runs in Verilator
 co-simulation on VDDD, with kit standard cells driving the level shifters.
+
+The flops have no power-on reset, so RST_N or EN must be low while VDDD
+comes up. With both already high, the flops start in an arbitrary state:
+FAULT can come up high and stay high until EN or RST_N falls, or the kick
+can be released early.
 
 The bench seqbench checks the sequencer in three parts, and prints the
 failed checks of the last two as one figure, seqbench.failures. The first
@@ -1381,10 +1483,9 @@ The model part also checks that pd and kick stay asserted while VDDD is
 absent, with IOUT below 0.5 uA, and that EN high does nothing while CLK is
 stopped.
 
-In the CI run of commit 3239504 the seqbench bench gave reset_unknowns 0
-and failures 0 (55 clock-exact checks on the RTL, and the checks on the
-model, whose card came from block benches with gm_a extracted), in about
-60 s of CPU time at tt, of which about 40 s were the block benches. On
+In the CI run of commit c4e9ffb the seqbench bench gave reset_unknowns 0
+and failures 0 (55 clock-exact checks on the RTL, and 49 checks on the
+model, whose card came from block benches with gm_a extracted). On
 commit ef25591, before the quiet reference, ``make seqbench`` gave the
 same counts as the bench, with 49 checks on the model. With the planted logic fault applied to a copy (the settle count
 not restarted when amp_ok drops), the run on commit ef25591 gave failures
@@ -1411,7 +1512,7 @@ the final GDS, antenna nets, and slew, capacitance and fanout violations
 at both corners. Results, logs and the GDS stay in the build folder.
 
 The routed sequencer gives the following, from the seqflow bench of the
-CI run of commit 3239504 (routed layout, extracted).
+CI run of commit c4e9ffb (routed layout, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1431,7 +1532,7 @@ CI run of commit 3239504 (routed layout, extracted).
    * - cell area, die
      - 1526 um2 on a die of 60.2 um by 60.2 um (3625 um2)
    * - wall time
-     - 97 s on two threads
+     - 116 s on two threads
 
 The setup slacks are set by the 10 ns bound on the asynchronous inputs. The
 register-to-register setup slack is about 996 ns (flow report of commit
@@ -1541,7 +1642,7 @@ into w at the tone, over the sense current, gives ksrv and, after the two
 ripple poles, fsrv.
 
 The parameters at the three corners are as follows, from the model bench
-of the CI run of commit 3239504.
+of the CI run of commit c4e9ffb.
 
 .. list-table::
    :header-rows: 1
@@ -1553,13 +1654,13 @@ of the CI run of commit 3239504.
    * - C1 (pF)
      - 19.445
      - 21.708
-     - 17.289
+     - 17.288
    * - C2, less the kick capacitor (pF)
-     - 19.627
+     - 19.625
      - 21.893
-     - 17.473
+     - 17.468
    * - kick capacitor (pF)
-     - 0.167
+     - 0.168
      - 0.191
      - 0.146
    * - R (kohm)
@@ -1567,77 +1668,77 @@ of the CI run of commit 3239504.
      - 79.33
      - 67.04
    * - gz, gx (nS)
-     - 86.9, 188.1
-     - 86.4, 178.1
-     - 101.3, 218.9
+     - 83.7, 185.0
+     - 86.3, 181.0
+     - 89.9, 204.9
    * - stage A gm at z+, A1 tail 0, 0.4 and 0.8 uA (uS)
-     - 9.73, 13.65, 16.74
-     - 8.92, 13.19, 16.83
-     - 12.06, 15.64, 18.46
+     - 9.19, 13.11, 16.19
+     - 9.06, 13.33, 16.97
+     - 10.02, 13.60, 16.42
    * - stage A gm at z-, A1 tail 0, 0.4 and 0.8 uA (uS)
-     - 9.66, 13.57, 16.63
-     - 7.92, 12.11, 15.18
-     - 11.99, 15.57, 18.37
+     - 9.12, 13.03, 16.10
+     - 8.01, 12.20, 15.26
+     - 9.98, 13.55, 16.35
    * - stage A linear range vlA (mV)
-     - 127.1
-     - 109.3
-     - 153.6
+     - 125.2
+     - 109.7
+     - 144.6
    * - stage B gm at code 43 (uS)
-     - 10.916
-     - 9.388
-     - 12.723
+     - 10.871
+     - 9.657
+     - 12.349
    * - stage B linear range vlB at code 43 (mV)
-     - 105.3
-     - 93.5
-     - 120.8
+     - 105.2
+     - 93.8
+     - 120.1
    * - kout, ksense
-     - 31.41, 0.982
+     - 31.37, 0.980
      - 30.96, 0.967
-     - 31.59, 0.987
+     - 31.49, 0.984
    * - krect, kint
-     - 2.0508, 0.2067
-     - 2.0133, 0.2059
-     - 1.7265, 0.2069
+     - 2.0503, 0.2067
+     - 2.0014, 0.2055
+     - 1.7737, 0.2073
    * - integrator reference per uA of IREF (nA)
-     - 82.56
-     - 79.17
-     - 70.38
+     - 82.59
+     - 80.57
+     - 71.55
    * - Cint (pF)
-     - 48.23
-     - 48.78
-     - 47.17
+     - 48.18
+     - 48.67
+     - 47.45
    * - ripple poles (kHz)
-     - 62.4, 341.7
-     - 139.9, 233.7
-     - 56.5, 336.6
+     - 62.5, 349.9
+     - 72.1, 313.1
+     - 68.4, 323.2
    * - DC servo ksrv (1/ms), its pole fsrv (kHz)
-     - 22.14, 1836
-     - 14.71, 475
-     - 29.23, 2183
+     - 21.08, 959
+     - 16.50, 602
+     - 23.23, 867
    * - V-to-I kvi (uA/V2), vvi (V)
-     - 3.965, 0.527
-     - 4.650, 0.584
-     - 3.207, 0.458
+     - 3.802, 0.520
+     - 4.261, 0.575
+     - 3.054, 0.447
    * - preset kpre
-     - 0.685
-     - 0.760
-     - 0.487
+     - 0.655
+     - 0.676
+     - 0.564
    * - Iclamp, Iboost (uA)
-     - 1.223, 0.155
-     - 0.856, 0.110
-     - 1.940, 0.174
+     - 2.238, 0.153
+     - 1.682, 0.119
+     - 2.971, 0.141
    * - window low and high edge, hysteresis
-     - 0.454, 0.541, 0.029
-     - 0.462, 0.550, 0.029
-     - 0.438, 0.542, 0.034
+     - 0.425, 0.540, 0.029
+     - 0.432, 0.549, 0.029
+     - 0.407, 0.542, 0.033
    * - VQ filter section rvq (Mohm), cvq (pF)
      - 1.628, 12.02
      - 1.755, 11.85
-     - 1.485, 12.09
+     - 1.485, 12.10
    * - VQ buffer rbuf_vq (ohm), lbuf_vq (uH)
-     - 43.0, 169.4
-     - 55.2, 263.4
-     - 32.2, 91.5
+     - 45.2, 192.7
+     - 52.9, 256.9
+     - 39.6, 138.0
 
 The model bench runs the model wrapper and the transistors at the default
 code, in the same fixture, with the same frequency count (eight periods
@@ -1655,17 +1756,17 @@ follows, from the same CI run.
      - slow
      - fast
    * - model (kHz)
-     - 96.01
-     - 76.79
-     - 124.42
+     - 97.00
+     - 80.98
+     - 123.32
    * - transistors, gm_a extracted (kHz)
-     - 95.97
-     - 77.17
-     - 123.86
+     - 96.65
+     - 80.89
+     - 122.51
    * - model.freq_err_pct (%, limit 2)
-     - 0.039
-     - 0.485
-     - 0.452
+     - 0.361
+     - 0.111
+     - 0.664
 
 The ripple of gmA at 200 kHz moves the frequency by up to 1%, so the model
 takes both its gain and its phase from the loop's own ripple. With a single
@@ -1673,13 +1774,13 @@ ripple pole set from an AC response at one DC sense current, the model was
 0.5 to 1.3% off, and the pole alone moved its frequency at tt from 100.8 to
 102.0 kHz between 200 kHz and 1 MHz. Stage A's z- output gives up to 22%
 less gm than its z+ output at the slow corner at the higher A1 tails, so
-each output has its own table. With the DC servo in the model, it lies
-0.04% above the transistors at tt, 0.49% below at slow and 0.45% above at
-fast.
+each output has its own table. The model lies 0.36% above the
+transistors at tt, 0.11% above at slow and 0.66% above at fast.
 
 The shape of the model's curve sets the trim's first pick. In the CI run
-the reading at the first pick lay 0.07, 0.35 and 0.48% from its prediction
-at tt, slow and fast, and confirmed the pick at every corner (section 7).
+the reading at the first pick lay 0.07, 0.34 and 0.47% from its prediction
+at tt, slow and fast. It confirmed the pick at tt and moved it by one code
+at slow and fast (section 7).
 
 The model leaves out the output DC offset current, the
 buffers' offset and dynamics (a follower with 200 ohm output resistance),
@@ -1691,9 +1792,9 @@ The records that are too long for CI run on the model, from the
 configuration signoff/records/quadsrc.toml, which CI does not run. Each run
 simulates the block benches at its corner first, as the model bench does.
 The figures below come from the model, by ``make spectrum`` and ``make
-sweep-model`` on commit 3239504 at tt, slow and fast, and the transistor
-points from the osc bench (gm_a extracted, the other blocks schematic) by
-``make sweep-trim`` on the same commit.
+sweep-model`` on the sources of commit c4e9ffb at tt, slow and fast, and
+the transistor points from the osc bench runs of section 7 (gm_a
+extracted, the other blocks schematic) on the same sources.
 
 The spectrum bench runs the model wrapper in the bench fixture at code 43,
 with the electrode precharged until 980 us. IOUT is taken over exactly 200
@@ -1711,41 +1812,41 @@ harmonics 2 to 10. The 200-period spectra of IOUT give the following.
      - slow
      - fast
    * - frequency (kHz)
-     - 96.03
-     - 76.86
-     - 124.42
+     - 96.98
+     - 80.98
+     - 123.26
    * - IOUT peak (uA)
-     - 9.372
-     - 9.162
-     - 9.487
+     - 9.379
+     - 9.401
+     - 9.368
    * - THD (%)
-     - 0.710
-     - 2.001
-     - 0.288
+     - 0.666
+     - 1.136
+     - 0.295
    * - H2 (dBc)
-     - -140.3
-     - -135.2
-     - -144.3
+     - -138.4
+     - -136.5
+     - -140.6
    * - H3 (dBc)
-     - -42.99
-     - -33.99
-     - -50.83
+     - -43.55
+     - -38.91
+     - -50.62
    * - H4 (dBc)
-     - -175.4
-     - -161.4
-     - -168.4
+     - -172.9
+     - -173.8
+     - -167.0
    * - H5 (dBc)
-     - -66.83
-     - -57.77
-     - -73.72
+     - -66.73
+     - -62.21
+     - -74.09
    * - largest bin off the harmonics (dBc)
-     - -118.2
-     - -112.3
-     - -93.4
+     - -110.7
+     - -115.5
+     - -109.6
    * - fundamental, last 10 periods against first 10 (%)
      - 0.0000
-     - -0.0001
-     - 0.0008
+     - 0.0000
+     - 0.0000
 
 .. image:: spectrum.png
 
@@ -1753,14 +1854,13 @@ The model's harmonics are odd, since the only curvature in its signal path
 is the tanh of stages A and B, and H3 follows stage B's swing against its
 linear range. The output mirror is a constant gain in the model, so its own
 distortion (0.17 to 0.28% at the crossings, section 13) is not in these
-figures. The largest lines off the harmonics at the fast corner are a pair
-14.9 kHz either side of the fundamental (-93.4 and -97.2 dBc). At tt and
-slow every such line lies below -112 dBc. The tone bench of the CI run of
-the same commit gives 0.73, 1.13 and 0.71% THD on the transistors at tt,
-slow and fast, against the model's 0.71, 2.00 and 0.29% here, so the
-model's distortion is a rough guide only. Two earlier settings of the bench were replaced:
-with the window from 400 us the slow corner's amplitude still fell by 0.6%
-across it, and with a 50 ns maximum step the solver put lines near -95 dBc.
+figures. Every line off the harmonics lies at -109 dBc or below. The tone
+bench of the CI run of commit c4e9ffb gives 0.72, 0.89 and 0.64% THD on
+the transistors at tt, slow and fast, against the model's 0.67, 1.14 and
+0.30% here, so the model's distortion is a rough guide only. Two earlier
+settings of the bench were replaced: with the window from 400 us the slow
+corner's amplitude still fell by 0.6% across it, and with a 50 ns maximum
+step the solver put lines near -95 dBc.
 
 The sweep bench runs the model at all 64 codes in one run, each copy in its
 own fixture, counted as the osc bench counts VOUT_I, 8 periods from 400 us,
@@ -1783,116 +1883,111 @@ model's error against the transistors (%).
      - fast, transistors
      - fast, error
    * - 0
-     - 63.92
-     - 64.39
-     - -0.74
-     - 49.24
+     - 64.70
+     - 65.13
+     - -0.67
+     - 51.89
      - no count
      -
-     - 86.19
-     - 86.17
-     - +0.01
+     - 84.89
+     - 85.16
+     - -0.32
    * - 8
-     - 67.96
-     - 68.41
-     - -0.66
-     - 52.74
-     - 53.12
-     - -0.71
-     - 90.95
-     - 90.92
-     - +0.03
+     - 68.75
+     - 69.12
+     - -0.53
+     - 55.63
+     - 56.31
+     - -1.20
+     - 89.66
+     - 89.82
+     - -0.18
    * - 16
-     - 72.58
-     - 73.00
-     - -0.58
-     - 56.70
-     - 57.14
-     - -0.77
-     - 96.43
-     - 96.36
-     - +0.07
+     - 73.39
+     - 73.68
+     - -0.38
+     - 59.86
+     - 60.44
+     - -0.95
+     - 95.15
+     - 95.18
+     - -0.03
    * - 24
-     - 77.95
-     - 78.34
-     - -0.49
-     - 61.28
-     - 61.79
-     - -0.83
-     - 102.84
-     - 102.71
-     - +0.12
+     - 78.79
+     - 78.98
+     - -0.23
+     - 64.73
+     - 65.20
+     - -0.72
+     - 101.58
+     - 101.46
+     - +0.11
    * - 32
-     - 84.40
-     - 84.71
-     - -0.36
-     - 66.76
-     - 67.35
-     - -0.87
-     - 110.56
-     - 110.34
-     - +0.20
+     - 85.28
+     - 85.35
+     - -0.08
+     - 70.53
+     - 70.88
+     - -0.50
+     - 109.33
+     - 109.03
+     - +0.27
    * - 43
-     - 95.83
-     - 95.97
-     - -0.14
-     - 76.51
-     - 77.17
-     - -0.85
-     - 124.28
-     - 123.86
-     - +0.34
+     - 96.79
+     - 96.65
+     - +0.15
+     - 80.73
+     - 80.89
+     - -0.20
+     - 123.13
+     - 122.51
+     - +0.51
    * - 48
-     - 102.60
-     - 102.62
-     - -0.02
-     - 82.31
-     - 82.97
-     - -0.80
-     - 132.43
-     - 131.87
-     - +0.42
+     - 103.63
+     - 103.35
+     - +0.27
+     - 86.75
+     - 86.79
+     - -0.05
+     - 131.34
+     - 130.52
+     - +0.62
    * - 56
-     - 116.67
-     - 116.41
-     - +0.22
-     - 94.36
-     - 94.94
-     - -0.61
-     - 149.34
-     - 148.46
-     - +0.59
-   * - 63
-     - 134.57
-     - 133.90
+     - 117.85
+     - 117.27
      - +0.50
-     - 109.61
-     - 109.92
-     - -0.29
-     - 170.84
-     - 169.51
-     - +0.78
+     - 99.18
+     - 98.95
+     - +0.23
+     - 148.40
+     - 147.16
+     - +0.84
+   * - 63
+     - 136.02
+     - 135.01
+     - +0.75
+     - 114.76
+     - 114.16
+     - +0.53
+     - 170.15
+     - 168.34
+     - +1.08
 
 .. image:: freq_code.png
 
-Every counted point lies within 0.9% of the model. The largest errors are
--0.74% at tt (code 0), -0.87% at slow (code 32) and +0.78% at fast
-(code 63). Over codes 8 to 63 the model's frequency rises 1.2, 0.4 and
-0.8% more than the transistors' at tt, slow and fast. At the slow
-corner the model sits 0.3 to 0.9% below the transistors over the whole
-range, and at code 0 it gives 49.24 kHz against the tone bench's 49.56 kHz
-(section 6). In the CI run of the same commit the trim bench picked codes
-46, 59 and 22 at tt, slow and fast (section 7).
+Every counted point lies within 1.2% of the model. The largest errors are
++0.75% at tt (code 63), -1.20% at slow (code 8) and +1.08% at fast
+(code 63). Over codes 8 to 63 the model's frequency rises 1.3, 1.8 and
+1.3% more than the transistors' at tt, slow and fast. At code 0 of the
+slow corner the model gives 51.89 kHz against the tone bench's 52.68 kHz
+(section 6). In the CI run the trim bench picked codes 46, 59 and 22 at
+tt, slow and fast (section 7).
 
-The sweep-trim runs report the row oscillates (60 to 150 kHz, written for
-the default code) as met at every code at tt (64.39 to 133.90 kHz) and
-missed at fast code 63 (169.51 kHz). At the slow corner the row is not
-measured, because code 0 gave no count (section 7), and code 8 lies below
-it at 53.12 kHz. The first sweep-model run on this commit failed, since
-the records configuration did not give its benches the vref netlist that
-the model's block benches need. The plot takes each transistor point from
-its own osc run, because the slow corner's run records no row values once
-one code gives none.
+The osc runs report the row oscillates (60 to 150 kHz, written for the
+default code) as met at every code at tt (65.13 to 135.01 kHz) and missed
+at fast code 63 (168.34 kHz). At the slow corner code 0 gave no count
+(section 7), and code 8 lies below the row at 56.31 kHz. The plot takes
+each transistor point from its own osc run.
 
 The following were not run: a 200-period spectrum on the transistors,
 mismatch samples of either record, and transistor points at codes other
@@ -1913,15 +2008,16 @@ core's loads, extracted, is 0.28, 0.34 and 0.29 deg at tt, slow and fast
 .. image:: gm_a_layout.png
 
 The rest of the macro is not drawn yet, so its area is estimated from its
-devices (doc/device_area.py, run after ``make all`` on commit 145e80c).
-The devices of the analog part take 0.043 mm2, of which 0.036 mm2 are
+devices (doc/device_area.py, run after ``make all`` on commit c4e9ffb).
+The devices of the analog part take 0.049 mm2, of which 0.041 mm2 are
 capacitors (C1, C2, the loop's MOS capacitors and vref's filter).
 The capacitor arrays are counted with 15% for spacing, and the other
 transistors and resistors with gm_a's own ratio of drawn area to device
 area, 3.89 (1840 um2 drawn for 474 um2 of devices). The sequencer's routed
 die from the flow (section 9) is added as it is. The estimate is given in
 the following table. It leaves out the routing between the blocks and the
-pin ring, and is within the 0.08 mm2 that the plan allows.
+pin ring. It is above the plan's first target of 0.08 mm2 and within the
+0.09 mm2 of its second-stage budget.
 
 .. list-table::
    :header-rows: 1
@@ -1931,15 +2027,15 @@ pin ring, and is within the 0.08 mm2 that the plan allows.
    * - gm_a, drawn
      - 1840
    * - devices of the analog part, sum of gate, capacitor and resistor areas
-     - 43050
+     - 49368
    * - capacitors among them
-     - 35621
+     - 40994
    * - analog part, estimated (capacitors x 1.15, the rest x 3.89)
-     - 69825
+     - 79680
    * - sequencer, routed die
      - 3625
    * - macro, estimated
-     - 73450
+     - 83305
 
 12 Verification status
 ======================
@@ -1956,21 +2052,21 @@ cells driving the level shifters.
 
 The following were run for this release.
 
-* ``signoff run signoff/quadsrc.toml`` in the CI run of commit 1aebffc,
-  the final one, whose figures sections 3 and 4 give (it ended SIGNOFF
-  OPEN, with line_step pending), and in the earlier CI run of commit
-  3239504, whose figures sections 6 to 10 quote where no later run is
-  named: every row of the specification and the project's own rows, with
-  eight fixed-seed mismatch samples at tt, the model bench, the sequencer's
-  bench and flow, and the five planted faults of this configuration: the
-  bias start-up that never lets go (bias_supply must catch it), the
-  bias start-up enable on the wrong phase of pd (bias_start must catch
-  it), C1 drawn at half its length, which moves the model's frequency
-  through its C1 and takes the fast corner beyond the trim's reach
-  (freq_trimmed must catch it), the sequencer's settle count not restarted
-  when amp_ok drops (sequencer_bench must catch it), and C1 returned to
-  VMID instead of VSS (vmid_source must catch it).
-* ``signoff run signoff/gm_a.toml`` in the same CI runs, the drawn gm_a's
+* ``signoff run signoff/quadsrc.toml`` in the CI run of commit c4e9ffb,
+  whose circuits and benches are this release's and whose figures sections 3
+  to 10 give where no other run is named (it ended SIGNOFF OPEN, with
+  line_step pending): every row of the specification and the project's own
+  rows, with eight fixed-seed mismatch samples at tt, three at slow at 1.62
+  and 1.98 V for the untrimmed rows and twenty for the loop's range at slow,
+  -20 C, 1.62 V, the model bench, the sequencer's bench and flow, and the
+  five planted faults of this configuration: the bias start-up that never
+  lets go (bias_supply must catch it), the bias start-up enable on the wrong
+  phase of pd (bias_start must catch it), C1 drawn at half its length, which
+  moves the model's frequency through its C1 and takes the fast corner
+  beyond the trim's reach (freq_trimmed must catch it), the sequencer's
+  settle count not restarted when amp_ok drops (sequencer_bench must catch
+  it), and C1 returned to VMID instead of VSS (vmid_source must catch it).
+* ``signoff run signoff/gm_a.toml`` in the same CI run, the drawn gm_a's
   DRC (KLayout and Magic), LVS, extraction and its excess-phase row, and
   the planted layout fault (one finger's drain strapped to the wrong
   output, which LVS must catch).
@@ -1994,18 +2090,17 @@ The following were not run or not built.
 ============
 
 Each block's shortest bench was run once, outside CI, at the crossings that
-the specification's ranges allow (``make crossings`` on commit 3239504,
-gm_a extracted, the rest schematic). Slow and cold is the slow corner
-itself, which CI runs for every bench but the output mirror and the level
-shifter, so the target runs those two at the slow corner. The other
-crossings are fast and hot at low supply (ff, 85 C, 1.62 V, passives low),
-fast transistors with passives high (ff, 85 C, 1.98 V) and slow
-transistors with passives low (ss, -20 C, 1.62 V). The quiet reference's
-bench (vref) is among the crossing benches from this run on. The trim
-bench is not a crossing bench, and it was run apart at the two crossings
-that differ from the corners at 27 C and 1.8 V (``signoff sim
+the specification's ranges allow (``make crossings`` on the sources of
+commit c4e9ffb, gm_a extracted, the rest schematic). Slow and cold is the
+slow corner itself, which CI runs for every bench but the output mirror and
+the level shifter, so the target runs those two at the slow corner. The
+other crossings are fast and hot at low supply (ff, 85 C, 1.62 V, passives
+low), fast transistors with passives high (ff, 85 C, 1.98 V) and slow
+transistors with passives low (ss, -20 C, 1.62 V). The trim bench is not a
+crossing bench, and it was run apart at the two crossings that differ from
+the corners at 27 C and 1.8 V (``signoff sim
 signoff/crossings/quadsrc.toml trim --corner
-fast_passives_high,slow_passives_low`` on the same commit). Its fast and
+fast_passives_high,slow_passives_low`` on the same sources). Its fast and
 hot crossing is the fast corner's own run.
 
 The crossings give the following figures.
@@ -2018,45 +2113,45 @@ The crossings give the following figures.
      - fast, passives high
      - slow, passives low
    * - untrimmed frequency at code 43 (kHz)
-     - 121.0
-     - 61.3
-     - 141.7
+     - 120.8
+     - 72.5
+     - 144.6
    * - trimmed error at 27 C, 1.8 V (%)
      - as the fast corner
-     - 0.82 (code 63)
-     - 0.21 (code 13)
+     - 0.16 (code 62)
+     - 0.11 (code 13)
    * - trim room at 27 C, 1.8 V (%)
      - as the fast corner
-     - 1.07
-     - 10.9
+     - 2.60
+     - 10.6
    * - bias start (us)
-     - 8.10
-     - 1.46
-     - 8.53
+     - 3.72
+     - 4.17
+     - 3.15
    * - buffer phase margin (deg)
      - 83.4
      - 83.3
-     - 83.5
+     - 83.6
    * - quiet reference phase margin (deg)
-     - 65.6
-     - 78.3
-     - 63.3
+     - 62.3
+     - 79.9
+     - 61.9
    * - quiet reference, VMID to VQ attenuation at 100 kHz (dB)
      - 62.7
      - 70.9
      - 59.9
    * - quiet reference output impedance at 100 kHz (ohm)
      - 139
-     - 162
-     - 95.6
+     - 161
+     - 95.5
    * - quiet reference, VQ less VMID at DC (mV)
      - 0.41
      - 0.23
      - 0.25
    * - stage B tail margin at code 63 (mV)
-     - 178
-     - 360
-     - 31.7
+     - 177
+     - 362
+     - 27.7
    * - gm_a excess phase (deg)
      - 0.30
      - 0.20
@@ -2075,23 +2170,15 @@ The crossings give the following figures.
      - 3.36
 
 Every block works at every crossing, and every row that these benches
-carry is met but one. The trim room at fast with passives high is 1.07%,
+carry is met but one. The trim room at fast with passives high is 2.60%,
 below the trim_room row's 3%, because the untrimmed frequency at 27 C
-(70.8 kHz) needs code 63, the end of the range. The trimmed error there
-is still within its row. At that crossing the amplitude loop had lost
-control, as at -20 C and 1.98 V before this release's bias: IOUT ran at
-33 uA peak with 11% THD in the tone bench, and the frequency fell with the
-compression. The table above is from that earlier run and has not been
-rewritten from this release's run. On commit 5f5eda5, ``make crossings`` met
-every row of its benches, with a stage B tail margin of 27.7 mV at slow
-with passives low, and the trim bench at fast with passives high read
-71.6 kHz untrimmed at 27 C and 1.8 V, picked code 62 and left a trim room
-of 2.15% with a trimmed error of 0.69%. The miss stands in
-signoff/pending. The output mirror and the level shifter give the
-same figures at the slow corner as at slow with passives low. The other
-close figures are the untrimmed frequency at fast with passives high,
-1.3 kHz above the 60 kHz floor of the oscillates row, the stage B tail
-margin at slow with passives low, and the quiet reference's phase margin at
-slow with passives low, 3.3 degrees above its limit of 60 degrees. The
-untrimmed frequency spans 61.3 to 141.7 kHz over the crossings, against
-77.2 to 123.9 kHz over the corners (section 7).
+(72.7 kHz) needs code 62, next to the end of the range. The trimmed error
+there is still within its row. The miss stands in signoff/pending. The
+output mirror and the level shifter give the same figures at the slow
+corner as at slow with passives low. The other close figures are the
+untrimmed frequency at slow with passives low, 5.4 kHz below the 150 kHz
+ceiling of the oscillates row, the stage B tail margin at slow with
+passives low, and the quiet reference's phase margin at fast and hot and
+at slow with passives low, 2.3 and 1.9 degrees above its limit of 60
+degrees. The untrimmed frequency spans 72.5 to 144.6 kHz over the
+crossings, against 80.9 to 122.5 kHz over the corners (section 7).

@@ -537,10 +537,10 @@ named.
      - The ripple capacitors are MIM to VSS, 8.3 pF each, as the PMOS
        devices gave at tt. The loop's own share of the step is then 0.35%
        at tt and 1.36% at slow, from runs with the step on one block's
-       supply at a time. The envelope still moves 2.23, 11.26 and 4.15%
-       at tt, slow and fast, mostly through stage A's gm, which follows
-       VDDA where its headroom is least (9.8% from gm_a's supply alone at
-       slow). Not met.
+       supply at a time. The envelope still moves 1.53, 10.35 and 2.36%
+       at tt, slow and fast (CI run of commit c4e9ffb), at slow mostly
+       through stage A's gm, which follows VDDA where its headroom is
+       least (9.8% from gm_a's supply alone at slow). Not met at slow.
      - Row line_step at every corner, on the tail of the tone run. It
        stands in signoff/pending with its best figure, and the attempts
        are in "quadsrc design failures", section 2.

@@ -660,14 +660,18 @@ its cause and the fix that was made. All runs are on the schematic.
      - vref's C2 on the mirror diode, equal to its Miller capacitor,
        makes the mirror carry o1 with VDDA, and the kick capacitor is
        driven from kick, which rests at VSS, into x, so z+ still swings
-       positive first. The step then gives 1.53% at tt.
+       positive first. The step then gives 1.53% at tt. vref's phase
+       margin falls to 62.3 deg at fast, hot and 1.62 V and 61.9 deg at
+       slow with passives low (crossings), against 65.6 and 63.3 in the
+       crossings run of commit 3239504.
 
 2 Missed limits
 ===============
 
-Row line_step is missed after four attempts and stands in signoff/pending
-with its best figure. Rows that are still unmet stand there with their best
-figure, and the attempts at every row that has missed are counted below.
+Row line_step is missed at slow after five attempts and stands in
+signoff/pending with its best figure. Rows that are still unmet stand there
+with their best figure, and the attempts at every row that has missed are
+counted below.
 
 .. list-table::
    :header-rows: 1
@@ -786,6 +790,11 @@ largest change of the IOUT envelope from its level before the step.
      - 2.23
      - 11.26
      - 4.15
+   * - (5) as (4), with the DC servo into w, vref's C2 and the kick from
+       kick into x (tone bench, CI run of commit c4e9ffb)
+     - 1.53
+     - 10.35
+     - 2.36
 
 At slow, runs of the copy with the step applied to one block's supply at a
 time gave 10.12% from the VDGA's supply alone, 2.02% from the amplitude

@@ -34,7 +34,8 @@ extracted netlist.
              |         |IOUT      |sense x1     |      |
              |    electrode load  v            VOUT_I VOUT_Q
              |    (returns to VMID)
-             +<--amp_ok-- amplitude loop: rectifier, I-P integrator, DC servo --> gmA (slice A1)
+             +<--amp_ok-- amplitude loop: rectifier, I-P integrator --> gmA (slice A1),
+                                          DC servo --> w
 ```
 
 The electrode current returns through VMID's source resistance, so the
@@ -45,7 +46,7 @@ switches, the stages' references and the loop's. Only the mirror's load
 current and the electrode's return use VMID. With the oscillator on VMID,
 the untrimmed frequency moved from 96.9 kHz on a stiff VMID to 101.2 kHz
 on 100 ohm (commit 7b230e6, gm_a extracted, "quadsrc design review",
-section 6). On VQ the vmid bench measures a shift of 0.012 to 0.025%
+section 6). On VQ the vmid bench measures a shift of 0.009 to 0.023%
 between a VMID source of 0 ohm and one of 1 kohm over the corners (row
 vmid_source, at most 0.3%, gm_a extracted, in the CI run of section 2).
 
@@ -53,16 +54,18 @@ vmid_source, at most 0.3%, gm_a extracted, in the CI run of section 2).
 
 The table gives every row of the specification, the project's own rows and
 the drawn gm_a's row, with the worst value at each corner over the row's
-supply and temperature points and over the eight fixed-seed mismatch
-samples at tt. The netlist column says how each row was simulated: every
-whole-circuit bench runs gm_a extracted from its layout (Magic,
-capacitance only) with the other blocks on their schematics, the block
-benches run on schematics, model_freq compares the Verilog-A model with
-the transistors, the sequencer's bench runs the RTL and the model, and its
-flow rows come from the routed layout. The table was written by
+supply and temperature points. The mismatch column gives the worst of the
+fixed-seed mismatch samples: eight at tt, three at slow at 1.62 and 1.98 V
+for the untrimmed rows, and twenty at slow, -20 C, 1.62 V for
+gm_range_sense_mismatch. The netlist column says how each row was
+simulated: every whole-circuit bench runs gm_a extracted from its layout
+(Magic, capacitance only) with the other blocks on their schematics, the
+block benches run on schematics, model_freq compares the Verilog-A model
+with the transistors, the sequencer's bench runs the RTL and the model,
+and its flow rows come from the routed layout. The table was written by
 doc/results_table.py from the values.csv files of the CI run of commit
-1aebffc (.ci/run on a clean clone with an empty HOME, 2026-12-25), the
-final run of this release. In that run `signoff run signoff/gm_a.toml`
+c4e9ffb (.ci/run on a clean clone with an empty HOME, 2026-12-26), whose
+circuits and benches are this release's. In that run `signoff run signoff/gm_a.toml`
 ended SIGNOFF PASS and `signoff run signoff/quadsrc.toml` ended SIGNOFF
 OPEN: every row is met except line_step, which stands in signoff/pending,
 and the five planted faults of quadsrc were caught. Only SIGNOFF PASS is
@@ -70,129 +73,138 @@ signed off. signoff/pending also holds the second stage's rows, cells and
 faults that are not built yet (50 kHz mode, compliance monitor, further
 drawn cells) and one finding outside CI, each printed by CI.
 
-The rows bias_supply, line_step, iout_points, thd_points, iout_wake_points,
-ready_points, a0_share, a0_share_mismatch and gm_range are new in this
-release. They hold the amplitude over the whole square of supply (1.62 to
-1.98 V) and temperature (-20 to 85 C), where the previous release lost
-control of the loop at -20 C and 1.98 V (IOUT 22.8 uA at tt). The cause was
-the bias's start-up, which never let go and made stage A0's tail rise 44%
-from 1.8 to 1.98 V. The point rows take their figures from one merged
-wake-up and tone run per point in the drift bench, at the code trimmed at
-27 C and 1.8 V, and freq_drift's worst point is now 4.22% (slow, -20 C,
-1.62 V) against 5.33% before. line_step, the IOUT envelope's largest change
-for a 30 mV step of VDDA, is met at tt (2.23%) and missed at slow (11.26%)
-and fast (4.15%). The ripple capacitors of the loop now return to VSS, and
-the rest of the step reaches the amplitude through the transconductors'
-gm, mostly stage A's at slow ("quadsrc design failures", section 2).
+The point rows (iout_points, thd_points, iout_wake_points, ready_points)
+hold the amplitude over the whole square of supply (1.62 to 1.98 V) and
+temperature (-20 to 85 C), from one wake-up and tone run per point in the
+drift bench at the code trimmed at 27 C and 1.8 V. gm_range_sense reads
+the amplitude loop's range with the proportional sink at its share for a
+9 uA tone, and the untrimmed rows run the whole macro over mismatch at
+slow, where that range is thinnest and stage B's swing largest. line_step,
+the IOUT envelope's largest change for a 30 mV step of VDDA, is met at tt
+(1.53%) and fast (2.36%) and missed at slow (10.35%), where the
+transconductors' gm follows VDDA and the loop takes about 60 us to catch
+up ("quadsrc design failures", section 2).
 
-| row | figure | limit | unit | netlist | tt | slow | fast | mismatch (8) |
+| row | figure | limit | unit | netlist | tt | slow | fast | mismatch |
 |---|---|---|---|---|---|---|---|---|
-| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.2628 | 0.297 | 0.4232 |  |
-| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.207 | 4.224 | 1.904 |  |
-| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.28 | 88.86 | 89.71 |  |
-| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.6994 | 0.7255 | 0.6282 |  |
-| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.2 | 9.113 | 9.191 |  |
-| settle | wake.settle_us | at most 400 | us | gm_a extracted | 104.4 | 87.51 | 156 |  |
-| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 27.89 |  |
-| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 67.97 |  |  |  |
-| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.766 |
-| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.23 |
-| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.268 |
-| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 151.5 |
-| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 0.0841 |
+| freq_trimmed | trim.freq_err_pct | at most 1.5 | % | gm_a extracted | 0.497 | 0.746 | 0.0156 |  |
+| freq_drift | drift.freq_err_pct | at most 10 | % | gm_a extracted | 2.516 | 3.492 | 2.46 |  |
+| phase | tone.phase_deg | 86 to 94 | deg | gm_a extracted | 89.29 | 88.89 | 89.7 |  |
+| thd | tone.thd_pct | at most 3 | % | gm_a extracted | 0.7152 | 0.8945 | 0.6426 |  |
+| iout_peak | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.2 | 9.116 | 9.194 |  |
+| settle | wake.settle_us | at most 400 | us | gm_a extracted | 103.5 | 86.53 | 146.9 |  |
+| ipd | powerdown.ipd_na | at most 100 | nA | gm_a extracted |  |  | 28.51 |  |
+| iactive | tone.iactive_ua | at most 200 | uA | gm_a extracted | 67.96 |  |  |  |
+| iout_peak_mismatch | tone.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.813 |
+| phase_mismatch | tone.phase_deg | 86 to 94 | deg | gm_a extracted |  |  |  | 89.25 |
+| thd_mismatch | tone.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 1.596 |
+| settle_mismatch | wake.settle_us | at most 400 | us | gm_a extracted |  |  |  | 126.4 |
+| agc_overshoot_mismatch | agcstep.overshoot_pct | at most 25 | % | gm_a extracted |  |  |  | 0.1871 |
 | bias_start_mismatch | biasstart.start_us | at most 50 | us | schematic |  |  |  | 4.455 |
-| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.82 |  |  |  |
-| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 95.82 | 79.98 | 121.8 |  |
-| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0207 | 0.1173 | 0.0718 |  |
+| oscillates_tt | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 96.65 |  |  |  |
+| oscillates | osc.freq_khz | 60 to 150 | kHz | gm_a extracted | 96.65 | 80.89 | 122.5 |  |
+| agc_overshoot | agcstep.overshoot_pct | at most 25 | % | gm_a extracted | 0.0335 | 0.1652 | 0.0268 |  |
 | buffer_margin | buffer.pm_deg | at least 60 | deg | schematic | 83.36 | 83.56 | 83.27 |  |
 | bias_start | biasstart.start_us | at most 50 | us | schematic | 3.592 | 3.501 | 3.66 |  |
-| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.0578 | 0.2579 | 0.4785 |  |
+| model_freq | model.freq_err_pct | at most 2 | % | model, against gm_a extracted | 0.3608 | 0.1114 | 0.6636 |  |
 | sequencer_bench | seqbench.failures | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_reset | seqbench.reset_unknowns | at most 0 |  | RTL, and the model | 0 |  |  |  |
 | sequencer_slack | seqflow.slack_ns | at least 0 | ns | routed layout | 0.258 |  |  |  |
 | sequencer_violations | seqflow.violations | at most 0 |  | routed layout | 0 |  |  |  |
-| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.6994 | 0.7255 | 0.6282 |  |
-| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.648 | 1.781 | 1.014 |  |
-| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.06054 | 0.01775 | 0.01653 |  |
-| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 0.05366 | 0.2002 | 0.3302 |  |
+| thd_stretch (stretch) | tone.thd_pct | at most 1 | % | gm_a extracted | 0.7152 | 0.8945 | 0.6426 |  |
+| freq_drift_temp_stretch (stretch) | drift.freq_err_pct | at most 5 | % | gm_a extracted | 1.629 | 3.054 | 1.511 |  |
+| load_settled | tone.load_drift_mv | at most 5 | mV | gm_a extracted | 0.004768 | 0.02341 | 0.01656 |  |
+| load_precharge | tone.load_error_abs_mv | at most 5 | mV | gm_a extracted | 0.08442 | 0.2689 | 0.2886 |  |
 | ready_steady | wake.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
 | ready_steady_creep | wakeslow.ready_falls | at most 0 |  | gm_a extracted | 0 | 0 | 0 |  |
-| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 3.828 | 6.225 | 2.395 |  |
-| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 3.978 | 2.857 | 10.55 |  |
-| vmid_source | vmid.freq_shift_pct | at most 0.3 | % | gm_a extracted | 0.02168 | 0.007498 | 0.02422 |  |
-| iout_wake | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.197 | 9.182 | 9.265 |  |
-| iout_wake_mismatch | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted |  |  |  | 11.3 |
-| ready_time | wake.ready_us | at most 400 | us | gm_a extracted | 250 | 216 | 278 |  |
-| ready_time_mismatch | wake.ready_us | at most 400 | us | gm_a extracted |  |  |  | 273 |
-| settle_restart | wake.settle_restart_us | at most 400 | us | gm_a extracted | 104.4 | 87.52 | 156 |  |
+| iout_release | wake.iout_release_peak_ua | at most 12 | uA | gm_a extracted | 3.465 | 5.711 | 2.406 |  |
+| iout_entry | powerdown.iout_entry_peak_ua | at most 12 | uA | gm_a extracted | 3.548 | 5.528 | 10.97 |  |
+| vmid_source | vmid.freq_shift_pct | at most 0.3 | % | gm_a extracted | 0.02344 | 0.008595 | 0.0216 |  |
+| iout_wake | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.293 | 9.165 | 9.371 |  |
+| iout_wake_mismatch | wake.iout_wake_peak_ua | at most 12 | uA | gm_a extracted |  |  |  | 10.61 |
+| ready_time | wake.ready_us | at most 400 | us | gm_a extracted | 204 | 188 | 253 |  |
+| ready_time_mismatch | wake.ready_us | at most 400 | us | gm_a extracted |  |  |  | 232 |
+| settle_restart | wake.settle_restart_us | at most 400 | us | gm_a extracted | 103.5 | 86.53 | 146.9 |  |
 | gmb_tail_margin | trimdac.tail_margin_mv | at least 0 | mV | schematic | 238.5 | 51.22 | 331.2 |  |
-| vref_margin | vref.pm_deg | at least 60 | deg | schematic | 71.95 | 71.78 | 65.84 |  |
-| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 35.62 | 10.18 | 21.72 |  |
+| vref_margin | vref.pm_deg | at least 60 | deg | schematic | 71.64 | 79.09 | 62.82 |  |
+| trim_room | trim.trim_room_pct | at least 3 | % | gm_a extracted | 35.81 | 10.44 | 19.26 |  |
 | bias_supply | biasstart.bias_supply_pct | at most 2 | % | schematic | 0.7671 | 0.8533 | 0.705 |  |
-| iout_points | drift.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.14 | 9.181 | 8.901 |  |
-| thd_points | drift.thd_pct | at most 3 | % | gm_a extracted | 0.9166 | 0.669 | 1.766 |  |
-| iout_wake_points | drift.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.457 | 11.74 | 9.763 |  |
-| ready_points | drift.ready_us | at most 400 | us | gm_a extracted | 302 | 284 | 278 |  |
-| line_step | tone.line_step_pct | at most 3 | % | gm_a extracted | 2.234 | 11.26 | 4.152 |  |
+| iout_points | drift.iout_peak_ua | 8 to 12 | uA | gm_a extracted | 9.137 | 9.179 | 8.898 |  |
+| thd_points | drift.thd_pct | at most 3 | % | gm_a extracted | 0.7495 | 0.6245 | 1.367 |  |
+| iout_wake_points | drift.iout_wake_peak_ua | at most 12 | uA | gm_a extracted | 9.569 | 11.5 | 9.59 |  |
+| ready_points | drift.ready_us | at most 400 | us | gm_a extracted | 248 | 213 | 270 |  |
+| line_step | tone.line_step_pct | at most 3 | % | gm_a extracted | 1.528 | 10.35 | 2.363 |  |
 | a0_share | gmrange.a0_r | at most 0.9 |  | gm_a extracted | 0.6849 | 0.7023 | 0.6648 |  |
 | a0_share_mismatch | gmrange.a0_r | at most 0.9 |  | gm_a extracted |  |  |  | 0.7421 |
-| gm_range | gmrange.range_r | at least 1.3 |  | gm_a extracted | 1.42 | 1.348 | 1.403 |  |
+| gm_range | gmrange.range_r | at least 1.3 |  | gm_a extracted | 1.621 | 1.508 | 1.537 |  |
+| gm_range_sense | gmrange.range_sense_r | at least 1.3 |  | gm_a extracted | 1.516 | 1.426 | 1.456 |  |
+| gm_range_sense_mismatch | gmrange.range_sense_r | at least 1.2 |  | gm_a extracted |  |  |  | 1.295 |
+| iout_peak_slow_mismatch | untrimmed.iout_peak_ua | 8 to 12 | uA | gm_a extracted |  |  |  | 8.692 |
+| ready_slow_mismatch | untrimmed.ready_us | at most 400 | us | gm_a extracted |  |  |  | 213 |
+| thd_slow_mismatch | untrimmed.thd_pct | at most 3 | % | gm_a extracted |  |  |  | 2.291 |
 | gma_excess_phase | gma.excess_phase_deg | -1 to 1 | deg | gm_a extracted | 0.2771 | 0.3366 | 0.2886 |  |
 
-Worst value at each corner over the row's supply and temperature points, from 1aebffc.
+Worst value at each corner over the row's supply and temperature points, from c4e9ffb.
 
 Transconductor A measures 57.7 um by 31.6 um, with zero DRC errors in
 KLayout's and Magic's rules and an LVS match.
 
 ![gm_a layout](doc/gm_a_layout.png)
 
-CI took 1957 s (32.6 minutes) of wall time on 8 cores and 185.6 CPU
-minutes (183.0 user and 2.6 system, from the shell's `times` at the end of
-.ci/run) in that run: 1424 s for the whole-circuit rows, 473 s for the
+CI took 3959 s (66.0 minutes) of wall time on 8 cores and 412.9 CPU
+minutes (408.8 user and 4.1 system, from the shell's `times` at the end of
+.ci/run) in that run: 2935 s for the whole-circuit rows, 940 s for the
 five planted faults of quadsrc (each reruns its row at every corner) and
-the rest for the build, the tests and gm_a's sign-off. The wall time is
-2.6 minutes over the 30 minutes allowed, and on a 2-core machine the run
-would take about 95 minutes. An earlier CI run of commit a49f5bb, whose
-benches were the same, took 2715 s and 219.5 CPU minutes while other
-simulations shared the machine.
+the rest for the build, the tests and gm_a's sign-off. Both are over the
+30 minutes and 200 CPU minutes allowed, and on a 2-core machine of this
+speed the run would take about 3.5 hours, beyond the 120 minutes at which
+CI stops. The miss stands in signoff/pending. The machine of this run is slower than that of the
+previous release's CI run (commit 1aebffc, 1957 s and 185.6 CPU minutes):
+the osc and tone benches took 2.7 and 2.8 times the CPU time of the
+earlier table under the same load. The untrimmed bench and the runs of
+gmrange's third section, new in this release, add about 6% to the sum
+below.
 
 The table below gives each bench's runs in CI (sign-off and planted
-faults, counted in the run folders of the CI run of commit 1aebffc), the
-simulated time of one run and the CPU time of one run at tt, read from
+faults, counted in the run folders of the CI run of commit c4e9ffb), the
+simulated time of one run and the CPU time of one run, read from
 /usr/bin/time around `signoff sim signoff/quadsrc.toml BENCH --corner tt
 --samples 0 -j 1` (user and system, with signoff's own work, divided by
-the runs of that call) on the sources of commit fef4107, whose circuits and
-benches are those of 1aebffc, with fifteen benches started at once on the
-8 cores. The drift figure is one call at 85 C and 1.98 V, which ran that
-point and its 1.8 V VDDD variant. The sequencer's bench and flow, the
-build, the tests and gm_a's sign-off are not in the table. The slow and
-fast corners take longer than tt, and the shared machine slowed each run,
-so the sum is an estimate beside the CI run's 185.6 CPU minutes.
+the runs of that call) on the sources of commit c4e9ffb, with sixteen
+benches started at once on the 8 cores of the same machine. The untrimmed
+figure is one run at slow, its only corner, and the drift figure is one
+call at 85 C and 1.98 V, which ran that point and its 1.8 V VDDD variant.
+The drift call was repeated a few minutes later beside ten other runs,
+because a concurrent build had rewritten the model under its first call.
+The sequencer's bench and flow, the build, the tests and gm_a's sign-off
+are not in the table. The slow and fast corners take longer than tt, so
+the sum is an estimate beside the CI run's 412.9 CPU minutes.
 
 | bench | runs in CI | simulated time of one run (ms) | CPU of one run at tt (s) | runs x CPU at tt (min) |
 |---|---|---|---|---|
-| drift | 18 | 0.41 on transistors (reading) and 0.62 merged on transistors, with model runs | 185.2 | 55.6 |
-| wake | 11 | 0.83 | 151.4 | 27.8 |
-| agcstep | 11 | 0.95 | 84.7 | 15.5 |
-| trim | 6 | 0.82 to 1.23 on transistors, with model runs | 141.8 | 14.2 |
-| tone | 11 | 0.79 | 75.0 | 13.8 |
-| vmid | 6 | 0.82, two runs of 0.41 | 84.9 | 8.5 |
-| wakeslow | 3 | 0.60 | 109.6 | 5.5 |
-| model | 3 | 0.41 on transistors, 0.41 on the model | 92.0 | 4.6 |
-| powerdown | 4 | 0.31 and 0.10 | 62.4 | 4.2 |
-| biasstart | 32 | 0.10, then 0.06 at 1.62 V and at 1.98 V | 6.8 | 3.6 |
-| osc | 3 | 0.41 | 49.1 | 2.5 |
-| gmrange | 59 | DC, three points | 1.6 | 1.6 |
-| trimdac | 3 | 0.06 and an operating point | 9.6 | 0.5 |
-| buffer | 3 | AC | 0.8 | 0.0 |
-| vref | 3 | AC | 1.3 | 0.1 |
-| all of the above | | | | 157.8 |
+| drift | 18 | 0.41 on transistors (reading) and 0.62 on transistors, with model runs | 478.8 | 143.6 |
+| wake | 11 | 0.83 | 357.3 | 65.5 |
+| agcstep | 11 | 0.95 | 249.5 | 45.7 |
+| tone | 11 | 0.79 | 208.5 | 38.2 |
+| vmid | 6 | 0.82, two runs of 0.41 | 365.7 | 36.6 |
+| trim | 6 | 0.82 to 1.23 on transistors, with model runs | 345.7 | 34.6 |
+| untrimmed | 6 | 0.62 on transistors | 253.2 (slow) | 25.3 |
+| wakeslow | 3 | 0.60 | 310.4 | 15.5 |
+| model | 3 | 0.41 on transistors, 0.41 on the model | 236.1 | 11.8 |
+| powerdown | 4 | 0.31 and 0.10 | 159.4 | 10.6 |
+| gmrange | 79 | DC, three points | 7.4 | 9.7 |
+| osc | 3 | 0.41 | 132.0 | 6.6 |
+| biasstart | 32 | 0.10, then 0.06 at 1.62 V and at 1.98 V | 11.4 | 6.1 |
+| trimdac | 3 | 0.06 and an operating point | 20.1 | 1.0 |
+| buffer | 3 | AC | 1.5 | 0.1 |
+| vref | 3 | AC | 2.2 | 0.1 |
+| all of the above | | | | 451.0 |
 
 The main job draws doc/tone_tt.png and doc/wake_tt.png, the electrode
 current and both voltage outputs at tt and the wake-up from power-down
 with its restart (gm_a extracted, other blocks schematic, `make main` on
-commit 3239504). The model's records draw doc/freq_code.png and
-doc/spectrum.png (datasheet, section 10).
+the sources of commit c4e9ffb). The model's records draw doc/freq_code.png
+and doc/spectrum.png (datasheet, section 10).
 
 ![IOUT, VOUT_I and VOUT_Q at tt](doc/tone_tt.png)
 
