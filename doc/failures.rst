@@ -664,6 +664,15 @@ its cause and the fix that was made. All runs are on the schematic.
        margin falls to 62.3 deg at fast, hot and 1.62 V and 61.9 deg at
        slow with passives low (crossings), against 65.6 and 63.3 in the
        crossings run of commit 3239504.
+   * - vref
+     - The first try at the VQ rise was a capacitor from o1 to VDDA
+       (0.2 and 0.5 pF). It took the buffer's phase margin at tt from
+       72.0 to 49.8 and 40.7 deg (vref bench) and left the step at 2.84%
+       at tt with 0.2 pF (tone bench, both on a copy of the tree). C2 on
+       the mirror diode alone, with the kick still from kick_b, gave
+       2.98%, and 0.64 pF there 3.32%.
+     - C2 of 0.32 pF on the mirror diode together with the kick from kick
+       into x, as above.
 
 2 Missed limits
 ===============
